@@ -1,0 +1,48 @@
+# Capravo: build, simulate and sign off. `make test` is what CI runs.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+# Configurations that signoff runs whole; the limits and corners files are parts that they include.
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim unit test signoff pending sweep-bands sweep-vct lock clean
+
+all: test
+
+# Nothing is generated from source yet: the blocks are hand-written SPICE. The drawn core, the
+# routed self-test logic and the model's fit join this target as they are built.
+build:
+	@echo "build: nothing to generate yet (hand-written SPICE blocks only)"
+
+# The main job: the whole macro at the typical corner; prints f(OUT), f(DIV8) and the supply current.
+sim:
+	signoff sim signoff/capravo.toml macro --corner tt
+
+# The tests of the project's own measurement code.
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# The check of every landing: unit tests, the pending list, then signoff run whole on each configuration.
+test: build unit pending signoff
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config =="; \
+	  signoff run $$config; \
+	done
+
+lock:
+	signoff lock
+
+# Longer sweeps, outside CI; their results are recorded in docs/sweeps.md.
+sweep-bands:
+	signoff sim signoff/capravo.toml bands16 --corner tt
+sweep-vct:
+	signoff sim signoff/capravo.toml vctcurve --corner tt
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,349 @@
+"""Capravo's bench driver: runs the plain ngspice decks of benches/ at one corner and prints figures.
+
+signoff runs `python3 -m capravo.bench NAME` once for each corner (and mismatch sample) of a bench, in
+the project's root, with SIGNOFF_DIR (this run's folder), SIGNOFF_HEADER (the kit's models, .temp and the
+corner's .params), SIGNOFF_NETLIST (the listed blocks as transistors), SIGNOFF_VDD and SIGNOFF_CORNER set.
+Each simulation is the deck benches/NAME.sp, included after the header and the netlist, with the
+driver's .param lines after it (the last .param wins). Figures are printed as `name = number` in the
+unit of their row. Any ngspice error, a measure that finds nothing, or a search that does not converge
+ends the bench with a non-zero exit and no figure.
+
+Runs whose frequency is not known beforehand stop on a count of periods, not on a fixed time: a run is
+repeated with a longer stop time, estimated from the periods that the shorter run saw, until it holds the
+periods that its figure needs (R8). Searches for a frequency set VCT by the secant method on log f, in at
+most four runs (R12).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure
+from .measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|no such vector|"
+    r"could not find a valid modelname|too (few|many) parameters|undefined parameter|unknown subckt|"
+    r"is not a valid .* line", re.I | re.M)
+SETTLE = 25e-9      # start-up allowance before a frequency or duty is measured (row: 30 ns)
+SEARCH_TOLERANCE = 0.03   # a search ends within 3 % of its target frequency
+VCT_LOW = 0.3       # the bottom of the specified VCT range
+
+
+class BenchError(Exception):
+    """The bench can't give its figure."""
+
+
+class Corner:
+    """The conditions that signoff gives this run."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"run by signoff: the variable {error} is missing or not a number") from None
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.runs = 0
+
+
+def simulate(corner, deck, tag, tstop, **params):
+    """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote."""
+    corner.runs += 1
+    folder = corner.folder / f"{corner.runs:02d}_{tag}"
+    folder.mkdir(parents=True, exist_ok=True)
+    tstep = min(5e-12 * max(1.0, tstop / 50e-9), tstop / 2000)
+    lines = [f"* Capravo bench {deck}, run {tag}, corner {corner.name}",
+             f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT / "benches" / deck}.sp"',
+             *(f".param {name}={value:.6g}" for name, value in params.items()),
+             f".param tstop={tstop:.6g} tstep={tstep:.6g}", ".end"]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    found = NGSPICE_ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {reason}")
+    wave = folder / "wave.txt"
+    header = wave.read_text(errors="replace").split("\n", 1)[0].split() if wave.is_file() else []
+    data = measure.read_wrdata(wave, [name for name in header if name.lower() != "time"])
+    # ngspice names a saved source current NAME#branch; the benches call it i(NAME).
+    return {re.sub(r"^(.*)#branch$", r"i(\1)", name.lower()): values for name, values in data.items()}
+
+
+def counted(corner, deck, tag, node, edges, after, tstop, runs=6, **params):
+    """Run until `node` has made `edges` rising crossings of VDD/2 after the time `after`; at most `runs` runs.
+
+    Each longer run is sized from the periods that the one before saw (or eight times as long where it
+    saw fewer than two edges)."""
+    level = corner.vdd / 2
+    for _ in range(runs):
+        data = simulate(corner, deck, tag, tstop, **params)
+        rises = measure.crossings(data["time"], data[node], level, "rise")
+        late = [moment for moment in rises if moment > after]
+        if len(late) >= edges:
+            return data
+        if len(rises) >= 2:
+            period = (rises[-1] - rises[0]) / (len(rises) - 1)
+            tstop = max(tstop * 1.5, after + (edges + 2) * period * 1.3, rises[-1] + (edges - len(late) + 2) * period * 1.3)
+        else:
+            tstop *= 8
+    raise BenchError(f"{tag}: {node} made fewer than {edges} rising edges after {after:.3g} s in {runs} runs (stopped)")
+
+
+def window_frequency(corner, data, node, after, count):
+    """Mean frequency of node over its last `count` periods, all after `after`."""
+    time, value = _after(data, node, after)
+    measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, node)
+    return measure.frequency(time, value, corner.vdd / 2, count)
+
+
+def window_duty(corner, data, node, after, count):
+    """Mean duty of node in percent over its last `count` cycles after `after`; a stuck or partial swing fails."""
+    time, value = _after(data, node, after)
+    measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, node)
+    return measure.duty(time, value, corner.vdd / 2, count)
+
+
+def _after(data, node, after):
+    pairs = [(t, v) for t, v in zip(data["time"], data[node]) if t >= after]
+    if len(pairs) < 2:
+        raise BenchError(f"the record of {node} ends before {after:.3g} s")
+    return [t for t, _ in pairs], [v for _, v in pairs]
+
+
+def run_at(corner, deck, tag, vct, periods=10, **params):
+    """A run at one VCT, long enough for `periods` periods of OUT after the start-up allowance."""
+    return counted(corner, deck, tag, "out", periods + 1, SETTLE, SETTLE + 30e-9, vctv=vct, **params)
+
+
+def search(corner, deck, target, tag, periods=10, **params):
+    """VCT for the target frequency of OUT, by the secant method on log f, in at most four runs.
+
+    Starts at VCT = VDD (the top of the range) and at 60 % of VDD. Returns (vct, frequency, data of
+    the last run). Fails where the target lies above the top of the range or the search ends more
+    than SEARCH_TOLERANCE from the target."""
+    points = []
+    vct = corner.vdd
+    for step in range(4):
+        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, **params)
+        frequency = window_frequency(corner, data, "out", SETTLE, periods)
+        points.append((vct, frequency, data))
+        print(f"search {tag}: run {step + 1}, vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz", file=sys.stderr)
+        if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
+            return vct, frequency, data
+        if step == 0:
+            if frequency < target:
+                raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
+            vct = 0.6 * corner.vdd
+            continue
+        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+        if f1 == f0:
+            raise BenchError(f"{tag}: two VCT values gave the same frequency; the secant can't go on")
+        vct = v1 + (math.log(target) - math.log(f1)) * (v1 - v0) / (math.log(f1) - math.log(f0))
+        vct = min(corner.vdd, max(VCT_LOW, vct))
+    best = min(points, key=lambda point: abs(math.log(point[1] / target)))
+    raise BenchError(f"{tag}: four runs came no nearer than {best[1] / 1e6:.1f} MHz (VCT = {best[0]:.4f} V) to {target / 1e6:.1f} MHz")
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# The benches. Each prints the figures that the locked rows name.
+
+def bench_macro(corner):
+    """The whole macro from EN rising, top band, VCT = VDD: f(OUT) / f(DIV8) over three DIV8 periods after settling."""
+    data = counted(corner, "macro", "fmax", "div8", 4, SETTLE, SETTLE + 30e-9)
+    level = corner.vdd / 2
+    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
+    outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
+    _, div8 = _after(data, "div8", SETTLE)
+    measure.check_swing(div8, 0.1 * corner.vdd, 0.9 * corner.vdd, "div8")
+    span = divs[3] - divs[0]
+    show("div_ratio", len(outs) / 3)
+    show("f_out_ghz", window_frequency(corner, data, "out", divs[0], len(outs) - 1) / 1e9)
+    show("f_div8_mhz", 3 / span / 1e6)
+    show("idd_ma", -measure.average(data["time"], data["i(vdd)"], divs[0], divs[3]) * 1e3)
+
+
+def bench_tune(corner):
+    """fmax at VCT = VDD; fmin at VCT = 0.3 V from three periods, counted; their ratio; VCTB ripple."""
+    top = run_at(corner, "tune", "fmax", corner.vdd, 10)
+    fmax = window_frequency(corner, top, "out", SETTLE, 10)
+    low = counted(corner, "tune", "fmin", "out", 4, 0, 200e-9, runs=8, vctv=VCT_LOW)
+    rises = [moment for moment in measure.crossings(low["time"], low["out"], corner.vdd / 2, "rise") if moment > 0][:4]
+    fmin = 2 / (rises[3] - rises[1])   # periods two and three; the first follows the launch from sleep
+    show("fmax_ghz", fmax / 1e9)
+    show("fmin_mhz", fmin / 1e6)
+    show("ratio", fmax / fmin)
+    for tag, data, start in (("hi", top, SETTLE), ("lo", low, rises[1])):
+        _, vctb = _after(data, "xdut.vctb", start)
+        show(f"vctb_ripple_{tag}_mv", (max(vctb) - min(vctb)) * 1e3)
+
+
+def _duty_point(corner, data, tag):
+    try:
+        return window_duty(corner, data, "out", SETTLE, 8)
+    except MeasureError as error:
+        raise BenchError(f"{tag}: {error}: the output sticks, so the sweep gives no value") from None
+
+
+def bench_duty(corner):
+    """VCT searched for 500 MHz at VDT = VDD/2, then VDT at 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any point sticks."""
+    vct, frequency, middle = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
+    show("vct_500m_v", vct)
+    show("f_mhz", frequency / 1e6)
+    duties = []
+    for share in (0.0, 0.25, 0.5, 0.75, 1.0):
+        tag = f"vdt{int(share * 100):03d}"
+        data = middle if share == 0.5 else run_at(corner, "duty", tag, vct, 10, vdtv=share * corner.vdd)
+        duties.append((tag, _duty_point(corner, data, tag)))
+        show(f"duty_{tag}_pct", duties[-1][1])
+    show("low_pct", measure.lowest(duties)[1])
+    show("high_pct", measure.highest(duties)[1])
+
+
+def bench_startup(corner):
+    """From a settled sleep, EN rises: time to a period of OUT within 1 % of final, from EN's midpoint."""
+    en_on = 5e-9
+    start = en_on + 50e-12
+    tstop = en_on + 60e-9
+    for _ in range(3):
+        data = simulate(corner, "startup", "wake", tstop, en_on=en_on)
+        try:
+            settle = measure.settling_time(data["time"], data["out"], corner.vdd / 2, start, 0.01)
+            break
+        except MeasureError as error:
+            print(f"startup: {error}; running longer", file=sys.stderr)
+            tstop = en_on + 2 * (tstop - en_on)
+    else:
+        raise BenchError("startup: OUT did not settle within three runs")
+    show("settle_ns", settle * 1e9)
+
+
+def bench_powerdown(corner):
+    """Ring running, EN falls mid-cycle; VDD plus IBIAS pin current averaged from 2.0 to 2.5 us after the fall."""
+    en_off = 20.37e-9
+    data = simulate(corner, "powerdown", "sleep", en_off + 2.5e-6, en_off=en_off)
+    measure.check_swing([v for t, v in zip(data["time"], data["out"]) if SETTLE / 2 < t < en_off], 0.1 * corner.vdd, 0.9 * corner.vdd, "out before sleep")
+    vdd = abs(measure.average(data["time"], data["i(vdd)"], en_off + 2.0e-6, en_off + 2.5e-6))
+    pin = abs(measure.average(data["time"], data["i(vibm)"], en_off + 2.0e-6, en_off + 2.5e-6))
+    show("idd_ua", (vdd + pin) * 1e6)
+    show("idd_vdd_ua", vdd * 1e6)
+    show("iibias_ua", pin * 1e6)
+
+
+def bench_power(corner):
+    """VCT searched for 1 GHz; power from VDD and the IBIAS pin over the last 16 periods of the final run."""
+    vct, frequency, data = search(corner, "power", 1e9, "f1g", periods=16)
+    time, out = _after(data, "out", SETTLE)
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")[-17:]
+    supply = -measure.average(data["time"], data["i(vdd)"], rises[0], rises[-1])
+    pin = measure.average(data["time"], [v * i for v, i in zip(data["ibias"], data["i(vibm)"])], rises[0], rises[-1])
+    show("vct_1g_v", vct)
+    show("f_mhz", frequency / 1e6)
+    show("p_mw", (corner.vdd * supply + pin) * 1e3)
+
+
+def bench_prescale(corner):
+    """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
+    base = run_at(corner, "prescale", "band0", corner.vdd, 4, b3=0, b2=0, b1=0, b0=0)
+    f0 = window_frequency(corner, base, "out", SETTLE, 4)
+    band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
+    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, **bits)
+    data = counted(corner, "prescale", "divide", "div8", 4, SETTLE, SETTLE + 200e-9, vctv=vct, **bits)
+    level = corner.vdd / 2
+    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
+    outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
+    time, pck = _after(data, "xdut.pck", divs[0])
+    measure.check_swing(pck, 0.1 * corner.vdd, 0.9 * corner.vdd, "pck")
+    show("band", band)
+    show("f_mhz", frequency / 1e6)
+    show("ratio_100m", len(outs) / 3)
+    show("pck_rise_ps", _edge_time(time, pck, corner.vdd) * 1e12)
+
+
+def _edge_time(time, value, vdd):
+    """Mean 20-80 % rise time of a clock over its record."""
+    lows = measure.crossings(time, value, 0.2 * vdd, "rise")
+    highs = measure.crossings(time, value, 0.8 * vdd, "rise")
+    pairs = [(low, min(high for high in highs if high > low)) for low in lows if any(high > low for high in highs)]
+    if not pairs:
+        raise BenchError("no whole rising edge on pck")
+    return sum(high - low for low, high in pairs) / len(pairs)
+
+
+def bench_dutyshift(corner):
+    """Duty at VDT = VDD/2 at 200 MHz and at 1 GHz (each VCT searched); the shift between them in points."""
+    duties = []
+    for target, tag in ((200e6, "f200m"), (1e9, "f1g")):
+        _, _, data = search(corner, "duty", target, tag, vdtv=corner.vdd / 2)
+        duties.append(_duty_point(corner, data, tag))
+        show(f"duty_{tag}_pct", duties[-1])
+    show("shift_pts", abs(duties[0] - duties[1]))
+
+
+def bench_dutymid(corner):
+    """Duty at VDT = VDD/2 at 500 MHz (VCT searched) for this mismatch sample."""
+    _, _, data = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
+    show("duty_pct", _duty_point(corner, data, "f500m"))
+
+
+def bench_bands(corner):
+    """f at bands 0000, 0111 and 1111, VCT = VDD: f rises with the band; the ring's own duty at 1111 (R4)."""
+    found = {}
+    for band in (0b0000, 0b0111, 0b1111):
+        bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+        data = run_at(corner, "bands", f"b{band:04b}", corner.vdd, 8, **bits)
+        found[band] = window_frequency(corner, data, "out", SETTLE, 8)
+        show(f"f_b{band:04b}_mhz", found[band] / 1e6)
+    show("step_low", found[0b0111] / found[0b0000])
+    show("step_high", found[0b1111] / found[0b0111])
+    show("ring_duty_pct", window_duty(corner, data, "xdut.xcore.a2", SETTLE, 8))
+
+
+def bench_bands16(corner):
+    """Sweep, outside CI: f at each of the 16 bands, VCT = VDD."""
+    for band in range(16):
+        bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+        data = run_at(corner, "tune", f"b{band:04b}", corner.vdd, 8, **bits)
+        show(f"f_b{band:02d}_mhz", window_frequency(corner, data, "out", SETTLE, 8) / 1e6)
+
+
+def bench_vctcurve(corner):
+    """Sweep, outside CI: f against VCT from 0.3 V to VDD in 0.1 V steps, top band; low VCT runs stop on counted periods."""
+    steps = int(round((corner.vdd - VCT_LOW) / 0.1))
+    for step in range(steps + 1):
+        vct = min(corner.vdd, VCT_LOW + 0.1 * step)
+        data = counted(corner, "tune", f"vct{int(vct * 1000):04d}", "out", 5, 0, 200e-9, runs=8, vctv=vct)
+        rises = [moment for moment in measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")][-3:]
+        show(f"f_vct{int(round(vct * 1000)):04d}_mhz", 2 / (rises[2] - rises[0]) / 1e6)
+
+
+BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m capravo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Corner())
+    except (BenchError, MeasureError) as error:
+        print(f"{argv[1]}: no figure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

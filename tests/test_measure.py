@@ -1,0 +1,213 @@
+"""Tests of capravo/measure.py on synthetic waveforms with known answers."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from capravo import measure
+from capravo.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def clock(period, duty_share, cycles, edge=20e-12, step=5e-12, delay=0.0, low=0.0, high=VDD):
+    """A trapezoid clock: rises at delay + k*period, falls duty_share of a period later."""
+    time, value = [], []
+    total = delay + cycles * period
+    steps = int(round(total / step))
+    for index in range(steps + 1):
+        moment = index * step
+        phase = (moment - delay) % period if moment >= delay else period  # low before the delay
+        high_time = duty_share * period
+        if moment < delay:
+            level = 0.0
+        elif phase < edge:
+            level = phase / edge
+        elif phase < high_time:
+            level = 1.0
+        elif phase < high_time + edge:
+            level = 1.0 - (phase - high_time) / edge
+        else:
+            level = 0.0
+        time.append(moment)
+        value.append(low + (high - low) * level)
+    return time, value
+
+
+def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12):
+    """A clock whose successive periods are the given spans, starting with a rise at t = 0 + edge/2."""
+    rises = [0.0]
+    for span in spans:
+        rises.append(rises[-1] + span)
+    time, value = [], []
+    end = rises[-1] + spans[-1] * 0.5
+    moment = 0.0
+    cycle = 0
+    while moment <= end:
+        while cycle + 1 < len(rises) and moment >= rises[cycle + 1]:
+            cycle += 1
+        span = spans[min(cycle, len(spans) - 1)]
+        phase = moment - rises[cycle]
+        high_time = duty_share * span
+        if phase < edge:
+            level = phase / edge
+        elif phase < high_time:
+            level = 1.0
+        elif phase < high_time + edge:
+            level = 1.0 - (phase - high_time) / edge
+        else:
+            level = 0.0
+        time.append(moment)
+        value.append(VDD * level)
+        moment += step
+    return time, value
+
+
+# reading
+
+def test_read_good_file():
+    data = measure.read_wrdata(CASES / "wave_good.txt", ["v(out)", "v(div8)"])
+    assert data["time"] == [0.0, 1e-10, 2e-10, 3e-10]
+    assert data["v(out)"] == [0.0, 1.2, 0.0, 1.2]
+    assert data["v(div8)"] == [1.2, 1.2, 0.0, 0.0]
+
+
+def test_read_names_are_case_blind():
+    data = measure.read_wrdata(CASES / "wave_good.txt", ["V(OUT)"])
+    assert data["V(OUT)"][1] == 1.2
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "wave_no_header.txt", "wave_time_backwards.txt"])
+def test_read_broken_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, ["v(out)"])
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(out)"])
+
+
+def test_read_missing_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        measure.read_wrdata(CASES / "wave_good.txt", ["v(dck)"])
+
+
+def test_read_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+
+
+# crossings, frequency, duty
+
+def test_crossing_times_and_edges():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value = [0.0, 1.2, 1.2, 0.0, 0.0]
+    assert measure.crossings(time, value, 0.6, "rise") == pytest.approx([0.5])
+    assert measure.crossings(time, value, 0.6, "fall") == pytest.approx([2.5])
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.6, "both")
+
+
+def test_frequency_of_a_1ghz_clock():
+    time, value = clock(1e-9, 0.5, 12)
+    assert measure.frequency(time, value, VDD / 2, 8) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_frequency_tells_500mhz_from_1ghz():
+    time, value = clock(2e-9, 0.5, 12)
+    assert measure.frequency(time, value, VDD / 2, 8) == pytest.approx(5e8, rel=1e-3)
+
+
+def test_frequency_needs_enough_edges():
+    time, value = clock(1e-9, 0.5, 3)
+    with pytest.raises(MeasureError, match="fewer"):
+        measure.frequency(time, value, VDD / 2, 8)
+
+
+def test_duty_of_a_30_percent_clock_is_not_70():
+    time, value = clock(2e-9, 0.30, 10)
+    assert measure.duty(time, value, VDD / 2, 6) == pytest.approx(30.0, abs=0.2)
+
+
+def test_duty_of_a_70_percent_clock():
+    time, value = clock(2e-9, 0.70, 10)
+    assert measure.duty(time, value, VDD / 2, 6) == pytest.approx(70.0, abs=0.2)
+
+
+def test_duty_of_a_stuck_output_fails():
+    time = [index * 1e-11 for index in range(1000)]
+    value = [VDD] * 1000
+    with pytest.raises(MeasureError):
+        measure.duty(time, value, VDD / 2, 4)
+
+
+def test_swing_check_refuses_a_partial_swing():
+    time, value = clock(2e-9, 0.5, 4, low=0.4, high=0.9)
+    with pytest.raises(MeasureError, match="rail to rail"):
+        measure.check_swing(value, 0.1 * VDD, 0.9 * VDD)
+    time, value = clock(2e-9, 0.5, 4)
+    measure.check_swing(value, 0.1 * VDD, 0.9 * VDD)
+
+
+# settling
+
+def test_settling_of_a_period_that_decays_to_final():
+    # Periods 1 ns * (1 + 0.2 * 0.5**k): within 1 % from k = 5 on (0.2 * 0.5**5 = 0.00625).
+    spans = [1e-9 * (1 + 0.2 * 0.5 ** k) for k in range(20)]
+    time, value = waveform_from_periods(spans)
+    got = measure.settling_time(time, value, VDD / 2, 0.0, 0.01)
+    # The first settled period is k = 5; it ends at the sum of spans[0..5].
+    assert got == pytest.approx(sum(spans[:6]), rel=2e-3)
+
+
+def test_settling_counts_from_the_start_given():
+    spans = [1e-9 * (1 + 0.2 * 0.5 ** k) for k in range(20)]
+    time, value = waveform_from_periods(spans)
+    late = measure.settling_time(time, value, VDD / 2, 0.0, 0.01)
+    shifted = measure.settling_time(time, value, VDD / 2, -3e-9, 0.01)
+    assert shifted - late == pytest.approx(3e-9, rel=1e-6)
+
+
+def test_settling_fails_when_not_settled():
+    spans = [1e-9 * (1 + 0.5 * k) for k in range(10)]  # still growing at the end
+    time, value = waveform_from_periods(spans)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling_time(time, value, VDD / 2, 0.0, 0.01)
+
+
+def test_settling_fails_on_too_few_periods():
+    time, value = waveform_from_periods([1e-9] * 3)
+    with pytest.raises(MeasureError, match="fewer"):
+        measure.settling_time(time, value, VDD / 2, 0.0, 0.01)
+
+
+# averages and worst picks
+
+def test_average_of_a_ramp_and_a_constant():
+    time = [0.0, 1.0, 2.0]
+    assert measure.average(time, [0.0, 1.0, 2.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert measure.average(time, [0.0, 1.0, 2.0], 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.average(time, [3.0, 3.0, 3.0], 0.25, 1.75) == pytest.approx(3.0)
+
+
+def test_average_window_outside_the_record_fails():
+    with pytest.raises(MeasureError):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+@pytest.mark.parametrize("figures", [[("a", 31.0), ("b", 52.0)], [("b", 52.0), ("a", 31.0)]])
+def test_lowest_and_highest_in_both_orders(figures):
+    assert measure.lowest(figures) == ("a", 31.0)
+    assert measure.highest(figures) == ("b", 52.0)
+
+
+def test_pick_refuses_nan_and_nothing():
+    with pytest.raises(MeasureError):
+        measure.lowest([("a", math.nan), ("b", 1.0)])
+    with pytest.raises(MeasureError):
+        measure.highest([])
