@@ -29,7 +29,8 @@ NGSPICE_ERROR = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|unable to open|no such vector|"
     r"could not find a valid modelname|too (few|many) parameters|undefined parameter|unknown subckt|"
     r"is not a valid .* line", re.I | re.M)
-SETTLE = 25e-9      # start-up allowance before a frequency or duty is measured (row: 30 ns)
+SETTLE = 40e-9      # start-up allowance before a frequency or duty is measured: the band current
+                    # settles within about 36 ns after wake (start-up row: period within 1 % by 30 ns)
 SEARCH_TOLERANCE = 0.03   # a search ends within 3 % of its target frequency
 VCT_LOW = 0.3       # the bottom of the specified VCT range
 
@@ -120,35 +121,76 @@ def _after(data, node, after):
     return [t for t, _ in pairs], [v for _, v in pairs]
 
 
-def run_at(corner, deck, tag, vct, periods=10, **params):
-    """A run at one VCT, long enough for `periods` periods of OUT after the start-up allowance."""
-    return counted(corner, deck, tag, "out", periods + 1, SETTLE, SETTLE + 30e-9, vctv=vct, **params)
+def run_at(corner, deck, tag, vct, periods=10, expected=1e9, **params):
+    """A run at one VCT, long enough for `periods` periods of OUT after the start-up allowance;
+    its first stop time is sized for the expected frequency, and counted() lengthens it if need be."""
+    tstop = SETTLE + max(30e-9, 1.3 * (periods + 3) / expected)
+    return counted(corner, deck, tag, "out", periods + 1, SETTLE, tstop, vctv=vct, **params)
 
 
-def search(corner, deck, target, tag, periods=10, **params):
+# Where each search starts: the VCT that gave the target at tt on the schematic, keyed by target and
+# band. The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt,
+# so the step is never too long), at most 0.15 V; the secant goes on from there, kept inside the
+# bracket once one is found.
+SEEDS = {(100e6, 0): 0.47, (200e6, 15): 0.50, (500e6, 15): 0.605, (1e9, 15): 0.75}
+SLOPE = 7.0
+
+
+def _next_vct(points, target):
+    """The next VCT: the secant on log f through the last two points, or, from three points on, the root
+    of the parabola in VCT through the three points nearest the target (log f bends over VCT); nan
+    where neither gives one."""
+    goal = math.log(target)
+    if len(points) >= 3:
+        (v0, y0), (v1, y1), (v2, y2) = sorted(((v, math.log(f)) for v, f, _ in points), key=lambda p: abs(p[1] - goal))[:3]
+        if len({v0, v1, v2}) == 3:
+            d01, d12 = (y1 - y0) / (v1 - v0), (y2 - y1) / (v2 - v1)
+            c = (d12 - d01) / (v2 - v0)
+            b = d01 - c * (v0 + v1)
+            a = y0 - b * v0 - c * v0 * v0
+            if c == 0:
+                roots = [(goal - a) / b] if b else []
+            else:
+                disc = b * b - 4 * c * (a - goal)
+                roots = [(-b + sign * math.sqrt(disc)) / (2 * c) for sign in (1, -1)] if disc >= 0 else []
+            near = [root for root in roots if min(v0, v1, v2) - 0.1 <= root <= max(v0, v1, v2) + 0.1]
+            if near:
+                return min(near, key=lambda root: abs(root - v0))
+    (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
+    if f1 == f0:
+        return math.nan
+    return v1 + (goal - math.log(f1)) * (v1 - v0) / (math.log(f1) - math.log(f0))
+
+
+def search(corner, deck, target, tag, periods=10, band=15, **params):
     """VCT for the target frequency of OUT, by the secant method on log f, in at most four runs.
 
-    Starts at VCT = VDD (the top of the range) and at 60 % of VDD. Returns (vct, frequency, data of
-    the last run). Fails where the target lies above the top of the range or the search ends more
-    than SEARCH_TOLERANCE from the target."""
+    Returns (vct, frequency, data of the last run). Fails where the target lies above the top of the
+    range (VCT = VDD) or below its bottom (0.3 V), or where four runs end more than SEARCH_TOLERANCE
+    from the target."""
+    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
     points = []
-    vct = corner.vdd
+    vct = min(corner.vdd, max(VCT_LOW, SEEDS.get((target, band), 0.6 * corner.vdd)))
     for step in range(4):
-        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, **params)
+        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, target, **bits, **params)
         frequency = window_frequency(corner, data, "out", SETTLE, periods)
         points.append((vct, frequency, data))
         print(f"search {tag}: run {step + 1}, vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz", file=sys.stderr)
         if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
             return vct, frequency, data
+        if vct >= corner.vdd and frequency < target:
+            raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
+        if vct <= VCT_LOW and frequency > target:
+            raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = 0.3 V, above the target {target / 1e6:.1f} MHz")
+        below = [point[0] for point in points if point[1] < target]
+        above = [point[0] for point in points if point[1] > target]
+        low, high = max(below, default=VCT_LOW), min(above, default=corner.vdd)
         if step == 0:
-            if frequency < target:
-                raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
-            vct = 0.6 * corner.vdd
-            continue
-        (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-        if f1 == f0:
-            raise BenchError(f"{tag}: two VCT values gave the same frequency; the secant can't go on")
-        vct = v1 + (math.log(target) - math.log(f1)) * (v1 - v0) / (math.log(f1) - math.log(f0))
+            vct = vct + max(-0.15, min(0.15, math.log(target / frequency) / SLOPE))
+        else:
+            vct = _next_vct(points, target)
+            if not low < vct < high:
+                vct = (low + high) / 2
         vct = min(corner.vdd, max(VCT_LOW, vct))
     best = min(points, key=lambda point: abs(math.log(point[1] / target)))
     raise BenchError(f"{tag}: four runs came no nearer than {best[1] / 1e6:.1f} MHz (VCT = {best[0]:.4f} V) to {target / 1e6:.1f} MHz")
@@ -205,7 +247,7 @@ def bench_duty(corner):
     duties = []
     for share in (0.0, 0.25, 0.5, 0.75, 1.0):
         tag = f"vdt{int(share * 100):03d}"
-        data = middle if share == 0.5 else run_at(corner, "duty", tag, vct, 10, vdtv=share * corner.vdd)
+        data = middle if share == 0.5 else run_at(corner, "duty", tag, vct, 10, frequency, vdtv=share * corner.vdd)
         duties.append((tag, _duty_point(corner, data, tag)))
         show(f"duty_{tag}_pct", duties[-1][1])
     show("low_pct", measure.lowest(duties)[1])
@@ -256,12 +298,12 @@ def bench_power(corner):
 
 def bench_prescale(corner):
     """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
-    base = run_at(corner, "prescale", "band0", corner.vdd, 4, b3=0, b2=0, b1=0, b0=0)
+    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, b3=0, b2=0, b1=0, b0=0)
     f0 = window_frequency(corner, base, "out", SETTLE, 4)
     band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
     bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
-    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, **bits)
-    data = counted(corner, "prescale", "divide", "div8", 4, SETTLE, SETTLE + 200e-9, vctv=vct, **bits)
+    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band)
+    data = counted(corner, "prescale", "divide", "div8", 4, SETTLE, SETTLE + 1.3 * 5 * 8 / frequency, vctv=vct, **bits)
     level = corner.vdd / 2
     divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
     outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]

@@ -12,32 +12,14 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 
 
-def clock(period, duty_share, cycles, edge=20e-12, step=5e-12, delay=0.0, low=0.0, high=VDD):
-    """A trapezoid clock: rises at delay + k*period, falls duty_share of a period later."""
-    time, value = [], []
-    total = delay + cycles * period
-    steps = int(round(total / step))
-    for index in range(steps + 1):
-        moment = index * step
-        phase = (moment - delay) % period if moment >= delay else period  # low before the delay
-        high_time = duty_share * period
-        if moment < delay:
-            level = 0.0
-        elif phase < edge:
-            level = phase / edge
-        elif phase < high_time:
-            level = 1.0
-        elif phase < high_time + edge:
-            level = 1.0 - (phase - high_time) / edge
-        else:
-            level = 0.0
-        time.append(moment)
-        value.append(low + (high - low) * level)
-    return time, value
+def clock(period, duty_share, cycles, low=0.0, high=VDD):
+    """A trapezoid clock of `cycles` equal periods, rising first at t = 0."""
+    return waveform_from_periods([period] * cycles, duty_share, low=low, high=high)
 
 
-def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12):
-    """A clock whose successive periods are the given spans, starting with a rise at t = 0 + edge/2."""
+def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12, low=0.0, high=VDD):
+    """A trapezoid clock whose successive periods are the given spans; each period starts with a
+    rise of `edge` from t = 0 on, and falls duty_share of its period after it starts."""
     rises = [0.0]
     for span in spans:
         rises.append(rises[-1] + span)
@@ -60,7 +42,7 @@ def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12):
         else:
             level = 0.0
         time.append(moment)
-        value.append(VDD * level)
+        value.append(low + (high - low) * level)
         moment += step
     return time, value
 

@@ -1,0 +1,46 @@
+"""Tests of the VCT search step in capravo/bench.py on curves with known answers."""
+
+import math
+
+import pytest
+
+from capravo.bench import _next_vct
+
+
+def point(vct, frequency):
+    return (vct, frequency, None)
+
+
+def test_secant_on_log_f_hits_an_exponential_exactly():
+    # ln f = ln(1e6) + 10 * vct: f = 500 MHz at vct = ln(500) / 10 = 0.6215.
+    curve = lambda vct: 1e6 * math.exp(10 * vct)
+    got = _next_vct([point(0.5, curve(0.5)), point(0.7, curve(0.7))], 500e6)
+    assert got == pytest.approx(math.log(500) / 10, abs=1e-9)
+
+
+def test_secant_works_in_either_order():
+    curve = lambda vct: 1e6 * math.exp(10 * vct)
+    one = _next_vct([point(0.5, curve(0.5)), point(0.7, curve(0.7))], 500e6)
+    two = _next_vct([point(0.7, curve(0.7)), point(0.5, curve(0.5))], 500e6)
+    assert one == pytest.approx(two, abs=1e-9)
+
+
+def test_parabola_through_three_points_finds_the_bent_curve_root():
+    # ln f = 3 + 8 v - 3 v^2 (in ln MHz), rising over 0.3..1.2 V and bending over.
+    curve = lambda vct: 1e6 * math.exp(3 + 8 * vct - 3 * vct * vct)
+    target = 1e6 * math.exp(3 + 8 * 0.8 - 3 * 0.64)
+    got = _next_vct([point(1.2, curve(1.2)), point(1.0, curve(1.0)), point(0.5, curve(0.5))], target)
+    assert got == pytest.approx(0.8, abs=1e-9)
+
+
+def test_the_secant_alone_misses_the_bent_curve():
+    # The same curve: two points give a straight line in ln f, which lands away from 0.8 V;
+    # this is why the third run uses the parabola.
+    curve = lambda vct: 1e6 * math.exp(3 + 8 * vct - 3 * vct * vct)
+    target = 1e6 * math.exp(3 + 8 * 0.8 - 3 * 0.64)
+    got = _next_vct([point(1.2, curve(1.2)), point(1.0, curve(1.0))], target)
+    assert abs(got - 0.8) > 0.05
+
+
+def test_equal_frequencies_give_no_step():
+    assert math.isnan(_next_vct([point(0.5, 1e8), point(0.6, 1e8)], 2e8))

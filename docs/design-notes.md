@@ -6,7 +6,52 @@ plan that are missed, with their figures. Figures name the run that made them; a
 
 ## Failures met, cause and fix
 
-(The first-cut notes of each block follow below, block by block.)
+Block figures below come from scratch decks run while designing (schematic, each block with its real
+neighbours as loads), unless they name a signoff bench.
+
+### bias and core
+
+- **fmax too low at ss, 1.08 V.** The first ring (inverters 2u/1u, starvers at K = 5 times the summed
+  band current) gave 0.89 GHz at ss_cold. Cause: at ss the starvers sit in triode, and the inverter
+  stack plus the transmission gate's lag limit each stage; the fixed loads (hold switches, tap inverters,
+  wires) cost about a fifth (stripping them, as a diagnostic only, raised ss_cold from 0.935 to
+  1.18 GHz). Fix: inverters 6u/3u, TGs 4u/2u, starvers at K = 16; ss_cold rose to 1.19 GHz. The
+  ff_cold/ss_cold spread stays near 2.35, and the 3.0 GHz ceiling at ff_cold forbids more current.
+  Missed: the plan's 1.32 GHz schematic budget at ss_hot (1.22) and ss_cold (1.19); see "Targets missed".
+- **VCTB slow at wake.** A V-to-I of W/L 1/8 (9 uA) took 20 ns to slew the MIM capacitor. Fix: W/L 1/4
+  (17 uA) into a 1u/1u PMOS diode.
+- **VCTB is not a full complement at VCT = 0.3 V.** VCTB sits at 0.52 to 0.86 V across corners there, so
+  the TG PMOS is only weakly off. Left as it is: the ratio is far above 12 wherever it was measured.
+- **Start-up tail after an IBIAS-gated sleep.** Since the IBIAS path opens in sleep, the pin rises to the
+  reference's supply; at wake it falls to about 0.36 V, and the band current runs about 12 % high 8 ns
+  after wake (settling over about 20 ns; the cause is taken to be the bench reference's own gate node, about
+  1 pF, disturbed by the pin's swing, which was not probed). Effect: the period undershoots by up to 1.7 %.
+  Missed: the band current within 0.5 % by 10 ns (about 36 ns at ss_cold) and start-up within 20 ns at
+  ff_cold (21.1 ns); the locked 30 ns holds.
+- **fmin at VCT = 0.3 V out of reach of a CI run at ss_cold.** Both TG devices are below threshold; the
+  ss_cold run did not finish three periods in 25 minutes, and once stopped with "Timestep too small".
+  Fix (R8): a floor device beside each TG that tracks the starving current bounds fmin (see below).
+
+### outbuf
+
+- **Duty error of -2.5 points at 1 GHz, tt**, with the NAND's DCK devices at 0.5u/1.0u. Cause: NB falls
+  through two series NMOS, so OUT rose late. Fix: the same 1.5 um of gate split N 0.62u / P 0.88u
+  (0.7u/0.8u overshot to +1.6 points); the error is 0.34 points or less at every corner.
+
+### prescaler
+
+- **No division at 3.2 GHz at ss with 85 ps PCK edges.** Cause: the input NAND's trip point sat high, so
+  slow edges cut CK1's high phase to 34 % of the period and Q1 could not finish rising (a first stage 1.5
+  times larger alone did not help). Fix: the NAND at N 1.4u / P 1.6u; it divides at 3.5 GHz with 87 ps
+  edges.
+- **The operating point does not converge with EN high at t = 0** (ss_cold): the dynamic nodes float
+  with no reset. Fix in the benches: every run starts with EN low and raises it (surround.inc).
+- **Dynamic nodes leak at ff_hot below about 10 MHz on PCK**: at 1 and 3 MHz DIV8 toggles with no PCK
+  edge. The specified range starts at 100 MHz, ten times higher, so nothing is changed; a keeper on Q2 and
+  Q3, or static flip-flops for stages 2 and 3, would extend the range.
+- **EN rising while PCK is high** turns the EN edge into the first CK1 rise; DIV8 then rises on the third
+  PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
+  at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
 
 ## Estimate: leakage of the self-test logic in power-down (R10)
 

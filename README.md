@@ -1,0 +1,119 @@
+# Capravo
+
+Capravo is a wide-range three-stage ring VCO hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V nominal,
+1.08 to 1.32 V, -40 to 85 C). Each of the three current-starved inverters of the ring is followed by a
+transmission gate used as a voltage-controlled resistor (NMOS gate on VCT, PMOS gate on its complement
+VCTB), a 4-bit binary-weighted current array starves the ring (band B[3:0]), a duty stage moves the output
+duty cycle with VDT, a buffer drives 50 fF on OUT, and a divide-by-8 TSPC prescaler gives DIV8. EN gates
+everything: in sleep the macro draws leakage only, from VDD and from the IBIAS pin. A built-in frequency
+self-test in logic (a counter of DIV8 over 1024 cycles of a 100 MHz reference) is part of the
+specification and is not built yet. Capravo clocks a multi-rate link chip whose lanes change rate and
+sleep between bursts.
+
+This is the first cut: every analog block exists as transistors (schematic with estimated wire loads),
+wired into the macro, with a bench for every transistor row of the specification. The core is not drawn
+yet, and the model, the test logic and the datasheet come later; `signoff/pending` lists each of them.
+
+```
+ IBIAS(20u in) EN VCT                 B[3:0]         VDT
+      |         |  |                    |             |
+  +---v---------v--v---+  VBN     +-----v-------------v-----------------------------+
+  | bias                |-------->| core                                            |
+  |  IBIAS diode, gated |  VCTB   |  band array (units switched by B_i.EN) -> PMOS  |
+  |  by EN; VCT -> VCTB |-------->|  sum diode -> top starvers; mirror leg -> NMOS   |
+  |  (V-to-I, MIM cap)  |         |  diode -> bottom starvers                       |
+  +---------------------+   EN -->|  3 x [starved INV -> TG(VCT, VCTB)], held in     |
+                                  |  sleep; duty stage (VDT) -> DCK -----------------+--> outbuf --> OUT (50 fF)
+                                  |  PCK chain from a starved-inverter output -PCK---+--> prescaler (TSPC /8) --> DIV8
+                                  +-------------------------------------------------+
+```
+
+## Results
+
+RESULTS-TABLE
+
+## Sign-off
+
+`signoff` is a tool that the project needs: it is installed on the machine, and the project writes no
+part of the checks that it makes. `make test` runs it whole on each configuration in `signoff/`; its last
+line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which CI prints before the run; SIGNOFF FAIL fails CI.
+
+Set-up and check, from a clone with `../shared` beside it or not:
+
+```
+python3 -m pip install pytest==9.2.0     # the one package that the project's tests import
+make test                                # unit tests, the pending list, then signoff run on every configuration
+```
+
+`bash .ci/run` does both (and installs `make` and `patch` from Debian where they are missing); it needs
+the machine's own `signoff`, `ngspice` and the kit under `$PDK_ROOT`. `make sim` runs the main job alone:
+the whole macro at the typical corner, printing f(OUT), f(DIV8) and the supply current.
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| EN | in | high runs the macro; low: no static current from VDD or through IBIAS, ring held, OUT and DIV8 at 0 |
+| IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low |
+| VCT | in | tuning, 0 to VDD; f rises with VCT; 0.3 V to VDD is the specified range |
+| VDT | in | duty, 0 to VDD; mid-scale (VDD/2) is about 50 % |
+| B3, B2, B1, B0 | in | band, binary-weighted, static; 1111 is the top band |
+| OUT | out | clock into 50 fF |
+| DIV8 | out | OUT / 8 from the TSPC prescaler (the self-test counter's clock) |
+
+The self-test pins (REF, RST_N, TEST, SHIFT, LIM_LO[11:0], LIM_HI[11:0], DONE, PASS, SDO) join the top
+with the logic.
+
+## Cells
+
+All hand-written SPICE in `spice/`, one block a file, the reason for each size beside its device; every
+net between devices carries the kit's `cparasitic` as an estimated wire load until the core is drawn.
+
+| Cell | File | Function |
+|---|---|---|
+| capravo | spice/capravo.sp | the top: wires the blocks, carries the macro's pins and the wire loads between blocks |
+| bias | spice/bias.sp | IBIAS diode (switched by EN) giving VBN; VCTB, the complement of VCT, from an NMOS V-to-I with a floor current into a PMOS diode, with a MIM capacitor; EN low pulls VCTB to VDD |
+| core | spice/core.sp, spice/duty.sp | band array (base unit plus 1, 2, 4, 8 equal units with dummies), summing PMOS diode and mirror leg biasing the top and bottom starvers; three starved inverters each followed by a transmission gate; sleep holds; PCK chain; the duty stage (`duty`, in duty.sp) |
+| outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
+| prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple and an output inverter; EN low resets every stage |
+
+## Benches
+
+Plain ngspice decks in `benches/` (each includes `surround.inc`: every input through 1 kOhm, EN with
+100 ps edges, IBIAS from a PMOS mirror on its own supply, 50 fF on OUT, DIV8 into a kit gate input).
+`capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted periods, never by a
+fixed time where the frequency is unknown, and searches VCT for a frequency by the secant method on
+log f in at most four runs. `capravo/measure.py` measures period, duty and settling from the runs'
+`wrdata` files; `tests/test_measure.py` tests it on synthetic waveforms.
+
+| Bench | What it runs | Prints |
+|---|---|---|
+| macro | whole macro from EN rising, top band, VCT = VDD, 50 fF on OUT; settling plus three DIV8 periods | div_ratio, f_out_ghz, f_div8_mhz, idd_ma |
+| tune | top band at VCT = VDD, and at VCT = 0.3 V until three periods have passed (counted) | fmax_ghz, fmin_mhz, ratio, vctb_ripple_hi_mv, vctb_ripple_lo_mv |
+| duty | VCT searched for 500 MHz, then VDT at 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any point sticks | low_pct, high_pct, each point's duty |
+| startup | from a settled sleep, EN rises, VCT = VDD; period settling from crossing times | settle_ns |
+| powerdown | ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111; current averaged 2.0 to 2.5 us after | idd_ua (VDD plus IBIAS pin), idd_vdd_ua, iibias_ua |
+| power | VCT searched for 1 GHz; VDD and IBIAS pin power over 16 whole periods | p_mw |
+| prescale | band and VCT searched for 100 MHz; the prescaler clocked by the core's own PCK | ratio_100m, band, pck_rise_ps |
+| bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | f_b*_mhz, step_low, step_high, ring_duty_pct |
+| dutyshift | duty at VDT = VDD/2 at 200 MHz and 1 GHz (stretch row) | shift_pts |
+| dutymid | duty at VDT = VDD/2 at 500 MHz, 20 mismatch samples at tt (stretch row) | duty_pct |
+| bands16, vctcurve | sweeps outside CI: `make sweep-bands`, `make sweep-vct` | f at each band; f against VCT |
+
+## Why the sizes are what they are
+
+SIZING-PROSE
+
+## Planted faults
+
+`tests/faults/` holds patches, each a deliberate test bug applied by signoff to a copy of the project;
+each must turn a passing row into a failing one. `tg_pmos_gate_on_vct.patch` wires one transmission
+gate's PMOS gate to VCT instead of VCTB; the row tuning_ratio must fail.
+
+## Files
+
+`spice/` blocks, `benches/` decks, `capravo/` bench driver and measurements, `tests/` unit tests, their
+inputs (`tests/cases/`) and the planted faults, `signoff/` the configuration (the locked limits and
+corners are byte-equal copies), `docs/` design notes and the review table, `Makefile`, `.ci/run`.
