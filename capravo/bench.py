@@ -32,6 +32,7 @@ NGSPICE_ERROR = re.compile(
 SETTLE = 40e-9      # start-up allowance before a frequency or duty is measured: the band current
                     # settles within about 36 ns after wake (start-up row: period within 1 % by 30 ns)
 SEARCH_TOLERANCE = 0.03   # a search ends within 3 % of its target frequency
+SETTLED = 0.005     # a frequency counts once the two halves of its window agree to 0.5 %
 VCT_LOW = 0.3       # the bottom of the specified VCT range
 
 
@@ -121,11 +122,26 @@ def _after(data, node, after):
     return [t for t, _ in pairs], [v for _, v in pairs]
 
 
-def run_at(corner, deck, tag, vct, periods=10, expected=1e9, **params):
-    """A run at one VCT, long enough for `periods` periods of OUT after the start-up allowance;
-    its first stop time is sized for the expected frequency, and counted() lengthens it if need be."""
-    tstop = SETTLE + max(30e-9, 1.3 * (periods + 3) / expected)
-    return counted(corner, deck, tag, "out", periods + 1, SETTLE, tstop, vctv=vct, **params)
+def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **params):
+    """A run at one VCT that ends with `periods` settled periods of OUT after `after`.
+
+    The first stop time is sized for the expected frequency, and counted() lengthens it until the
+    periods are there. The periods count as settled when the mean of the first half of them lies within
+    SETTLED of the mean of the second half (VCTB, for one, slews for up to 0.2 us at low VCT); until
+    then the run is made twice as long after `after`, four times at most."""
+    tstop = after + max(30e-9, 1.3 * (periods + 3) / expected)
+    for _ in range(5):
+        data = counted(corner, deck, tag, "out", periods + 1, after, tstop, vctv=vct, **params)
+        rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-1 - periods:]
+        half = periods // 2
+        first = (rises[half] - rises[0]) / half
+        second = (rises[-1] - rises[-1 - half]) / half
+        if abs(second / first - 1) <= SETTLED:
+            return data
+        print(f"{tag}: the period still moves by {100 * (second / first - 1):+.2f} % across the window; running longer",
+              file=sys.stderr)
+        tstop = after + 2 * (max(tstop, data["time"][-1]) - after)
+    raise BenchError(f"{tag}: the period of OUT did not settle to {100 * SETTLED:g} % within five runs")
 
 
 # Where each search starts: the VCT that gave the target at tt on the schematic, keyed by target and
@@ -218,16 +234,18 @@ def bench_macro(corner):
 
 
 def bench_tune(corner):
-    """fmax at VCT = VDD; fmin at VCT = 0.3 V from three periods, counted; their ratio; VCTB ripple."""
+    """fmax at VCT = VDD; fmin at VCT = 0.3 V from the last four periods of a run that goes on, counted,
+    until they have settled (VCTB slews for about 0.2 us there); their ratio; the VCTB ripple over each
+    settled window."""
     top = run_at(corner, "tune", "fmax", corner.vdd, 10)
     fmax = window_frequency(corner, top, "out", SETTLE, 10)
-    low = counted(corner, "tune", "fmin", "out", 4, 0, 200e-9, runs=8, vctv=VCT_LOW)
-    rises = [moment for moment in measure.crossings(low["time"], low["out"], corner.vdd / 2, "rise") if moment > 0][:4]
-    fmin = 2 / (rises[3] - rises[1])   # periods two and three; the first follows the launch from sleep
+    low = run_at(corner, "tune", "fmin", VCT_LOW, 4, 20e6, after=0.0)
+    rises = measure.crossings(low["time"], low["out"], corner.vdd / 2, "rise")[-5:]
+    fmin = 4 / (rises[4] - rises[0])   # the last four periods, settled (run_at)
     show("fmax_ghz", fmax / 1e9)
     show("fmin_mhz", fmin / 1e6)
     show("ratio", fmax / fmin)
-    for tag, data, start in (("hi", top, SETTLE), ("lo", low, rises[1])):
+    for tag, data, start in (("hi", top, SETTLE), ("lo", low, rises[0])):
         _, vctb = _after(data, "xdut.vctb", start)
         show(f"vctb_ripple_{tag}_mv", (max(vctb) - min(vctb)) * 1e3)
 
@@ -367,9 +385,9 @@ def bench_vctcurve(corner):
     steps = int(round((corner.vdd - VCT_LOW) / 0.1))
     for step in range(steps + 1):
         vct = min(corner.vdd, VCT_LOW + 0.1 * step)
-        data = counted(corner, "tune", f"vct{int(vct * 1000):04d}", "out", 5, 0, 200e-9, runs=8, vctv=vct)
-        rises = [moment for moment in measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")][-3:]
-        show(f"f_vct{int(round(vct * 1000)):04d}_mhz", 2 / (rises[2] - rises[0]) / 1e6)
+        data = run_at(corner, "tune", f"vct{int(vct * 1000):04d}", vct, 4, 20e6, after=0.0)
+        rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-5:]
+        show(f"f_vct{int(round(vct * 1000)):04d}_mhz", 4 / (rises[4] - rises[0]) / 1e6)
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}

@@ -30,7 +30,44 @@ neighbours as loads), unless they name a signoff bench.
   ff_cold (21.1 ns); the locked 30 ns holds.
 - **fmin at VCT = 0.3 V out of reach of a CI run at ss_cold.** Both TG devices are below threshold; the
   ss_cold run did not finish three periods in 25 minutes, and once stopped with "Timestep too small".
-  Fix (R8): a floor device beside each TG that tracks the starving current bounds fmin (see below).
+  Fix (R8): a floor pair beside each TG, from Ai to Ti: an NMOS 0.15u/0.26u whose gate is the bottom
+  starver line VN and a PMOS 0.15u/0.26u whose gate is the top starver line VP, small copies of the
+  starvers at their own L, so the floor current follows the starving current at every corner and band.
+  The 0.3 V run now takes about a minute at each corner (tune bench, settled fmin 37 MHz at ss_cold,
+  149 MHz at ff_hot, ratio 18 at ff_hot, the binding corner).
+- **A floor pair of 0.5u/1u made ss_cold bind, with a ratio of 12.1.** Cause: at ss the starvers sit in
+  triode while the floor copies stay saturated, so the floor is relatively stronger there. Fix: smaller
+  widths.
+- **A floor pair of 0.25u/0.5u cost 3.6 to 4.5 % of fmax.** Cause: its junctions and gates load the A and
+  T nodes. Fix: minimum widths, the TG at 2.2u/4.4u (the fmax optimum with the floor in place, within
+  0.2 % at tt and ff_cold) and the sleep holds cut to 0.15u (in sleep they only beat leakage); the worst
+  fmax loss against the core without a floor is 1.26 % (ff_cold). Floor devices at L = 0.13u were much
+  weaker and tracked the starvers worse, so L stays at the starvers' 0.26u.
+- **The tune bench took fmin while VCTB was still slewing.** The first bench counted periods two and
+  three after EN rose; at VCT = 0.3 V the V-to-I leg discharges the 0.18 pF on VCTB with about 0.4 uA, for
+  about 0.2 us, so fmin read 1.6 to 2.1 times low and the ratio as high (32 at ff_hot against 18 settled).
+  Fix (bench driver): every frequency is taken from a window whose two halves agree to 0.5 %, and the run
+  is lengthened until they do; the VCTB "ripple" at 0.3 V, which was this slew, is now taken over the
+  settled window.
+
+### duty stage
+
+- **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
+  500 MHz) moving the trip point moved the duty by only about 6 points either way: 36 to 58 % at OUT, which
+  misses 35/65. Cause: the duty stage turns a trip-point shift into a time shift along the input edge, so
+  a fast edge gives a small shift (R6 assumed the slower TG node). A MIM capacitor on the stage's internal
+  node widened the range at tt but stuck at the VDT ends at ss and cost 40 to 70 uA. Fix: the stage's
+  input moves to the TG node T1, with dummies of its input inverter on T0 and T2 (equal ring loads); there
+  the same stage reaches 22.8 to 29.5 % and 70.8 to 79.9 % at the five corners, toggling at every VDT
+  (scratch runs on the core with the tap moved).
+- **A passive feedback loop from DCK back into VDT' was tried twice and dropped**: with one restoring
+  inverter DCK was not rail to rail at ss and did not settle within 60 ns; with a large capacitor on the
+  internal node and three restoring inverters it became a slow relaxation oscillator (the capacitor made a
+  second slow pole).
+- **The divider's low end too low.** With VDT' reaching down to 0.11 VDD the output stuck at VDT = 0 at
+  three corners. Fix: VDT' = 0.62 VDT + 0.17 VDD (kit rhigh resistors), spanning 0.17 to 0.79 VDD.
+- **A stand-in ring that never oscillated** (scratch only): an internal node `a` and a port `A` are one
+  node to ngspice, which ignores case. Renamed.
 
 ### outbuf
 
