@@ -5,8 +5,12 @@ the project's root, with SIGNOFF_DIR (this run's folder), SIGNOFF_HEADER (the ki
 corner's .params), SIGNOFF_NETLIST (the listed blocks as transistors), SIGNOFF_VDD and SIGNOFF_CORNER set.
 Each simulation is the deck benches/NAME.sp, included after the header and the netlist, with the
 driver's .param lines after it (the last .param wins). Figures are printed as `name = number` in the
-unit of their row. Any ngspice error, a measure that finds nothing, or a search that does not converge
-ends the bench with a non-zero exit and no figure.
+unit of their row. Two kinds of failure are told apart. Where the bench can't run (an ngspice error, a
+missing or garbled waveform, a search that does not converge in four runs) it exits non-zero with no
+figure. Where the circuit does not do what is measured (the ring does not oscillate, an output does not
+toggle rail to rail, a period never settles, a frequency out of reach) it prints each of its figures
+that it could not measure as `name = nan`, says why on stderr and exits 0, so that the row fails as not
+met rather than as a broken bench.
 
 Runs whose frequency is not known beforehand stop on a count of periods, not on a fixed time: a run is
 repeated with a longer stop time, estimated from the periods that the shorter run saw, until it holds the
@@ -33,11 +37,17 @@ SETTLE = 40e-9      # start-up allowance before a frequency or duty is measured:
                     # settles within about 36 ns after wake (start-up row: period within 1 % by 30 ns)
 SEARCH_TOLERANCE = 0.03   # a search ends within 3 % of its target frequency
 SETTLED = 0.005     # a frequency counts once the two halves of its window agree to 0.5 %
+NO_OSCILLATION = 2e-6   # a node with under two rising edges in a run this long does not oscillate
+                        # (the floor pair keeps fmin above 20 MHz at every corner)
 VCT_LOW = 0.3       # the bottom of the specified VCT range
 
 
 class BenchError(Exception):
-    """The bench can't give its figure."""
+    """The bench can't give its figure: the bench itself could not run."""
+
+
+class CircuitFailure(Exception):
+    """The circuit does not do what the bench measures, so the figure has no value."""
 
 
 class Corner:
@@ -81,11 +91,13 @@ def simulate(corner, deck, tag, tstop, **params):
     return {re.sub(r"^(.*)#branch$", r"i(\1)", name.lower()): values for name, values in data.items()}
 
 
-def counted(corner, deck, tag, node, edges, after, tstop, runs=6, **params):
+def counted(corner, deck, tag, node, edges, after, tstop, runs=6, dead_after=None, **params):
     """Run until `node` has made `edges` rising crossings of VDD/2 after the time `after`; at most `runs` runs.
 
     Each longer run is sized from the periods that the one before saw (or eight times as long where it
-    saw fewer than two edges)."""
+    saw fewer than two edges). A run that reaches `dead_after` (default NO_OSCILLATION) with fewer than
+    two rising edges after `after` shows a node that does not oscillate: a circuit failure."""
+    dead_after = NO_OSCILLATION if dead_after is None else dead_after
     level = corner.vdd / 2
     for _ in range(runs):
         data = simulate(corner, deck, tag, tstop, **params)
@@ -93,6 +105,8 @@ def counted(corner, deck, tag, node, edges, after, tstop, runs=6, **params):
         late = [moment for moment in rises if moment > after]
         if len(late) >= edges:
             return data
+        if len(late) < 2 and tstop >= dead_after:
+            raise CircuitFailure(f"{tag}: {node} does not oscillate: {len(late)} rising edges between {after:.3g} s and {tstop:.3g} s")
         if len(rises) >= 2:
             period = (rises[-1] - rises[0]) / (len(rises) - 1)
             tstop = max(tstop * 1.5, after + (edges + 2) * period * 1.3, rises[-1] + (edges - len(late) + 2) * period * 1.3)
@@ -101,17 +115,25 @@ def counted(corner, deck, tag, node, edges, after, tstop, runs=6, **params):
     raise BenchError(f"{tag}: {node} made fewer than {edges} rising edges after {after:.3g} s in {runs} runs (stopped)")
 
 
+def toggles(corner, value, what):
+    """A node that does not swing from below 10 % to above 90 % of VDD is a circuit failure."""
+    try:
+        measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, what)
+    except MeasureError as error:
+        raise CircuitFailure(str(error)) from None
+
+
 def window_frequency(corner, data, node, after, count):
     """Mean frequency of node over its last `count` periods, all after `after`."""
     time, value = _after(data, node, after)
-    measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, node)
+    toggles(corner, value, node)
     return measure.frequency(time, value, corner.vdd / 2, count)
 
 
 def window_duty(corner, data, node, after, count):
     """Mean duty of node in percent over its last `count` cycles after `after`; a stuck or partial swing fails."""
     time, value = _after(data, node, after)
-    measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, node)
+    toggles(corner, value, node)
     return measure.duty(time, value, corner.vdd / 2, count)
 
 
@@ -128,10 +150,12 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
     The first stop time is sized for the expected frequency, and counted() lengthens it until the
     periods are there. The periods count as settled when the mean of the first half of them lies within
     SETTLED of the mean of the second half (VCTB, for one, slews for up to 0.2 us at low VCT); until
-    then the run is made twice as long after `after`, four times at most."""
+    then the run is made twice as long after `after`, four times at most. OUT with under two edges in
+    twenty expected periods (and at least 300 ns) after `after` does not oscillate."""
     tstop = after + max(30e-9, 1.3 * (periods + 3) / expected)
     for _ in range(5):
-        data = counted(corner, deck, tag, "out", periods + 1, after, tstop, vctv=vct, **params)
+        data = counted(corner, deck, tag, "out", periods + 1, after, tstop, vctv=vct,
+                       dead_after=after + max(300e-9, 20 / expected), **params)
         rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-1 - periods:]
         half = periods // 2
         first = (rises[half] - rises[0]) / half
@@ -141,7 +165,7 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
         print(f"{tag}: the period still moves by {100 * (second / first - 1):+.2f} % across the window; running longer",
               file=sys.stderr)
         tstop = after + 2 * (max(tstop, data["time"][-1]) - after)
-    raise BenchError(f"{tag}: the period of OUT did not settle to {100 * SETTLED:g} % within five runs")
+    raise CircuitFailure(f"{tag}: the period of OUT did not settle to {100 * SETTLED:g} % within five runs")
 
 
 # Where each search starts: the VCT that gave the target at tt on the schematic, keyed by target and
@@ -195,9 +219,9 @@ def search(corner, deck, target, tag, periods=10, band=15, **params):
         if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
             return vct, frequency, data
         if vct >= corner.vdd and frequency < target:
-            raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
+            raise CircuitFailure(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
         if vct <= VCT_LOW and frequency > target:
-            raise BenchError(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = 0.3 V, above the target {target / 1e6:.1f} MHz")
+            raise CircuitFailure(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = 0.3 V, above the target {target / 1e6:.1f} MHz")
         below = [point[0] for point in points if point[1] < target]
         above = [point[0] for point in points if point[1] > target]
         low, high = max(below, default=VCT_LOW), min(above, default=corner.vdd)
@@ -212,8 +236,12 @@ def search(corner, deck, target, tag, periods=10, band=15, **params):
     raise BenchError(f"{tag}: four runs came no nearer than {best[1] / 1e6:.1f} MHz (VCT = {best[0]:.4f} V) to {target / 1e6:.1f} MHz")
 
 
+SHOWN = []
+
+
 def show(name, value):
-    print(f"{name} = {value:.6g}")
+    SHOWN.append(name)
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 # The benches. Each prints the figures that the locked rows name.
@@ -225,7 +253,7 @@ def bench_macro(corner):
     divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
     outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
     _, div8 = _after(data, "div8", SETTLE)
-    measure.check_swing(div8, 0.1 * corner.vdd, 0.9 * corner.vdd, "div8")
+    toggles(corner, div8, "div8")
     span = divs[3] - divs[0]
     show("div_ratio", len(outs) / 3)
     show("f_out_ghz", window_frequency(corner, data, "out", divs[0], len(outs) - 1) / 1e9)
@@ -254,7 +282,7 @@ def _duty_point(corner, data, tag):
     try:
         return window_duty(corner, data, "out", SETTLE, 8)
     except MeasureError as error:
-        raise BenchError(f"{tag}: {error}: the output sticks, so the sweep gives no value") from None
+        raise CircuitFailure(f"{tag}: {error}: the output sticks, so the sweep gives no value") from None
 
 
 def bench_duty(corner):
@@ -286,7 +314,7 @@ def bench_startup(corner):
             print(f"startup: {error}; running longer", file=sys.stderr)
             tstop = en_on + 2 * (tstop - en_on)
     else:
-        raise BenchError("startup: OUT did not settle within three runs")
+        raise CircuitFailure("startup: OUT did not settle within three runs")
     show("settle_ns", settle * 1e9)
 
 
@@ -294,7 +322,7 @@ def bench_powerdown(corner):
     """Ring running, EN falls mid-cycle; VDD plus IBIAS pin current averaged from 2.0 to 2.5 us after the fall."""
     en_off = 20.37e-9
     data = simulate(corner, "powerdown", "sleep", en_off + 2.5e-6, en_off=en_off)
-    measure.check_swing([v for t, v in zip(data["time"], data["out"]) if SETTLE / 2 < t < en_off], 0.1 * corner.vdd, 0.9 * corner.vdd, "out before sleep")
+    toggles(corner, [v for t, v in zip(data["time"], data["out"]) if SETTLE / 2 < t < en_off], "out before sleep")
     vdd = abs(measure.average(data["time"], data["i(vdd)"], en_off + 2.0e-6, en_off + 2.5e-6))
     pin = abs(measure.average(data["time"], data["i(vibm)"], en_off + 2.0e-6, en_off + 2.5e-6))
     show("idd_ua", (vdd + pin) * 1e6)
@@ -326,7 +354,7 @@ def bench_prescale(corner):
     divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
     outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
     time, pck = _after(data, "xdut.pck", divs[0])
-    measure.check_swing(pck, 0.1 * corner.vdd, 0.9 * corner.vdd, "pck")
+    toggles(corner, pck, "pck")
     show("band", band)
     show("f_mhz", frequency / 1e6)
     show("ratio_100m", len(outs) / 3)
@@ -393,12 +421,25 @@ def bench_vctcurve(corner):
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
+# The figures that each bench's rows read, printed as nan where the circuit fails.
+FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "duty": ["low_pct", "high_pct"],
+           "startup": ["settle_ns"], "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
+           "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": []}
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m capravo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[1]](Corner())
+    except CircuitFailure as failure:
+        print(f"{argv[1]}: the circuit fails: {failure}", file=sys.stderr)
+        for name in FIGURES[argv[1]]:
+            if name not in SHOWN:
+                print(f"{name} = nan")
+        return 0
     except (BenchError, MeasureError) as error:
         print(f"{argv[1]}: no figure: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,10 @@
 * Ring: starved inverter -> TG (NMOS gate VCT, PMOS gate VCTB) -> next stage, three stages. Beside each
 * TG a floor pair (NMOS gate VN, PMOS gate VP) carries a fixed fraction of the starving current, so
 * fmin at VCT = 0.3 V is bounded at every corner while the TG stays the tuning element (R8).
-* Stage outputs A0 A1 A2 (starved-inverter outputs, full swing) carry one Wn 0.5u / Wp 1u inverter
+* Each starver's drain (the stage's virtual rail) carries a MIM reservoir, without which the ring
+* stalled at VDD/2 at band 0000 at the fast corners.
+* Stage outputs A0 A1 A2 (starved-inverter outputs; rail to rail at the top band and low VCT, about
+* 0.8 to 0.9 V peak to peak at bands 0000 and 0001 with VCT = VDD) carry one Wn 0.5u / Wp 1u inverter
 * each: A0 the PCK chain, A1 and A2 dummies. TG nodes T0 T1 T2 drive the next stage and carry one
 * Wn 0.3u / Wp 0.6u inverter each: T1 the duty stage's input, T0 and T2 dummies.
 * Sleep (EN low): array switches, starvers (VP to VDD, VN to VSS) and the ring are off; the ring nodes
@@ -128,6 +131,26 @@ XMs2n sn2 VN VSS VSS sg13_lv_nmos w=32u l=0.26u ng=32
 XMt2n A2 VCT  T2 VSS sg13_lv_nmos w=2.2u l=0.13u ng=2
 XMt2p A2 VCTB T2 VDD sg13_lv_pmos w=4.4u l=0.13u ng=4
 
+* ---- virtual-rail capacitors: a kit MIM from each top starver's drain (sp) to VDD and from each bottom
+* starver's drain (sn) to VSS, 7u x 7u (about 75 fF). Why: at low starving current (band 0000, 40 uA a
+* starver) the inverter devices follow their input onto sp and sn (the rails moved by about 0.7 of the
+* input at 0.1 to 1 GHz), so the stage's gain near the ring's frequency is the charge shared between
+* the rail and the stage's load, and with a strong TG (VCT = VDD, no lag of its own) it fell to 0.6 to 0.8
+* where the stage's lag reaches 60 degrees: at ff, 1.32 V the ring decayed to VDD/2 (AC analysis of
+* the closed ring at its DC point, stage T0 -> T1, and transient runs). The MIM holds each rail, so the
+* inverter switches against charge that it does not have to pull from the starver; with it that gain
+* is 1.9 to 2.0 at ff_hot and ff_cold, band 0000 (1.3 at 30 fF, 1.6 at 50 fF, 2.2 at 100 fF); 75 fF for margin against
+* the drawn core's extra node load. Top band, VCT = VDD: fmax 1 % higher at ss_cold (scratch), 2.77 GHz at
+* ff_cold (tune bench), under the 3.0 GHz ceiling. Side effect: at band 0000 each starver now conducts
+* all cycle into its reservoir, so f follows I / (C V) (1.14 GHz at tt, bands bench) and the bands
+* above it step less (f(1111) / f(0111) = 1.12 at tt). MIM: linear, no DC path in sleep, drawn over the ring.
+XCmp0 sp0 VDD cap_cmim w=7u l=7u
+XCmp1 sp1 VDD cap_cmim w=7u l=7u
+XCmp2 sp2 VDD cap_cmim w=7u l=7u
+XCmn0 sn0 VSS cap_cmim w=7u l=7u
+XCmn1 sn1 VSS cap_cmim w=7u l=7u
+XCmn2 sn2 VSS cap_cmim w=7u l=7u
+
 * ---- fmin floor (R8): from Ai to Ti beside each TG, an NMOS whose gate is the bottom starver line VN
 * and a PMOS whose gate is the top starver line VP. Each is a small copy of its starver at the starver's
 * own L (0.26u), so its current is a fixed fraction of the starving current G_M at every corner and band:
@@ -168,7 +191,8 @@ XH1tp T1 EN  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XH2an A2 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XH2tn T2 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* ---- ring wire loads: each A node runs to the TG, its tap inverter and two holds; T to the next stage
+* ---- ring wire loads: each A node runs to the TG, the floor pair, its tap inverter and its hold; T to the
+* next stage, its tap inverter and its hold
 XCa0 A0 VSS cparasitic c=2f
 XCa1 A1 VSS cparasitic c=2f
 XCa2 A2 VSS cparasitic c=2f

@@ -44,3 +44,38 @@ def test_the_secant_alone_misses_the_bent_curve():
 
 def test_equal_frequencies_give_no_step():
     assert math.isnan(_next_vct([point(0.5, 1e8), point(0.6, 1e8)], 2e8))
+
+
+# How the driver reports a circuit that fails against a bench that can't run.
+
+from capravo import bench
+
+
+def _fake(monkeypatch, action):
+    monkeypatch.setitem(bench.BENCHES, "tune", action)
+    monkeypatch.setattr(bench, "Corner", lambda: None)
+    monkeypatch.setattr(bench, "SHOWN", [])
+
+
+def test_a_failing_circuit_prints_nan_for_the_figures_it_lacks(monkeypatch, capsys):
+    def action(corner):
+        bench.show("fmax_ghz", 1.5)
+        raise bench.CircuitFailure("out does not oscillate")
+    _fake(monkeypatch, action)
+    assert bench.main(["bench", "tune"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert "fmax_ghz = 1.5" in printed
+    assert "fmin_mhz = nan" in printed and "ratio = nan" in printed
+    assert "fmax_ghz = nan" not in printed
+
+
+def test_a_bench_that_cannot_run_exits_non_zero_with_no_figure(monkeypatch, capsys):
+    def action(corner):
+        raise bench.BenchError("ngspice failed")
+    _fake(monkeypatch, action)
+    assert bench.main(["bench", "tune"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_an_unknown_bench_is_refused():
+    assert bench.main(["bench", "nokit"]) == 2

@@ -104,7 +104,40 @@ log f in at most four runs. `capravo/measure.py` measures period, duty and settl
 
 ## Why the sizes are what they are
 
-SIZING-PROSE
+Every size has its reason beside its device in `spice/`; these are the ones that set the macro's figures.
+
+- **Reference and band current.** The 20 uA of IBIAS flows into an NMOS diode of eight fingers equal to
+  one band-array unit (1u/0.5u), so a unit copies IBIAS/8 = 2.5 uA and the band current is
+  2.5 uA x (1 + B). The diode's gate-drain tie is a switch that carries no DC current, so EN low opens the
+  reference's path and pulls VBN to VSS: in sleep no current flows through IBIAS, and the power-down
+  figure counts that pin with VDD. The VBN line carries only the 24 unit gates (about 0.15 pF with wire),
+  so it re-establishes within the start-up budget at each wake.
+- **Starvers.** The summed band current sets a PMOS diode; a 1:1 mirror leg into an NMOS diode biases the
+  bottom starvers at the same ratio, so the ring's rising and falling edges are starved alike and its own
+  duty sits near 50 % at every band. The starvers copy the diodes 16 times (top 64u, bottom 32u, at
+  L 0.26u): at the fast corners the ring is starving-limited, and this copy ratio keeps fmax at ff_cold
+  under the 3.0 GHz that the self-test counter's clock allows; at ss, 1.08 V, the starvers sit in triode
+  and the inverters (6u/3u) and transmission gates set fmax.
+- **Transmission gates and floor.** The TGs (2.2u/4.4u at minimum L, about 1 kOhm at VCT = VDD) are at
+  the size that maximises fmax beside their own junction load. At VCT = 0.3 V both TG devices are below
+  threshold and fmin would spread by 10^3 across corners; a floor pair beside each TG, minimum-width
+  copies of the starvers (NMOS on VN, PMOS on VP, L 0.26u), carries a fixed fraction of the starving
+  current, so fmin tracks fmax and the tuning ratio stays between about 18 (ff_hot) and 32 (ss_cold).
+- **VCTB.** An NMOS V-to-I on VCT (W/L 1/4) and a 0.4 uA floor mirrored from VBN feed a 1u/1u PMOS diode,
+  so VCTB falls as VCT rises; a 0.18 pF MIM capacitor (about ten times the TG PMOS gates) holds it
+  against the ring's edges coupled through the TG overlap.
+- **Duty stage.** An inverter on the TG node T1 (0.3u/0.6u, trip point 0.51 to 0.52 VDD at every
+  corner) is joined at its output to a matched copy whose gates take VDT', VDT squeezed by kit rhigh
+  resistors to 0.17 to 0.79 VDD: the copy moves the trip point without ever overpowering the signal, so
+  the output toggles at every VDT. The TG node's RC edges scale with the period, which turns the trip
+  point's shift into a duty shift (on the fast starved-inverter output the range was only 36 to 58 %).
+- **Output buffer.** A NAND with EN whose DCK devices (0.62u N / 0.88u P, the load of a 0.5u/1u inverter)
+  are split for a duty error under 0.4 points, then one inverter of 2.4u/4.8u, about fanout 5, into 50 fF:
+  20-80 % edges of 49 to 110 ps at 1 GHz.
+- **Prescaler.** PCK enters a NAND with EN (1.4u N / 1.6u P, trip point lowered so that slow PCK edges
+  still give CK1 a full high phase) and a 1.2u/2.4u inverter; the first TSPC stage is 1.5 times the
+  size of the other two, which run at half and a quarter of the rate. It divides from 10 MHz (ff_hot; the
+  dynamic nodes leak below) to 3.75 GHz at ss with fast edges, and from 100 MHz with 0.7 ns edges.
 
 ## Planted faults
 
