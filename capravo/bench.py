@@ -172,7 +172,7 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
 # band. The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt,
 # so the step is never too long), at most 0.15 V; the secant goes on from there, kept inside the
 # bracket once one is found.
-SEEDS = {(100e6, 0): 0.47, (200e6, 15): 0.50, (500e6, 15): 0.605, (1e9, 15): 0.75}
+SEEDS = {(100e6, 0): 0.47, (200e6, 15): 0.47, (500e6, 15): 0.60, (1e9, 15): 0.76}
 SLOPE = 7.0
 
 

@@ -50,6 +50,27 @@ neighbours as loads), unless they name a signoff bench.
   is lengthened until they do; the VCTB "ripple" at 0.3 V, which was this slew, is now taken over the
   settled window.
 
+- **The ring stopped at band 0000 at ff (1.32 V, 27 and 85 C) with VCT = VDD.** It launched, made a few
+  periods, and every ring node settled at VDD/2 within about 60 ns (found by the prescale bench, which
+  starts at band 0000). Cause: the starver drains (sp, sn) are each stage's local rails and carried too
+  little capacitance; at about 40 uA of starving current the inverter devices drag them along with the
+  input (about 0.7 of the input swing), and with the TG adding almost no lag at VCT = VDD the stage's gain
+  where it lags 60 degrees fell to 0.80 (AC analysis of the closed ring at its DC point, ff_hot; 0.87 at
+  ff_cold, 2.8 at tt, 1.03 at ff_hot band 0001, 7.3 at VCT = 0.8 V). Removing the holds, the floor pairs
+  or the taps, or 2 pF on VP and VN, moved it by 0.04 at most; 30, 50 and 100 fF on the rails gave 1.26,
+  1.58 and 2.18. Fix: a kit MIM capacitor of 7u x 7u (about 75 fF) from each sp to VDD and each sn to
+  VSS, gain 1.9 to 2.0 at the fast corners, with margin for the drawn core's extra load; no DC path, so
+  sleep is unchanged. Band 0000 now oscillates at VCT = VDD and 0.3 V at every corner that was run.
+- **Side effects of the rail capacitors, left open.** Each starver now conducts all cycle, so band 0000
+  runs near the full-swing starved rate I/(CV): 0.53 to 1.14 GHz at tt, and the bands compress at
+  VCT = VDD (1.14, 1.68, 1.87 GHz at 0000, 0111, 1111; step 1111/0111 is 1.115 against the project's
+  row of 1.1; bench bands at tt). At bands 0000 and 0001 the ring nodes swing only 0.8 to 0.9 V (OUT and
+  PCK stay rail to rail). At band 0000 the starver lines VP and VN charge with 2.5 uA into about 0.6 pF
+  and settle 40 to 60 ns after EN rises, so the ring restarts near 30 ns; the start-up row is taken at the
+  top band only. Both stand in `signoff/pending` (band_range, band0_wakeup).
+- **fmax fell 2.5 to 4 % with the duty tap's move and its dummies** (ss_cold 1.19 to 1.14 GHz, tt 1.92 to
+  1.87 GHz; the rail capacitors account for about 1 % at ss_cold).
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
@@ -89,6 +110,24 @@ neighbours as loads), unless they name a signoff bench.
 - **EN rising while PCK is high** turns the EN edge into the first CK1 rise; DIV8 then rises on the third
   PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
   at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
+
+## Targets of the plan that are missed
+
+Budgets of architecture.md (design targets; the locked rows bind and are in the README's table).
+
+| Budget | Target | Figure | Run |
+|---|---|---|---|
+| fmax, schematic with wire loads, every corner | >= 1.32 GHz | 1.14 GHz at ss_cold, 1.18 GHz at ss_hot | bench tune (schematic) |
+| start-up, EN to period within 1 % | <= 20 ns | up to 23.4 ns (ff_hot) | bench startup (schematic; row 30 ns met) |
+| band current within 0.5 % | by 10 ns at ss_cold | about 36 ns | scratch run of the bias and core |
+| duty at 500 MHz, low / high on DCK | <= 30 % and >= 70 % | DCK 30.1 % at ss_cold and 30.3 % at ff_cold; 68.4 % at ss_cold, 69.7 % at ss_hot (OUT meets both) | scratch runs of the duty stage on the core |
+| band range | f rises with B | 1.14 to 1.87 GHz over the 16 bands at VCT = VDD (tt) | bench bands |
+
+fmax at ss misses the budget that leaves 20 % for extraction: the locked row (1.0 GHz, extracted core)
+holds on the schematic with 14 % to spare, so the drawn core must lose less than that. At ss, 1.08 V the
+starvers sit in triode and the inverter stack and the TG's lag limit each stage; the ff_cold ceiling of
+3.0 GHz forbids more starving current, since the ff_cold/ss_cold spread stays near 2.4. Raising fmax at ss
+needs a change of topology (fewer series devices, or a ring that stays starving-limited at ss).
 
 ## Estimate: leakage of the self-test logic in power-down (R10)
 
