@@ -30,7 +30,51 @@ yet, and the model, the test logic and the datasheet come later; `signoff/pendin
 
 ## Results
 
-RESULTS-TABLE
+Every figure below is from the schematic (transistors with the kit's junction areas and estimated wire
+loads; no layout is drawn yet), the worst over the corners that the row names, from the CI run of
+`signoff run signoff/capravo.toml` on a clean clone on 2026-12-25 (build/signoff/capravo/report.json). The
+corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C),
+ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdict of that run: **SIGNOFF OPEN** (every
+failing item stands in `signoff/pending`); nothing is signed off yet.
+
+| Row | Limit | Worst value | At | Source | Bench |
+|---|---|---|---|---|---|
+| function_tt: f(OUT) / f(DIV8), whole macro | 7.99 to 8.01 | 8 | tt | schematic | macro |
+| function: the same, every corner | 7.99 to 8.01 | 8 | all five | schematic | macro |
+| fmax, VCT = VDD (the row asks for the extracted core) | >= 1.0 GHz | 1.140 GHz | ss_cold | schematic | tune |
+| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 19.6 | ff_hot | schematic | tune |
+| duty_low, VDT 0 to VDD at 500 MHz (extracted core asked) | <= 35 % | 29.9 % | ff_cold | schematic | duty |
+| duty_high, the same | >= 65 % | 70.9 % | ss_cold | schematic | duty |
+| startup, EN to a period within 1 % | <= 30 ns | 18.5 ns | ss_hot | schematic | startup |
+| powerdown_current, VDD plus IBIAS pin, EN low | <= 2 uA | 0.290 uA | ff_hot | schematic, without the logic | powerdown |
+| power at 1 GHz, 50 fF | <= 1.0 mW | 0.604 mW (at 977 MHz) | tt | schematic, without the logic | power |
+| prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | schematic | prescale |
+| selftest_count | <= 1 count | not built | | | pending |
+| model_agreement | <= 5 % | not built | | | pending |
+| logic_bench, logic_reset | 0 | not built | | | pending |
+| slack_setup, slack_hold, route_violations | >= 0 ns, 0 | not built | | | pending |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 9.04 points, missed | ss_cold | schematic | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.48 %, missed (1 of 20) | tt | schematic | dutymid |
+
+The project's own rows, one for each fault that a review of the plan found (docs/review.md):
+
+| Row | Limit | Worst value | At | Source | Bench |
+|---|---|---|---|---|---|
+| sleep_ibias_pin: IBIAS pin current with EN low | <= 0.2 uA | 0.108 uA | ff_hot | schematic | powerdown |
+| band_step_low: f(0111) / f(0000) | >= 1.1 | 1.468 | tt | schematic | bands |
+| band_step_high: f(1111) / f(0111) | >= 1.1 | 1.115 | tt | schematic | bands |
+| ring_duty: the ring's own duty, top band | 45 to 55 % | 51.2 % | tt | schematic | bands |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 40.8 ps | ss_hot | schematic | prescale |
+
+The planted fault `tg_pmos_gate_on_vct` was caught by the row tuning_ratio at all five corners in the same
+run. Sizing targets of the plan that are missed (fmax >= 1.32 GHz on the schematic at ss, and others) are
+in `docs/design-notes.md` with their figures; the open items are in `signoff/pending`.
+
+CI time. That run of `.ci/run` took 23 min 17 s on 8 cores (120 CPU-minutes): the spec check 806 s, the
+fault 587 s. Wall time of each bench's runs, summed over its corners and samples, from the file times of
+its run folders: duty 1360 s (slowest corner 453 s), prescale 1325 s (439 s), dutyshift 1134 s (335 s),
+dutymid 766 s (20 samples, 63 s each at most), tune 555 s (134 s), macro 280 s (66 s), startup 179 s
+(44 s), bands 124 s, power 37 s, powerdown 35 s.
 
 ## Sign-off
 
@@ -117,12 +161,15 @@ Every size has its reason beside its device in `spice/`; these are the ones that
   duty sits near 50 % at every band. The starvers copy the diodes 16 times (top 64u, bottom 32u, at
   L 0.26u): at the fast corners the ring is starving-limited, and this copy ratio keeps fmax at ff_cold
   under the 3.0 GHz that the self-test counter's clock allows; at ss, 1.08 V, the starvers sit in triode
-  and the inverters (6u/3u) and transmission gates set fmax.
+  and the inverters (6u/3u) and transmission gates set fmax. A 75 fF MIM capacitor on each starved
+  stage's local rails (the starver drains) keeps the stage's gain above one at band 0000 on the fast
+  corners, where the ring otherwise settled at VDD/2; it also compresses the bands (1.14 to 1.87 GHz at
+  VCT = VDD, tt), which stays open in `signoff/pending`.
 - **Transmission gates and floor.** The TGs (2.2u/4.4u at minimum L, about 1 kOhm at VCT = VDD) are at
   the size that maximises fmax beside their own junction load. At VCT = 0.3 V both TG devices are below
   threshold and fmin would spread by 10^3 across corners; a floor pair beside each TG, minimum-width
   copies of the starvers (NMOS on VN, PMOS on VP, L 0.26u), carries a fixed fraction of the starving
-  current, so fmin tracks fmax and the tuning ratio stays between about 18 (ff_hot) and 32 (ss_cold).
+  current, so fmin tracks fmax and the tuning ratio stays between 19.6 (ff_hot) and 32.5 (ss_cold) (bench tune).
 - **VCTB.** An NMOS V-to-I on VCT (W/L 1/4) and a 0.4 uA floor mirrored from VBN feed a 1u/1u PMOS diode,
   so VCTB falls as VCT rises; a 0.18 pF MIM capacitor (about ten times the TG PMOS gates) holds it
   against the ring's edges coupled through the TG overlap.
@@ -142,8 +189,10 @@ Every size has its reason beside its device in `spice/`; these are the ones that
 ## Planted faults
 
 `tests/faults/` holds patches, each a deliberate test bug applied by signoff to a copy of the project;
-each must turn a passing row into a failing one. `tg_pmos_gate_on_vct.patch` wires one transmission
-gate's PMOS gate to VCT instead of VCTB; the row tuning_ratio must fail.
+each must turn a passing row into a failing one. `tg_pmos_gate_on_vct.patch` wires the transmission
+gates' PMOS gates to VCT instead of VCTB (a slip made in one stage and copied to all three); the row
+tuning_ratio must fail, and does: the ring's output stops at VCT = VDD, so no ratio can be taken.
+`make_tg_pmos_on_vct.sh` writes the patch from the current core.sp.
 
 ## Files
 

@@ -117,11 +117,14 @@ Budgets of architecture.md (design targets; the locked rows bind and are in the 
 
 | Budget | Target | Figure | Run |
 |---|---|---|---|
-| fmax, schematic with wire loads, every corner | >= 1.32 GHz | 1.14 GHz at ss_cold, 1.18 GHz at ss_hot | bench tune (schematic) |
-| start-up, EN to period within 1 % | <= 20 ns | up to 23.4 ns (ff_hot) | bench startup (schematic; row 30 ns met) |
+| fmax, schematic with wire loads, every corner | >= 1.32 GHz | 1.140 GHz at ss_cold, 1.176 GHz at ss_hot | bench tune, CI run of 2026-12-25 (schematic) |
+| tuning ratio, every corner | >= 12 | met: 19.6 (ff_hot) to 32.5 (ss_cold) | bench tune, same run |
+| start-up, EN to period within 1 %, top band | <= 20 ns | met: 18.5 ns worst (ss_hot); 21 to 23 ns in earlier runs before the rail capacitors | bench startup, same run |
 | band current within 0.5 % | by 10 ns at ss_cold | about 36 ns | scratch run of the bias and core |
-| duty at 500 MHz, low / high on DCK | <= 30 % and >= 70 % | DCK 30.1 % at ss_cold and 30.3 % at ff_cold; 68.4 % at ss_cold, 69.7 % at ss_hot (OUT meets both) | scratch runs of the duty stage on the core |
-| band range | f rises with B | 1.14 to 1.87 GHz over the 16 bands at VCT = VDD (tt) | bench bands |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | on OUT met: 29.9 % worst low (ff_cold), 70.9 % worst high (ss_cold); on DCK 30.1 % and 68.4 % at ss_cold (scratch) | bench duty, same run; scratch runs for DCK |
+| band range | f rises with B | it rises, but only from 1.14 to 1.87 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, same run |
+| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | 9.04 points at ss_cold, 7.70 at ss_hot | bench dutyshift, same run |
+| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 50.6 to 56.5 % (one sample out) | bench dutymid, same run |
 
 fmax at ss misses the budget that leaves 20 % for extraction: the locked row (1.0 GHz, extracted core)
 holds on the schematic with 14 % to spare, so the drawn core must lose less than that. At ss, 1.08 V the
