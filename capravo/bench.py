@@ -202,13 +202,18 @@ def _next_vct(points, target):
     return v1 + (goal - math.log(f1)) * (v1 - v0) / (math.log(f1) - math.log(f0))
 
 
+def band_bits(band):
+    """The bench parameters b0..b3 for a band number, 0 to 15."""
+    return {f"b{index}": (band >> index) & 1 for index in range(4)}
+
+
 def search(corner, deck, target, tag, periods=10, band=15, **params):
     """VCT for the target frequency of OUT, by the secant method on log f, in at most four runs.
 
     Returns (vct, frequency, data of the last run). Fails where the target lies above the top of the
     range (VCT = VDD) or below its bottom (0.3 V), or where four runs end more than SEARCH_TOLERANCE
     from the target."""
-    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    bits = band_bits(band)
     points = []
     vct = min(corner.vdd, max(VCT_LOW, SEEDS.get((target, band), 0.6 * corner.vdd)))
     for step in range(4):
@@ -244,20 +249,25 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def _division(corner, data):
+    """f(OUT) / f(DIV8) over the first three DIV8 periods after SETTLE, as the count of OUT's rising
+    edges in them over three; and those DIV8 rising edges. DIV8 must toggle rail to rail."""
+    level = corner.vdd / 2
+    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
+    outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
+    toggles(corner, _after(data, "div8", SETTLE)[1], "div8")
+    return len(outs) / 3, divs
+
+
 # The benches. Each prints the figures that the locked rows name.
 
 def bench_macro(corner):
     """The whole macro from EN rising, top band, VCT = VDD: f(OUT) / f(DIV8) over three DIV8 periods after settling."""
     data = counted(corner, "macro", "fmax", "div8", 4, SETTLE, SETTLE + 30e-9)
-    level = corner.vdd / 2
-    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
-    outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
-    _, div8 = _after(data, "div8", SETTLE)
-    toggles(corner, div8, "div8")
-    span = divs[3] - divs[0]
-    show("div_ratio", len(outs) / 3)
-    show("f_out_ghz", window_frequency(corner, data, "out", divs[0], len(outs) - 1) / 1e9)
-    show("f_div8_mhz", 3 / span / 1e6)
+    ratio, divs = _division(corner, data)
+    show("div_ratio", ratio)
+    show("f_out_ghz", window_frequency(corner, data, "out", divs[0], int(round(3 * ratio)) - 1) / 1e9)
+    show("f_div8_mhz", 3 / (divs[3] - divs[0]) / 1e6)
     show("idd_ma", -measure.average(data["time"], data["i(vdd)"], divs[0], divs[3]) * 1e3)
 
 
@@ -344,20 +354,18 @@ def bench_power(corner):
 
 def bench_prescale(corner):
     """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
-    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, b3=0, b2=0, b1=0, b0=0)
+    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, **band_bits(0))
     f0 = window_frequency(corner, base, "out", SETTLE, 4)
     band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
-    bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+    bits = band_bits(band)
     vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band)
     data = counted(corner, "prescale", "divide", "div8", 4, SETTLE, SETTLE + 1.3 * 5 * 8 / frequency, vctv=vct, **bits)
-    level = corner.vdd / 2
-    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
-    outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
+    ratio, divs = _division(corner, data)
     time, pck = _after(data, "xdut.pck", divs[0])
     toggles(corner, pck, "pck")
     show("band", band)
     show("f_mhz", frequency / 1e6)
-    show("ratio_100m", len(outs) / 3)
+    show("ratio_100m", ratio)
     show("pck_rise_ps", _edge_time(time, pck, corner.vdd) * 1e12)
 
 
@@ -391,7 +399,7 @@ def bench_bands(corner):
     """f at bands 0000, 0111 and 1111, VCT = VDD: f rises with the band; the ring's own duty at 1111 (R4)."""
     found = {}
     for band in (0b0000, 0b0111, 0b1111):
-        bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+        bits = band_bits(band)
         data = run_at(corner, "bands", f"b{band:04b}", corner.vdd, 8, **bits)
         found[band] = window_frequency(corner, data, "out", SETTLE, 8)
         show(f"f_b{band:04b}_mhz", found[band] / 1e6)
@@ -403,7 +411,7 @@ def bench_bands(corner):
 def bench_bands16(corner):
     """Sweep, outside CI: f at each of the 16 bands, VCT = VDD."""
     for band in range(16):
-        bits = {f"b{index}": (band >> index) & 1 for index in range(4)}
+        bits = band_bits(band)
         data = run_at(corner, "tune", f"b{band:04b}", corner.vdd, 8, **bits)
         show(f"f_b{band:02d}_mhz", window_frequency(corner, data, "out", SETTLE, 8) / 1e6)
 
