@@ -70,9 +70,10 @@ The planted fault `tg_pmos_gate_on_vct` was caught by the row tuning_ratio at al
 run. Sizing targets of the plan that are missed (fmax >= 1.32 GHz on the schematic at ss, and others) are
 in `docs/design-notes.md` with their figures; the open items are in `signoff/pending`.
 
-CI time. That run of `.ci/run` took 23 min 17 s on 8 cores (120 CPU-minutes): the spec check 806 s, the
-fault 587 s. Wall time of each bench's runs, summed over its corners and samples, from the file times of
-its run folders: duty 1360 s (slowest corner 453 s), prescale 1325 s (439 s), dutyshift 1134 s (335 s),
+CI time. The last run of `.ci/run` (on a clean clone of commit afc7eae, with an empty HOME) took
+22 min 15 s on 8 cores (110 CPU-minutes): the spec check 715 s, the fault 616 s; the run before it, on
+the same circuits and benches, took 23 min 17 s and gave the same figures. Wall time of each bench's
+runs in that earlier run, summed over its corners and samples, from the file times of its run folders: duty 1360 s (slowest corner 453 s), prescale 1325 s (439 s), dutyshift 1134 s (335 s),
 dutymid 766 s (20 samples, 63 s each at most), tune 555 s (134 s), macro 280 s (66 s), startup 179 s
 (44 s), bands 124 s, power 37 s, powerdown 35 s.
 
