@@ -16,7 +16,7 @@ specification, made by reading only (each case was then run here where a part ex
 | R6 | duty stage can't both reach 35/65 % and keep toggling | duty: the VDT inverter a matched copy of the signal inverter, VDT squeezed to 0.17 to 0.79 VDD by kit resistors, input on the TG node T1 | bench duty: five VDT values, no value if any point sticks | handled; rows duty_low and duty_high met on the schematic |
 | R7 | slow PCK edges at 100 MHz | core: PCK chain from a starved-inverter output, dummies on the other stages | bench prescale: band and VCT searched for 100 MHz, the prescaler clocked by the core's own PCK; the project's row pck_edge (at most 80 ps at every corner) | handled |
 | R8 | fmin spreads by 10^3 across corners; fixed stop times fail | core: a floor pair beside each TG (minimum copies of the starvers) bounds fmin; bench driver: runs stop on counted periods, lengthened until the periods have settled | bench tune at every corner: each 0.3 V run takes about a minute | handled |
-| R9 | fmax floor set at the wrong corner | core: starving current sized at 1.32 V toward 1.32 GHz (schematic) | bench tune at every corner (schematic); extracted after the core is drawn | schematic shown; extraction to come |
+| R9 | fmax floor set at the wrong corner | core: starving current sized at 1.32 V; ff_cold held under 3.0 GHz | bench tune at every corner (schematic); extracted after the core is drawn | run at every corner: the ff corners clear 1.32 GHz (2.69 GHz worst), the ss corners miss it (1.14 GHz at ss_cold; docs/design-notes.md, "Targets missed"); extraction to come |
 | R10 | logic leakage could take the power-down row | logic: at most 32 flip-flops, dfrbpq_1, no decap fill | docs/design-notes.md: Liberty-based estimate | estimate made (1.16 uA against a 1.0 uA budget); the routed logic's leakage to come |
 | R11 | self-test handshake breaks with a slow, stopped or reset DIV8 | logic: four-phase req/ack, synchronised resets, time-out | rtl bench cases | to come with the logic |
 | R12 | CI past 40 minutes | bench driver: searches on the analog blocks only, secant on log f in at most four runs; runs stop on counts | CI's time and each bench's time in the README | handled for the analog benches |
