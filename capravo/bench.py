@@ -419,11 +419,13 @@ def bench_bands16(corner):
 def bench_vctcurve(corner):
     """Sweep, outside CI: f against VCT from 0.3 V to VDD in 0.1 V steps, top band; low VCT runs stop on counted periods."""
     steps = int(round((corner.vdd - VCT_LOW) / 0.1))
+    expected = 20e6   # each later run is sized for the frequency of the point below it (f rises with VCT)
     for step in range(steps + 1):
         vct = min(corner.vdd, VCT_LOW + 0.1 * step)
-        data = run_at(corner, "tune", f"vct{int(vct * 1000):04d}", vct, 4, 20e6, after=0.0)
+        data = run_at(corner, "tune", f"vct{int(vct * 1000):04d}", vct, 4, expected, after=0.0)
         rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-5:]
-        show(f"f_vct{int(round(vct * 1000)):04d}_mhz", 4 / (rises[4] - rises[0]) / 1e6)
+        expected = 4 / (rises[4] - rises[0])
+        show(f"f_vct{int(round(vct * 1000)):04d}_mhz", expected / 1e6)
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
