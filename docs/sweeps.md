@@ -28,4 +28,5 @@ settled (-21 % drift across the first window).
 
 f rises monotonically over the whole specified range; the ratio fmax/fmin is 24.5. Below about 0.45 V
 the floor pairs beside the transmission gates set f (76 MHz at 0.3 V); above it the gates tune. The
-sweep took about 32 minutes on one core (each point's run is sized for the slowest frequency).
+sweep took about 32 minutes on one core, because each point's run was sized for 20 MHz; the sweep now sizes
+each run from the point below it (not re-run since).
