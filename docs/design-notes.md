@@ -111,6 +111,18 @@ neighbours as loads), unless they name a signoff bench.
   PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
   at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
 
+### bench driver
+
+- **VCT searches missed their target in four runs.** The secant on log f from VCT = VDD and 0.6 VDD
+  overshot (tt, 500 MHz: 1278, 699, 117, 570 MHz), because log f bends over VCT. Fix: each search starts
+  at the VCT that gave the target at tt, steps by ln(target/f) over the steepest slope seen, and from the
+  third run on takes the root of the parabola through the three nearest points, kept inside the bracket.
+- **A ring that had stopped ran the bench for minutes.** With the planted fault OUT stopped, and the
+  driver kept lengthening the run eightfold looking for edges (a 4.5 us run took over 8 minutes while
+  the ring's inner nodes still switched). Fix: OUT with under two edges in twenty expected periods (at
+  least 300 ns) is a circuit failure, printed as nan, so the row fails as not met and the fault is caught
+  in seconds rather than minutes.
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table).
