@@ -121,7 +121,7 @@ neighbours as loads), unless they name a signoff bench.
   driver kept lengthening the run eightfold looking for edges (a 4.5 us run took over 8 minutes while
   the ring's inner nodes still switched). Fix: OUT with under two edges in twenty expected periods (at
   least 300 ns) is a circuit failure, printed as nan, so the row fails as not met and the fault is caught
-  in seconds rather than minutes.
+  after a run of 560 ns instead of ever longer ones (the fault check took 587 s over the five corners in CI).
 
 ## Targets of the plan that are missed
 
