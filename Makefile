@@ -2,10 +2,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
+# The Python with the klayout module (the layout, its rule check and its PNG).
+PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has the klayout module)
 # Configurations that signoff runs whole; the limits and corners files are parts that they include.
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim unit test signoff pending sweep-bands sweep-vct lock clean
+.PHONY: all build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct lock clean
 
 all: test
 
@@ -38,7 +40,22 @@ signoff:
 lock:
 	signoff lock
 
-# Longer sweeps, outside CI; their results are recorded in docs/sweeps.md.
+# The project's own check of LU.b and the wide-metal spacing rules on the drawn core.
+rules: build
+	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
+
+# The core's layout as a small PNG for the docs (committed; written by layout/plot.py).
+plot: build
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds core doc/core-layout.png
+
+# Each block's shortest bench at the crossings outside the corners; results in doc/crossings.md.
+XCORNERS := ff_hot_lowv,ss_cold_bcs,ff_cold_wcs
+crossings:
+	signoff sim sweeps/crossings.toml tune duty macro startup --corner $(XCORNERS) --out build/crossings/main
+	signoff sim sweeps/crossings.toml bands --corner ss_cold,ff_cold,$(XCORNERS) --out build/crossings/bands
+	signoff sim sweeps/crossings.toml powerdown --corner ff_hot_lowv,ff_cold_wcs --out build/crossings/powerdown
+
+# Longer sweeps, outside CI; their results are recorded in doc/sweeps.md.
 sweep-bands:
 	signoff sim signoff/capravo.toml bands16 --corner tt
 sweep-vct:

@@ -1,7 +1,7 @@
-* Capravo bench bands: f at bands 0000, 0111 and 1111 with VCT = VDD, and the ring's own duty (R4).
-* Run by capravo/bench.py (bench_bands), which sets tstop, tstep and the band bits after this deck.
+* Capravo bench bands: f at bands 0000, 0111, 1111 and the carry 0111 to 1000, VCT = VDD
 .include surround.inc
 .param tstop=60n tstep=5p
 .save v(out) v(xdut.xcore.a2)
+.options method=gear reltol=1e-4
 .tran {tstep} {tstop}
 .include record.inc

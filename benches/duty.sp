@@ -1,8 +1,7 @@
-* Capravo bench duty: VCT set for 500 MHz (searched), VDT swept over five values.
-* Run by capravo/bench.py (bench_duty, bench_dutyshift and bench_dutymid), which sets tstop, tstep and the
-* surroundings' parameters after this deck.
+* Capravo bench duty: VCT for 500 MHz, VDT stepped through five levels
 .include surround.inc
 .param tstop=60n tstep=5p
 .save v(out)
+.options method=gear reltol=1e-4
 .tran {tstep} {tstop}
 .include record.inc

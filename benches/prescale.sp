@@ -1,8 +1,7 @@
-* Capravo bench prescale: band and VCT set for 100 MHz (searched); the prescaler clocked by the core's own PCK.
-* Run by capravo/bench.py (bench_prescale: three DIV8 periods, counted), which sets tstop, tstep and the
-* surroundings' parameters after this deck.
+* Capravo bench prescale: band and VCT for 100 MHz, the prescaler on the core's PCK
 .include surround.inc
 .param tstop=60n tstep=5p
 .save v(out) v(div8) v(xdut.pck)
+.options method=gear reltol=1e-4
 .tran {tstep} {tstop}
 .include record.inc

@@ -1,6 +1,4 @@
-* Capravo bench record: run the transient and write the saved vectors to wave.txt, one time column,
-* with their names, for capravo/measure.py (bench part).
-.options method=gear reltol=1e-4
+* record: run, then write the saved vectors to wave.txt with their names (capravo/measure.py reads it)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,8 +1,8 @@
-* Capravo bench startup: EN rises from a settled sleep (the operating point with EN low), VCT = VDD.
-* Run by capravo/bench.py (bench_startup: longer runs until the period has settled), which sets tstop, tstep and the
-* surroundings' parameters after this deck.
+* Capravo bench startup: EN rises from a settled sleep
 .include surround.inc
 .param tstop=60n tstep=5p
 .save v(out)
+* a settling time against the run's own final period: 3e-4 gave 0.3 % of 1e-4's figure at tt in 0.6 of the time
+.options method=gear reltol=3e-4
 .tran {tstep} {tstop}
 .include record.inc

@@ -68,6 +68,9 @@ class Corner:
 
 def simulate(corner, deck, tag, tstop, **params):
     """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote."""
+    if "vdtv" in params:
+        level = params.pop("vdtv")
+        params.update({f"vdt{index}": level for index in range(5)})
     corner.runs += 1
     folder = corner.folder / f"{corner.runs:02d}_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,12 +94,14 @@ def simulate(corner, deck, tag, tstop, **params):
     return {re.sub(r"^(.*)#branch$", r"i(\1)", name.lower()): values for name, values in data.items()}
 
 
-def counted(corner, deck, tag, node, edges, after, tstop, runs=6, dead_after=None, **params):
+def counted(corner, deck, tag, node, edges, after, tstop, runs=6, dead_after=None, empty=None, **params):
     """Run until `node` has made `edges` rising crossings of VDD/2 after the time `after`; at most `runs` runs.
 
     Each longer run is sized from the periods that the one before saw (or eight times as long where it
     saw fewer than two edges). A run that reaches `dead_after` (default NO_OSCILLATION) with fewer than
-    two rising edges after `after` shows a node that does not oscillate: a circuit failure."""
+    two rising edges after `after` shows a node that does not oscillate: a circuit failure. So does the
+    first window of `empty` seconds after `after` in which the node makes no rising edge at all: a
+    stopped ring's run ends there."""
     dead_after = NO_OSCILLATION if dead_after is None else dead_after
     level = corner.vdd / 2
     for _ in range(runs):
@@ -107,6 +112,11 @@ def counted(corner, deck, tag, node, edges, after, tstop, runs=6, dead_after=Non
             return data
         if len(late) < 2 and tstop >= dead_after:
             raise CircuitFailure(f"{tag}: {node} does not oscillate: {len(late)} rising edges between {after:.3g} s and {tstop:.3g} s")
+        if not late and empty is not None:
+            if tstop >= after + empty:
+                raise CircuitFailure(f"{tag}: {node} stopped: no rising edge between {after:.3g} s and {tstop:.3g} s")
+            tstop = after + empty
+            continue
         if len(rises) >= 2:
             period = (rises[-1] - rises[0]) / (len(rises) - 1)
             tstop = max(tstop * 1.5, after + (edges + 2) * period * 1.3, rises[-1] + (edges - len(late) + 2) * period * 1.3)
@@ -137,10 +147,11 @@ def window_duty(corner, data, node, after, count):
     return measure.duty(time, value, corner.vdd / 2, count)
 
 
-def _after(data, node, after):
-    pairs = [(t, v) for t, v in zip(data["time"], data[node]) if t >= after]
+def _after(data, node, after, before=math.inf):
+    """The record of `node` from `after` to `before`."""
+    pairs = [(t, v) for t, v in zip(data["time"], data[node]) if after <= t <= before]
     if len(pairs) < 2:
-        raise BenchError(f"the record of {node} ends before {after:.3g} s")
+        raise BenchError(f"the record of {node} holds under two samples between {after:.3g} s and {before:.3g} s")
     return [t for t, _ in pairs], [v for _, v in pairs]
 
 
@@ -151,11 +162,12 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
     periods are there. The periods count as settled when the mean of the first half of them lies within
     SETTLED of the mean of the second half (VCTB, for one, slews for up to 0.2 us at low VCT); until
     then the run is made twice as long after `after`, four times at most. OUT with under two edges in
-    twenty expected periods (and at least 300 ns) after `after` does not oscillate."""
+    twenty expected periods (and at least 300 ns) after `after` does not oscillate, and OUT with no edge
+    at all in the first twenty expected periods (at least 30 ns) has stopped."""
     tstop = after + max(30e-9, 1.3 * (periods + 3) / expected)
     for _ in range(5):
         data = counted(corner, deck, tag, "out", periods + 1, after, tstop, vctv=vct,
-                       dead_after=after + max(300e-9, 20 / expected), **params)
+                       dead_after=after + max(300e-9, 20 / expected), empty=max(30e-9, 20 / expected), **params)
         rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-1 - periods:]
         half = periods // 2
         first = (rises[half] - rises[0]) / half
@@ -168,12 +180,20 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
     raise CircuitFailure(f"{tag}: the period of OUT did not settle to {100 * SETTLED:g} % within five runs")
 
 
-# Where each search starts: the VCT that gave the target at tt on the schematic, keyed by target and
-# band. The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt,
-# so the step is never too long), at most 0.15 V; the secant goes on from there, kept inside the
-# bracket once one is found.
-SEEDS = {(100e6, 0): 0.47, (200e6, 15): 0.47, (500e6, 15): 0.60, (1e9, 15): 0.76}
+# Where each search starts: the VCT that gave the target in a recorded run, keyed by corner, target and
+# band; a corner with no entry starts from tt's. Only a starting point: every search runs and measures.
+# The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt, so the
+# step is never too long), at most 0.15 V; the secant goes on from there, kept inside the bracket once
+# one is found.
+SEEDS = {("tt", 100e6, 0): 0.47, ("tt", 200e6, 15): 0.47, ("tt", 300e6, 15): 0.52, ("tt", 500e6, 15): 0.60,
+         ("tt", 1e9, 15): 0.76}
 SLOPE = 7.0
+
+
+def seed(corner, target, band):
+    """The first VCT of a search."""
+    found = SEEDS.get((corner.name, target, band), SEEDS.get(("tt", target, band), 0.6 * corner.vdd))
+    return min(corner.vdd, max(VCT_LOW, found))
 
 
 def _next_vct(points, target):
@@ -207,21 +227,21 @@ def band_bits(band):
     return {f"b{index}": (band >> index) & 1 for index in range(4)}
 
 
-def search(corner, deck, target, tag, periods=10, band=15, **params):
+def search(corner, deck, target, tag, periods=10, band=15, tolerance=SEARCH_TOLERANCE, after=SETTLE, **params):
     """VCT for the target frequency of OUT, by the secant method on log f, in at most four runs.
 
     Returns (vct, frequency, data of the last run). Fails where the target lies above the top of the
-    range (VCT = VDD) or below its bottom (0.3 V), or where four runs end more than SEARCH_TOLERANCE
-    from the target."""
+    range (VCT = VDD) or below its bottom (0.3 V), or where four runs end more than `tolerance` (a
+    share) from the target."""
     bits = band_bits(band)
     points = []
-    vct = min(corner.vdd, max(VCT_LOW, SEEDS.get((target, band), 0.6 * corner.vdd)))
+    vct = seed(corner, target, band)
     for step in range(4):
-        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, target, **bits, **params)
-        frequency = window_frequency(corner, data, "out", SETTLE, periods)
+        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, target, after, **bits, **params)
+        frequency = window_frequency(corner, data, "out", after, periods)
         points.append((vct, frequency, data))
         print(f"search {tag}: run {step + 1}, vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz", file=sys.stderr)
-        if abs(frequency / target - 1) <= SEARCH_TOLERANCE:
+        if abs(frequency / target - 1) <= tolerance:
             return vct, frequency, data
         if vct >= corner.vdd and frequency < target:
             raise CircuitFailure(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
@@ -249,13 +269,13 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def _division(corner, data):
-    """f(OUT) / f(DIV8) over the first three DIV8 periods after SETTLE, as the count of OUT's rising
+def _division(corner, data, after=SETTLE):
+    """f(OUT) / f(DIV8) over the first three DIV8 periods after `after`, as the count of OUT's rising
     edges in them over three; and those DIV8 rising edges. DIV8 must toggle rail to rail."""
     level = corner.vdd / 2
-    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > SETTLE][:4]
+    divs = [moment for moment in measure.crossings(data["time"], data["div8"], level, "rise") if moment > after][:4]
     outs = [moment for moment in measure.crossings(data["time"], data["out"], level, "rise") if divs[0] <= moment < divs[3]]
-    toggles(corner, _after(data, "div8", SETTLE)[1], "div8")
+    toggles(corner, _after(data, "div8", after)[1], "div8")
     return len(outs) / 3, divs
 
 
@@ -288,44 +308,105 @@ def bench_tune(corner):
         show(f"vctb_ripple_{tag}_mv", (max(vctb) - min(vctb)) * 1e3)
 
 
-def _duty_point(corner, data, tag):
+def _duty_point(corner, data, tag, after=SETTLE, before=math.inf, count=8):
+    """Duty of OUT over its last `count` cycles between `after` and `before`; a stuck output is a circuit failure."""
+    time, value = _after(data, "out", after, before)
     try:
-        return window_duty(corner, data, "out", SETTLE, 8)
+        measure.check_swing(value, 0.1 * corner.vdd, 0.9 * corner.vdd, f"out at {tag}")
+        return measure.duty(time, value, corner.vdd / 2, count)
     except MeasureError as error:
         raise CircuitFailure(f"{tag}: {error}: the output sticks, so the sweep gives no value") from None
 
 
+def level_duties(corner, data, starts, hold, frequency):
+    """Duty of OUT at each VDT level of a stepped run (level k from starts[k] for `hold`): over the last
+    eight cycles of each level after VDT_SETTLE. Returns ([(tag, duty)], tags of the levels whose last
+    four cycles differ from the four before them by over 0.5 points)."""
+    duties, moving = [], []
+    for start, share in zip(starts, VDT_SHARES):
+        tag = f"vdt{int(share * 100):03d}"
+        end = start + hold
+        late = _duty_point(corner, data, tag, start + VDT_SETTLE, end, 4)
+        early = _duty_point(corner, data, tag, start + VDT_SETTLE, end - 4 / frequency, 4)
+        duties.append((tag, _duty_point(corner, data, tag, start + VDT_SETTLE, end, 8)))
+        if abs(late - early) > 0.5:
+            moving.append(tag)
+    return duties, moving
+
+
+VDT_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
+VDT_SETTLE = 12e-9   # VDT' (about 40 kOhm into 55 fF) within 0.1 % of a step, six time constants
+
+
 def bench_duty(corner):
-    """VCT searched for 500 MHz at VDT = VDD/2, then VDT at 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any point sticks."""
-    vct, frequency, middle = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
+    """VCT searched for 500 MHz at VDT = VDD/2; then one run with VDT stepped through 0, 1/4, 1/2, 3/4
+    and 1 of VDD, each level held for VDT_SETTLE and twelve periods, its duty over the last eight;
+    no value if any level sticks. A level whose two halves differ by over 0.5 points doubles the hold."""
+    vct, frequency, found = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
     show("vct_500m_v", vct)
     show("f_mhz", frequency / 1e6)
-    duties = []
-    for share in (0.0, 0.25, 0.5, 0.75, 1.0):
-        tag = f"vdt{int(share * 100):03d}"
-        data = middle if share == 0.5 else run_at(corner, "duty", tag, vct, 10, frequency, vdtv=share * corner.vdd)
-        duties.append((tag, _duty_point(corner, data, tag)))
-        show(f"duty_{tag}_pct", duties[-1][1])
+    first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
+    hold = VDT_SETTLE + 12 / frequency
+    for _ in range(3):
+        starts = [first + index * hold for index in range(len(VDT_SHARES))]
+        levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(VDT_SHARES)}
+        times = {f"tv{index}": start for index, start in enumerate(starts) if index}
+        data = simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times)
+        duties, moving = level_duties(corner, data, starts, hold, frequency)
+        if not moving:
+            break
+        print(f"duty: the duty still moves at {', '.join(moving)}; holding each level twice as long", file=sys.stderr)
+        hold *= 2
+    else:
+        raise CircuitFailure(f"duty: the duty did not settle at {', '.join(moving)} within three runs")
+    for tag, value in duties:
+        show(f"duty_{tag}_pct", value)
     show("low_pct", measure.lowest(duties)[1])
     show("high_pct", measure.highest(duties)[1])
 
 
+FINAL_AFTER = 300e-9   # start-up is judged against the period at least this long after EN rises
+
+
+def _settle(corner, data, start, what):
+    """Time from `start` to a period of OUT within 1 % of the final one (the last four periods, all at
+    least FINAL_AFTER after start)."""
+    time, out = _after(data, "out", start)
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")
+    if len(rises) < 5 or rises[-4] < start + FINAL_AFTER:
+        raise BenchError(f"{what}: the record holds no four periods {FINAL_AFTER * 1e9:.0f} ns after EN rose")
+    try:
+        return measure.settling_time(time, out, corner.vdd / 2, start, 0.01)
+    except MeasureError as error:
+        raise CircuitFailure(f"{what}: {error}") from None
+
+
 def bench_startup(corner):
-    """From a settled sleep, EN rises: time to a period of OUT within 1 % of final, from EN's midpoint."""
+    """From a settled sleep (the operating point with EN low), EN rises, VCT = VDD: time from EN's
+    midpoint to a period of OUT within 1 % of the period after FINAL_AFTER."""
     en_on = 5e-9
-    start = en_on + 50e-12
-    tstop = en_on + 60e-9
-    for _ in range(3):
-        data = simulate(corner, "startup", "wake", tstop, en_on=en_on)
-        try:
-            settle = measure.settling_time(data["time"], data["out"], corner.vdd / 2, start, 0.01)
-            break
-        except MeasureError as error:
-            print(f"startup: {error}; running longer", file=sys.stderr)
-            tstop = en_on + 2 * (tstop - en_on)
-    else:
-        raise CircuitFailure("startup: OUT did not settle within three runs")
-    show("settle_ns", settle * 1e9)
+    data = simulate(corner, "startup", "wake", en_on + FINAL_AFTER + 15e-9, en_on=en_on)
+    show("settle_ns", _settle(corner, data, en_on + 50e-12, "startup") * 1e9)
+
+
+SLEEP = 1e-6   # a lane's sleep between bursts in the wake bench
+
+
+def bench_wake(corner):
+    """At the VCT that gives 1 GHz and the VCT that gives 300 MHz (each searched): the ring runs until
+    its period has settled, sleeps for SLEEP, and wakes; time from EN's second rise to a period within
+    1 % of the period after FINAL_AFTER, and VCTB's change over the sleep."""
+    for target, tag in ((1e9, "1g"), (300e6, "300m")):
+        vct, frequency, found = search(corner, "startup", target, f"f{tag}")
+        en_off = found["time"][-1]
+        en_on2 = en_off + SLEEP
+        tstop = en_on2 + FINAL_AFTER + 6 / frequency
+        data = simulate(corner, "wake", f"wake{tag}", tstop, vctv=vct, en_off=en_off, en_on2=en_on2)
+        toggles(corner, _after(data, "out", en_off - 10 / frequency, en_off)[1], f"out before sleep at {tag}")
+        _, vctb = _after(data, "xdut.vctb", en_off - 100e-12, en_on2)
+        show(f"vct_{tag}_v", vct)
+        show(f"vctb_droop_{tag}_mv", abs(vctb[-1] - vctb[0]) * 1e3)
+        show(f"settle_{tag}_ns", _settle(corner, data, en_on2 + 50e-12, f"wake at {tag}") * 1e9)
 
 
 def bench_powerdown(corner):
@@ -341,8 +422,8 @@ def bench_powerdown(corner):
 
 
 def bench_power(corner):
-    """VCT searched for 1 GHz; power from VDD and the IBIAS pin over the last 16 periods of the final run."""
-    vct, frequency, data = search(corner, "power", 1e9, "f1g", periods=16)
+    """VCT searched for 1 GHz (within 1 %); power from VDD and the IBIAS pin over the last 16 periods of the final run."""
+    vct, frequency, data = search(corner, "power", 1e9, "f1g", periods=16, tolerance=0.01)
     time, out = _after(data, "out", SETTLE)
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")[-17:]
     supply = -measure.average(data["time"], data["i(vdd)"], rises[0], rises[-1])
@@ -352,15 +433,19 @@ def bench_power(corner):
     show("p_mw", (corner.vdd * supply + pin) * 1e3)
 
 
+BAND0_SETTLE = 100e-9   # at band 0000 the starver lines settle 40 to 60 ns after wake
+
+
 def bench_prescale(corner):
     """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
-    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, **band_bits(0))
-    f0 = window_frequency(corner, base, "out", SETTLE, 4)
+    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, BAND0_SETTLE, **band_bits(0))
+    f0 = window_frequency(corner, base, "out", BAND0_SETTLE, 4)
     band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
     bits = band_bits(band)
-    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band)
-    data = counted(corner, "prescale", "divide", "div8", 4, SETTLE, SETTLE + 1.3 * 5 * 8 / frequency, vctv=vct, **bits)
-    ratio, divs = _division(corner, data)
+    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band, after=BAND0_SETTLE)
+    data = counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.3 * 5 * 8 / frequency,
+                   vctv=vct, **bits)
+    ratio, divs = _division(corner, data, BAND0_SETTLE)
     time, pck = _after(data, "xdut.pck", divs[0])
     toggles(corner, pck, "pck")
     show("band", band)
@@ -408,6 +493,42 @@ def bench_bands(corner):
     show("ring_duty_pct", window_duty(corner, data, "xdut.xcore.a2", SETTLE, 8))
 
 
+def settled_rate(corner, data, start, end):
+    """Mean frequency of OUT over its whole periods between start and end, and how far the mean period
+    of the second half of them lies from the first half's (a share); OUT must toggle, eight periods at least."""
+    time, out = _after(data, "out", start, end)
+    toggles(corner, out, "out")
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")
+    if len(rises) < 9:
+        raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the nine that eight periods need")
+    half = (len(rises) - 1) // 2
+    first = (rises[half] - rises[0]) / half
+    second = (rises[-1] - rises[-1 - half]) / half
+    return (len(rises) - 1) / (rises[-1] - rises[0]), abs(second / first - 1)
+
+
+def bench_carry(corner):
+    """The band array's major carry, 0111 to 1000, VCT = VDD, in one run: f before and after the bits
+    switch, each settled; their ratio (for the mismatch run)."""
+    bits = band_bits(0b0111)
+    after = {f"b{index}n": (0b1000 >> index) & 1 for index in range(4)}
+    hold = 20e-9
+    for _ in range(3):
+        switch = SETTLE + hold
+        data = simulate(corner, "bands", "carry", switch + hold, tb=switch, **bits, **after)
+        found = [settled_rate(corner, data, start, end) for start, end in ((SETTLE, switch), (switch + hold / 2, switch + hold))]
+        moving = any(drift > SETTLED / 5 for _, drift in found)
+        found = [rate for rate, _ in found]
+        if not moving:
+            break
+        hold *= 2
+    else:
+        raise CircuitFailure("carry: the period did not settle within three runs")
+    show("f_0111_mhz", found[0] / 1e6)
+    show("f_1000_mhz", found[1] / 1e6)
+    show("carry_step", found[1] / found[0])
+
+
 def bench_bands16(corner):
     """Sweep, outside CI: f at each of the 16 bands, VCT = VDD."""
     for band in range(16):
@@ -433,7 +554,8 @@ BENCHES = {name[len("bench_"):]: function for name, function in globals().items(
 
 # The figures that each bench's rows read, printed as nan where the circuit fails.
 FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "duty": ["low_pct", "high_pct"],
-           "startup": ["settle_ns"], "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
+           "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
+           "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
            "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": []}
 

@@ -1,0 +1,133 @@
+Capravo design review
+=====================
+
+The faults that the reviews of the plan and of the first cut found, each with its fix (or the reason
+for none) and the test or run that covers it. R1 to R12: the first review of the plan; S1 to S3: a
+second reading of the plan; R13 to R18: a review of the first cut as built. Severity: high, the
+specification or a locked row fails without the fix; medium, a budget or a use case fails; low, a
+record or a margin. Figures name their run; "schematic" is transistors with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 33 28
+
+   * - Case
+     - Fault
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and state
+   * - R1
+     - REF clocks the self-test logic in sleep and idle
+     - high
+     - logic: REF through one gate with EN, one clock gate behind it on TEST, SHIFT or busy
+     - powerdown and power benches with REF at 100 MHz: to come with the logic (pending
+       ``sleep_ref_running``)
+   * - R2
+     - live paths in sleep; floating ring nodes; a clamp on OUT
+     - high
+     - bias: EN switch in the V-to-I leg; core: every ring node held at a rail, the duty node driven to
+       a rail; outbuf: NAND with EN first, OUT never clamped
+     - bench powerdown (ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111, current
+       averaged 2.0 to 2.5 us after); row powerdown_current
+   * - R3
+     - VBN discharged in sleep slows wake-up
+     - medium
+     - replaced by S3 (IBIAS gated by EN); the VBN line is kept small so that it settles within the
+       start-up budget
+     - bench startup from a settled sleep at every corner; row startup
+   * - R4
+     - bottom starvers without banded bias
+     - high
+     - PMOS mirror leg from the sum diode into an NMOS diode biases the bottom starvers
+     - bench bands at tt; rows band_step_low, band_step_high, ring_duty
+   * - R5
+     - VCTB a high-impedance node under switching gates
+     - medium
+     - kit MIM capacitor on VCTB
+     - bench tune prints the VCTB ripple at VCT = VDD and 0.3 V
+   * - R6
+     - the duty stage can't both reach 35/65 % and keep toggling
+     - high
+     - the VDT inverter a matched copy of the signal inverter; VDT squeezed by kit resistors; input on
+       the TG node T1
+     - bench duty: five VDT levels in one run, no value if any sticks; rows duty_low, duty_high
+   * - R7
+     - slow PCK edges at 100 MHz
+     - high
+     - PCK chain from a starved-inverter output, dummies on the other stages
+     - bench prescale with the core's own PCK at 100 MHz; rows prescale_100m, pck_edge
+   * - R8
+     - fmin spreads by 10^3 across corners; fixed stop times fail
+     - high
+     - a floor pair beside each TG bounds fmin; runs stop on counted periods
+     - bench tune at every corner; row tuning_ratio
+   * - R9
+     - fmax floor set at the wrong corner
+     - high
+     - starving current sized at 1.32 V; ff_cold under 3.0 GHz
+     - bench tune at every corner; row fmax
+   * - R10
+     - the logic's leakage could take the power-down row
+     - medium
+     - at most 32 flip-flops, dfrbpq_1, no decap fill
+     - Liberty estimate in doc/design-notes.md; the routed logic in the powerdown bench to come
+       (pending ``logic_leakage``)
+   * - R11
+     - the self-test handshake breaks with a slow, stopped or reset DIV8
+     - high
+     - four-phase req/ack, synchronised resets, a time-out that never samples the count
+     - rtl bench cases: to come with the logic (pending ``selftest``)
+   * - R12
+     - CI past 40 minutes
+     - medium
+     - searches on the analog blocks, secant on log f in at most four runs; runs stop on counts
+     - CI's time in the README
+   * - S1
+     - the REF-timed window gating DIV8 directly can cut a pulse and corrupt the count
+     - high
+     - the window synchronised into the DIV8 domain as the counter's enable; DIV8 runs from before req
+       until ack falls
+     - rtl bench case: to come (pending ``selftest_window_sync``)
+   * - S2
+     - the REF clock stops before TEST low is seen; a second test returns the first result
+     - high
+     - busy held until the REF domain has sampled TEST low
+     - rtl case, two tests with no SHIFT between them: to come (pending ``selftest_test_low_seen``)
+   * - S3
+     - the macro sank IBIAS in sleep, which the power-down figure left out
+     - high
+     - the IBIAS path gated by EN; the power-down figure counts the pin with VDD
+     - bench powerdown; rows powerdown_current and sleep_ibias_pin
+   * - R13
+     - extraction likely takes fmax under 1.0 GHz at ss
+     - high
+     - RESULT_R13
+     - TEST_R13
+   * - R14
+     - start-up meets 30 ns only at VCT = VDD
+     - high
+     - RESULT_R14
+     - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g and
+       startup_300m at every corner
+   * - R15
+     - the open IBIAS pin in sleep disturbs a shared reference
+     - medium
+     - none in the macro (keeping the pin at its voltage would cost the 20 uA that the power-down row
+       counts): the datasheet asks for one reference branch per macro
+     - a bench of two macros on one mirror bank: to come with the datasheet (pending ``datasheet``)
+   * - R16
+     - CI would pass 30 minutes once extraction, the model and the logic land
+     - medium
+     - VDT stepped in one run; a stopped ring's run ends at its first empty window; VCTB held in sleep
+     - CI's wall and CPU time in the README
+   * - R17
+     - (wrong) the fastest ring would be fast process at 1.08 V
+     - none
+     - none: a run of the tune bench at ff, 1.08 V, -40 C gave 1.84 GHz against 2.77 GHz at ff_cold;
+       the stack, not the starving current, sets fmax at 1.08 V
+     - that run, recorded in the review
+   * - R18
+     - a lower copy ratio would widen the bands and take fmax at ss under the limit
+     - medium
+     - none: the change was dropped; the band range stays compressed and listed
+     - the 16-band sweep (doc/sweeps.md); pending ``band_range``

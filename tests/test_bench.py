@@ -1,0 +1,132 @@
+"""Tests of the bench driver's windowed measurements on synthetic clocks with known answers."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from capravo import bench
+from capravo.bench import BenchError, CircuitFailure
+
+VDD = 1.2
+CORNER = SimpleNamespace(vdd=VDD)
+
+
+def clock(cycles, edge=10e-12, step=5e-12, start=0.0):
+    """OUT as a trapezoid clock; cycles is a list of (period, duty share), the first rising at `start`."""
+    rises = [start]
+    for period, _ in cycles:
+        rises.append(rises[-1] + period)
+    time, value = [], []
+    moment, index = 0.0, 0
+    while moment <= rises[-1]:
+        while index + 1 < len(rises) - 1 and moment >= rises[index + 1]:
+            index += 1
+        period, share = cycles[index]
+        phase = moment - rises[index]
+        high = share * period
+        if phase < 0:
+            level = 0.0
+        elif phase < edge:
+            level = phase / edge
+        elif phase < high:
+            level = 1.0
+        elif phase < high + edge:
+            level = 1.0 - (phase - high) / edge
+        else:
+            level = 0.0
+        time.append(moment)
+        value.append(VDD * level)
+        moment += step
+    return {"time": time, "out": value}
+
+
+# the record between two times
+
+def test_after_keeps_only_the_window():
+    data = {"time": [0.0, 1.0, 2.0, 3.0, 4.0], "out": [0, 1, 2, 3, 4]}
+    assert bench._after(data, "out", 1.0, 3.0) == ([1.0, 2.0, 3.0], [1, 2, 3])
+    assert bench._after(data, "out", 2.5) == ([3.0, 4.0], [3, 4])
+
+
+def test_after_fails_on_an_empty_window():
+    data = {"time": [0.0, 1.0, 2.0], "out": [0, 1, 2]}
+    with pytest.raises(BenchError):
+        bench._after(data, "out", 1.2, 1.8)
+
+
+# duty at each VDT level of one stepped run
+
+def stepped(shares, period=2e-9, cycles=20):
+    return clock([(period, share) for share in shares for _ in range(cycles)])
+
+
+@pytest.mark.parametrize("shares", [(0.30, 0.40, 0.50, 0.60, 0.70), (0.70, 0.60, 0.50, 0.40, 0.30)])
+def test_level_duties_reads_each_level_in_either_order(shares):
+    hold = 20 * 2e-9
+    data = stepped(shares)
+    starts = [index * hold for index in range(5)]
+    duties, moving = bench.level_duties(CORNER, data, starts, hold, 500e6)
+    assert [tag for tag, _ in duties] == ["vdt000", "vdt025", "vdt050", "vdt075", "vdt100"]
+    for (_, got), share in zip(duties, shares):
+        assert got == pytest.approx(100 * share, abs=0.1)
+    assert moving == []
+    assert bench.measure.lowest(duties)[1] == pytest.approx(30, abs=0.1)
+    assert bench.measure.highest(duties)[1] == pytest.approx(70, abs=0.1)
+
+
+def test_level_duties_flags_a_level_that_still_moves():
+    hold = 20 * 2e-9
+    shares = [0.5] * 20 + [0.3] * 14 + [0.34] * 6 + [0.5] * 60
+    data = clock([(2e-9, share) for share in shares])
+    starts = [index * hold for index in range(5)]
+    _, moving = bench.level_duties(CORNER, data, starts, hold, 500e6)
+    assert moving == ["vdt025"]
+
+
+def test_level_duties_fails_on_a_stuck_level():
+    hold = 20 * 2e-9
+    data = stepped((0.3, 0.4, 0.5, 0.6, 0.7))
+    stuck = [index for index, moment in enumerate(data["time"]) if 2 * hold <= moment < 3 * hold]
+    for index in stuck:
+        data["out"][index] = VDD
+    with pytest.raises(CircuitFailure):
+        bench.level_duties(CORNER, data, [index * hold for index in range(5)], hold, 500e6)
+
+
+# the settled rate of a window
+
+def test_settled_rate_of_a_1ghz_clock_is_not_500mhz():
+    data = clock([(1e-9, 0.5)] * 40)
+    rate, drift = bench.settled_rate(CORNER, data, 5e-9, 35e-9)
+    assert rate == pytest.approx(1e9, rel=1e-4)
+    assert drift < 1e-4
+    slow = clock([(2e-9, 0.5)] * 40)
+    assert bench.settled_rate(CORNER, slow, 5e-9, 75e-9)[0] == pytest.approx(500e6, rel=1e-4)
+
+
+def test_settled_rate_sees_a_period_that_moves():
+    data = clock([(1e-9, 0.5)] * 10 + [(1.01e-9, 0.5)] * 10)
+    _, drift = bench.settled_rate(CORNER, data, 0.0, 20.1e-9)
+    assert drift == pytest.approx(0.01, abs=0.003)
+
+
+def test_settled_rate_fails_with_too_few_periods():
+    data = clock([(1e-9, 0.5)] * 5)
+    with pytest.raises(CircuitFailure):
+        bench.settled_rate(CORNER, data, 0.0, 5e-9)
+
+
+# start-up against the period after FINAL_AFTER
+
+def test_settle_time_of_a_decaying_period():
+    # periods 1.30, 1.20, 1.10, 1.05, 1.02, then 1.0 ns: the first within 1 % of 1.0 is the sixth
+    spans = [1.30e-9, 1.20e-9, 1.10e-9, 1.05e-9, 1.02e-9] + [1.0e-9] * 330
+    data = clock([(span, 0.5) for span in spans], step=10e-12)
+    got = bench._settle(CORNER, data, 0.0, "test")
+    assert got == pytest.approx(sum(spans[:6]), abs=20e-12)
+
+
+def test_settle_needs_a_record_past_final_after():
+    data = clock([(1.0e-9, 0.5)] * 200, step=10e-12)
+    with pytest.raises(BenchError):
+        bench._settle(CORNER, data, 0.0, "test")

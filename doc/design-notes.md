@@ -123,6 +123,27 @@ neighbours as loads), unless they name a signoff bench.
   least 300 ns) is a circuit failure, printed as nan, so the row fails as not met and the fault is caught
   after a run of 560 ns instead of ever longer ones (the fault check took 587 s over the five corners in CI).
 
+- **A stopped ring still cost a long run** (R16). A run whose OUT showed no edge went on eightfold
+  until 20 expected periods had passed. Fix: the first window of twenty expected periods (at least
+  30 ns) with no rising edge ends the run as a circuit failure; at 1 GHz that is the first 70 ns run.
+- **Each VDT level was a run from EN** (R16): the duty bench made four runs after its search, each with
+  40 ns of settling. Fix: one run with VDT stepped through the five levels through its 1 kOhm source
+  (a PWL with 100 ps edges), each level held 12 ns (six time constants of VDT') plus twelve periods, its
+  duty from the last eight; a level whose last four cycles differ from the four before by over 0.5
+  points is held twice as long. At tt (schematic, `signoff sim ... duty --corner tt`, before the circuit
+  changes below) the duty run took 93 s against the four runs' 37 s each, and gave 29.3 % and 78.0 %.
+- **Start-up judged against the end of a 60 ns record** (R14). Fix: the final period is the mean of the
+  last four, all at least 300 ns after EN rises. A 320 ns start-up record at tt took 237 s at
+  reltol 1e-4 and 146 s at 3e-4, with 18.40 ns against 18.46 ns of settling and the final frequency
+  0.5 % lower (scratch runs of the startup deck on one netlist); reltol 1e-3 gave 17.05 ns and a frequency
+  2.4 % low. The startup and wake decks, whose figure is a settling time against the same run's own
+  final period, run at 3e-4; every other deck stays at 1e-4.
+- **The power figure was taken 3 % from 1 GHz** (977 MHz at tt). Fix: the power bench's search ends within
+  1 %; at tt its first run gave 1006.6 MHz, 0.604 mW (`signoff sim ... power --corner tt`).
+- **The prescale bench ran each band-0000 run twice.** At band 0000 the starver lines settle 40 to 60 ns
+  after wake, so a window from 40 ns drifted by 1.4 to 3.8 % and every run was repeated twice as long
+  (ss_hot: nine runs, 367 s). Fix: at band 0000 the window starts 100 ns after EN.
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table).
