@@ -7,14 +7,20 @@ PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has the kl
 # Configurations that signoff runs whole; the limits and corners files are parts that they include.
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct lock clean
+.PHONY: all layout build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct lock clean
 
 all: test
 
-# Nothing is generated from source yet: the blocks are hand-written SPICE. The drawn core, the
-# routed self-test logic and the model's fit join this target as they are built.
-build:
-	@echo "build: nothing to generate yet (hand-written SPICE blocks only)"
+# The drawn core: layout/core.py writes build/layout/core.gds with the kit's PCells (KLayout, SG13_dev).
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
+# merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and
+# the model's fit join this target as they are built.
+build: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # The main job: the whole macro at the typical corner; prints f(OUT), f(DIV8) and the supply current.
 sim:
@@ -25,7 +31,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The check of every landing: unit tests, the pending list, then signoff run whole on each configuration.
-test: build unit pending signoff
+test: build unit rules pending signoff
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -41,11 +47,11 @@ lock:
 	signoff lock
 
 # The project's own check of LU.b and the wide-metal spacing rules on the drawn core.
-rules: build
+rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
 
 # The core's layout as a small PNG for the docs (committed; written by layout/plot.py).
-plot: build
+plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds core doc/core-layout.png
 
 # Each block's shortest bench at the crossings outside the corners; results in doc/crossings.md.

@@ -1,9 +1,5 @@
-* capravo: the top of the Capravo macro. Hand-written. It only wires the blocks; the blocks are
-* spice/bias.sp, spice/core.sp (with spice/duty.sp), spice/outbuf.sp and spice/prescaler.sp, which the
-* sign-off tool supplies as the listed leaf cells (decks include this file alone).
-* Pins: the analog pins of the macro. The self-test logic's pins (REF RST_N TEST SHIFT LIM_LO[11:0]
-* LIM_HI[11:0] DONE PASS SDO) join this list with the logic, which is not built yet.
 .subckt capravo VDD VSS EN IBIAS VCT VDT B3 B2 B1 B0 OUT DIV8
+* the analog pins; the self-test logic's pins join with the logic
 Xbias VDD VSS EN IBIAS VCT VBN VCTB bias
 Xcore VDD VSS EN B0 B1 B2 B3 VBN VCT VCTB VDT DCK PCK core
 Xbuf  VDD VSS EN DCK OUT outbuf

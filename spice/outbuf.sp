@@ -1,13 +1,8 @@
-* outbuf -- Capravo output buffer: DCK -> OUT into 50 fF (sg13_lv, hand-written)
-* Stage 1: NAND2 with EN (EN low forces NB high and OUT low; OUT is never clamped).
-* Stage 2: one inverter sized for about fanout 5 into the 50 fF pin load.
-* OUT = DCK when EN is high (two inversions). EN is static while the macro runs.
-* Wire loads: kit cparasitic, estimated from the wiring each net needs (removed once drawn).
 .subckt outbuf VDD VSS EN DCK OUT
+* OUT = DCK while EN is high; EN low forces OUT low at the first stage, never by a clamp on OUT (R2)
 * --- NAND2 (DCK, EN) -> NB
-* DCK sees 0.62u N + 0.88u P = 1.5u of gate, the load of a Wn 0.5u / Wp 1u inverter (the duty stage's
-* restoring inverter drives it); the N/P split sets the duty the buffer adds: 0.5/1.0 gave -2.5 points,
-* 0.7/0.8 gave +1.6 points at 1 GHz tt, 0.62/0.88 gives under 0.4 points at every corner
+* DCK sees 0.62u N + 0.88u P = 1.5u of gate, the load of a 0.5u / 1u inverter; the split keeps the duty
+* that the buffer adds under 0.4 points at every corner (the series NMOS pair pulls NB down slowly)
 XMNA NB DCK NS VSS sg13_lv_nmos w=0.62u l=0.13u ng=1
 * EN NMOS at the foot, twice as wide: EN is static, so its gate load costs nothing and the series stack stays fast
 XMNE NS EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,14 +1,8 @@
-* prescaler -- Capravo divide-by-8: three TSPC divide-by-2 stages in ripple (sg13_lv, hand-written)
-* PCK enters a NAND2 with EN and one inverter (CK1): the NAND gates the clock low in sleep and
-* both gates restore slow PCK edges before they reach the dynamic stage (R7).
-* Each TSPC stage (positive edge): p-latch (MxA MxB MxC) -> precharged node Y (MxD MxE MxF)
-* -> output Q (MxG MxH MxI); D = Q, so Q toggles on every rising clock edge.
-* Sleep (EN low, ENB high): CK1 low, Q1 Q2 Q3 pulled high, Y2 Y3 pulled low, every X driven low
-* by its own Q: every node at a rail, no path from VDD to VSS; DIV8 = not Q3 = 0.
-* After EN rises the first rising PCK edge toggles Q1; DIV8 rises on the 4th rising PCK edge. If PCK is
-* already high when EN rises, the EN edge itself is the first CK1 rise (DIV8 then rises on the 3rd PCK edge).
-* Dynamic nodes: at ff_hot (85 C) the stages hold their state down to 10 MHz on PCK; at 3 MHz they lose it.
 .subckt prescaler VDD VSS EN PCK DIV8
+* three TSPC divide-by-2 stages in ripple (p-latch A B C, precharged node D E F, output G H I; D = Q).
+* Sleep: CK1 low, Q pulled high, Y2 Y3 low, every node at a rail; DIV8 = not Q3 = 0. DIV8 rises on the
+* 4th rising PCK edge after EN (the 3rd if PCK is high as EN rises). The dynamic nodes hold their state
+* down to 10 MHz on PCK at ff_hot.
 * --- clock input: NAND2(PCK, EN) -> CKB, inverter -> CK1
 * PCK sees 1.4u N + 1.6u P = 3u of gate, the load of a Wn 1u / Wp 2u inverter. The N/P split lowers the
 * NAND trip point: with 1u/2u, 85 ps PCK edges at 3.2 GHz ss_hot shrank the CK1 high phase to 34 % and

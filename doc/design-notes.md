@@ -71,6 +71,31 @@ neighbours as loads), unless they name a signoff bench.
 - **fmax fell 2.5 to 4 % with the duty tap's move and its dummies** (ss_cold 1.19 to 1.14 GHz, tt 1.92 to
   1.87 GHz; the rail capacitors account for about 1 % at ss_cold).
 
+- **fmax at ss short of the 1.25 GHz schematic budget, and start-up slow below VCT = VDD** (R13, R14).
+  VCTB sat at 0.18 V at VCT = VDD at ss, 1.08 V (TG PMOS near threshold at mid-rail), and in sleep a
+  PMOS pulled VCTB to VDD, so after wake it slewed back on the V-to-I current (26.4 ns to settle at the
+  VCT for 1 GHz, 52.6 ns at 300 MHz, tt). Three recorded attempts at a new VCTB generator, each cut by an
+  EN switch at VDD (load) and at VSS (leg) so that the MIM holds VCTB through sleep (schematic, tune and
+  startup benches, scratch runs of `signoff sim` one corner at a time):
+  1. A PMOS diode over an NMOS diode (1u/1u each) in parallel with about 0.8 MOhm of rhigh, leg 0.5u/4u,
+     no floor: fmax 1.270 GHz (ss_cold), 1.282 (ss_hot), 2.935 (ff_cold). Failed: VCTB's time constant
+     of about 55 ns at mid VCT (wake at 300 MHz, tt: 72 ns), the resistor's own capacitance emptied into
+     VCTB at sleep (about 40 mV), and start-up at VCT = VDD 29.1 ns at ss_hot: after a long sleep VCTB sits
+     where leakage leaves it (0.8 to 1.1 V) and the 2.4 uA leg pulls it down too slowly.
+  2. The resistor (about 150 kOhm) across the NMOS diode only, floor 0.15u/20u with its gate on EN:
+     fmax 1.272 / 1.288 / 2.946 GHz, ratio 14.6 (ff_hot), 20.4 (ss_cold). Failed: start-up 36.6 ns at
+     ss_hot (same cause), and EN's edges kicked VCTB by about 100 mV through the floor's channel
+     (gate on EN, drain on VCTB).
+  3. Kept: attempt 2 with four times the current (PMOS and NMOS diodes 4u/1u, rhigh 0.5u x 14u, leg
+     0.5u/1u, about 18 uA at VCT = VDD at tt), floor 0.15u/5u with its gate on VDD, so nothing gated by EN
+     touches VCTB. VCTB at VCT = VDD: 0.06 V (ss_cold), 0.12 (ss_hot), 0.15 (ff_cold), 0.22 (ff_hot);
+     it falls monotonically with VCT at the five corners (DC sweeps in 0.1 V steps). Schematic with wire
+     loads, before the core was drawn: fmax 1.268 GHz (ss_cold), 1.285 (ss_hot), 2.013 (tt), 2.943
+     (ff_cold), 2.843 (ff_hot); tuning ratio 14.8 (ff_hot) to 20.7 (ss_cold), down from 19.6 to 32.5
+     because VCTB at VCT = 0.3 V now sits lower (0.35 to 0.68 V); start-up at VCT = VDD 17.3 to 19.4 ns;
+     power-down at ff_hot 0.290 uA; wake at tt 18.3 ns (1 GHz) and 27.7 ns (300 MHz), VCTB moving
+     13.5 mV and 1.0 mV over the 1 us sleep.
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
