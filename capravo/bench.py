@@ -35,6 +35,7 @@ NGSPICE_ERROR = re.compile(
     r"is not a valid .* line", re.I | re.M)
 SETTLE = 40e-9      # start-up allowance before a frequency or duty is measured: the band current
                     # settles within about 36 ns after wake (start-up row: period within 1 % by 30 ns)
+BAND0_SETTLE = 100e-9     # at band 0000 the starver lines settle 40 to 60 ns after wake
 SEARCH_TOLERANCE = 0.03   # a search ends within 3 % of its target frequency
 SETTLED = 0.005     # a frequency counts once the two halves of its window agree to 0.5 %
 NO_OSCILLATION = 2e-6   # a node with under two rising edges in a run this long does not oscillate
@@ -185,8 +186,21 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
 # The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt, so the
 # step is never too long), at most 0.15 V; the secant goes on from there, kept inside the bracket once
 # one is found.
-SEEDS = {("tt", 100e6, 0): 0.47, ("tt", 200e6, 15): 0.47, ("tt", 300e6, 15): 0.52, ("tt", 500e6, 15): 0.60,
-         ("tt", 1e9, 15): 0.76}
+# The values: runs of the benches on the extracted core, by log-linear interpolation between the runs of
+# a search that bracketed the target; where none did, moved from the nearest run by the local slope, or
+# (100 and 200 MHz) by the shift that the 500 MHz point made with the last change of the bias block.
+SEEDS = {
+    ("tt", 100e6, 0): 0.476, ("tt", 200e6, 15): 0.468, ("tt", 300e6, 15): 0.526, ("tt", 500e6, 15): 0.593,
+    ("tt", 1e9, 15): 0.758,
+    ("ss_hot", 100e6, 0): 0.518, ("ss_hot", 200e6, 15): 0.529, ("ss_hot", 300e6, 15): 0.564,
+    ("ss_hot", 500e6, 15): 0.667, ("ss_hot", 1e9, 15): 0.940,
+    ("ss_cold", 100e6, 0): 0.576, ("ss_cold", 200e6, 15): 0.581, ("ss_cold", 300e6, 15): 0.628,
+    ("ss_cold", 500e6, 15): 0.700, ("ss_cold", 1e9, 15): 0.965,
+    ("ff_hot", 100e6, 0): 0.423, ("ff_hot", 200e6, 15): 0.386, ("ff_hot", 300e6, 15): 0.457,
+    ("ff_hot", 500e6, 15): 0.523, ("ff_hot", 1e9, 15): 0.674,
+    ("ff_cold", 100e6, 0): 0.464, ("ff_cold", 200e6, 15): 0.422, ("ff_cold", 300e6, 15): 0.493,
+    ("ff_cold", 500e6, 15): 0.545, ("ff_cold", 1e9, 15): 0.669,
+}
 SLOPE = 7.0
 
 
@@ -433,9 +447,6 @@ def bench_power(corner):
     show("p_mw", (corner.vdd * supply + pin) * 1e3)
 
 
-BAND0_SETTLE = 100e-9   # at band 0000 the starver lines settle 40 to 60 ns after wake
-
-
 def bench_prescale(corner):
     """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
     base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, BAND0_SETTLE, **band_bits(0))
@@ -485,8 +496,9 @@ def bench_bands(corner):
     found = {}
     for band in (0b0000, 0b0111, 0b1111):
         bits = band_bits(band)
-        data = run_at(corner, "bands", f"b{band:04b}", corner.vdd, 8, **bits)
-        found[band] = window_frequency(corner, data, "out", SETTLE, 8)
+        after = BAND0_SETTLE if band == 0 else SETTLE
+        data = run_at(corner, "bands", f"b{band:04b}", corner.vdd, 8, 1e9, after, **bits)
+        found[band] = window_frequency(corner, data, "out", after, 8)
         show(f"f_b{band:04b}_mhz", found[band] / 1e6)
     show("step_low", found[0b0111] / found[0b0000])
     show("step_high", found[0b1111] / found[0b0111])
@@ -512,11 +524,11 @@ def bench_carry(corner):
     switch, each settled; their ratio (for the mismatch run)."""
     bits = band_bits(0b0111)
     after = {f"b{index}n": (0b1000 >> index) & 1 for index in range(4)}
-    hold = 20e-9
+    hold, start = 15e-9, 30e-9   # the top bands settle within 20 ns of wake (start-up row)
     for _ in range(3):
-        switch = SETTLE + hold
+        switch = start + hold
         data = simulate(corner, "bands", "carry", switch + hold, tb=switch, **bits, **after)
-        found = [settled_rate(corner, data, start, end) for start, end in ((SETTLE, switch), (switch + hold / 2, switch + hold))]
+        found = [settled_rate(corner, data, begin, end) for begin, end in ((start, switch), (switch + hold / 2, switch + hold))]
         moving = any(drift > SETTLED / 5 for _, drift in found)
         found = [rate for rate, _ in found]
         if not moving:

@@ -101,12 +101,17 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R13
      - extraction likely takes fmax under 1.0 GHz at ss
      - high
-     - RESULT_R13
-     - TEST_R13
+     - bias: VCTB generator with a diode pair, near VSS at VCT = VDD at ss (TG PMOS fully on); schematic
+       fmax 1.268 GHz (ss_cold) and 1.285 GHz (ss_hot) with that generator's first form, over the 1.25 GHz
+       budget; the form kept (duty rows, doc/design-notes.md) gives less; the core drawn with the ring
+       first, its A and T nets 7.3 to 11 fF of wiring (budget 3 fF, missed: the devices' own metal is 3 to
+       3.5 fF)
+     - row fmax on the extracted core at every corner (bench tune); the wiring and the extracted-to-schematic
+       ratio in doc/design-notes.md
    * - R14
      - start-up meets 30 ns only at VCT = VDD
      - high
-     - RESULT_R14
+     - bias: EN switches at both ends of the VCTB generator, no pull-up; the MIM holds VCTB through sleep
      - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g and
        startup_300m at every corner
    * - R15

@@ -22,7 +22,7 @@ D_WX = 0.3                         # MPX
 D_WEP, D_WEN = 0.3, 0.15           # EN inverter
 D_WPD, D_WND = 1.0, 0.5            # divider rail switches
 D_WPH, D_NGPH, D_WNF = 2.0, 2, 1.0 # header (2 fingers) and footer
-D_RA, D_RBT, D_RBB, D_RW = 20.3, 74.0, 59.9, 0.5   # rhigh lengths and width
+D_RA, D_RBT, D_RBB, D_RW = 22.7, 74.0, 45.8, 0.5   # rhigh lengths and width
 D_MIM = 5.8
 # bias and decode (spice/core.sp)
 G_WN, G_WP = 0.3, 0.6              # core_inv, output stage of core_and2
@@ -793,6 +793,7 @@ def draw():
     # ---- divider resistors (rhigh, along x) and the VDTS MIM under block 2
     yr = [ynr2 - 1.8, ynr2 - 3.6, ynr2 - 5.4]
     xr = XV - 0.8
+    XDN = xr - 0.56 - 59.9   # left of the decode gates' Metal3 columns
     ra = rhigh(xr, yr[0], D_RA)
     rbb = rhigh(xr, yr[1], D_RBB)
     rbt = rhigh(xr, yr[2], D_RBT)
@@ -805,6 +806,10 @@ def draw():
     x, y = ra[1]
     label("VDT", x, y, size=0.29)
     for (x, y), net in ((rbb[1], "dn"), (rbt[1], "dp")):
+        if x > XDN:
+            # a Metal2 strap along the row to the column's place, clear of the decode columns
+            box("M2", XDN - 0.145, y - 0.1, x + 0.19, y + 0.1)
+            x = XDN
         column(x, y, ty[net], net, 2, 2)
         pts = [p[0] for p in b1.terms[net]]
         box("M2", min(pts + [x]) - 0.145, ty[net] - 0.1, max(pts + [x]) + 0.145, ty[net] + 0.1)

@@ -14,19 +14,20 @@ XMsp  IBIAS ENB VBN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMvbn VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCw2  IBIAS VSS cparasitic c=3f
 XCw3  VBN   VSS cparasitic c=8f
-* V-to-I on VCT: W/L 1/2; about 18 uA at VCT = VDD (tt), 9 uA at ss_cold, 34 uA at ff_cold (DC sweep)
-XMv   VCTB VCT nvs VSS sg13_lv_nmos w=0.5u l=1u ng=1
-* floor: long NMOS, gate on VDD (not EN), 2 to 7 uA: at VCT = 0.3 V the load still has the gm to settle VCTB in ns
-XMf   VCTB VDD nvs VSS sg13_lv_nmos w=0.15u l=5u ng=1
+* V-to-I on VCT: W/L 1/4; at mid VCT it keeps VCTB near VDD - VCT, so the TG's halves stay balanced
+* at 500 MHz (the duty stage's input edges); at VCT = VDD the diode pair takes VCTB under 0.25 V
+XMv   VCTB VCT nvs VSS sg13_lv_nmos w=0.5u l=2u ng=1
+* floor: VBN mirror, about 0.4 uA, so VCTB stays defined near VDD - VSG at VCT = 0.3 V
+XMf   VCTB VBN nvs VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * EN switch in series with the leg (R2): no V-to-I current in sleep whatever VCT is
 XMen  nvs EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XCw4  nvs VSS cparasitic c=1f
-* EN switch in series with the load: cut in sleep, so the MIM holds VCTB (R14); 2u: under 20 mV at 34 uA
+* EN switch in series with the load: cut in sleep, so the MIM holds VCTB (R14); 2u: a few mV at 20 uA
 XMsw  vt ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XCw6  vt VSS cparasitic c=0.5f
 * load: PMOS diode over NMOS diode, 4u/1u each. At high current both conduct and VCTB falls toward VDD
-* less two thresholds, near VSS at ss, 1.08 V (0.06 V at ss_cold: TG PMOS well on) and higher at ff,
-* 1.32 V (0.15 V at ff_cold: fmax under 3.0 GHz); at 4u the node settles within the start-up budget
+* less two thresholds, near VSS at ss, 1.08 V (0.08 V at ss_cold: TG PMOS well on) and higher at ff,
+* 1.32 V (0.22 V at ff_cold: fmax under 3.0 GHz); at 4u the node settles within the start-up budget
 XMpd  vm vm vt VDD sg13_lv_pmos w=4u l=1u ng=1
 XMnd  vm vm VCTB VSS sg13_lv_nmos w=4u l=1u ng=1
 * rhigh, 28 squares (about 38 kOhm): carries the low current alone, so at VCT = 0.3 V VCTB is one PMOS VSG under VDD

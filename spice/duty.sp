@@ -4,11 +4,11 @@ XMEP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * signal inverter (IN) and matched copy (VDTS) drive X; VDTS above the copy's trip point pulls X down,
 * so the duty of DCK (in phase with IN) rises with VDT
-* divider, rhigh 0.5u wide: VDTS = 0.62 VDT + 0.17 VDD (RA 60k, RBT 219k, RBB 177k), 0.17 to 0.79 VDD, so
-* the copy never pulls X past the point where DCK stops toggling (R6); rail legs about 3 uA
-XRA  VDT vdts VSS rhigh w=0.5u l=20.3u
+* divider, rhigh 0.5u wide: VDTS = 0.555 VDT + 0.17 VDD (RA 67k, RBT 219k, RBB 135k), 0.17 to 0.725 VDD:
+* at the top ss_cold still reaches 65 % and ff_cold still toggles (it stops near 0.78 VDD) (R6)
+XRA  VDT vdts VSS rhigh w=0.5u l=22.7u
 XRBT dp vdts VSS rhigh w=0.5u l=74.0u
-XRBB dn vdts VSS rhigh w=0.5u l=59.9u
+XRBB dn vdts VSS rhigh w=0.5u l=45.8u
 * rail switches of the divider: about 2 kOhm on, under 1 % of RBT and RBB; off in sleep (no DC path)
 XMPD dp enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMND dn EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -96,6 +96,54 @@ neighbours as loads), unless they name a signoff bench.
      power-down at ff_hot 0.290 uA; wake at tt 18.3 ns (1 GHz) and 27.7 ns (300 MHz), VCTB moving
      13.5 mV and 1.0 mV over the 1 us sleep.
 
+- **The new VCTB broke the duty rows** (found by a run of every bench on the extracted core). With the
+  bias of attempt 3 above, VCTB sat 0.2 to 0.3 V lower than the first cut's across the middle of VCT
+  (DC sweeps of the bias block at tt, ff_cold, ss_cold): at the VCT for 500 MHz the TG's PMOS half
+  conducted far more than its NMOS half, T1's edges changed, and the duty stage's curve moved up by 5
+  to 10 points and stopped toggling at the top of the VDT sweep at tt, ff_hot and ff_cold (OUT stuck
+  high at VDT = VDD, and at ff_cold already at 3/4 VDD). The core's schematic without wire loads stuck in
+  the same way, so the bias, not the layout, was the cause. Tried, on the extracted core (duty bench,
+  scratch configurations): a restoring inverter with twice the NMOS (curve 4 points lower, still
+  stuck at the top at tt and ff_cold); a copy of half the signal inverter's width with VDTS spanning
+  0.1 to 0.9 VDD (stuck at the top at every corner); the floor of the V-to-I back on a VBN mirror of
+  about 0.4 uA (still stuck at ff_cold and tt); with it a V-to-I of W/L 1/3 (stuck at ff_cold). Kept:
+  the VBN floor and the first cut's V-to-I (W/L 1/4) into the new load, so VCTB follows the first cut
+  across the middle (0.54 V at VCT = 0.5 V, tt) and still falls to 0.08 V (ss_cold) and 0.22 V (ff_cold)
+  at VCT = VDD; fmax on the extracted core 1.116 GHz (ss_cold) and 1.103 (ss_hot), start-up 15.7 and
+  16.7 ns there. The top of the sweep still stopped toggling at ff_cold, where a finer sweep of VDTS
+  gave 73.3, 76.0, 79.0, 82.4 and 87.8 % at 0.64, 0.67, 0.70, 0.73 and 0.76 VDD, while ss_cold gave 62.6
+  to 71.0 % over the same points (65 % at about 0.685 VDD). So the divider's top moved from 0.79 to
+  0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
+
+### drawn core
+
+- **Ring wiring over the budget.** The first floorplan of the ring put 7.3 to 7.5 fF of wiring on each
+  A and T node and 10.4 fF on T2 (its return across), against 2 fF estimated in the schematic and a
+  budget of 3 fF; about 3 to 3.5 fF of it is the devices' own metal (PCell strips, gate straps), the
+  rest the A-T coupling inside each TG and the tracks (Magic, capacitance only, `signoff extract`). With
+  those loads as wire loads in the first-cut schematic, the tune bench gave 0.852 GHz at ss_cold against
+  1.140 GHz with 2 fF (scratch run). Kept: A on one Metal2 track, T on Metal4, the static gate lines on
+  Metal4 clear of both, T2 on Metal5; the extra margin came from the circuit (VCTB above). The drawn
+  core with the new bias gives 1.146 GHz at ss_cold (tune bench, extracted core), 0.81 of the same
+  deck on the wire-load-free schematic.
+- **The extracted core ran the benches four times slower.** Magic writes each finger as its own device
+  (462 for the schematic's 138), and the kit's model is evaluated once a device: the tune bench took
+  316 s at ss_cold against 75 s on the schematic. Fix: layout/merge.py writes each group of identical
+  parallel fingers once, with m= their count (152 instances), which leaves every finger the device
+  that Magic wrote: the tune bench at ss_cold gave the same 1.1458 GHz and 53.13 MHz as Magic's netlist,
+  in 120 s. Merging the fingers into one multi-finger device (nf) instead gave 1.293 GHz: the kit's
+  PSP model charges a multi-finger device about 25 % less drain and 28 % less gate charge than as many
+  single fingers of the same W and junction areas (a scratch ngspice test of an NMOS, 3 x 1u against
+  3u with ng = 3). That form was dropped, since it would have raised every figure against the
+  extraction that signoff makes.
+- **The operating point of the extracted core failed at ss_cold.** The bodies of the duty divider's
+  three rhigh resistors come out of the extraction as floating nets with 2.7 to 9.2 fF to VSS, which
+  signoff ties to ground through 1e15 Ohm. Fix: `rshunt = 1e12` in the macro's spice options (1 pA at
+  1 V from each node); the core's own bench sets it too.
+- **The layout fault's build failed** once `make build` ran the extraction: `signoff extract` refuses a
+  layout that does not match its schematic. The fault `array_unit_open` builds with `make layout`;
+  `tg_pmos_gate_on_vct` patches the schematic and the layout alike, so its extraction matches.
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
