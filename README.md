@@ -83,7 +83,25 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 
 ## Layout
 
-LAYOUT_TEXT
+`layout/core.py` (klayout.db, the kit's SG13_dev PCells, one at a time) draws the core into
+`build/layout/core.gds`, 83.6 x 52.4 um (4379 um2): the three ring stages in a row, each with its
+inverter, TG, floor pair, holds and taps beside one another; the starvers in rows of 16 fingers above
+and below with their MIM reservoirs stacked over them; A on Metal2, T on Metal4, the return T2 across on
+Metal5; the band array as one common-centroid row with a dummy at each end; the duty stage's signal
+inverter and its matched copy side by side in one orientation beside T1; the divider's straight rhigh
+resistors and the VDTS MIM in the periphery; ties within reach of every N+ area. `signoff/core.toml`
+holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and
+`layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make rules`, in CI).
+
+The ring's A and T nets carry 7.3 to 11 fF of extracted wiring each, over the plan's 3 fF a node: the
+devices' own metal is already 3 to 3.5 fF. The drawn core runs at 0.81 of the wire-load-free schematic's
+frequency (bench core_ring at ss_cold, layout run recorded in doc/design-notes.md).
+
+The macro's benches simulate signoff's own extraction of the core (Magic, capacitance only) with one
+change made by `layout/merge.py`: Magic writes each finger as its own device, and the identical parallel
+fingers are written once with m= their count, which leaves each finger the device that Magic wrote
+(the tune bench gave the same figures to four digits in 120 s against 316 s). signoff checks that this
+netlist is an extraction of the core's schematic before each run.
 
 ![The drawn core](doc/core-layout.png)
 

@@ -115,6 +115,13 @@ neighbours as loads), unless they name a signoff bench.
   to 71.0 % over the same points (65 % at about 0.685 VDD). So the divider's top moved from 0.79 to
   0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
 
+- **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending). On the extracted
+  core with the bias's final form (bench wake, one corner at a time): 31.3 ns at ff_hot, 25.6 at
+  ff_cold, 26.8 at tt, 17.1 at ss_cold; VCTB moved 30 mV over the 1 us sleep at ff_hot, 24 mV at
+  ff_cold. At 1 GHz the same runs gave 15.3 to 21.7 ns. Attempts so far: VCTB held through sleep (57 to
+  about 28 ns at tt, schematic) and the bias's final form; what sets the tail at ff_hot (VCTB's droop,
+  the band current's recovery, or the reference) was not probed.
+
 ### drawn core
 
 - **Ring wiring over the budget.** The first floorplan of the ring put 7.3 to 7.5 fF of wiring on each
