@@ -524,7 +524,7 @@ def bench_carry(corner):
     switch, each settled; their ratio (for the mismatch run)."""
     bits = band_bits(0b0111)
     after = {f"b{index}n": (0b1000 >> index) & 1 for index in range(4)}
-    hold, start = 15e-9, 30e-9   # the top bands settle within 20 ns of wake (start-up row)
+    hold, start = 20e-9, SETTLE
     for _ in range(3):
         switch = start + hold
         data = simulate(corner, "bands", "carry", switch + hold, tb=switch, **bits, **after)
@@ -533,7 +533,7 @@ def bench_carry(corner):
         found = [rate for rate, _ in found]
         if not moving:
             break
-        hold *= 2
+        start, hold = start + hold, 2 * hold
     else:
         raise CircuitFailure("carry: the period did not settle within three runs")
     show("f_0111_mhz", found[0] / 1e6)

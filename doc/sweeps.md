@@ -1,8 +1,10 @@
 # Capravo: longer sweeps (outside CI)
 
 Recorded results of the make targets that CI does not run. Both are schematic (transistors with
-estimated wire loads), at the typical corner (tt, 1.2 V, 27 C), from runs of 2026-12-25 on the commit
-whose CI run the README names. Failures are recorded here too; neither sweep failed.
+estimated wire loads), at the typical corner (tt, 1.2 V, 27 C), from runs of 2026-12-25 on the first cut
+(its first bias block, the core not yet drawn). Neither was run again after the bias block changed and
+the core was drawn, so they describe the first cut, not the macro as it stands. Failures are recorded
+here too; neither sweep failed.
 
 ## make sweep-bands: f against the band, VCT = VDD (bench bands16)
 
