@@ -37,11 +37,13 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# Every configuration runs, and any that fails fails the target at the end.
 signoff:
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config =="; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
 
 lock:
 	signoff lock
