@@ -112,8 +112,8 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - start-up meets 30 ns only at VCT = VDD
      - high
      - bias: EN switches at both ends of the VCTB generator, no pull-up; the MIM holds VCTB through sleep
-     - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g and
-       startup_300m at every corner
+     - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g (21.6 ns
+       worst, met) and startup_300m (31.4 ns at ff_hot, pending) at every corner, extracted core
    * - R15
      - the open IBIAS pin in sleep disturbs a shared reference
      - medium
@@ -124,7 +124,7 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - CI would pass 30 minutes once extraction, the model and the logic land
      - medium
      - VDT stepped in one run; a stopped ring's run ends at its first empty window; VCTB held in sleep
-     - CI's wall and CPU time in the README
+     - CI's wall and CPU time in the README: 25 min 16 s on 8 cores, 150.9 CPU-minutes (0.9 over the aim)
    * - R17
      - (wrong) the fastest ring would be fast process at 1.08 V
      - none

@@ -30,7 +30,51 @@ schematic with estimated wire loads.
 
 ## Specification
 
-RESULTS_TABLE
+Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
+clone of commit 22814c4 on 2026-12-25 (`build/signoff/capravo/report.json` and
+`build/signoff/core/report.json` of that run). "Extracted" means the drawn core extracted (Magic,
+capacitance), with the bias block, buffer and prescaler as schematics with estimated wire loads. The
+corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C),
+ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN** for
+`capravo.toml` (every failing item stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`; nothing
+is signed off yet.
+
+| Row | Limit | Worst value | At | Source | Bench |
+|---|---|---|---|---|---|
+| function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted | macro |
+| function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted | macro |
+| fmax, VCT = VDD | >= 1.0 GHz | 1.103 GHz (1.116 at ss_cold, 2.646 at ff_cold) | ss_hot | extracted | tune |
+| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
+| duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
+| duty_high, the same | >= 65 % | 67.4 % | ss_hot | extracted | duty |
+| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 20.0 ns | ff_hot | extracted | startup |
+| powerdown_current, VDD plus IBIAS pin, EN low | <= 2 uA | 0.289 uA | ff_hot | extracted, without the logic | powerdown |
+| power at 1 GHz (999 MHz), 50 fF | <= 1.0 mW | 0.614 mW | tt | extracted, without the logic | power |
+| prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
+| selftest_count | <= 1 count | not built | | | pending |
+| model_agreement | <= 5 % | not built | | | pending |
+| logic_bench, logic_reset | 0 | not built | | | pending |
+| slack_setup, slack_hold, route_violations | >= 0 ns, 0 | not built | | | pending |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.7 %, missed (1 of 20; 51.1 to 56.7) | tt | extracted | dutymid |
+
+The project's own rows, one for each fault that a review found (`doc/design_review.rst`):
+
+| Row | Limit | Worst value | At | Source | Bench |
+|---|---|---|---|---|---|
+| sleep_ibias_pin: IBIAS pin current with EN low | <= 0.2 uA | 0.108 uA | ff_hot | extracted | powerdown |
+| band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
+| band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
+| ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 44.5 ps | ss_hot | extracted | prescale |
+| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 21.6 ns | ff_hot | extracted | wake |
+| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 31.4 ns, missed (pending) | ff_hot | extracted | wake |
+| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.012 | tt | extracted | carry |
+| ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.104 GHz | ss_hot | extracted | core_ring |
+
+The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio at all five
+corners (54 s), `array_unit_open` by lvs. Budgets of the plan that are missed (the ring nodes' wiring, the
+duty budget of 30 / 70 %, the band range) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
 
@@ -51,7 +95,15 @@ make test                                # build, unit tests, rule check, the pe
 the machine's own `signoff`, `ngspice`, KLayout with `$PYTHON_EXE` (the Python with the klayout module)
 and the kit under `$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
 
-CI_TIME
+CI time. The last run of `.ci/run` (on a clean clone of commit 22814c4, beside `../shared`, with an empty
+HOME) took 25 min 16 s of wall time on 8 cores and 150.9 CPU-minutes (150 min 11 s user, 44 s system,
+from `times` at its end): the macro's spec check 1012 s, its fault 54 s, the core's configuration about
+7 minutes, the unit tests 51 s. That is 0.9 CPU-minutes over the aim of 150; on a 2-core machine the same
+work needs about 76 minutes of simulation, within CI's 120. `make crossings` ran beside it for the last
+seven minutes (the core's configuration), which may have lengthened that part. Simulation time of each bench in
+that run, summed over its corners and samples from the file times of its run folders: wake 1702 s,
+prescale 1009 s, dutymid 830 s, dutyshift 802 s, carry 772 s, startup 716 s, duty 664 s, tune 483 s,
+macro 233 s, bands 122 s, powerdown 58 s, power 48 s.
 
 ## Pins
 

@@ -116,9 +116,8 @@ neighbours as loads), unless they name a signoff bench.
   0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
 
 - **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending). On the extracted
-  core with the bias's final form (bench wake, one corner at a time): 31.3 ns at ff_hot, 25.6 at
-  ff_cold, 26.8 at tt, 17.1 at ss_cold; VCTB moved 30 mV over the 1 us sleep at ff_hot, 24 mV at
-  ff_cold. At 1 GHz the same runs gave 15.3 to 21.7 ns. Attempts so far: VCTB held through sleep (57 to
+  core with the bias's final form (bench wake, CI run): 31.4 ns at ff_hot, 26.1 at ff_cold, 26.7 at tt,
+  25.3 at ss_hot, 17.1 at ss_cold; VCTB moved 27 mV over the 1 us sleep at ff_hot, 20 mV at ff_cold. At 1 GHz the same runs gave 15.3 to 21.7 ns. Attempts so far: VCTB held through sleep (57 to
   about 28 ns at tt, schematic) and the bias's final form; what sets the tail at ff_hot (VCTB's droop,
   the band current's recovery, or the reference) was not probed.
 
@@ -224,26 +223,39 @@ neighbours as loads), unless they name a signoff bench.
   after wake, so a window from 40 ns drifted by 1.4 to 3.8 % and every run was repeated twice as long
   (ss_hot: nine runs, 367 s). Fix: at band 0000 the window starts 100 ns after EN.
 
+- **The carry bench gave no value in a CI run** after its first window had been moved from 40 to 30 ns
+  after EN to save time: the period there had not settled to the 0.1 % that the bench asks before it
+  compares the two bands, in any of three runs (the retry lengthened the window but kept its start).
+  Fix: the first window starts at 40 ns again, and a retry starts it later as well as making it longer
+  (`signoff sim ... carry --corner tt --samples 2`: 1.0149 and 1.0292).
+- **A failing configuration hid the next one**: `make signoff` stopped at the first configuration that
+  failed, so a failure of the macro's rows left the drawn core's DRC and LVS unrun. Fix: every
+  configuration runs, and the target fails at the end if any failed.
+
 ## Targets of the plan that are missed
 
-Budgets of architecture.md (design targets; the locked rows bind and are in the README's table).
+Budgets of architecture.md (design targets; the locked rows bind and are in the README's table). "CI"
+is the run of `.ci/run` that the README names; figures on the extracted core unless they say otherwise.
 
 | Budget | Target | Figure | Run |
 |---|---|---|---|
-| fmax, schematic with wire loads, every corner | >= 1.32 GHz | 1.140 GHz at ss_cold, 1.176 GHz at ss_hot | bench tune, CI run of 2026-12-25 (schematic) |
-| tuning ratio, every corner | >= 12 | met: 19.6 (ff_hot) to 32.5 (ss_cold) | bench tune, same run |
-| start-up, EN to period within 1 %, top band | <= 20 ns | met: 18.5 ns worst (ss_hot); 21 to 23 ns in earlier runs before the rail capacitors | bench startup, same run |
-| band current within 0.5 % | by 10 ns at ss_cold | about 36 ns | scratch run of the bias and core |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | on OUT met: 29.9 % worst low (ff_cold), 70.9 % worst high (ss_cold); on DCK 30.1 % and 68.4 % at ss_cold (scratch) | bench duty, same run; scratch runs for DCK |
-| band range | f rises with B | it rises, but only from 1.14 to 1.87 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, same run |
-| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | 9.04 points at ss_cold, 7.70 at ss_hot | bench dutyshift, same run |
-| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 50.6 to 56.5 % (one sample out) | bench dutymid, same run |
+| fmax, schematic with wire loads, ss_hot and ss_cold | >= 1.25 GHz | met by the bias's attempt 3 (1.268 and 1.285 GHz); not measured for the final bias, since the core's schematic lost its wire loads when it was drawn | scratch runs of the tune bench |
+| fmax, extracted core, every corner | >= 1.05 GHz | met: 1.103 GHz (ss_hot), 1.116 (ss_cold) | bench tune, CI |
+| ring-node wiring after extraction | <= 3 fF a node | missed: 7.3 to 11 fF on the A and T nodes | `signoff extract`, the layout run |
+| extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
+| fmax at ff_cold | <= 3.0 GHz | met: 2.646 GHz | bench tune, CI |
+| tuning ratio, every corner | >= 12 | met: 22.8 (ff_hot) to 39.6 (ss_cold) | bench tune, CI |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | missed: 30.9 % worst low (ff_cold), 67.4 % worst high (ss_hot); the locked 35 / 65 % hold | bench duty, CI |
+| start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
+| start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
+| power at 1 GHz, tt | <= 0.85 mW | met: 0.614 mW (analog only, without the logic) | bench power, CI |
+| band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
+| CI | <= 30 minutes on 8 cores, <= 150 CPU-minutes | see the README | CI |
+| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
+| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 51.1 to 56.7 %, one sample out | bench dutymid, CI |
 
-fmax at ss misses the budget that leaves 20 % for extraction: the locked row (1.0 GHz, extracted core)
-holds on the schematic with 14 % to spare, so the drawn core must lose less than that. At ss, 1.08 V the
-starvers sit in triode and the inverter stack and the TG's lag limit each stage; the ff_cold ceiling of
-3.0 GHz forbids more starving current, since the ff_cold/ss_cold spread stays near 2.4. Raising fmax at ss
-needs a change of topology (fewer series devices, or a ring that stays starving-limited at ss).
+The stretch rows got no attempt of their own here: the duty stage's changes above were made for the
+locked duty rows, and moved the mid-scale duty from about 58 % to 53 to 54 % at tt.
 
 ## Estimate: leakage of the self-test logic in power-down (R10)
 
