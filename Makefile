@@ -58,9 +58,11 @@ plot: layout
 
 # Each block's shortest bench at the crossings outside the corners; results in doc/crossings.md.
 XCORNERS := ff_hot_lowv,ss_cold_bcs,ff_cold_wcs
+# A miss in one step (signoff sim exits non-zero) does not stop the others: make prints it as an
+# ignored error, and the run is recorded in doc/crossings.md, misses too.
 crossings:
-	signoff sim sweeps/crossings.toml tune duty macro startup --corner $(XCORNERS) --out build/crossings/main
-	signoff sim sweeps/crossings.toml bands --corner ss_cold,ff_cold,$(XCORNERS) --out build/crossings/bands
+	-signoff sim sweeps/crossings.toml tune duty macro startup --corner $(XCORNERS) --out build/crossings/main
+	-signoff sim sweeps/crossings.toml bands --corner ss_cold,ff_cold,$(XCORNERS) --out build/crossings/bands
 	signoff sim sweeps/crossings.toml powerdown --corner ff_hot_lowv,ff_cold_wcs --out build/crossings/powerdown
 
 # Longer sweeps, outside CI; their results are recorded in doc/sweeps.md.

@@ -117,7 +117,7 @@ neighbours as loads), unless they name a signoff bench.
 
 - **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending). On the extracted
   core with the bias's final form (bench wake, CI run): 31.4 ns at ff_hot, 26.1 at ff_cold, 26.7 at tt,
-  25.3 at ss_hot, 17.1 at ss_cold; VCTB moved 27 mV over the 1 us sleep at ff_hot, 20 mV at ff_cold. At 1 GHz the same runs gave 15.3 to 21.7 ns. Attempts so far: VCTB held through sleep (57 to
+  25.3 at ss_hot, 17.1 at ss_cold; VCTB moved 27 mV over the 1 us sleep at ff_hot, 20 mV at ff_cold. At 1 GHz the same run gave 13.3 to 21.6 ns. Attempts so far: VCTB held through sleep (57 to
   about 28 ns at tt, schematic) and the bias's final form; what sets the tail at ff_hot (VCTB's droop,
   the band current's recovery, or the reference) was not probed.
 
