@@ -19,7 +19,7 @@ here too; neither sweep failed.
 f rises at every step of B, but over a range of only 1.64 (1.14 to 1.87 GHz): the rail capacitors that
 keep band 0000 oscillating at the fast corners make each starved stage conduct all cycle, and the ring's
 transmission gates and inverters, not the band current, set most of fmax at VCT = VDD
-(docs/design-notes.md; `band_range` in signoff/pending). Band 0000 needed a longer run before its period
+(doc/design-notes.md; `band_range` in signoff/pending). Band 0000 needed a longer run before its period
 settled (-21 % drift across the first window).
 
 ## make sweep-vct: f against VCT, top band (bench vctcurve)
