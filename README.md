@@ -97,9 +97,10 @@ and the kit under `$PDK_ROOT`. `make sim` runs the whole macro at the typical co
 
 CI time. The last run of `.ci/run` (on a clean clone of commit 22814c4, beside `../shared`, with an empty
 HOME) took 25 min 16 s of wall time on 8 cores and 150.9 CPU-minutes (150 min 11 s user, 44 s system,
-from `times` at its end): the macro's spec check 1012 s, its fault 54 s, the core's configuration about
-7 minutes, the unit tests 51 s. That is 0.9 CPU-minutes over the aim of 150; on a 2-core machine the same
-work needs about 76 minutes of simulation, within CI's 120. `make crossings` ran beside it for the last
+from `times` at its end; a second run, on commit 3d45777 with the same circuits and benches, took
+24 min 30 s and 157.7 CPU-minutes): the macro's spec check 1012 s, its fault 54 s, the core's configuration about
+7 minutes, the unit tests 51 s. That is 0.9 and 7.7 CPU-minutes over the aim of 150; on a 2-core machine the
+same work needs about 76 to 79 minutes of simulation, within CI's 120. `make crossings` ran beside it for the last
 seven minutes (the core's configuration), which may have lengthened that part. Simulation time of each bench in
 that run, summed over its corners and samples from the file times of its run folders: wake 1702 s,
 prescale 1009 s, dutymid 830 s, dutyshift 802 s, carry 772 s, startup 716 s, duty 664 s, tune 483 s,
