@@ -186,19 +186,19 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
 # The second run steps by ln(target / f) / SLOPE (SLOPE: the steepest d ln f / d VCT seen at tt, so the
 # step is never too long), at most 0.15 V; the secant goes on from there, kept inside the bracket once
 # one is found.
-# The values: runs of the benches on the extracted core, by log-linear interpolation between the runs of
-# a search that bracketed the target; where none did, moved from the nearest run by the local slope, or
-# (100 and 200 MHz) by the shift that the 500 MHz point made with the last change of the bias block.
+# The values: the search runs of every bench in the CI run of commit 3d45777 (extracted core), by
+# log-linear interpolation between runs that bracketed the target, or moved from the nearest run by the
+# local slope.
 SEEDS = {
-    ("tt", 100e6, 0): 0.476, ("tt", 200e6, 15): 0.468, ("tt", 300e6, 15): 0.526, ("tt", 500e6, 15): 0.593,
+    ("tt", 100e6, 0): 0.476, ("tt", 200e6, 15): 0.480, ("tt", 300e6, 15): 0.526, ("tt", 500e6, 15): 0.593,
     ("tt", 1e9, 15): 0.758,
-    ("ss_hot", 100e6, 0): 0.518, ("ss_hot", 200e6, 15): 0.529, ("ss_hot", 300e6, 15): 0.564,
-    ("ss_hot", 500e6, 15): 0.667, ("ss_hot", 1e9, 15): 0.940,
-    ("ss_cold", 100e6, 0): 0.576, ("ss_cold", 200e6, 15): 0.581, ("ss_cold", 300e6, 15): 0.628,
-    ("ss_cold", 500e6, 15): 0.700, ("ss_cold", 1e9, 15): 0.965,
-    ("ff_hot", 100e6, 0): 0.423, ("ff_hot", 200e6, 15): 0.386, ("ff_hot", 300e6, 15): 0.457,
-    ("ff_hot", 500e6, 15): 0.523, ("ff_hot", 1e9, 15): 0.674,
-    ("ff_cold", 100e6, 0): 0.464, ("ff_cold", 200e6, 15): 0.422, ("ff_cold", 300e6, 15): 0.493,
+    ("ss_hot", 100e6, 0): 0.514, ("ss_hot", 200e6, 15): 0.532, ("ss_hot", 300e6, 15): 0.583,
+    ("ss_hot", 500e6, 15): 0.669, ("ss_hot", 1e9, 15): 0.976,
+    ("ss_cold", 100e6, 0): 0.581, ("ss_cold", 200e6, 15): 0.588, ("ss_cold", 300e6, 15): 0.628,
+    ("ss_cold", 500e6, 15): 0.702, ("ss_cold", 1e9, 15): 0.965,
+    ("ff_hot", 100e6, 0): 0.411, ("ff_hot", 200e6, 15): 0.391, ("ff_hot", 300e6, 15): 0.446,
+    ("ff_hot", 500e6, 15): 0.523, ("ff_hot", 1e9, 15): 0.675,
+    ("ff_cold", 100e6, 0): 0.464, ("ff_cold", 200e6, 15): 0.445, ("ff_cold", 300e6, 15): 0.487,
     ("ff_cold", 500e6, 15): 0.545, ("ff_cold", 1e9, 15): 0.669,
 }
 SLOPE = 7.0
@@ -409,7 +409,8 @@ SLEEP = 1e-6   # a lane's sleep between bursts in the wake bench
 def bench_wake(corner):
     """At the VCT that gives 1 GHz and the VCT that gives 300 MHz (each searched): the ring runs until
     its period has settled, sleeps for SLEEP, and wakes; time from EN's second rise to a period within
-    1 % of the period after FINAL_AFTER, and VCTB's change over the sleep."""
+    1 % of the period after FINAL_AFTER, VCTB's change over the sleep, and how far the IBIAS pin's
+    current 10 ns after wake lies above its settled value."""
     for target, tag in ((1e9, "1g"), (300e6, "300m")):
         vct, frequency, found = search(corner, "startup", target, f"f{tag}")
         en_off = found["time"][-1]
@@ -420,7 +421,21 @@ def bench_wake(corner):
         _, vctb = _after(data, "xdut.vctb", en_off - 100e-12, en_on2)
         show(f"vct_{tag}_v", vct)
         show(f"vctb_droop_{tag}_mv", abs(vctb[-1] - vctb[0]) * 1e3)
+        show(f"ibias_excess_{tag}_pct", reference_excess(data, en_on2))
         show(f"settle_{tag}_ns", _settle(corner, data, en_on2 + 50e-12, f"wake at {tag}") * 1e9)
+
+
+def reference_excess(data, woke):
+    """How far the IBIAS pin's mean current 9.5 to 10.5 ns after `woke` lies above its mean over the
+    record's last 20 ns, in %: the bench reference's recovery from the pin's return at wake (R15)."""
+    if "i(vibm)" not in data:
+        raise BenchError("the record holds no IBIAS pin current, i(vibm)")
+    end = data["time"][-1]
+    early = measure.average(data["time"], data["i(vibm)"], woke + 9.5e-9, woke + 10.5e-9)
+    late = measure.average(data["time"], data["i(vibm)"], end - 20e-9, end)
+    if late == 0:
+        raise BenchError("the IBIAS pin carries no current at the end of the record")
+    return 100 * (early / late - 1)
 
 
 def bench_powerdown(corner):
@@ -454,7 +469,8 @@ def bench_prescale(corner):
     band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
     bits = band_bits(band)
     vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band, after=BAND0_SETTLE)
-    data = counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.3 * 5 * 8 / frequency,
+    # four DIV8 rises take at most 32 periods of OUT (the first within eight), and f lies within 3 %
+    data = counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.1 * 4 * 8 / frequency,
                    vctv=vct, **bits)
     ratio, divs = _division(corner, data, BAND0_SETTLE)
     time, pck = _after(data, "xdut.pck", divs[0])

@@ -113,13 +113,16 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - high
      - bias: EN switches at both ends of the VCTB generator, no pull-up; the MIM holds VCTB through sleep
      - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g (21.6 ns
-       worst, met) and startup_300m (31.4 ns at ff_hot, pending) at every corner, extracted core
+       worst, met) and startup_300m (31.4 ns at ff_hot, pending, recorded as out of reach: the bench
+       reference's own recovery, R15; doc/attempts/startup_300m-3.md) at every corner, extracted core
    * - R15
      - the open IBIAS pin in sleep disturbs a shared reference
      - medium
      - none in the macro (keeping the pin at its voltage would cost the 20 uA that the power-down row
        counts): the datasheet asks for one reference branch per macro
-     - a bench of two macros on one mirror bank: to come with the datasheet (pending ``datasheet``)
+     - a bench of two macros on one mirror bank: to come with the datasheet (pending ``datasheet``);
+       bench wake prints the pin current's excess 10 ns after wake (``ibias_excess_*_pct``), which sets
+       the tail of startup_300m at ff_hot (scratch runs in doc/attempts/startup_300m-3.md)
    * - R16
      - CI would pass 30 minutes once extraction, the model and the logic land
      - medium

@@ -6,14 +6,14 @@ import struct
 import sys
 import zlib
 
-import klayout.db as db
 import klayout.lay as lay
+
+import rules  # the GDS reader that the rule check uses
 
 WIDTH_PX = 800
 HEIGHT_PX = (200, 1000)  # clamp; a cell of another aspect gets white margins, never a stretch
 MARGIN = 0.03  # of the cell's size, each side
 MAX_BYTES = 100_000
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class PlotError(Exception):
@@ -32,20 +32,10 @@ def layer_properties():
 
 def check_gds(path, top):
     try:
-        with open(path, "rb") as stream:
-            head = stream.read(4)
-    except OSError as err:
-        raise PlotError(f"cannot open GDS {path}: {err.strerror}")
-    if head != GDS_HEADER:
-        raise PlotError(f"{path} is not a GDS stream (no HEADER record at its start)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as err:
-        raise PlotError(f"cannot read GDS {path}: {err}")
-    if not layout.has_cell(top):
-        raise PlotError(f"cell {top} is not in {path}")
-    box = layout.cell(top).dbbox()
+        _, cell = rules.read_cell(path, top)
+    except rules.CheckError as err:
+        raise PlotError(str(err))
+    box = cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise PlotError(f"cell {top} of {path} is empty")
     return box

@@ -6,37 +6,15 @@ import pytest
 
 from capravo import bench
 from capravo.bench import BenchError, CircuitFailure
+from capravo.measure import MeasureError
+from waves import VDD, trapezoid
 
-VDD = 1.2
 CORNER = SimpleNamespace(vdd=VDD)
 
 
 def clock(cycles, edge=10e-12, step=5e-12, start=0.0):
     """OUT as a trapezoid clock; cycles is a list of (period, duty share), the first rising at `start`."""
-    rises = [start]
-    for period, _ in cycles:
-        rises.append(rises[-1] + period)
-    time, value = [], []
-    moment, index = 0.0, 0
-    while moment <= rises[-1]:
-        while index + 1 < len(rises) - 1 and moment >= rises[index + 1]:
-            index += 1
-        period, share = cycles[index]
-        phase = moment - rises[index]
-        high = share * period
-        if phase < 0:
-            level = 0.0
-        elif phase < edge:
-            level = phase / edge
-        elif phase < high:
-            level = 1.0
-        elif phase < high + edge:
-            level = 1.0 - (phase - high) / edge
-        else:
-            level = 0.0
-        time.append(moment)
-        value.append(VDD * level)
-        moment += step
+    time, value = trapezoid(cycles, edge, step, start)
     return {"time": time, "out": value}
 
 
@@ -130,3 +108,35 @@ def test_settle_needs_a_record_past_final_after():
     data = clock([(1.0e-9, 0.5)] * 200, step=10e-12)
     with pytest.raises(BenchError):
         bench._settle(CORNER, data, 0.0, "test")
+
+
+# the IBIAS pin's current after wake against its settled value
+
+def pin_record(early, late, woke=100e-9, end=200e-9):
+    """A pin current of `early` from wake to 30 ns after it, then `late` to the end."""
+    time = [0.0, woke, woke + 30e-9, woke + 30.001e-9, end]
+    return {"time": time, "i(vibm)": [late, early, early, late, late]}
+
+
+def test_reference_excess_of_a_known_step():
+    assert bench.reference_excess(pin_record(30e-6, 20e-6), 100e-9) == pytest.approx(50.0)
+    # a deficit reads negative, not as the same excess
+    assert bench.reference_excess(pin_record(20e-6, 30e-6), 100e-9) == pytest.approx(-100 / 3)
+
+
+def test_reference_excess_keeps_its_sign_with_the_ammeter_reversed():
+    data = pin_record(-30e-6, -20e-6)
+    assert bench.reference_excess(data, 100e-9) == pytest.approx(50.0)
+
+
+def test_reference_excess_fails_without_the_pin_current():
+    with pytest.raises(BenchError):
+        bench.reference_excess({"time": [0.0, 1e-6], "out": [0.0, 1.0]}, 100e-9)
+    with pytest.raises(BenchError):
+        bench.reference_excess(pin_record(30e-6, 0.0), 100e-9)
+
+
+def test_reference_excess_fails_on_a_record_that_ends_before_10_ns():
+    data = {"time": [0.0, 100e-9, 105e-9], "i(vibm)": [20e-6, 30e-6, 30e-6]}
+    with pytest.raises(MeasureError):
+        bench.reference_excess(data, 100e-9)

@@ -7,9 +7,9 @@ import pytest
 
 from capravo import measure
 from capravo.measure import MeasureError
+from waves import VDD, trapezoid
 
 CASES = Path(__file__).parent / "cases"
-VDD = 1.2
 
 
 def clock(period, duty_share, cycles, low=0.0, high=VDD):
@@ -18,33 +18,9 @@ def clock(period, duty_share, cycles, low=0.0, high=VDD):
 
 
 def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12, low=0.0, high=VDD):
-    """A trapezoid clock whose successive periods are the given spans; each period starts with a
-    rise of `edge` from t = 0 on, and falls duty_share of its period after it starts."""
-    rises = [0.0]
-    for span in spans:
-        rises.append(rises[-1] + span)
-    time, value = [], []
-    end = rises[-1] + spans[-1] * 0.5
-    moment = 0.0
-    cycle = 0
-    while moment <= end:
-        while cycle + 1 < len(rises) and moment >= rises[cycle + 1]:
-            cycle += 1
-        span = spans[min(cycle, len(spans) - 1)]
-        phase = moment - rises[cycle]
-        high_time = duty_share * span
-        if phase < edge:
-            level = phase / edge
-        elif phase < high_time:
-            level = 1.0
-        elif phase < high_time + edge:
-            level = 1.0 - (phase - high_time) / edge
-        else:
-            level = 0.0
-        time.append(moment)
-        value.append(low + (high - low) * level)
-        moment += step
-    return time, value
+    """A trapezoid clock whose successive periods are the given spans, rising first at t = 0, with
+    half a period more at the end."""
+    return trapezoid([(span, duty_share) for span in spans], edge, step, tail=0.5, low=low, high=high)
 
 
 # reading

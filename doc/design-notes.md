@@ -115,11 +115,20 @@ neighbours as loads), unless they name a signoff bench.
   to 71.0 % over the same points (65 % at about 0.685 VDD). So the divider's top moved from 0.79 to
   0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
 
-- **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending). On the extracted
-  core with the bias's final form (bench wake, CI run): 31.4 ns at ff_hot, 26.1 at ff_cold, 26.7 at tt,
-  25.3 at ss_hot, 17.1 at ss_cold; VCTB moved 27 mV over the 1 us sleep at ff_hot, 20 mV at ff_cold. At 1 GHz the same run gave 13.3 to 21.6 ns. Attempts so far: VCTB held through sleep (57 to
-  about 28 ns at tt, schematic) and the bias's final form; what sets the tail at ff_hot (VCTB's droop,
-  the band current's recovery, or the reference) was not probed.
+- **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending, out of reach). On the
+  extracted core with the bias's final form (bench wake, CI run of commit 22814c4): 31.4 ns at ff_hot,
+  26.1 at ff_cold, 26.7 at tt, 25.3 at ss_hot, 17.1 at ss_cold; at 1 GHz the same run gave 13.3 to
+  21.6 ns. Cause, probed with copies of the ff_hot wake run (more nodes saved, one change each): the
+  period starts 2.8 % short and creeps in because VBN is 12 mV high 10 ns after wake; the IBIAS pin
+  carries 23.8 uA then against 20.1 uA settled. The pin is open in sleep (S3), the bench's reference
+  mirror sits in triode at VBS, and at wake the channel charge leaving its output device's drain end
+  kicks its gate 87 mV, which its diode restores in about 10 ns. VCTB's 27 mV "droop" is a kick at EN's
+  fall that EN's rise gives back, not leakage. Tried: less leakage in the V-to-I leg (XMen 2u/0.5u,
+  1u/1u: 40.8 and 39.2 ns), the pin raised 0.16 and 0.32 V by rhigh in series with the diode (34.3 and
+  34.5 ns); a bench reference of 4u/1u in place of 16u/4u gave 20.4 ns (diagnostic only). The macro
+  cannot filter its reference's own excess without slowing the cold start, nor hold the pin without
+  sinking 20 uA in sleep; the three attempts are in doc/attempts/startup_300m-*.md and the row carries
+  them as out of reach. The wake bench now prints the pin's excess 10 ns after wake (ibias_excess_*_pct).
 
 ### drawn core
 
