@@ -209,9 +209,10 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   0.08 V at ss_cold, so the TG's PMOS conducts fully where fmax is set. EN switches at both ends of the
   generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT.
 - **Duty stage.** An inverter on the TG node T1 (0.3u/0.6u) is joined at its output to a matched copy
-  whose gates take VDTS = 0.555 VDT + 0.17 VDD, from a kit rhigh divider: the top, 0.725 VDD, is where
-  ss_cold still reaches 65 % and ff_cold still toggles. The TG node's RC edges scale with the period,
-  which turns the trip point's shift into a duty shift.
+  whose gates take VDTS = 0.50 VDT + 0.13 VDD, from a kit rhigh divider: the bottom, 0.13 VDD, keeps
+  ss_hot toggling at VDT = 0. The TG node's RC edges scale with the period, which turns the trip point's
+  shift into a duty shift. The restoring inverter (P 1.0u / N 0.2u) trips high on X, which offsets the
+  extra duty that T1's slow falling tail gives at low frequency at ss (`doc/design-notes.md`).
 - **Output buffer.** A NAND with EN whose DCK devices (0.62u N / 0.88u P) are split for a duty error
   under 0.4 points, then one inverter of 2.4u/4.8u, about fanout 5, into 50 fF.
 - **Prescaler.** PCK enters a NAND with EN (1.4u N / 1.6u P, trip point lowered so that slow PCK edges

@@ -168,6 +168,69 @@ neighbours as loads), unless they name a signoff bench.
   three corners. Fix: VDT' = 0.62 VDT + 0.17 VDD (kit rhigh resistors), spanning 0.17 to 0.79 VDD.
 - **A stand-in ring that never oscillated** (scratch only): an internal node `a` and a port `A` are one
   node to ngspice, which ignores case. Renamed.
+- **The stretch rows: the duty moved with frequency** (duty_shift: 14.6 points at ss_cold, 9.1 at ss_hot;
+  duty_mid_mismatch: one of 20 samples at 56.7 %; CI run). What sets the shift, from scratch runs of the
+  duty deck on the CI run's extracted core with T1, X and DCK saved (ss_cold, VDT = VDD/2): at 200 MHz
+  (VCT 0.59 V, VCTB 0.24 V) T1 rises in a tenth of the period through the TG's PMOS half but falls fast
+  only to about 0.78 V (VCTB + |Vtp|), then on a slow tail (NMOS half near threshold, floor pair) that is
+  still at 0.14 V when T1 rises again. The duty stage, near threshold at 1.08 V and -40 C where it trips
+  (0.58 VDD on T1 at VDD/2, DC sweep), lets X rise about 0.8 ns after T1 passes that trip on the tail and
+  fall 0.25 ns after the fast rise, so OUT is high 63 % of the period; at 1 GHz (VCT 0.97 V) both T1
+  edges take about 0.15 of the period and the stage's delays, about 170 ps each way, nearly cancel:
+  48.6 %. T1's own duty at 0.5 VDD is 50.8 and 50.7 % at the two frequencies: the shift is the stage's
+  lag on T1's slow falling tail, not the ring. At ss_hot the restoring inverter adds 8 points on X's slow
+  rise at 200 MHz, and the 1 GHz point loses about 2 in the stage (54.0 against 44.9 %).
+  The attempts were tried first on a scratch deck that drives the schematic duty stage, the outbuf and
+  50 fF, with the extracted wire loads on X (4.4 fF) and DCK (4.2 fF), from T1 waveforms recorded on the
+  extracted core (none of the attempts on this deck changes T1's load). For the stage as it was it gave
+  63.5 / 48.6 % at ss_cold and 54.3 / 44.7 % at ss_hot (CI: 63.2 / 48.6 and 54.0 / 44.9), 54.2 % at tt
+  and 500 MHz, and the duty bench's ends within 1.2 points. "Shift" below is the 200 MHz duty less the
+  1 GHz duty at VDT = VDD/2.
+  1. The signal inverter and its matched copy wider, 0.6u/1.2u and 0.9u/1.8u (with the dummies on T0 and
+     T2 to match): shift 10.4 and 8.1 points at ss_cold, 5.8 and 4.3 at ss_hot, 52.4 and 51.0 % at tt;
+     the duty rows' ends held. Failed: it slows the ring. One 0.3u/0.6u inverter more on each T node (the
+     load of the 0.6u/1.2u form) took the core_ring deck at ss_hot from 1.1037 to 1.0547 GHz, 4.4 %
+     (scratch run on the CI run's extracted core with the loads added), leaving 5 MHz on ring_fmax.
+     Not drawn.
+  2. Nothing more on T1: X's wiring cut from 4.4 to 2 fF (a bound only: the extracted 4.4 fF is spread
+     over ten nets, 0.73 fF at most to any one) gave 12.4 / 7.0 points (ss_cold / ss_hot); the restoring
+     inverter's NMOS doubled (trip lower on X) 21.9 / 17.1; the whole restoring inverter doubled (0.6u/1.2u)
+     15.9 / 10.5; signal and copy skewed to N 0.15u / P 0.75u (the same gate on T1) 19.1 / 17.3. Failed:
+     none came nearer than 12 points at ss_cold. Not drawn.
+  3. Kept: the restoring inverter at P 1.0u / N 0.2u, so its trip sits high on X: DCK rises as X starts
+     to fall and falls late on X's rise, which adds duty in proportion to X's edge time over the period,
+     most at 1 GHz, and offsets the slow tail's extra duty at 200 MHz (P 1.0u / N 0.3u was too little:
+     8.0 points at ss_cold; P 1.8u / N 0.3u about the same as the kept form but needs two fingers). The
+     curve rose by about 5 points, so the divider moved down from VDTS = 0.555 VDT + 0.17 VDD to
+     0.50 VDT + 0.13 VDD (RA 19.28 um, RBB 25.93 um, RBT unchanged); the output stops toggling at VDT = 0
+     at ss_hot once VDTS falls under about 0.11 VDD (0.115 toggled, 0.105 stuck). Scratch deck: shift 3.4
+     (ss_cold), -0.5 (ss_hot), -3.6 (tt), -2.5 (ff_hot), -3.5 (ff_cold) points; 52.2 % at tt.
+     Extracted core (scratch runs of `signoff sim` in a clone, drawn core rebuilt, DRC and LVS passed,
+     `layout/rules.py` clean; the T nodes' extracted wiring unchanged at 7.5, 8.7 and 11.0 fF): dutyshift
+     (200 MHz / 1 GHz) 59.39 / 56.99 % at ss_cold, 2.41 points (was 14.58); 50.92 / 52.61 % at ss_hot, 1.69
+     (was 9.10); 48.49 / 52.37 % at tt, 3.88 (was 2.46); 44.03 / 46.39 % at ff_hot, 2.36 (was 0.39); 47.31 /
+     50.34 % at ff_cold, 3.04 (was 0.48): the row is met at every corner, worst 3.88 at tt. Duty bench, low
+     / high: tt 31.1 / 71.0 %, ss_hot 27.1 / 66.5 %, ss_cold 29.3 / 67.6 %, ff_hot 26.6 / 66.9 %, ff_cold
+     30.9 / 74.7 %, every level toggling (worst low 31.1 % at tt, was 30.9 % at ff_cold; worst high 66.5 %
+     at ss_hot, was 67.4 %: less margin on duty_high at ss_hot, and at ff_hot, 70.7 % before). Tune at
+     ss_hot 1.1029 GHz (was 1.1029), ratio 25.4; bands at tt, ring_duty 51.08 % (unchanged); core.toml's
+     ring_fmax 1.1037 GHz at ss_hot (`signoff run signoff/core.toml`, PASS); power at tt 0.617 mW (was
+     0.614); powerdown at ff_hot 0.290 uA and 0.108 uA into IBIAS (was 0.289 and 0.108); macro at ss_hot,
+     f(OUT) / f(DIV8) = 8. dutymid at tt, 20 samples: 48.0 to 57.0 %, sigma 1.73, mean 52.3; sample 20 at
+     57.0 % is out, so duty_mid_mismatch is still missed (CI: 51.1 to 56.7 %, sigma 1.23, mean 53.9, one
+     out). The mean moved down by 1.6 points, but the spread grew: the kept mechanism makes the duty depend
+     on the restoring inverter's trip, and its 0.2u NMOS carries a large threshold mismatch (taken to be the
+     cause; the samples were not taken apart). Kept for duty_shift. duty_mid_mismatch stays missed; two of
+     the attempts bear on it (1, not drawn because it slows the ring, and 3), so it has no third recorded
+     attempt yet: a longer NMOS in the restoring inverter, or the mid-scale a point lower within the
+     divider's ends, are the next to try. Not run on the extracted core: tune at the other four corners (the
+     T nodes' wiring is unchanged, and ring_fmax ran at all five), macro, power and powerdown at the other
+     corners, startup, wake, prescale and carry, and the crossings of doc/crossings.md (66.0 % high at
+     ss_cold_bcs before this change: that margin is to be run again). With `--schematic`, dutyshift at
+     ss_cold stops in ngspice (the operating point fails, "timestep too small" at the bench reference's node
+     xref.refd); the stage as it was fails the same way on the same deck (scratch run), so the schematic
+     core cannot run that bench at ss_cold. At ss_hot the schematic gives 46.7 / 53.0 %, 6.3 points: the
+     schematic core has no wire loads, so its T1 edges are not the extracted ones.
 
 ### outbuf
 
@@ -254,8 +317,9 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
 | duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 51.1 to 56.7 %, one sample out | bench dutymid, CI |
 
-The stretch rows got no attempt of their own here: the duty stage's changes above were made for the
-locked duty rows, and moved the mid-scale duty from about 58 % to 53 to 54 % at tt.
+The stretch rows' figures above are the CI run's, before their own three attempts (duty stage, "The
+stretch rows: the duty moved with frequency"); the kept attempt's figures on the extracted core are
+there, from scratch runs, until a CI run measures them.
 
 ## Estimate: leakage of the self-test logic in power-down (R10)
 
