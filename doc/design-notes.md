@@ -240,6 +240,16 @@ neighbours as loads), unless they name a signoff bench.
      xref.refd); the stage as it was fails the same way on the same deck (scratch run), so the schematic
      core cannot run that bench at ss_cold. At ss_hot the schematic gives 46.7 / 53.0 %, 6.3 points: the
      schematic core has no wire loads, so its T1 edges are not the extracted ones.
+  4. For duty_mid_mismatch (its third attempt): the restoring inverter's NMOS longer, so that its
+     threshold mismatch shrinks (extracted core rebuilt each time, DRC and LVS passed; scratch runs of
+     `signoff sim` on 2026-12-25; duty and dutyshift at the five corners, dutymid with 20 samples at tt):
+     0.4u/0.26u: duty_high 61.6 % at ss_hot, missed, shift 10.0 at ss_cold; 0.3u/0.26u: duty_high 64.1 %
+     at ss_hot, missed, shift 6.5 at ss_cold; 0.2u/0.26u: duty_high 68.1 % (ss_cold), shift 6.1 (tt) and
+     5.9 (ss_hot); 0.25u/0.26u: every row met at the five corners, duty_shift 4.19 (tt), dutymid 48.9 to
+     55.65 % (sigma 1.48), duty_high 65.9 % at ss_cold, but 64.2 % at the crossing ss_cold_bcs (duty bench
+     alone, `sweeps/crossings.toml`), where the 0.2u/0.13u form gives 65.8 %. Its size moves the locked
+     row's top and the shift's compensation together. Not kept: the locked duty_high keeps its margin at the crossing, and
+     duty_mid_mismatch stays missed by one sample of 20 (57.0 %) with the 0.2u/0.13u form.
 
 ### outbuf
 
