@@ -17,13 +17,12 @@ TAPA_WN, TAPA_WP = 0.5, 1.0        # tap inverter on A
 TAPT_WN, TAPT_WP = 0.3, 0.6        # tap inverter on T (T1: the duty stage's MN1/MP1)
 MIM_W = 7.0                        # rail reservoirs, square
 # duty stage (spice/duty.sp): signal inverter MN1/MP1 and copy MN2/MP2 are the T taps above
-D_WN, D_WP = 0.3, 0.6              # MN1 MN2 / MP1 MP2
-D_WN3, D_WP3 = 0.2, 1.0            # restoring inverter MN3 / MP3
+D_WN, D_WP = 0.3, 0.6              # MN1 MN2 MN3 / MP1 MP2 MP3
 D_WX = 0.3                         # MPX
 D_WEP, D_WEN = 0.3, 0.15           # EN inverter
 D_WPD, D_WND = 1.0, 0.5            # divider rail switches
 D_WPH, D_NGPH, D_WNF = 2.0, 2, 1.0 # header (2 fingers) and footer
-D_RA, D_RBT, D_RBB, D_RW = 19.28, 74.0, 25.93, 0.5   # rhigh lengths and width
+D_RA, D_RBT, D_RBB, D_RW = 22.7, 74.0, 45.8, 0.5   # rhigh lengths and width
 D_MIM = 5.8
 # bias and decode (spice/core.sp)
 G_WN, G_WP = 0.3, 0.6              # core_inv, output stage of core_and2
@@ -435,8 +434,8 @@ def ring_stage(i, X0):
         n["vl"].append(cp_n.stub(0, -0.45))
         n["vh"].append(cp_p.stub(0, -0.95))
         # restoring inverter (DCK) and the sleep pull-up of x beside the pair, x joined on Metal2 at YA
-        rn = Inst(device("nmos", D_WN3, LMIN, 1), xtt + 4.0, YN)
-        rp = Inst(device("pmos", D_WP3, LMIN, 1), xtt + 4.0, YP, True)
+        rn = Inst(device("nmos", D_WN, LMIN, 1), xtt + 4.0, YN)
+        rp = Inst(device("pmos", D_WP, LMIN, 1), xtt + 4.0, YP, True)
         gr = tap_pair(rn, rp, None, n, "dck")
         v2(gr, YA)
         rail(rn, 0, YNR)

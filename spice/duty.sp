@@ -4,13 +4,12 @@ XMEP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * signal inverter (IN) and matched copy (VDTS) drive X; VDTS above the copy's trip point pulls X down,
 * so the duty of DCK (in phase with IN) rises with VDT
-* divider, rhigh 0.5u wide: VDTS = 0.50 VDT + 0.13 VDD (RA 57k, RBT 219k, RBB 77k), 0.13 to 0.63 VDD:
-* mid-scale 0.38 VDD gives about 52 % at tt; the output stops toggling at VDT = 0 at ss_hot below about
-* 0.11 VDD, and ss_hot still reaches 65 % at the top (R6)
-XRA  VDT vdts VSS rhigh w=0.5u l=19.28u
+* divider, rhigh 0.5u wide: VDTS = 0.555 VDT + 0.17 VDD (RA 67k, RBT 219k, RBB 135k), 0.17 to 0.725 VDD:
+* at the top ss_cold still reaches 65 % and ff_cold still toggles (it stops near 0.78 VDD) (R6)
+XRA  VDT vdts VSS rhigh w=0.5u l=22.7u
 XRBT dp vdts VSS rhigh w=0.5u l=74.0u
-XRBB dn vdts VSS rhigh w=0.5u l=25.93u
-* rail switches of the divider: about 2 kOhm on, under 3 % of RBT and RBB; off in sleep (no DC path)
+XRBB dn vdts VSS rhigh w=0.5u l=45.8u
+* rail switches of the divider: about 2 kOhm on, under 1 % of RBT and RBB; off in sleep (no DC path)
 XMPD dp enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMND dn EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * MIM on VDTS, 50 fF: holds it against X coupled through the copy's Cgd
@@ -26,10 +25,7 @@ XMP2 x vdts vh VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN2 x vdts vl VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * EN-low pull-up of X, so DCK is low in sleep
 XMPX x EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* restoring inverter, P 1.0u / N 0.2u: its trip sits high on X, so DCK rises as X starts to fall and falls
-* late on X's rise; that adds duty in proportion to X's edge time over the period, most at 1 GHz, and so
-* offsets the extra duty that T1's slow falling tail gives at 200 MHz at ss (duty shift); the wide P also
-* drives DCK's rise into the outbuf NAND (1.5 um of gate) and the DCK wire
-XMP3 DCK x VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
-XMN3 DCK x VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1
+* restoring inverter, the pair's ratio: drives the outbuf NAND (1.5 um of gate) and the DCK wire
+XMP3 DCK x VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMN3 DCK x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends duty

@@ -112,7 +112,7 @@ macro 233 s, bands 122 s, powerdown 58 s, power 48 s.
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | EN | in | high runs the macro; low: no static current from VDD or through IBIAS, ring held, VCTB held, OUT and DIV8 at 0 |
-| IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low, so each macro needs its own reference branch |
+| IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low, so each macro needs its own reference branch. At wake the pin returns from the reference's supply, and the reference's own recovery sets the wake time at mid VCT: the bench's plain PMOS mirror (16u/4u) runs 18 % high 10 ns after wake (`doc/attempts/startup_300m-3.md`) |
 | VCT | in | tuning, 0 to VDD; f rises with VCT; 0.3 V to VDD is the specified range |
 | VDT | in | duty, 0 to VDD; the duty rises with VDT |
 | B3, B2, B1, B0 | in | band, binary-weighted, static; 1111 is the top band |
@@ -173,7 +173,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | tune | top band at VCT = VDD, and at VCT = 0.3 V until its periods have settled | fmax_ghz, fmin_mhz, ratio, VCTB ripple |
 | duty | VCT searched for 500 MHz, then one run with VDT stepped through 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any level sticks | low_pct, high_pct, each level's duty |
 | startup | from a settled sleep (the operating point with EN low), EN rises, VCT = VDD; settling against the period 300 ns on | settle_ns |
-| wake | at the VCT for 1 GHz and for 300 MHz (searched): the ring runs, sleeps 1 us, wakes; settling against the period 300 ns on | settle_1g_ns, settle_300m_ns, vctb_droop_*_mv |
+| wake | at the VCT for 1 GHz and for 300 MHz (searched): the ring runs, sleeps 1 us, wakes; settling against the period 300 ns on | settle_1g_ns, settle_300m_ns, vctb_droop_*_mv, ibias_excess_*_pct (the IBIAS pin current 10 ns after wake over its settled value) |
 | powerdown | ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111; current averaged 2.0 to 2.5 us after | idd_ua (VDD plus IBIAS pin), iibias_ua |
 | power | VCT searched for 1 GHz (within 1 %); VDD and IBIAS pin power over 16 whole periods | p_mw |
 | prescale | band and VCT searched for 100 MHz; the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
@@ -209,10 +209,9 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   0.08 V at ss_cold, so the TG's PMOS conducts fully where fmax is set. EN switches at both ends of the
   generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT.
 - **Duty stage.** An inverter on the TG node T1 (0.3u/0.6u) is joined at its output to a matched copy
-  whose gates take VDTS = 0.50 VDT + 0.13 VDD, from a kit rhigh divider: the bottom, 0.13 VDD, keeps
-  ss_hot toggling at VDT = 0. The TG node's RC edges scale with the period, which turns the trip point's
-  shift into a duty shift. The restoring inverter (P 1.0u / N 0.2u) trips high on X, which offsets the
-  extra duty that T1's slow falling tail gives at low frequency at ss (`doc/design-notes.md`).
+  whose gates take VDTS = 0.555 VDT + 0.17 VDD, from a kit rhigh divider: the top, 0.725 VDD, is where
+  ss_cold still reaches 65 % and ff_cold still toggles. The TG node's RC edges scale with the period,
+  which turns the trip point's shift into a duty shift.
 - **Output buffer.** A NAND with EN whose DCK devices (0.62u N / 0.88u P) are split for a duty error
   under 0.4 points, then one inverter of 2.4u/4.8u, about fanout 5, into 50 fF.
 - **Prescaler.** PCK enters a NAND with EN (1.4u N / 1.6u P, trip point lowered so that slow PCK edges

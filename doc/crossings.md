@@ -20,8 +20,6 @@ at their own corners.
 | tune: ratio | >= 8 (budget 12) | 14.5 | 43.2 | 28.8 |
 | duty: low_pct | <= 35 | 24.3 | 29.7 | 30.5 |
 | duty: high_pct | >= 65 | 69.9 | 66.0 | 93.2 |
-| duty (later stage, below): low_pct | <= 35 | 24.4 | 29.3 | 30.6 |
-| duty (later stage, below): high_pct | >= 65 | 66.4 | 65.8 | 77.5 |
 | startup: settle_ns | <= 30 | 18.4 | 15.0 | 17.6 |
 | bands: step_low | >= 1.1 | 1.371 | 1.874 | 1.902 |
 | bands: step_high | >= 1.1 | 1.096, missed | 1.142 | 1.093, missed |
@@ -29,19 +27,12 @@ at their own corners.
 
 Bands at the locked corners that CI runs at tt only: ss_cold: step_low 1.764, step_high 1.136, ring duty 51.2 %; ff_cold: step_low 1.782, step_high 1.112, ring duty 50.9 %.
 
-The duty stage changed after that run (restoring inverter P 1.0u / N 0.2u, divider VDTS = 0.50 VDT +
-0.13 VDD; `doc/design-notes.md`, "The stretch rows"). Its two rows above come from a run of the duty bench
-alone at the three crossings on the extracted core of that stage (`signoff sim sweeps/crossings.toml duty
---corner ss_cold_bcs,ff_cold_wcs,ff_hot_lowv`, 2026-12-25). The other benches did not run again: the
-change is in the restoring inverter after X and the divider, which set no frequency or start-up figure.
-
 What the run shows:
 - Every block works at the three crossings: the macro divides by 8, the ring starts within 18.4 ns, and
   the duty stage toggles at every VDT level.
 - The duty rows have little margin at the crossings: 66.0 % at the top of the sweep with slow
   transistors and fast passives, and 93.2 % at ff_cold_wcs, near the point where the output stops
-  toggling. With the later duty stage: 65.8 % at ss_cold_bcs, and 77.5 % at ff_cold_wcs, well away from
-  the stop.
+  toggling.
 - band_step_high (f(1111) / f(0111), its row at tt only) is 1.096 at ff_hot_lowv and 1.093 at
   ff_cold_wcs against 1.1: the compressed band range (`band_range` in `signoff/pending`) reaches that
   row's limit at the fast crossings.

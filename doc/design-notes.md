@@ -250,6 +250,17 @@ neighbours as loads), unless they name a signoff bench.
      alone, `sweeps/crossings.toml`), where the 0.2u/0.13u form gives 65.8 %. Its size moves the locked
      row's top and the shift's compensation together. Not kept: the locked duty_high keeps its margin at the crossing, and
      duty_mid_mismatch stays missed by one sample of 20 (57.0 %) with the 0.2u/0.13u form.
+  Then reverted, all of it: the CI run of commit ea5320f (`.ci/run` on a clean clone, the form of 3
+  drawn) failed. The prescale bench's first run, band 0000 at VCT = VDD at ff_hot, saw OUT stop after
+  its first edges while PCK and DIV8 went on toggling: at band 0000 T1 swings only 0.8 to 0.9 V, X's
+  swing follows, and the skewed restoring inverter's high trip lies beyond it. The same run gave
+  startup_300m 30.1 ns at tt (26.7 before) and 28.9 at ff_cold (26.1), and the kept form's duty rows
+  there: duty_shift met at every corner; duty_mid_mismatch 48.0 to 57.0 %, one sample out. None of the
+  attempts above ran the band-0000 case; a form that skews the restoring inverter needs it. The duty
+  stage is back to the form before the attempts (restoring inverter 0.6u/0.3u, VDTS = 0.555 VDT +
+  0.17 VDD), and both stretch rows stay missed with the figures in the table below. The crossings
+  rows of the reverted form (65.8 % high at ss_cold_bcs, 77.5 % at ff_cold_wcs; 64.2 % at ss_cold_bcs
+  for 0.25u/0.26u) came from runs of the duty bench alone, `signoff sim sweeps/crossings.toml duty`.
 
 ### outbuf
 
@@ -336,9 +347,8 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
 | duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 51.1 to 56.7 %, one sample out | bench dutymid, CI |
 
-The stretch rows' figures above are the CI run's, before their own three attempts (duty stage, "The
-stretch rows: the duty moved with frequency"); the kept attempt's figures on the extracted core are
-there, from scratch runs, until a CI run measures them.
+The stretch rows' figures above are the CI run's, with the duty stage as it stands; their attempts
+(duty stage, "The stretch rows: the duty moved with frequency") were reverted, as recorded there.
 
 ## Estimate: leakage of the self-test logic in power-down (R10)
 
