@@ -31,7 +31,7 @@ schematic with estimated wire loads.
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit 22814c4 on 2026-12-25 (`build/signoff/capravo/report.json` and
+clone of commit c440c0b on 2026-12-25 (`build/signoff/capravo/report.json` and
 `build/signoff/core/report.json` of that run). "Extracted" means the drawn core extracted (Magic,
 capacitance), with the bias block, buffer and prescaler as schematics with estimated wire loads. The
 corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C),
@@ -46,7 +46,7 @@ is signed off yet.
 | fmax, VCT = VDD | >= 1.0 GHz | 1.103 GHz (1.116 at ss_cold, 2.646 at ff_cold) | ss_hot | extracted | tune |
 | tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
 | duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
-| duty_high, the same | >= 65 % | 67.4 % | ss_hot | extracted | duty |
+| duty_high, the same | >= 65 % | 67.3 % | ss_hot | extracted | duty |
 | startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 20.0 ns | ff_hot | extracted | startup |
 | powerdown_current, VDD plus IBIAS pin, EN low | <= 2 uA | 0.289 uA | ff_hot | extracted, without the logic | powerdown |
 | power at 1 GHz (999 MHz), 50 fF | <= 1.0 mW | 0.614 mW | tt | extracted, without the logic | power |
@@ -55,8 +55,8 @@ is signed off yet.
 | model_agreement | <= 5 % | not built | | | pending |
 | logic_bench, logic_reset | 0 | not built | | | pending |
 | slack_setup, slack_hold, route_violations | >= 0 ns, 0 | not built | | | pending |
-| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed | ss_cold | extracted | dutyshift |
-| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.7 %, missed (1 of 20; 51.1 to 56.7) | tt | extracted | dutymid |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed (attempts in `doc/design-notes.md`) | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.7 %, missed (1 of 20; 51.1 to 56.7; attempts in `doc/design-notes.md`) | tt | extracted | dutymid |
 
 The project's own rows, one for each fault that a review found (`doc/design_review.rst`):
 
@@ -66,14 +66,14 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 | band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
 | band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
 | ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
-| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 44.5 ps | ss_hot | extracted | prescale |
-| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 21.6 ns | ff_hot | extracted | wake |
-| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 31.4 ns, missed (pending) | ff_hot | extracted | wake |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 46.2 ps | ss_hot | extracted | prescale |
+| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 21.5 ns | ff_hot | extracted | wake |
+| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 31.2 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 17.1 to 26.7 ns elsewhere) | ff_hot | extracted | wake |
 | band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.012 | tt | extracted | carry |
 | ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.104 GHz | ss_hot | extracted | core_ring |
 
 The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio at all five
-corners (54 s), `array_unit_open` by lvs. Budgets of the plan that are missed (the ring nodes' wiring, the
+corners (49 s), `array_unit_open` by lvs. Budgets of the plan that are missed (the ring nodes' wiring, the
 duty budget of 30 / 70 %, the band range) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
@@ -95,16 +95,15 @@ make test                                # build, unit tests, rule check, the pe
 the machine's own `signoff`, `ngspice`, KLayout with `$PYTHON_EXE` (the Python with the klayout module)
 and the kit under `$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
 
-CI time. The last run of `.ci/run` (on a clean clone of commit 22814c4, beside `../shared`, with an empty
-HOME) took 25 min 16 s of wall time on 8 cores and 150.9 CPU-minutes (150 min 11 s user, 44 s system,
-from `times` at its end; a second run, on commit 3d45777 with the same circuits and benches, took
-24 min 30 s and 157.7 CPU-minutes): the macro's spec check 1012 s, its fault 54 s, the core's configuration about
-7 minutes, the unit tests 51 s. That is 0.9 and 7.7 CPU-minutes over the aim of 150; on a 2-core machine the
-same work needs about 76 to 79 minutes of simulation, within CI's 120. `make crossings` ran beside it for the last
-seven minutes (the core's configuration), which may have lengthened that part. Simulation time of each bench in
-that run, summed over its corners and samples from the file times of its run folders: wake 1702 s,
-prescale 1009 s, dutymid 830 s, dutyshift 802 s, carry 772 s, startup 716 s, duty 664 s, tune 483 s,
-macro 233 s, bands 122 s, powerdown 58 s, power 48 s.
+CI time. The last run of `.ci/run` (on a clean clone of commit c440c0b, beside `../shared`, with an empty
+HOME and nothing else running) took 20 min 3 s of wall time on 8 cores and 131.4 CPU-minutes (130 min 46 s
+user, 38 s system, from `times` at its end): the macro's spec check 859 s, its fault 49 s, the core's
+spec check 242 s, the unit tests 39 s. On a 2-core machine the same work needs about 66 minutes, within
+CI's 120. Simulation time of each bench in that run, summed over its corners and samples from the file
+times of its run folders: wake 1560 s, dutymid 919 s, carry 802 s, prescale 696 s, startup 624 s, duty
+605 s, tune 468 s, dutyshift 425 s, macro 210 s, bands 120 s, powerdown 33 s, power 33 s. Against the
+run before (157.7 CPU-minutes), the searches start from the VCTs that the last CI run found, and the
+prescale bench's divide run is sized to the four DIV8 rises that it measures.
 
 ## Pins
 

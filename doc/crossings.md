@@ -9,7 +9,7 @@
 
 Slow process, cold and low supply is the locked corner ss_cold, and fast process, cold and high supply is
 ff_cold; the benches that CI runs at tt only (bands) ran there too. Every figure below is from one run
-of `make crossings` on 2026-12-25 on commit 22814c4 (the commit of the README's CI run), on the extracted
+of `make crossings` on 2026-12-25 on commit 22814c4 (its circuits and layout are those of the README's CI run), on the extracted
 core with the other blocks schematic. A figure that misses a row's limit is marked; the rows bind only
 at their own corners.
 

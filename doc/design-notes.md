@@ -116,7 +116,7 @@ neighbours as loads), unless they name a signoff bench.
   0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
 
 - **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending, out of reach). On the
-  extracted core with the bias's final form (bench wake, CI run of commit 22814c4): 31.4 ns at ff_hot,
+  extracted core with the bias's final form (bench wake, CI run of commit 22814c4; 31.2 ns in that of c440c0b): 31.4 ns at ff_hot,
   26.1 at ff_cold, 26.7 at tt, 25.3 at ss_hot, 17.1 at ss_cold; at 1 GHz the same run gave 13.3 to
   21.6 ns. Cause, probed with copies of the ff_hot wake run (more nodes saved, one change each): the
   period starts 2.8 % short and creeps in because VBN is 12 mV high 10 ns after wake; the IBIAS pin
