@@ -103,7 +103,9 @@ CI's 120. Simulation time of each bench in that run, summed over its corners and
 times of its run folders: wake 1560 s, dutymid 919 s, carry 802 s, prescale 696 s, startup 624 s, duty
 605 s, tune 468 s, dutyshift 425 s, macro 210 s, bands 120 s, powerdown 33 s, power 33 s. Against the
 run before (157.7 CPU-minutes), the searches start from the VCTs that the last CI run found, and the
-prescale bench's divide run is sized to the four DIV8 rises that it measures.
+prescale bench's divide run is sized to the four DIV8 rises that it measures. A second run, on commit
+62523d6 (this README's figures and two pending rows' reasons only), gave the same figures and verdicts in
+21 min 51 s and 140.3 CPU-minutes; the spread between the two is the machine's.
 
 ## Pins
 
