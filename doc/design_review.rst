@@ -112,9 +112,10 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - start-up meets 30 ns only at VCT = VDD
      - high
      - bias: EN switches at both ends of the VCTB generator, no pull-up; the MIM holds VCTB through sleep
-     - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g (21.6 ns
-       worst, met) and startup_300m (31.4 ns at ff_hot, pending, recorded as out of reach: the bench
-       reference's own recovery, R15; doc/attempts/startup_300m-3.md) at every corner, extracted core
+     - bench wake (1 us sleep, settling against the period 300 ns after wake); rows startup_1g (21.5 ns
+       worst, met) and startup_300m (31.2 ns at ff_hot, pending, recorded as out of reach: the bench
+       reference's own recovery, R15; doc/attempts/startup_300m-3.md) at every corner, extracted core,
+       CI run of c440c0b
    * - R15
      - the open IBIAS pin in sleep disturbs a shared reference
      - medium

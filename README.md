@@ -98,7 +98,7 @@ and the kit under `$PDK_ROOT`. `make sim` runs the whole macro at the typical co
 CI time. The last run of `.ci/run` (on a clean clone of commit c440c0b, beside `../shared`, with an empty
 HOME and nothing else running) took 20 min 3 s of wall time on 8 cores and 131.4 CPU-minutes (130 min 46 s
 user, 38 s system, from `times` at its end): the macro's spec check 859 s, its fault 49 s, the core's
-spec check 242 s, the unit tests 39 s. On a 2-core machine the same work needs about 66 minutes, within
+spec check 242 s, the unit tests 39 s. On a 2-core machine the same work needs about 66 to 70 minutes, within
 CI's 120. Simulation time of each bench in that run, summed over its corners and samples from the file
 times of its run folders: wake 1560 s, dutymid 919 s, carry 802 s, prescale 696 s, startup 624 s, duty
 605 s, tune 468 s, dutyshift 425 s, macro 210 s, bands 120 s, powerdown 33 s, power 33 s. Against the
@@ -113,7 +113,7 @@ prescale bench's divide run is sized to the four DIV8 rises that it measures. A 
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | EN | in | high runs the macro; low: no static current from VDD or through IBIAS, ring held, VCTB held, OUT and DIV8 at 0 |
-| IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low, so each macro needs its own reference branch. At wake the pin returns from the reference's supply, and the reference's own recovery sets the wake time at mid VCT: the bench's plain PMOS mirror (16u/4u) runs 18 % high 10 ns after wake (`doc/attempts/startup_300m-3.md`) |
+| IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low, so each macro needs its own reference branch. At wake the pin returns from the reference's supply, and the reference's own recovery sets the wake time at mid VCT: the bench's plain PMOS mirror (16u/4u) runs 18 % high 10 ns after wake (bench wake at ff_hot, extracted core, CI run of c440c0b; `doc/attempts/startup_300m-3.md`) |
 | VCT | in | tuning, 0 to VDD; f rises with VCT; 0.3 V to VDD is the specified range |
 | VDT | in | duty, 0 to VDD; the duty rises with VDT |
 | B3, B2, B1, B0 | in | band, binary-weighted, static; 1111 is the top band |

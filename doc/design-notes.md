@@ -115,6 +115,9 @@ neighbours as loads), unless they name a signoff bench.
   to 71.0 % over the same points (65 % at about 0.685 VDD). So the divider's top moved from 0.79 to
   0.725 VDD (VDTS = 0.555 VDT + 0.17 VDD: RA 22.7 um, RBB 45.8 um of rhigh, RBT unchanged).
 
+- **The wake bench's new pin-current figure read past its record** (first run at ff_hot): the window of
+  the settled current ended at the deck's stop time, a few fs past the record's last point. Fix: the
+  window ends at the record's last point.
 - **Wake at the VCT for 300 MHz misses 30 ns at ff_hot** (row startup_300m, pending, out of reach). On the
   extracted core with the bias's final form (bench wake, CI run of commit 22814c4; 31.2 ns in that of c440c0b): 31.4 ns at ff_hot,
   26.1 at ff_cold, 26.7 at tt, 25.3 at ss_hot, 17.1 at ss_cold; at 1 GHz the same run gave 13.3 to
@@ -131,6 +134,11 @@ neighbours as loads), unless they name a signoff bench.
   them as out of reach. The wake bench now prints the pin's excess 10 ns after wake (ibias_excess_*_pct).
 
 ### drawn core
+
+- **M2.b with a longer restoring-inverter NMOS** (duty attempt 4, since reverted). Drawing MN3 at
+  0.4u/0.26u moved its gate's Metal2 landing at the A track 0.07 um right, 0.17 um from the sleep
+  pull-up MPX's gate pad against the 0.21 um rule (`signoff run signoff/core.toml --only drc,lvs`, one
+  M2.b error). Fix while the attempt stood: MPX 0.1 um further right (xtt + 5.5); it went with the revert.
 
 - **Ring wiring over the budget.** The first floorplan of the ring put 7.3 to 7.5 fF of wiring on each
   A and T node and 10.4 fF on T2 (its return across), against 2 fF estimated in the schematic and a
