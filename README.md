@@ -105,7 +105,9 @@ times of its run folders: wake 1560 s, dutymid 919 s, carry 802 s, prescale 696 
 run before (157.7 CPU-minutes), the searches start from the VCTs that the last CI run found, and the
 prescale bench's divide run is sized to the four DIV8 rises that it measures. A second run, on commit
 62523d6 (this README's figures and two pending rows' reasons only), gave the same figures and verdicts in
-21 min 51 s and 140.3 CPU-minutes; the spread between the two is the machine's.
+21 min 51 s and 140.3 CPU-minutes, and the last run, on commit baa4a25 (docs only since c440c0b), the same
+again in 21 min 51 s and 140.0 CPU-minutes (139 min 15 s user, 43 s system); the spread between the runs is
+the machine's.
 
 ## Pins
 
