@@ -51,6 +51,14 @@ class CircuitFailure(Exception):
     """The circuit does not do what the bench measures, so the figure has no value."""
 
 
+class AboveRange(CircuitFailure):
+    """A search's target lies above the band's frequency at VCT = VDD, which it holds."""
+
+    def __init__(self, message, top):
+        super().__init__(message)
+        self.top = top
+
+
 class Corner:
     """The conditions that signoff gives this run."""
 
@@ -169,16 +177,33 @@ def run_at(corner, deck, tag, vct, periods=10, expected=1e9, after=SETTLE, **par
     for _ in range(5):
         data = counted(corner, deck, tag, "out", periods + 1, after, tstop, vctv=vct,
                        dead_after=after + max(300e-9, 20 / expected), empty=max(30e-9, 20 / expected), **params)
-        rises = measure.crossings(data["time"], data["out"], corner.vdd / 2, "rise")[-1 - periods:]
-        half = periods // 2
-        first = (rises[half] - rises[0]) / half
-        second = (rises[-1] - rises[-1 - half]) / half
-        if abs(second / first - 1) <= SETTLED:
+        _, drift = last_periods(corner, data, after, math.inf, periods)
+        if abs(drift) <= SETTLED:
             return data
-        print(f"{tag}: the period still moves by {100 * (second / first - 1):+.2f} % across the window; running longer",
+        print(f"{tag}: the period still moves by {100 * drift:+.2f} % across the window; running longer",
               file=sys.stderr)
         tstop = after + 2 * (max(tstop, data["time"][-1]) - after)
     raise CircuitFailure(f"{tag}: the period of OUT did not settle to {100 * SETTLED:g} % within five runs")
+
+
+def last_periods(corner, data, after, before, periods):
+    """Mean frequency of OUT over its last `periods` periods between `after` and `before`, and how far
+    the mean period of their second half lies from the first half's (a signed share)."""
+    time, out = _after(data, "out", after, before)
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")
+    if len(rises) < periods + 1:
+        raise CircuitFailure(f"{len(rises)} rising edges of OUT between {after:.3g} s and {before:.3g} s, "
+                             f"not the {periods + 1} that {periods} periods need")
+    return _rate_and_drift(rises[-1 - periods:])
+
+
+def _rate_and_drift(rises):
+    """Mean frequency over a run of rising edges, and how far the mean period of their second half lies
+    from the first half's (a signed share)."""
+    half = (len(rises) - 1) // 2
+    first = (rises[half] - rises[0]) / half
+    second = (rises[-1] - rises[-1 - half]) / half
+    return (len(rises) - 1) / (rises[-1] - rises[0]), second / first - 1
 
 
 # Where each search starts: the VCT that gave the target in a recorded run, keyed by corner, target and
@@ -258,7 +283,7 @@ def search(corner, deck, target, tag, periods=10, band=15, tolerance=SEARCH_TOLE
         if abs(frequency / target - 1) <= tolerance:
             return vct, frequency, data
         if vct >= corner.vdd and frequency < target:
-            raise CircuitFailure(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz")
+            raise AboveRange(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = VDD, below the target {target / 1e6:.1f} MHz", frequency)
         if vct <= VCT_LOW and frequency > target:
             raise CircuitFailure(f"{tag}: {frequency / 1e6:.1f} MHz at VCT = 0.3 V, above the target {target / 1e6:.1f} MHz")
         below = [point[0] for point in points if point[1] < target]
@@ -412,17 +437,37 @@ def bench_wake(corner):
     1 % of the period after FINAL_AFTER, VCTB's change over the sleep, and how far the IBIAS pin's
     current 10 ns after wake lies above its settled value."""
     for target, tag in ((1e9, "1g"), (300e6, "300m")):
-        vct, frequency, found = search(corner, "startup", target, f"f{tag}")
-        en_off = found["time"][-1]
+        # The wake run at the recorded seed serves as the search's first run where its periods before the
+        # sleep are settled and within the search's tolerance; else the search runs and the wake follows.
+        vct = seed(corner, target, 15)
+        en_off = SETTLE + max(30e-9, 1.3 * 13 / target)
+        data = _wake_run(corner, tag, vct, en_off, target)
+        try:
+            frequency, drift = last_periods(corner, data, SETTLE, en_off, 10)
+            print(f"wake {tag}: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz before the sleep "
+                  f"(halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+        except CircuitFailure as failure:
+            print(f"wake {tag}: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+            frequency, drift = math.nan, math.inf
+        if not (abs(drift) <= SETTLED and abs(frequency / target - 1) <= SEARCH_TOLERANCE):
+            vct, frequency, found = search(corner, "startup", target, f"f{tag}")
+            en_off = found["time"][-1]
+            data = _wake_run(corner, tag, vct, en_off, frequency)
         en_on2 = en_off + SLEEP
-        tstop = en_on2 + FINAL_AFTER + 6 / frequency
-        data = simulate(corner, "wake", f"wake{tag}", tstop, vctv=vct, en_off=en_off, en_on2=en_on2)
         toggles(corner, _after(data, "out", en_off - 10 / frequency, en_off)[1], f"out before sleep at {tag}")
         _, vctb = _after(data, "xdut.vctb", en_off - 100e-12, en_on2)
         show(f"vct_{tag}_v", vct)
         show(f"vctb_droop_{tag}_mv", abs(vctb[-1] - vctb[0]) * 1e3)
         show(f"ibias_excess_{tag}_pct", reference_excess(data, en_on2))
         show(f"settle_{tag}_ns", _settle(corner, data, en_on2 + 50e-12, f"wake at {tag}") * 1e9)
+
+
+def _wake_run(corner, tag, vct, en_off, frequency):
+    """The wake deck: the ring runs at `vct` until `en_off`, sleeps SLEEP, and runs FINAL_AFTER and six
+    periods more."""
+    en_on2 = en_off + SLEEP
+    return simulate(corner, "wake", f"wake{tag}", en_on2 + FINAL_AFTER + 6 / frequency,
+                    vctv=vct, en_off=en_off, en_on2=en_on2)
 
 
 def reference_excess(data, woke):
@@ -464,11 +509,15 @@ def bench_power(corner):
 
 def bench_prescale(corner):
     """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
-    base = run_at(corner, "prescale", "band0", corner.vdd, 4, 200e6, BAND0_SETTLE, **band_bits(0))
-    f0 = window_frequency(corner, base, "out", BAND0_SETTLE, 4)
-    band = 0 if f0 >= 100e6 * (1 - SEARCH_TOLERANCE) else min(15, math.ceil(100e6 / f0) - 1)
+    # The lowest band that reaches 100 MHz: band 0000 at every corner so far; where its search ends at
+    # VCT = VDD below the target, the band that the top frequency asks for is searched.
+    band = 0
+    try:
+        vct, frequency, _ = search(corner, "prescale", 100e6, "f100m_b0", 4, band=band, after=BAND0_SETTLE)
+    except AboveRange as failure:
+        band = min(15, math.ceil(100e6 / failure.top) - 1)
+        vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band, after=BAND0_SETTLE)
     bits = band_bits(band)
-    vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band, after=BAND0_SETTLE)
     # four DIV8 rises take at most 32 periods of OUT (the first within eight), and f lies within 3 %
     data = counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.1 * 4 * 8 / frequency,
                    vctv=vct, **bits)
@@ -529,10 +578,8 @@ def settled_rate(corner, data, start, end):
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")
     if len(rises) < 9:
         raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the nine that eight periods need")
-    half = (len(rises) - 1) // 2
-    first = (rises[half] - rises[0]) / half
-    second = (rises[-1] - rises[-1 - half]) / half
-    return (len(rises) - 1) / (rises[-1] - rises[0]), abs(second / first - 1)
+    rate, drift = _rate_and_drift(rises)
+    return rate, abs(drift)
 
 
 def bench_carry(corner):

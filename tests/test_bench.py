@@ -94,6 +94,32 @@ def test_settled_rate_fails_with_too_few_periods():
         bench.settled_rate(CORNER, data, 0.0, 5e-9)
 
 
+# the last periods before a time
+
+def test_last_periods_reads_the_periods_before_the_end_of_the_window():
+    # 1 ns periods, then 2 ns ones after 20 ns: the last ten before 20 ns are 1 GHz, the last ten in all 500 MHz
+    data = clock([(1e-9, 0.5)] * 20 + [(2e-9, 0.5)] * 20)
+    rate, drift = bench.last_periods(CORNER, data, 0.0, 20.2e-9, 10)
+    assert rate == pytest.approx(1e9, rel=1e-4)
+    assert abs(drift) < 1e-4
+    assert bench.last_periods(CORNER, data, 0.0, 62e-9, 10)[0] == pytest.approx(500e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("later, sign", [(1.02e-9, 1), (0.98e-9, -1)])
+def test_last_periods_gives_the_drift_with_its_sign(later, sign):
+    # the last ten whole periods: five of 1 ns, then five 2 % longer or shorter (the record ends at the
+    # start of the sixth, before its rising edge crosses VDD/2)
+    data = clock([(1e-9, 0.5)] * 15 + [(later, 0.5)] * 6)
+    _, drift = bench.last_periods(CORNER, data, 0.0, 40e-9, 10)
+    assert drift == pytest.approx(sign * 0.02, abs=0.002)
+
+
+def test_last_periods_fails_with_too_few_periods():
+    data = clock([(1e-9, 0.5)] * 30)
+    with pytest.raises(CircuitFailure):
+        bench.last_periods(CORNER, data, 25e-9, 31e-9, 10)
+
+
 # start-up against the period after FINAL_AFTER
 
 def test_settle_time_of_a_decaying_period():
