@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has the kl
 # Configurations that signoff runs whole; the limits and corners files are parts that they include.
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct lock clean
+.PHONY: all layout build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct sweep-sharedref noise lock clean
 
 all: test
 
@@ -70,6 +70,12 @@ sweep-bands:
 	signoff sim signoff/capravo.toml bands16 --corner tt
 sweep-vct:
 	signoff sim signoff/capravo.toml vctcurve --corner tt
+# The bias path's share of the clock's phase noise (an estimate from .noise); the datasheet records it.
+noise:
+	signoff sim signoff/capravo.toml noise --corner tt --out build/noise
+# Two macros on one mirror bank, one sleeping and waking (R15); the datasheet records it.
+sweep-sharedref:
+	signoff sim signoff/capravo.toml sharedref --corner tt,ff_hot --out build/sharedref
 
 clean:
 	rm -rf build .pytest_cache

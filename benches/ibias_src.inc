@@ -9,3 +9,12 @@ Iref refd 0 {ibias}
 XMd refd refd VBS VBS sg13_lv_pmos w=16u l=4u ng=4
 XMo OUT refd VBS VBS sg13_lv_pmos w=16u l=4u ng=4
 .ends bench_ibias
+
+* A mirror bank: one reference diode and two outputs of the same size, as a system that shares one
+* reference among macros would have (R15: the datasheet asks for one branch a macro; this bank shows why).
+.subckt bench_ibias_bank VBS OUTA OUTB
+Iref refd 0 {ibias}
+XMd refd refd VBS VBS sg13_lv_pmos w=16u l=4u ng=4
+XMa OUTA refd VBS VBS sg13_lv_pmos w=16u l=4u ng=4
+XMb OUTB refd VBS VBS sg13_lv_pmos w=16u l=4u ng=4
+.ends bench_ibias_bank

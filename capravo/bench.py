@@ -75,8 +75,9 @@ class Corner:
         self.runs = 0
 
 
-def simulate(corner, deck, tag, tstop, **params):
-    """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote."""
+def simulate(corner, deck, tag, tstop, scale="time", **params):
+    """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote
+    (against time, or against `scale` for a record of another analysis)."""
     if "vdtv" in params:
         level = params.pop("vdtv")
         params.update({f"vdt{index}": level for index in range(5)})
@@ -98,7 +99,7 @@ def simulate(corner, deck, tag, tstop, **params):
         raise BenchError(f"ngspice failed in {folder}: {reason}")
     wave = folder / "wave.txt"
     header = wave.read_text(errors="replace").split("\n", 1)[0].split() if wave.is_file() else []
-    data = measure.read_wrdata(wave, [name for name in header if name.lower() != "time"])
+    data = measure.read_wrdata(wave, [name for name in header if name.lower() != scale], scale)
     # ngspice names a saved source current NAME#branch; the benches call it i(NAME).
     return {re.sub(r"^(.*)#branch$", r"i(\1)", name.lower()): values for name, values in data.items()}
 
@@ -624,6 +625,66 @@ def bench_vctcurve(corner):
         show(f"f_vct{int(round(vct * 1000)):04d}_mhz", expected / 1e6)
 
 
+def bench_sharedref(corner):
+    """Outside CI (R15): macros A and B on one mirror bank, both at the seed VCT for 1 GHz; A sleeps
+    200 ns and wakes while B runs. The largest change of B's single periods against its mean period
+    over the ten before A's sleep, during the sleep and after the wake, and B's last ten periods' mean."""
+    en_off, en_on2 = SETTLE + 110e-9, SETTLE + 310e-9
+    data = simulate(corner, "sharedref", "shared", en_on2 + 200e-9, vctv=seed(corner, 1e9, 15),
+                    en_off=en_off, en_on2=en_on2)
+    time, out = _after(data, "outb", SETTLE)
+    toggles(corner, out, "outb")
+    rises = measure.crossings(time, out, corner.vdd / 2, "rise")
+    before = [moment for moment in rises if moment <= en_off][-11:]
+    if len(before) < 11:
+        raise CircuitFailure(f"B made {len(before)} rising edges between {SETTLE:.3g} s and A's sleep")
+    reference = (before[-1] - before[0]) / 10
+    spans = list(zip(rises, rises[1:]))
+    for name, start, end in (("sleep", en_off, en_on2), ("wake", en_on2, math.inf)):
+        changes = [abs((b - a) / reference - 1) for a, b in spans if start <= a and b < end]
+        if not changes:
+            raise CircuitFailure(f"B made no whole period while A was at {name}")
+        show(f"b_period_{name}_pct", 100 * max(changes))
+    show("b_period_end_pct", 100 * ((rises[-1] - rises[-11]) / 10 / reference - 1))
+    show("f_b_mhz", 1e-6 / reference)
+
+
+NOISE_OFFSETS = (1e5, 1e6, 1e7)   # on the noise deck's grid (four points a decade from 1 kHz)
+
+
+def bench_noise(corner):
+    """Outside CI: an estimate of the clock's phase noise from the bias lines that tune the ring, at the
+    seed VCT for 1 GHz. Each line's sensitivity df/dV comes from the ring with a small current drawn from
+    that line (transient, counted periods); its noise density from .noise at the DC operating point.
+    ngspice's devices are silent in transient and it has no periodic noise analysis, so the ring's own
+    devices are left out: the figure is the bias path's share only."""
+    vct = seed(corner, 1e9, 15)
+    level = {}
+    for tag, params in (("base", {}), ("vbn", {"ivbn": 0.4e-6}), ("vctb", {"ivctb": 50e-9})):
+        data = run_at(corner, "sense", f"sense_{tag}", vct, 10, 1e9, **params)
+        frequency, _ = last_periods(corner, data, SETTLE, math.inf, 10)
+        start = data["time"][-1] - 10 / frequency
+        level[tag] = (frequency, {line: measure.average(data["time"], data[f"xdut.{line}"], start, data["time"][-1])
+                                  for line in ("vbn", "vctb")})
+    sensitivity = {}
+    for line in ("vbn", "vctb"):
+        step = level[line][1][line] - level["base"][1][line]
+        if abs(step) < 0.2e-3:
+            raise BenchError(f"the drawn current moved {line} by only {step * 1e3:.3f} mV")
+        sensitivity[line] = (level[line][0] - level["base"][0]) / step
+        show(f"k_{line}_mhz_per_mv", sensitivity[line] / 1e9)
+    noise = simulate(corner, "noise", "noise", 1e-9, scale="frequency", vctv=vct)
+    show("f_ghz", level["base"][0] / 1e9)
+    for offset in NOISE_OFFSETS:
+        index = min(range(len(noise["frequency"])), key=lambda i: abs(math.log(noise["frequency"][i] / offset)))
+        if abs(noise["frequency"][index] / offset - 1) > 1e-3:
+            raise BenchError(f"the noise record has no point at {offset:g} Hz")
+        terms = [(sensitivity[line], noise[f"{line}_density"][index]) for line in ("vbn", "vctb")]
+        for line, (_, density) in zip(("vbn", "vctb"), terms):
+            show(f"vn_{line}_{offset:.0e}_nv".replace("+0", ""), density * 1e9)
+        show(f"pn_bias_{offset:.0e}_dbc".replace("+0", ""), measure.phase_noise_dbc(terms, offset))
+
+
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
@@ -632,7 +693,7 @@ FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "d
            "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
            "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
-           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": []}
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": []}
 
 
 def main(argv):

@@ -13,12 +13,13 @@ class MeasureError(Exception):
     """The waveform can't give this figure."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with `set wr_singlescale` and `set wr_vecnames`.
 
-    Returns {name: list of floats} for 'time' and each of names (case-insensitive, as ngspice writes
-    them, e.g. 'v(out)'). Fails on a missing file, a missing column, a short or non-numeric row, a
-    time axis that does not rise, or fewer than two rows.
+    Returns {name: list of floats} for the scale (the first column: 'time', or 'frequency' for a noise
+    or AC record) and each of names (case-insensitive, as ngspice writes them, e.g. 'v(out)'). Fails on a
+    missing file, a missing column, a short or non-numeric row, a scale that does not rise, or fewer than
+    two rows.
     """
     path = Path(path)
     if not path.is_file():
@@ -27,10 +28,10 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty waveform file")
     header = [word.lower() for word in lines[0]]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header that starts with 'time' (wr_vecnames unset?)")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: the first line is not a header that starts with {scale!r} (wr_vecnames unset?)")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if name.lower() not in header:
             raise MeasureError(f"{path}: no column {name!r}; the file has {', '.join(header)}")
         columns[name] = header.index(name.lower())
@@ -46,11 +47,11 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}:{number}: nan or inf in the data")
         for name, index in columns.items():
             data[name].append(values[index])
-    time = data["time"]
-    if len(time) < 2:
+    axis = data[scale]
+    if len(axis) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time goes backwards")
+    if any(later < earlier for earlier, later in zip(axis, axis[1:])):
+        raise MeasureError(f"{path}: {scale} goes backwards")
     return data
 
 
@@ -174,3 +175,20 @@ def _pick(figures, choose):
         if not isinstance(number, (int, float)) or math.isnan(number):
             raise MeasureError(f"{label}: {number!r} is not a figure")
     return choose(figures, key=lambda pair: pair[1])
+
+
+def phase_noise_dbc(terms, offset):
+    """Single-sideband phase noise in dBc/Hz at `offset` (Hz) of a clock whose frequency moves with
+    lines that carry noise: each term is (sensitivity in Hz/V, noise density in V/sqrt(Hz) at the
+    offset), taken as uncorrelated. The frequency noise S_f = sum (K v)^2 gives L = S_f / (2 offset^2)."""
+    if offset <= 0:
+        raise MeasureError(f"an offset of {offset} Hz")
+    if not terms:
+        raise MeasureError("no noise term")
+    for sensitivity, density in terms:
+        if not all(math.isfinite(value) for value in (sensitivity, density)) or density < 0:
+            raise MeasureError(f"a noise term that is not finite or has a negative density: {sensitivity}, {density}")
+    spectrum = sum((sensitivity * density) ** 2 for sensitivity, density in terms)
+    if spectrum == 0:
+        raise MeasureError("the noise terms sum to zero")
+    return 10 * math.log10(spectrum / (2 * offset ** 2))

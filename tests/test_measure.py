@@ -25,6 +25,19 @@ def waveform_from_periods(spans, duty_share=0.5, edge=10e-12, step=2e-12, low=0.
 
 # reading
 
+def test_read_a_record_against_frequency():
+    data = measure.read_wrdata(CASES / "noise_good.txt", ["vbn_density", "vctb_density"], "frequency")
+    assert data["frequency"] == [1e5, 1e6, 1e7]
+    assert data["vctb_density"][1] == 2e-8
+
+
+def test_read_refuses_a_record_of_another_scale():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "noise_good.txt", ["vbn_density"])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wave_good.txt", ["v(out)"], "frequency")
+
+
 def test_read_good_file():
     data = measure.read_wrdata(CASES / "wave_good.txt", ["v(out)", "v(div8)"])
     assert data["time"] == [0.0, 1e-10, 2e-10, 3e-10]
@@ -169,3 +182,29 @@ def test_pick_refuses_nan_and_nothing():
         measure.lowest([("a", math.nan), ("b", 1.0)])
     with pytest.raises(MeasureError):
         measure.highest([])
+
+
+# phase noise from the noise of the lines that tune the clock
+
+def test_phase_noise_of_one_known_term():
+    # 1 GHz/V on 10 nV/sqrt(Hz): S_f = 100 Hz^2/Hz; at 1 MHz, L = 10 log10(100 / 2e12) = -103.0 dBc/Hz
+    assert measure.phase_noise_dbc([(1e9, 1e-8)], 1e6) == pytest.approx(-103.01, abs=0.01)
+
+
+def test_phase_noise_doubles_with_the_sensitivity_and_falls_with_the_offset():
+    base = measure.phase_noise_dbc([(1e9, 1e-8)], 1e6)
+    assert measure.phase_noise_dbc([(2e9, 1e-8)], 1e6) == pytest.approx(base + 6.02, abs=0.01)
+    assert measure.phase_noise_dbc([(-1e9, 1e-8)], 1e6) == pytest.approx(base, abs=1e-9)
+    assert measure.phase_noise_dbc([(1e9, 1e-8)], 1e7) == pytest.approx(base - 20, abs=0.01)
+
+
+def test_phase_noise_adds_terms_in_power():
+    one = measure.phase_noise_dbc([(1e9, 1e-8)], 1e6)
+    assert measure.phase_noise_dbc([(1e9, 1e-8), (1e9, 1e-8)], 1e6) == pytest.approx(one + 3.01, abs=0.01)
+
+
+@pytest.mark.parametrize("terms, offset", [([], 1e6), ([(1e9, 1e-8)], 0.0), ([(1e9, float("nan"))], 1e6),
+                                           ([(1e9, -1e-8)], 1e6), ([(0.0, 1e-8)], 1e6)])
+def test_phase_noise_refuses_bad_terms(terms, offset):
+    with pytest.raises(MeasureError):
+        measure.phase_noise_dbc(terms, offset)
