@@ -37,6 +37,27 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
+# The self-test logic's bench and reset test in Icarus (signoff's bench rtl), on the logic as the flow
+# builds it: -DSYNTHESIS, with the kit's clock-entry cells sg13g2_and2_1 and sg13g2_lgcp_1 copied from
+# the kit's Verilog (its other cells hold specify forms that Icarus refuses). Prints failures = N and
+# reset_unknowns = N; a missing tool or file, a compile error, a crash or a missing line fails.
+.PHONY: rtl
+RTL_OUT ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),build/rtl)
+KIT_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL_KIT := $(RTL_OUT)/kit_cells.v $(KIT_V)/sg13g2_udp.v
+rtl:
+	mkdir -p $(RTL_OUT)
+	awk '/^`timescale/ {ts = $$0} /^module sg13g2_(and2_1|lgcp_1) / {p = 1; print ts; print "`celldefine"} \
+	  p {print} /^endmodule/ {if (p) print "`endcelldefine"; p = 0}' $(KIT_V)/sg13g2_stdcell.v > $(RTL_OUT)/kit_cells.v
+	test "$$(grep -c '^module' $(RTL_OUT)/kit_cells.v)" = 2
+	iverilog -g2012 -DSYNTHESIS -I model -o $(RTL_OUT)/bench.vvp tb/selftest_tb.sv model/capravo.sv rtl/selftest.sv $(RTL_KIT)
+	iverilog -g2012 -DSYNTHESIS -o $(RTL_OUT)/reset.vvp tb/selftest_reset_tb.sv rtl/selftest.sv $(RTL_KIT)
+	vvp -n $(RTL_OUT)/bench.vvp > $(RTL_OUT)/bench.log
+	vvp -n $(RTL_OUT)/reset.vvp > $(RTL_OUT)/reset.log
+	cat $(RTL_OUT)/bench.log $(RTL_OUT)/reset.log | grep -v '\$$finish called' || true
+	grep -q '^failures = [0-9][0-9]*$$' $(RTL_OUT)/bench.log
+	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(RTL_OUT)/reset.log
+
 # Every configuration runs, and any that fails fails the target at the end.
 signoff:
 	@failed=""; for config in $(CONFIGS); do \
