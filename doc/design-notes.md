@@ -291,6 +291,74 @@ neighbours as loads), unless they name a signoff bench.
   PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
   at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
 
+### self-test logic
+
+Figures from `make rtl` at commit ea7f8e1 (tb/selftest_tb.sv around model/capravo.sv with the model's
+committed typical parameters; tb/selftest_reset_tb.sv), Yosys 0.69 with the kit's typical Liberty, and
+the kit's Liberty files read for the estimates; no transistor run of the logic was made.
+
+- **A TEST raised in the REF cycle that showed DONE started no window** (case back_to_back_3, first
+  cut). Cause: the REF side set TEST-low-seen only at a REF edge after DONE with TEST low; a tester that
+  raised TEST again at once had it high at that edge, which the logic took for a held TEST, and DONE
+  stayed with the old result. Fix: a test ends with TEST-low-seen already set when TEST is low at its
+  last edge (`armed_now`); a TEST held through DONE must still fall first (cases test_held, s2_second).
+- **Every test through the model counted nothing** (first run of the bench on model/capravo.sv: DONE
+  1025 REF cycles after TEST, error). Cause: the model resets its prescaler on EN falling only; the
+  bench's EN was low from time 0 with no edge, so DIV8 was unknown, the count domain's reset release saw
+  no edge, ack never rose, and the logic reported the missing ack as designed. Fix in the bench: EN is
+  driven from x to low at its start; the model's behaviour is listed (pending `model_prescaler_start`).
+- **The flip-flop count needs the kit's Liberty in Yosys.** read_slang defines SYNTHESIS, under which
+  rtl/selftest.sv instantiates the kit's sg13g2_and2_1 (REF and DIV8 with EN) and sg13g2_lgcp_1, so
+  `yosys -p "read_slang rtl/selftest.sv; synth -top selftest; stat"` stops at unknown modules. With
+  `read_liberty -lib` of the typical view first, `synth` gives 32 flip-flops (21 with an enable, 11
+  without); `dfflibmap` and `abc` on that view give 32 sg13g2_dfrbpq_1, one sg13g2_lgcp_1 and 212 gates,
+  3547 um2. Icarus refuses the kit's whole Verilog file (specify forms), so `make rtl` copies the two
+  clock-entry cells out of it and simulates the logic as the flow builds it.
+
+As built. Flip-flops: REF 15 (reset release 2, ack synchroniser 2, req 1, the shared 10-bit counter
+that times the window, then the 512-cycle time-out, then indexes the shift and holds done, error and
+TEST-low-seen) and DIV8 17 (reset release 2, req synchroniser 2 whose second is ack, ack delayed once
+for its rise, the 12-bit count). The counter is loaded with 1 on the synchronised rise of req, since that
+DIV8 edge is the window's first, and counts while ack is high, so it stops on the edge at which ack
+falls and the REF side, which waits for ack low, takes a count that no longer moves. A window is an
+error if ack was still high at the REF edge that raised req (a handshake left from a time-out, whose
+DIV8 side would see no rise and clear nothing), read two cycles later through the synchroniser, or if
+ack is not yet high at the window's last cycle.
+
+The datasheet's range of DIV8 for the self-test is 1 MHz to 399 MHz (OUT 8 MHz to 3.19 GHz). Slowest:
+after the window ack must fall within the 512-cycle time-out, 5.12 us; that takes at most three DIV8
+periods (two synchroniser stages and one of metastability) and three REF cycles, so T <= 1.70 us
+(590 kHz), and 1 MHz keeps a margin of 1.7. Fastest: timing closes at 400 MHz, and at 399 MHz the count
+is at most 4087, under the saturation at 4095. The tester's sequence that the bench follows: DIV8
+running and RST_N high for at least three DIV8 periods and three REF cycles before TEST; DONE comes 1025 REF
+cycles after TEST is sampled plus the return of ack (1028 to 1200 in the bench's cases); the next TEST
+may follow DONE at once if TEST is low by then, else TEST must fall first; PASS is logic on the held count
+and the limit pins and holds while DONE is high; SDO shows count bit 11 at DONE and moves one bit down at
+each REF rise with SHIFT high, back to bit 11 after bit 0.
+
+Crossings for the flow's constraints: req into the DIV8 domain and ack into the REF domain, each
+through two flip-flops; the count into PASS and SDO (still once ack has fallen); LIM_LO and LIM_HI into
+PASS with no flip-flop; EN and RST_N as an asynchronous reset (EN AND RST_N) into both reset releases.
+
+Leakage, by the method of the R10 estimate below on this mapped netlist: the fast view gives 33.8 nW for
+the flip-flops and 59.0 nW for the rest; scaled by 29 and 25 to 85 C, 0.74 + 1.12 = 1.86 uA at ff,
+1.32 V, 85 C: over the logic's 1.0 uA budget, and with the analog's 0.289 uA over the power-down row's
+2 uA (pending `selftest_logic_leakage`). The two 12-bit limit comparators are about 75 of the 245 cells
+(Yosys with PASS = DONE and no error: 170 cells). A bit-serial comparison over the shift index would
+need three more 12-to-1 multiplexers and was not tried; no gate count that the function allows brings
+the logic under 1.0 uA by this estimate, so the plan's fallback, a header that cuts the logic's supply in
+sleep, is what the row needs if the routed netlist confirms the estimate.
+
+DIV8 in idle. The count domain has no clock gate: DIV8 passes only its gate with EN, so no gate can cut
+one of its pulses (S1), and its 17 flip-flops see DIV8 whenever EN is high. A gate on a REF-timed enable
+could cut a pulse; one on a DIV8-synchronised busy would need DIV8 running to synchronise it. From the
+typical Liberty, a dfrbpq_1 that holds its state takes 21 to 32 fJ of clock-pin energy a cycle, plus
+4 fJ for its 2.8 fF pin: 0.42 to 0.61 pJ a DIV8 cycle for the domain, 53 to 77 uW at 1 GHz (DIV8
+125 MHz) before the clock tree; the power row (1.0 mW; 0.614 mW without the logic in CI) keeps its margin
+by this estimate, which the power bench replaces once the routed logic is in it. A second clock gate on
+the count and its ack and ack-delayed flip-flops, enabled by req_s | ack | ack_d (all DIV8-timed, so the
+gate needs no synchroniser), would leave three flip-flops on the free DIV8; it was not built.
+
 ### bench driver
 
 - **VCT searches missed their target in four runs.** The secant on log f from VCT = VDD and 0.6 VDD
