@@ -2,9 +2,9 @@
 // Prints a line for each case and, at the end, checks = N and failures = N (every check counted).
 //
 // The model's DIV8 clocks the logic inside `capravo` for the cases at the macro's frequencies. A
-// second `selftest`, `direct`, takes a DIV8 from this bench for what the model cannot give: the
-// datasheet's slowest (1 MHz, under the ring's range at VCT = 0.3 V) and fastest (399 MHz, over the
-// model's fmax) DIV8, saturation, a DIV8 slower than the time-out allows, and DIV8 edges placed
+// second `selftest`, `direct`, takes a DIV8 from this bench where a frequency or an edge must be exact
+// or is beyond the model: the datasheet's slowest (1 MHz) and fastest (399 MHz, over the model's fmax)
+// DIV8, saturation (420 MHz), a DIV8 slower than the time-out allows (150 kHz), and DIV8 edges placed
 // within 50 ps of the window's closing REF edge (S1).
 `timescale 1ps/1fs
 
@@ -182,6 +182,8 @@ module selftest_tb;
     f_div8 = use_direct ? f_direct
            : (n_out > 1) ? (n_out - 1) / ((t_out_last - t_out_first) * 1e-12) / 8.0 : 0.0;
     expected = f_div8 * T_WIN;
+    check(f_div8 >= F_DIV8_MIN && f_div8 <= F_DIV8_MAX,
+          $sformatf("DIV8 %.4f MHz inside the datasheet's range", f_div8 * 1e-6));
     check(n_done > WINDOW, $sformatf("DONE after the window (after %0d REF cycles)", n_done));
     count = -1;
     if (n_done > WINDOW) begin
@@ -306,7 +308,7 @@ module selftest_tb;
     model_at(0.6, 4'b1111);  counted("nominal_vct_0.6", 1'b0, 1, c1);
     model_at(0.3, 4'b1111);  counted("nominal_vct_0.3", 1'b0, 1, c1);
     model_at(1.2, 4'b0000);  counted("nominal_band_0000", 1'b0, 1, c1);
-    model_at(0.3, 4'b0000);  counted("nominal_band_0000_0.3", 1'b0, 1, c1);
+    model_at(0.6, 4'b0000);  counted("nominal_band_0000_0.6", 1'b0, 1, c1);
 
 
     // The datasheet's slowest and fastest DIV8, the bench's DIV8 on `direct`.
@@ -436,9 +438,9 @@ module selftest_tb;
     cycles(2);
     counted("after_test_held", 1'b0, 1, c1);
 
-    // Back-to-back windows: each TEST in the cycle that DONE is seen, at the model's slowest DIV8 in
-    // range and at the datasheet's slowest, where ack returns latest.
-    model_at(0.3, 4'b0000);
+    // Back-to-back windows: each TEST in the cycle that DONE is seen, at the model's top band at
+    // VCT = 0.3 V and at the datasheet's slowest DIV8, where ack returns latest.
+    model_at(0.3, 4'b1111);
     counted("back_to_back_3", 1'b0, 3, c1);
     direct_at(F_DIV8_MIN);
     counted("back_to_back_1mhz_3", 1'b0, 3, c1);
