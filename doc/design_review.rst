@@ -78,8 +78,8 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - four-phase req/ack, synchronised resets, a time-out that never samples the count
      - rtl bench (``make rtl``, row logic_bench): cases ``stopped`` (IBIAS low: DONE, PASS low, no
        count), ``stop_mid_window`` (time-out), ``stale_ack``, ``too_slow_150khz``, ``rst_mid_window``,
-       ``en_mid_window``, ``test_held``, ``back_to_back_3``, ``saturation_420mhz``; 0 failures of 1058
-       checks (``make rtl`` at commit e8780a8)
+       ``en_mid_window``, ``test_held``, ``back_to_back_3``, ``saturation_420mhz``; 0 failures of 1081
+       checks (``make rtl`` at commit 928a6a6)
    * - R12
      - CI past 40 minutes
      - medium
@@ -91,14 +91,14 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - the window synchronised into the DIV8 domain as the counter's enable; DIV8 runs from before req
        until ack falls
      - rtl bench cases ``s1_edge_-50ps`` to ``s1_edge_50ps`` (the window closing within 50 ps of a DIV8
-       edge, count within 1); 0 failures (``make rtl`` at commit e8780a8)
+       edge, count within 1); 0 failures (``make rtl`` at commit 928a6a6)
    * - S2
      - the REF clock stops before TEST low is seen; a second test returns the first result
      - high
      - busy held until the REF domain has sampled TEST low
      - rtl bench case ``s2_second`` (two tests at VCT 1.2 and 0.4 V with no SHIFT between them, TEST low for
        one REF cycle between them; the second count is the second frequency's); 0 failures (``make rtl``
-       at commit e8780a8)
+       at commit 928a6a6)
    * - S3
      - the macro sank IBIAS in sleep, which the power-down figure left out
      - high

@@ -293,7 +293,7 @@ neighbours as loads), unless they name a signoff bench.
 
 ### self-test logic
 
-Figures from `make rtl` at commit e8780a8 (tb/selftest_tb.sv around model/capravo.sv with the model's
+Figures from `make rtl` at commit 928a6a6 (tb/selftest_tb.sv around model/capravo.sv with the model's
 committed typical parameters; tb/selftest_reset_tb.sv), Yosys 0.69 with the kit's typical Liberty, and
 the kit's Liberty files read for the estimates; no transistor run of the logic was made.
 
