@@ -18,9 +18,19 @@ layout:
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and
 # the model's fit join this target as they are built.
-build: layout
+build: layout selftest
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice build/extracted/core_merged.spice
+
+# The self-test logic: the kit's stock OpenROAD flow on rtl/selftest.sv (flow/run.py; about 2.5 CPU-minutes
+# on two threads), then the routed netlist as a SPICE subcircuit of kit cells (flow/to_spice.py). Runs
+# again only when the logic or the flow's files change.
+.PHONY: selftest
+selftest: build/flow/selftest.sp
+build/flow/stamp.json: rtl/selftest.sv flow/run.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
+	$(PYTHON) -m flow.run
+build/flow/selftest.sp: build/flow/stamp.json flow/to_spice.py signoff/capravo.toml
+	$(PYTHON) -m flow.to_spice
 
 # The main job: the whole macro at the typical corner; prints f(OUT), f(DIV8) and the supply current.
 sim:

@@ -333,6 +333,54 @@ neighbours as loads), unless they name a signoff bench.
   failed, so a failure of the macro's rows left the drawn core's DRC and LVS unrun. Fix: every
   configuration runs, and the target fails at the end if any failed.
 
+### self-test logic: flow and subcircuit
+
+Runs of `python3 -m flow.run` (the stock OpenROAD flow, flow/) on rtl/selftest.sv, or, where they say so,
+on a stand-in of the same pins and size (43 flip-flops, scratch) used before the logic existed.
+
+- **The routed netlist lost its antenna diodes.** The stock final step writes 6_final.v without any
+  physical-only cell (`find_physical_only_masters`: fill, and antenna cells too), so a diode that the
+  router inserts would be missing from the SPICE subcircuit. Fix: flow/write_netlist.tcl
+  (POST_FINAL_REPORT_TCL) writes 6_final.v again and drops only the sg13g2_fill_* cells, which hold no
+  devices. Its first form named $::env(FILL_CELLS), which the final step erases
+  (`erase_non_stage_variables`), and stopped the flow; the fill masters are now found by name among the
+  physical-only masters.
+- **Hold repair filled the limit inputs with delay cells.** With the tester's inputs timed 0 to 2 ns after
+  REF, the clock's insertion delay (0.35 ns at fast to 0.9 ns at slow through the EN gate, the clock gate
+  and the tree) made the limit paths hold misses, which the flow repaired with 12 dlygate4sd3 cells
+  (stand-in). Fix: the inputs change 1 to 3 ns after REF rises (at the pins: setup 7 ns, hold 1 ns, for
+  the datasheet); the delay cells went.
+- **Utilisation past 60 %.** CORE_UTILIZATION = 60 sizes the core from synthesis's cells (4150 um2 for
+  rtl/selftest.sv); the port, hold and clock buffers brought the routed cells to 4420 um2, 67 % of the
+  core. Fix: 55, which gave 61.5 % routed (core 7185 um2), and 58 % (4195 um2) once the port buffers
+  went (below).
+- **OpenROAD 26Q2 names the timing corners scenes.** `report_worst_slack -corner slow` is refused (STA-0562)
+  and sta::find_corner is gone. Fix: flow/sta.tcl takes each corner's table from
+  `report_checks -path_delay max|min -scenes CORNER -format slack_only`; its worst over both corners
+  equals the flow's own finish metrics (0.3197 and 0.0666 ns on rtl/selftest.sv at CORE_UTILIZATION = 60).
+- **A bench that lists selftest did not get its kit cells.** `signoff sim` of a deck that listed only
+  selftest stopped with "unknown subckt ... sg13g2_dfrbpq_1": signoff supplies the kit cells that a deck
+  instantiates itself or that a bench lists, and does not look inside a listed cell's netlist file; and a
+  deck may list only cells that it instantiates ("the deck of bench logicidle does not instantiate
+  sg13g2_dfrbpq_1"). A command bench's list is not held to that: a trial command bench listing selftest and
+  sg13g2_dfrbpq_1 found the cell in $SIGNOFF_NETLIST. Fix: the logic's benches are command benches whose
+  cell list names every kit cell of the routed netlist, and flow/to_spice.py fails make build when a bench
+  that lists selftest lacks one.
+- **The routed logic leaks twice its budget in sleep.** Bench logicidle (the routed subcircuit alone, EN
+  low, REF running) at ff_hot gave 2.16 uA with the flow's port buffers (330 cells), against the logic's
+  1.0 uA of the power-down row (R10). Cause: the cell count, 32 flip-flops and about 270 gates and
+  buffers, against the estimate's 120 gates (below); by the fast Liberty view the flip-flops hold 28 %
+  of the leakage, the 31 port buffers 7 %. Tried: no port buffers (DONT_BUFFER_PORTS = 1; the ports are
+  driven and loaded inside the macro), 299 cells, 1.96 uA, kept; area-driven synthesis (ABC_AREA = 1,
+  scratch run), 359 cells after timing repair and the same Liberty leakage (115 against 114 nW),
+  dropped. Not met: listed as selftest_leakage in signoff/pending; the way left is R10's fallback, a
+  drawn PMOS header that cuts the logic's supply in sleep, or fewer gates in the logic.
+- **The block's GDS misses the deck's density rules.** `make drc` of the flow (the platform's KLayout
+  deck) reports 15 markers, all chip-level density rules (global and 800 x 800 um window density of
+  Activ, GatPoly, Metal1 to Metal5 and the top metals), which a 122 um block without fill can't meet.
+  Not changed: the chip's fill meets them. flow/run.py counts every other rule of the deck in
+  route_violations and lists these apart (signoff/pending, selftest_block_density).
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table). "CI"
@@ -384,3 +432,12 @@ fill without them, as planned. What follows for the logic: keep the gate count n
 keep the plan's fallback ready, a drawn PMOS header that cuts the logic's supply in sleep (the logic's
 state is lost when EN falls anyway). The routed netlist replaces this estimate in the powerdown bench
 once the logic exists.
+
+Measured (bench logicidle, `signoff sim signoff/capravo.toml logicidle --corner ff_hot`, on the routed
+netlist of rtl/selftest.sv with its routed wire capacitance, no port buffers): 1.96 uA with EN low and REF
+at 100 MHz, over the 1.0 uA budget; the routed logic has 299 cells, 32 of them flip-flops, against the
+estimate's 152. At tt the same bench gives 0.036 uA asleep, and 75.7 uA idle with EN high, TEST low,
+REF at 100 MHz and DIV8 at 125 MHz (the ring at 1 GHz), the same to 0.01 % over the windows 120 to 200 ns
+and 200 to 280 ns; DONE, PASS and SDO stay below 1 uV from 100 ns on. The idle current was not split by
+block; by rtl/selftest.sv, DIV8 clocks its domain's flip-flops whenever EN is high, and REF's clock gate
+closes once TEST has been seen low.
