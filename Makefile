@@ -22,14 +22,12 @@ build: layout selftest
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice build/extracted/core_merged.spice
 
-# The self-test logic: the kit's stock OpenROAD flow on rtl/selftest.sv (flow/run.py; about 2.5 CPU-minutes
-# on two threads), then the routed netlist as a SPICE subcircuit of kit cells (flow/to_spice.py). Runs
-# again only when the logic or the flow's files change.
+# The self-test logic: the kit's stock OpenROAD flow on rtl/selftest.sv (flow/run.py; about 2 CPU-minutes
+# on two threads), then the routed netlist as a SPICE subcircuit of kit cells (flow/to_spice.py). The
+# flow runs again only when the logic's or the flow's files differ in content from its last run's.
 .PHONY: selftest
-selftest: build/flow/selftest.sp
-build/flow/stamp.json: rtl/selftest.sv flow/run.py $(wildcard flow/*.mk flow/*.sdc flow/*.tcl)
-	$(PYTHON) -m flow.run
-build/flow/selftest.sp: build/flow/stamp.json flow/to_spice.py signoff/capravo.toml
+selftest:
+	$(PYTHON) -m flow.run --if-changed
 	$(PYTHON) -m flow.to_spice
 
 # The main job: the whole macro at the typical corner; prints f(OUT), f(DIV8) and the supply current.

@@ -2,6 +2,7 @@
 
     python3 -m flow.run              run the flow on rtl/selftest.sv in build/flow/orfs, then report
     python3 -m flow.run --report     report on the routed design that the last run left (bench flow)
+    python3 -m flow.run --if-changed run the flow only if its inputs differ from the last run's (make build)
 
 The run calls the Makefile of OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) with
 flow/config.mk and flow/selftest.sdc, on two threads, with its work folder under build/flow and a HOME
@@ -16,6 +17,8 @@ It prints, in the units of the rows slack_setup, slack_hold and route_violations
                            + rule-deck errors other than the chip-level density rules
 and exits non-zero, with no figure, when the flow fails, a report is missing or a line is not read.
 A run records the hashes of its inputs in build/flow/stamp.json; --report fails if they have changed.
+Inputs are compared by content, not by file time, so that a copy of the project with its build folder
+(a planted fault's) does not run the flow again.
 """
 
 import argparse
@@ -57,7 +60,8 @@ class FlowError(Exception):
     """The flow failed, or a report is missing or not read: there is no figure."""
 
 
-def folders(work=ORFS_WORK):
+def folders(work=None):
+    work = ORFS_WORK if work is None else work
     tail = Path(PLATFORM) / DESIGN / "base"
     return {"results": work / "results" / tail, "reports": work / "reports" / tail,
             "logs": work / "logs" / tail}
@@ -266,7 +270,9 @@ def run_flow(rtl, threads):
             raise FlowError(f"the timing session stopped (exit {done.returncode}); see {log}")
 
 
-def figures(work=ORFS_WORK, sta_report=WORK / "sta.rpt"):
+def figures(work=None, sta_report=None):
+    work = ORFS_WORK if work is None else work
+    sta_report = WORK / "sta.rpt" if sta_report is None else sta_report
     paths = folders(work)
     timing = parse_sta(read_text(sta_report))
     counts = route_counts(read_metrics(paths["logs"] / "5_2_route.json"),
@@ -291,7 +297,10 @@ def figures(work=ORFS_WORK, sta_report=WORK / "sta.rpt"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--report", action="store_true", help="report on the last run; run nothing")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--report", action="store_true", help="report on the last run; run nothing")
+    mode.add_argument("--if-changed", action="store_true",
+                      help="run the flow only if its inputs differ from the last run's; then report")
     parser.add_argument("--rtl", default=str(RTL), help="the logic's source (default rtl/selftest.sv)")
     parser.add_argument("--threads", type=int, default=THREADS)
     args = parser.parse_args(argv)
@@ -303,24 +312,31 @@ def main(argv=None):
     inputs = [str(rel)] + INPUTS
     stamp = WORK / "stamp.json"
     try:
-        if args.report:
+        recorded = None
+        if stamp.is_file():
             try:
                 recorded = json.loads(read_text(stamp))
             except json.JSONDecodeError:
                 raise FlowError(f"{stamp} is not JSON") from None
-            if recorded.get("inputs") != digest(inputs):
-                raise FlowError("the routed design is stale: rtl/selftest.sv or flow/ changed since the "
-                                "last run (make build runs the flow)")
-        else:
-            hashes = digest(inputs)
+        current = digest(inputs)
+        fresh = recorded is not None and recorded.get("inputs") == current
+        if args.report and recorded is None:
+            raise FlowError(f"missing report {stamp}: no run of the flow (make build runs it)")
+        if args.report and not fresh:
+            raise FlowError("the routed design is stale: rtl/selftest.sv or flow/ changed since the "
+                            "last run (make build runs the flow)")
+        run_now = not args.report and not (args.if_changed and fresh)
+        if run_now:
             start, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
             run_flow(rtl, args.threads)
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
             wall = time.time() - start
+        elif not args.report:
+            print("flow: inputs unchanged since the last run; its reports are read again", file=sys.stderr)
         values, info = figures()
-        if not args.report:
-            stamp.write_text(json.dumps({"inputs": hashes, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+        if run_now:
+            stamp.write_text(json.dumps({"inputs": current, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                                          "figures": values, "info": info}, indent=1) + "\n")
             print(f"flow: {wall:.0f} s wall, {cpu:.0f} s CPU on {args.threads} threads", file=sys.stderr)
     except FlowError as error:

@@ -124,3 +124,43 @@ def test_report_mode_fails_without_a_run_or_on_a_stale_one(tmp_path, monkeypatch
     assert run.main(["--report"]) == 1
     out = capsys.readouterr()
     assert "stale" in out.err and "setup_slack_ns" not in out.out
+
+
+def fresh_stamp(folder):
+    inputs = ["rtl/selftest.sv"] + run.INPUTS
+    (folder / "stamp.json").write_text(json.dumps({"inputs": run.digest(inputs)}))
+    shutil.copy(WORK / "sta.rpt", folder / "sta.rpt")
+
+
+def test_if_changed_reads_the_last_run_when_nothing_changed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run, "WORK", tmp_path)
+    monkeypatch.setattr(run, "ORFS_WORK", WORK)
+
+    def no_run(*args):
+        raise AssertionError("the flow ran")
+
+    monkeypatch.setattr(run, "run_flow", no_run)
+    fresh_stamp(tmp_path)
+    assert run.main(["--if-changed"]) == 0
+    assert run.main(["--report"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:3] == ["setup_slack_ns = 0.3197", "hold_slack_ns = 0.0666", "violations = 17"]
+
+
+def test_if_changed_runs_the_flow_on_a_changed_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(run, "WORK", tmp_path)
+    monkeypatch.setattr(run, "ORFS_WORK", WORK)
+    ran = []
+
+    def flow_stops(*args):
+        ran.append(args)
+        raise FlowError("the flow stopped")
+
+    monkeypatch.setattr(run, "run_flow", flow_stops)
+    fresh_stamp(tmp_path)
+    stamp = json.loads((tmp_path / "stamp.json").read_text())
+    stamp["inputs"]["flow/selftest.sdc"] = "0" * 64
+    (tmp_path / "stamp.json").write_text(json.dumps(stamp))
+    assert run.main(["--if-changed"]) == 1
+    assert len(ran) == 1
+    assert "setup_slack_ns" not in capsys.readouterr().out
