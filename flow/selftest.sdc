@@ -1,5 +1,5 @@
 # Constraints of the self-test logic (rtl/selftest.sv) for the stock flow; times in ns.
-# DIV8: the prescaler's output, 400 MHz at most (fmax 3.0 GHz / 8 at ff_cold is 375 MHz).
+# DIV8: the prescaler's output, timed at 400 MHz (the plan holds fmax at ff_cold to 3.0 GHz: 375 MHz).
 create_clock -name DIV8 -period 2.5 [get_ports DIV8]
 # REF: the tester's reference, 100 MHz.
 create_clock -name REF -period 10.0 [get_ports REF]
@@ -9,7 +9,8 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # DIV8 and REF are asynchronous: every crossing goes through a two-flip-flop synchroniser (req into
 # the DIV8 domain, ack back into REF), except the count's paths into PASS and SDO, which are
-# quasi-static: the count is held once ack has fallen, two REF cycles before the REF side reads it.
+# quasi-static: the count stands still once ack has fallen, at least two REF edges before the REF side
+# raises DONE and shows PASS and SDO.
 set_clock_groups -asynchronous -group {REF} -group {DIV8}
 
 # 5 % derate, early and late, on cells and nets.
@@ -17,7 +18,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # TEST, SHIFT and the limits come from the tester on REF's timing: they change 1 to 3 ns after REF
-# rises, so the datasheet's setup to REF is 7 ns and hold 1 ns.
+# rises (the window that the datasheet gives the tester).
 set ref_timed [get_ports {TEST SHIFT LIM_LO[*] LIM_HI[*]}]
 set_input_delay -clock REF -max 3.0 $ref_timed
 set_input_delay -clock REF -min 1.0 $ref_timed

@@ -2,8 +2,8 @@
 // count with LIM_LO and LIM_HI (inclusive) and shifts it out on SDO, MSB first.
 //
 // Use (all on REF, whose TEST, SHIFT, LIM_LO and LIM_HI are synchronous):
-//   TEST high starts one window once TEST has been seen low since the last test or reset; DONE rises
-//   about 1030 REF cycles later (plus the return of ack, at most the 512-cycle time-out).
+//   TEST high starts one window if TEST has been seen low since reset or the last test's last edge;
+//   DONE rises 1025 REF cycles after that edge plus the return of ack (at most the 512-cycle time-out).
 //   PASS = DONE, no error, count not saturated, LIM_LO <= count <= LIM_HI.
 //   With DONE high, SDO shows count bit 11; each REF rise with SHIFT high moves it one bit down, and
 //   after bit 0 back to bit 11. With an error SDO and PASS stay low: the count is not taken.

@@ -348,8 +348,8 @@ on a stand-in of the same pins and size (43 flip-flops, scratch) used before the
 - **Hold repair filled the limit inputs with delay cells.** With the tester's inputs timed 0 to 2 ns after
   REF, the clock's insertion delay (0.35 ns at fast to 0.9 ns at slow through the EN gate, the clock gate
   and the tree) made the limit paths hold misses, which the flow repaired with 12 dlygate4sd3 cells
-  (stand-in). Fix: the inputs change 1 to 3 ns after REF rises (at the pins: setup 7 ns, hold 1 ns, for
-  the datasheet); the delay cells went.
+  (stand-in). Fix: the inputs change 1 to 3 ns after REF rises (the window that the datasheet gives the
+  tester); the delay cells went (none in the routed rtl/selftest.sv).
 - **Utilisation past 60 %.** CORE_UTILIZATION = 60 sizes the core from synthesis's cells (4150 um2 for
   rtl/selftest.sv); the port, hold and clock buffers brought the routed cells to 4420 um2, 67 % of the
   core. Fix: 55, which gave 61.5 % routed (core 7185 um2), and 58 % (4195 um2) once the port buffers
