@@ -28,8 +28,19 @@ def report(setup_slow, hold_slow, setup_fast, hold_fast):
     return "\n".join(parts) + "\n== end ==\n"
 
 
-def test_known_answer_from_a_typed_work_folder():
-    values, info = run.figures(WORK, WORK / "sta.rpt")
+def work_folder(tmp_path):
+    """The typed work folder, with tests/cases/flow_small.v as its routed netlist."""
+    work = tmp_path / "orfs"
+    shutil.copytree(WORK, work)
+    results = work / "results" / "ihp-sg13g2" / "selftest" / "base"
+    results.mkdir(parents=True)
+    shutil.copy(CASES / "flow_small.v", results / "6_final.v")
+    return work
+
+
+def test_known_answer_from_a_typed_work_folder(tmp_path):
+    work = work_folder(tmp_path)
+    values, info = run.figures(work, work / "sta.rpt")
     # Setup: slow DIV8 0.3197 is the least of six; hold: fast DIV8 0.0666.
     assert values["setup_slack_ns"] == pytest.approx(0.3197)
     assert values["hold_slack_ns"] == pytest.approx(0.0666)
@@ -108,8 +119,7 @@ def test_ref_must_reach_only_its_gate():
 
 
 def test_missing_report_is_refused(tmp_path):
-    work = tmp_path / "orfs"
-    shutil.copytree(WORK, work)
+    work = work_folder(tmp_path)
     (work / "reports" / "ihp-sg13g2" / "selftest" / "base" / "6_drc.lyrdb").unlink()
     with pytest.raises(FlowError, match="missing report"):
         run.figures(work, work / "sta.rpt")
@@ -134,7 +144,7 @@ def fresh_stamp(folder):
 
 def test_if_changed_reads_the_last_run_when_nothing_changed(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(run, "WORK", tmp_path)
-    monkeypatch.setattr(run, "ORFS_WORK", WORK)
+    monkeypatch.setattr(run, "ORFS_WORK", work_folder(tmp_path))
 
     def no_run(*args):
         raise AssertionError("the flow ran")
@@ -149,7 +159,7 @@ def test_if_changed_reads_the_last_run_when_nothing_changed(tmp_path, monkeypatc
 
 def test_if_changed_runs_the_flow_on_a_changed_input(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(run, "WORK", tmp_path)
-    monkeypatch.setattr(run, "ORFS_WORK", WORK)
+    monkeypatch.setattr(run, "ORFS_WORK", work_folder(tmp_path))
     ran = []
 
     def flow_stops(*args):

@@ -18,7 +18,7 @@ def kit():
             (folder / "verilog" / "sg13g2_stdcell.v").read_text())
 
 
-def build(verilog="flow_small.v", spef="flow_small.spef"):
+def build(verilog="flow_small.v", spef="flow_small_spef.txt"):
     return to_spice.build((CASES / verilog).read_text(), (CASES / spef).read_text(), *kit())
 
 
@@ -97,8 +97,8 @@ def test_broken_netlists_are_refused(verilog, says):
 
 
 @pytest.mark.parametrize("spef, says", [
-    ("flow_small_truncated.spef", "without its \\*END"),
-    ("flow_small_stranger.spef", "nowhere is not in the netlist"),
+    ("flow_small_truncated_spef.txt", "without its \\*END"),
+    ("flow_small_stranger_spef.txt", "nowhere is not in the netlist"),
 ])
 def test_broken_extractions_are_refused(spef, says):
     with pytest.raises(NetlistError, match=says):
@@ -112,7 +112,7 @@ def test_spef_without_unit_is_refused():
 
 def test_missing_input_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "selftest.sp"
-    assert to_spice.main([str(tmp_path / "absent.v"), str(CASES / "flow_small.spef"), str(out)]) == 1
+    assert to_spice.main([str(tmp_path / "absent.v"), str(CASES / "flow_small_spef.txt"), str(out)]) == 1
     assert not out.exists()
 
 

@@ -1,4 +1,4 @@
-// A small routed netlist of the selftest ports, typed for tests/test_flow_spice.py in the form that
+// A small routed netlist of the selftest pins, typed for the tests of flow/ in the form that
 // OpenROAD's write_verilog gives (escaped names, bus bits, an open output, an assign).
 module selftest (DIV8,
     DONE,

@@ -4,11 +4,12 @@ Small ngspice `wrdata` files (written with `wr_singlescale` and `wr_vecnames`) t
 `capravo/measure.py`: one good file and four broken ones (a garbled number, a short row, no header line,
 time running backwards), each of which the reader must refuse. All were written for this project.
 
-For `flow/to_spice.py` (tests/test_flow_spice.py): `flow_small.v` and `flow_small.spef`, a small routed
-netlist of the selftest pins and its extraction in the forms that OpenROAD writes, with a known
+For `flow/to_spice.py` (tests/test_flow_spice.py): `flow_small.v` and `flow_small_spef.txt`, a small
+routed netlist of the selftest pins and its extraction (SPEF) in the forms that OpenROAD writes, with a known
 subcircuit; and broken ones, each of which must be refused: a cell the kit lacks, an open input, a file
 cut short, a port missing, a constant on a pin, a SPEF cut short, a SPEF net the netlist lacks.
 
 For `flow/run.py` (tests/test_flow_run.py): `flow/`, a work folder in the flow's layout with typed
 reports (the timing tables of flow/sta.tcl, the route and finish metrics, a rule-deck database with two
-density markers and two spacing markers, the routed netlist) and a known answer.
+density markers and two spacing markers; the test adds `flow_small.v` as its routed netlist) and a known
+answer.
