@@ -1,7 +1,9 @@
 * Capravo bench macro: the whole macro from EN rising, top band, VCT = VDD
-.include surround.inc
+.include whole.inc
 .param tstop=60n tstep=5p
 .save v(out) v(div8) i(vdd)
-.options method=gear reltol=1e-4
-.tran {tstep} {tstop}
+* KLU: the routed logic makes the matrix about 25 times the analog part's
+.options method=gear reltol=1e-4 klu
+* steps of at most 20 ps: within 1 % of the analog benches' steps on f and on power at 1 GHz (scratch runs)
+.tran {tstep} {tstop} 0 20p
 .include record.inc

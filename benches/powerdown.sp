@@ -1,7 +1,9 @@
-* Capravo bench powerdown: ring running, EN falls mid-cycle, sleep current
-.include surround.inc
+* Capravo bench powerdown: whole macro, ring running, EN falls mid-cycle, REF running; sleep current
+.include whole.inc
 .param tstop=60n tstep=5p
 .save v(out) i(vdd) i(vibm)
-.options method=gear reltol=1e-4
-.tran {tstep} {tstop}
+* KLU, and steps of up to 1 ns in sleep, where only REF moves: the routed logic makes each step cost about
+* 15 times the analog part's
+.options method=gear reltol=1e-4 klu
+.tran {tstep} {tstop} 0 1n
 .include record.inc

@@ -321,10 +321,19 @@ def _division(corner, data, after=SETTLE):
 
 # The benches. Each prints the figures that the locked rows name.
 
+# fmax at each corner in the tune bench of the CI run of commit c440c0b (extracted core): it sizes the
+# runs of the whole macro, whose routed logic makes each nanosecond cost about 15 times the analog part's.
+FMAX_SEEN = {"tt": 1.772e9, "ss_hot": 1.103e9, "ss_cold": 1.116e9, "ff_hot": 2.499e9, "ff_cold": 2.646e9}
+
+
 def bench_macro(corner):
-    """The whole macro from EN rising, top band, VCT = VDD: f(OUT) / f(DIV8) over three DIV8 periods after settling."""
-    data = counted(corner, "macro", "fmax", "div8", 4, SETTLE, SETTLE + 30e-9)
-    ratio, divs = _division(corner, data)
+    """The whole macro, the logic idle with REF running, from EN rising, top band, VCT = VDD:
+    f(OUT) / f(DIV8) as the count of OUT's rising edges in the three DIV8 periods after the first.
+    The count needs no settled frequency, so the run ends there (about 36 periods of OUT)."""
+    fmax = FMAX_SEEN.get(corner.name, FMAX_SEEN["tt"])
+    data = counted(corner, "macro", "fmax", "div8", 5, 0.0, 1e-9 + 1.15 * 5 * 8 / fmax)
+    first = min(moment for moment in measure.crossings(data["time"], data["div8"], corner.vdd / 2, "rise"))
+    ratio, divs = _division(corner, data, first)
     show("div_ratio", ratio)
     show("f_out_ghz", window_frequency(corner, data, "out", divs[0], int(round(3 * ratio)) - 1) / 1e9)
     show("f_div8_mhz", 3 / (divs[3] - divs[0]) / 1e6)
@@ -497,8 +506,15 @@ def bench_powerdown(corner):
 
 
 def bench_power(corner):
-    """VCT searched for 1 GHz (within 1 %); power from VDD and the IBIAS pin over the last 16 periods of the final run."""
-    vct, frequency, data = search(corner, "power", 1e9, "f1g", periods=16, tolerance=0.01)
+    """VCT searched for 1 GHz (within 1 %) on the analog part; then the whole macro at that VCT, the
+    logic idle with REF running: power from VDD and the IBIAS pin over its last 16 periods."""
+    vct, _, found = search(corner, "tune", 1e9, "f1g", periods=16, tolerance=0.01)
+    # The whole macro at that VCT: as long as the search's run, which ended with 16 settled periods.
+    data = simulate(corner, "power", "whole", found["time"][-1], vctv=vct)
+    frequency, drift = last_periods(corner, data, SETTLE, math.inf, 16)
+    if abs(frequency / 1e9 - 1) > 0.01 or abs(drift) > SETTLED:
+        raise BenchError(f"the whole macro runs at {frequency / 1e6:.1f} MHz ({100 * drift:+.2f} % across its "
+                         "window) at the VCT that gave 1 GHz within 1 % on the analog part")
     time, out = _after(data, "out", SETTLE)
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")[-17:]
     supply = -measure.average(data["time"], data["i(vdd)"], rises[0], rises[-1])

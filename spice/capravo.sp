@@ -2,13 +2,15 @@
 + LIM_LO11 LIM_LO10 LIM_LO9 LIM_LO8 LIM_LO7 LIM_LO6 LIM_LO5 LIM_LO4 LIM_LO3 LIM_LO2 LIM_LO1 LIM_LO0
 + LIM_HI11 LIM_HI10 LIM_HI9 LIM_HI8 LIM_HI7 LIM_HI6 LIM_HI5 LIM_HI4 LIM_HI3 LIM_HI2 LIM_HI1 LIM_HI0
 + DONE PASS SDO
-* the macro: the analog part and the routed self-test logic
+* the macro: the analog part, and the routed self-test logic on its own switched supply VDDL
 Xana   VDD VSS EN IBIAS VCT VDT B3 B2 B1 B0 OUT DIV8 capravo_analog
-Xtest  VDD VSS EN REF DIV8 RST_N TEST SHIFT
+Xsw    VDD VSS EN VDDL ENL logicsw
+Xtest  VDDL VSS ENL REF DIV8 RST_N TEST SHIFT
 + LIM_LO11 LIM_LO10 LIM_LO9 LIM_LO8 LIM_LO7 LIM_LO6 LIM_LO5 LIM_LO4 LIM_LO3 LIM_LO2 LIM_LO1 LIM_LO0
 + LIM_HI11 LIM_HI10 LIM_HI9 LIM_HI8 LIM_HI7 LIM_HI6 LIM_HI5 LIM_HI4 LIM_HI3 LIM_HI2 LIM_HI1 LIM_HI0
 + DONE PASS SDO selftest
-* DIV8 runs about 30 um from the prescaler to the logic's input gate
+* DIV8 runs about 30 um from the prescaler to the logic's input gate; ENL about 40 um from the switch
+* to the logic's EN gates (in its block's load)
 XCw5 DIV8 VSS cparasitic c=3f
 .ends capravo
 
