@@ -25,7 +25,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, model
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -521,14 +521,15 @@ def bench_bands(corner):
     show("ring_duty_pct", window_duty(corner, data, "xdut.xcore.a2", SETTLE, 8))
 
 
-def settled_rate(corner, data, start, end):
+def settled_rate(corner, data, start, end, least=8):
     """Mean frequency of OUT over its whole periods between start and end, and how far the mean period
-    of the second half of them lies from the first half's (a share); OUT must toggle, eight periods at least."""
+    of the second half of them lies from the first half's (a share); OUT must toggle, `least` periods
+    at least."""
     time, out = _after(data, "out", start, end)
     toggles(corner, out, "out")
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")
-    if len(rises) < 9:
-        raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the nine that eight periods need")
+    if len(rises) < least + 1:
+        raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the {least + 1} that {least} periods need")
     half = (len(rises) - 1) // 2
     first = (rises[half] - rises[0]) / half
     second = (rises[-1] - rises[-1 - half]) / half
@@ -577,6 +578,287 @@ def bench_vctcurve(corner):
         show(f"f_vct{int(round(vct * 1000)):04d}_mhz", expected / 1e6)
 
 
+# ---- the real-number model (model/capravo.sv): its bench and the self-test bench
+
+MODEL_POINTS = 7            # the VCT grid, 0.3 V to VDD in equal steps
+MODEL_FIT = (0, 2, 4, 6)    # the grid points that the model is fitted from (R12: four fit, three checked)
+MODEL_CHECK = (1, 3, 5)     # and the points where it is checked
+MODEL_BAND = 0b0111         # the band law's second band, at VCT = VDD
+MODEL_PERIODS = 6           # periods in a level's window, fewer (four at least) where six take over MODEL_WINDOW
+MODEL_WINDOW = 40e-9
+MODEL_SLEEP = 30e-9         # the sleep before the wake at VDD: the starver lines and VBN reach their rails
+BAND_SETTLE = 15e-9         # after the band switches: f(0111) within 0.5 % after about 12 ns at tt
+WAKE_SETTLE = 25e-9         # after the wake at VDD, before the window that the start-up is judged against
+# The settling time after each VCT step up the grid (grid points 1 to 6): VCTB follows through its MIM,
+# on the V-to-I leg's current, slowest at low VCT (about 20 ns to a third at 0.45 and 0.6 V, tt). The
+# values: the period within 0.5 % over the window in the stepped run at tt (scratch run of this bench),
+# with about 20 % of margin.
+MODEL_SETTLES = {"tt": (75e-9, 55e-9, 20e-9, 10e-9, 7e-9, 6e-9)}
+# fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b; with
+# the VCT seeds they size the stepped run's levels. Only a size: every level is measured, and a level
+# that has not settled is held longer in a new run.
+FRANGE = {"tt": (61.6e6, 1.772e9), "ss_hot": (43.4e6, 1.103e9), "ss_cold": (28.2e6, 1.116e9),
+          "ff_hot": (109.4e6, 2.499e9), "ff_cold": (82.2e6, 2.646e9)}
+
+
+def model_grid(vdd):
+    step = (vdd - VCT_LOW) / (MODEL_POINTS - 1)
+    return [VCT_LOW + index * step for index in range(MODEL_POINTS)]
+
+
+def expected_frequency(corner, vct):
+    """f at VCT, top band, from the recorded runs: log f interpolated between fmin at 0.3 V, the VCT
+    seeds for 200 MHz to 1 GHz and fmax at VDD."""
+    fmin, fmax = FRANGE.get(corner.name, FRANGE["tt"])
+    points = sorted([(VCT_LOW, fmin), (corner.vdd, fmax)] + [(seed(corner, target, 15), target) for target in (200e6, 300e6, 500e6, 1e9)])
+    if vct <= points[0][0]:
+        return points[0][1]
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vct <= v1 and v1 > v0:
+            return math.exp(math.log(f0) + (vct - v0) / (v1 - v0) * math.log(f1 / f0))
+    return points[-1][1]
+
+
+def vct_tag(vct):
+    return f"v{int(round(vct * 1000)):04d}"
+
+
+class Level:
+    """One level of the stepped run: from `start`, `settle` to settle, then a window of `periods`
+    periods at `frequency` (MODEL_PERIODS, or as many as MODEL_WINDOW holds, four at least) with room
+    for one more and 10 % of margin."""
+
+    def __init__(self, tag, start, settle, frequency):
+        self.tag, self.start, self.settle, self.frequency = tag, start, settle, frequency
+        self.periods = max(4, min(MODEL_PERIODS, int(MODEL_WINDOW * frequency)))
+        self.end = start + settle + 1.1 * (self.periods + 1) / frequency
+
+    @property
+    def window(self):
+        return self.start + self.settle, self.end
+
+
+def model_plan(corner, grid, duty_index, expected, settles):
+    """The model bench's run: its levels in time order and the deck's parameters (benches/model.sp).
+
+    EN rises at VCT = 0.3 V, top band, from the operating point with EN low (the first start-up);
+    VCT steps up the grid; at the grid point duty_index VDT steps to 0 and to VDD after the point's own
+    window (at VDD/2); at VDD the ring sleeps for MODEL_SLEEP and wakes (the second start-up), then the
+    band steps to MODEL_BAND. expected[i] sizes grid point i; settles overrides a level's settling time
+    by its tag."""
+    levels = []
+
+    def add(tag, start, settle, frequency):
+        levels.append(Level(tag, start, settles.get(tag, settle), frequency))
+        return levels[-1].end
+
+    half = corner.vdd / 2
+    params = {**band_bits(15), "vdt0": half, "vdt1": half, "vdt2": half, "vdt3": half, "vdt4": half}
+    steps = []
+    t = 0.0
+    for index, vct in enumerate(grid):
+        steps.append((t, vct))
+        # the first level from EN: the start-up's six periods at least
+        settle = SETTLE + 2 / expected[0] if index == 0 else MODEL_SETTLES.get(corner.name, MODEL_SETTLES["tt"])[index - 1]
+        t = add(vct_tag(vct), t, settle, expected[index])
+        if index == duty_index:
+            params.update(tv1=t, vdt1=0.0)
+            t = add("vdt000", t, VDT_SETTLE, expected[index])
+            params.update(tv2=t, vdt2=corner.vdd)
+            t = add("vdt100", t, VDT_SETTLE, expected[index])
+            params.update(tv3=t)
+    params.update(en_off=t, en_on2=t + MODEL_SLEEP)
+    t = add("wake", t + MODEL_SLEEP, WAKE_SETTLE, expected[-1])
+    params.update({f"b{index}n": (MODEL_BAND >> index) & 1 for index in range(4)}, tb=t)
+    t = add(f"b{MODEL_BAND:04b}", t, BAND_SETTLE, 0.9 * expected[-1])
+    if len(steps) > 8:
+        raise BenchError(f"{len(steps)} VCT levels, more than the deck's eight")
+    steps += [(t + 1.0, grid[-1])] * (8 - len(steps))
+    for index, (moment, vct) in enumerate(steps):
+        params[f"vct{index}"] = vct
+        if index:
+            params[f"tc{index}"] = moment
+    return levels, params, t
+
+
+def _rises(corner, data, start, end):
+    time, out = _after(data, "out", start, end)
+    return measure.crossings(time, out, corner.vdd / 2, "rise")
+
+
+def measure_model_run(corner, data, levels, params, grid, duty_index):
+    """Each level's figures from the stepped run: {tag: frequency} for the frequency levels, VCTB's mean
+    over each grid point's window (vctb_TAG), the duties
+    at VDT = VDD/2 (vdt050, the duty point's own window), 0 and VDD, and the start-up times from EN's
+    first rise (startup_first, at 0.3 V) and from the wake (startup_wake, at VDD); and {tag: new
+    expected frequency, or None} for the levels to hold longer: under periods + 1 edges in the window,
+    a period that moves by over SETTLED across it, a duty whose last half of the window differs from
+    the half before by over 0.5 points, or a start-up that has not settled within its level."""
+    found, redo = {}, {}
+    for level in levels:
+        start, end = level.window
+        rises = _rises(corner, data, start, end)
+        if len(rises) < level.periods + 1:
+            redo[level.tag] = (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) >= 3 else None
+            continue
+        if level.tag.startswith("vdt"):
+            half = level.periods // 2
+            late = _duty_point(corner, data, level.tag, start, end, half)
+            early = _duty_point(corner, data, level.tag, start, end - half / level.frequency, half)
+            if abs(late - early) > 0.5:
+                redo[level.tag] = level.frequency
+            found[level.tag] = _duty_point(corner, data, level.tag, start, end, level.periods)
+            continue
+        rate, drift = settled_rate(corner, data, start, end, level.periods)
+        if drift > SETTLED:
+            redo[level.tag] = rate
+        found[level.tag] = rate
+        if level.tag[0] == "v" and level.tag[1:].isdigit():
+            found[f"vctb_{level.tag}"] = measure.average(data["time"], data["xdut.vctb"], start, end)
+    if redo:
+        return found, redo
+    duty_level = next(level for level in levels if level.tag == vct_tag(grid[duty_index]))
+    found["vdt050"] = _duty_point(corner, data, duty_level.tag, *duty_level.window, duty_level.periods)
+    for name, tag, woke in (("first", vct_tag(grid[0]), params.get("en_on", 0.2e-9)), ("wake", "wake", params["en_on2"])):
+        level = next(level for level in levels if level.tag == tag)
+        time, out = _after(data, "out", woke, level.end)
+        try:
+            found[f"startup_{name}"] = measure.settling_time(time, out, corner.vdd / 2, woke + 50e-12, 0.01)
+        except MeasureError as error:
+            print(f"model: start-up at {tag}: {error}", file=sys.stderr)
+            redo[tag] = found[tag]
+    return found, redo
+
+
+def model_run(corner):
+    """The model bench's transistor run, repeated with the unsettled levels held longer (three runs at
+    most). Returns the grid, the duty point's index, the levels' figures and the run's parameters."""
+    grid = model_grid(corner.vdd)
+    duty_index = min(range(1, MODEL_POINTS - 1), key=lambda index: abs(grid[index] - seed(corner, 500e6, 15)))
+    expected = [expected_frequency(corner, vct) for vct in grid]
+    settles = {}
+    for attempt in range(3):
+        levels, params, tstop = model_plan(corner, grid, duty_index, expected, settles)
+        data = simulate(corner, "model", f"steps{attempt}", tstop, **params)
+        found, redo = measure_model_run(corner, data, levels, params, grid, duty_index)
+        if not redo:
+            return grid, duty_index, found, params
+        print(f"model: {', '.join(sorted(redo))} not settled in run {attempt + 1}; holding them longer", file=sys.stderr)
+        for level in levels:
+            if level.tag in redo:
+                settles[level.tag] = 2 * level.settle
+                rate = redo[level.tag]
+                index = next((i for i, vct in enumerate(grid) if vct_tag(vct) == level.tag), None)
+                if index is not None:
+                    expected[index] = min(expected[index], rate if rate else expected[index] / 4)
+    raise CircuitFailure(f"model: {', '.join(sorted(redo))} did not settle within three runs")
+
+
+def _corner_number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise BenchError(f"run by signoff: the variable {name} is missing or not a number") from None
+
+
+def bench_model(corner):
+    """One transistor run of the whole analog macro (the core extracted) with VCT stepped through a grid
+    of seven points from 0.3 V to VDD, top band, the band, VDT and EN stepped within it (model_plan);
+    the model's parameters fitted from four grid points, the band step, three VDT levels and two
+    start-ups; capravo_params.svh written in the run folder; the model run in Icarus at the three other
+    grid points and its frequency compared with the transistors': freq_err_pct, the worst
+    |f_model / f_transistor - 1| in %."""
+    temp, ibias = _corner_number("SIGNOFF_TEMP"), _corner_number("SIGNOFF_IBIAS")
+    grid, duty_index, found, params = model_run(corner)
+    f_grid = [found[vct_tag(vct)] for vct in grid]
+    for vct, frequency in zip(grid, f_grid):
+        show(f"f_{vct_tag(vct)}_mhz", frequency / 1e6)
+        show(f"vctb_{vct_tag(vct)}_v", found[f"vctb_{vct_tag(vct)}"])
+    c_t = model.stage_capacitance(corner.netlist)
+    try:
+        ns = model.tg_slope_factor(grid[0], found[f"vctb_{vct_tag(grid[0])}"], grid[1], found[f"vctb_{vct_tag(grid[1])}"])
+        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT], temp, c_t, ns)
+        gfi = tuning["GF"] / model.band_current(ibias, 15)
+        g_tg_vdd = model.g_tg({"TEMP_C": temp, **tuning}, corner.vdd)
+        band = model.fit_band(f_grid[-1], found[f"b{MODEL_BAND:04b}"], MODEL_BAND, ibias, c_t, g_tg_vdd, gfi)
+        duties = model.fit_duty([(0.0, found["vdt000"]), (0.5, found["vdt050"]), (1.0, found["vdt100"])])
+        start = model.fit_startup([(f_grid[0], found["startup_first"]), (found["wake"], found["startup_wake"])])
+    except model.FitError as error:
+        raise CircuitFailure(f"model fit: {error}") from None
+    p = {"VDD": corner.vdd, "TEMP_C": temp, "C_T": c_t, **band, "G0": tuning["G0"], "VT": tuning["VT"],
+         "NS": tuning["NS"], "GFI": gfi, **duties, "DUTY_F": f_grid[duty_index],
+         **start, "IBIAS_STOP": model.IBIAS_STOP}
+    model.write_params(corner.folder / "capravo_params.svh", p, [
+        f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the model",
+        "bench (python3 -m capravo.bench model), fitted to its transistor run of the analog macro with the core",
+        f"extracted, in {corner.folder}."])
+    for name, _, _ in model.PARAMETERS:
+        show(f"p_{name.lower()}", p[name])
+    show("fit_err_pct", fit_err)
+    show("f_band_mhz", found[f"b{MODEL_BAND:04b}"] / 1e6)
+    show("f_duty_mhz", f_grid[duty_index] / 1e6)
+    show("f_wake_mhz", found["wake"] / 1e6)
+    for tag in ("vdt000", "vdt050", "vdt100"):
+        show(f"duty_{tag}_pct", found[tag])
+    show("startup_first_ns", found["startup_first"] * 1e9)
+    show("startup_wake_ns", found["startup_wake"] * 1e9)
+    folder = corner.folder / "icarus"
+    folder.mkdir(exist_ok=True)
+    plus = [f"+ibias={ibias:.6g}"]
+    for k, vct in enumerate(grid):
+        plus += [f"+vct{k}={vct:.6f}", f"+vdt{k}={corner.vdd / 2:.6f}", f"+band{k}=15"]
+    figures = model.run_icarus(folder, "model_tb.sv", corner.folder, plus)
+    errors = []
+    for k, vct in enumerate(grid):
+        if f"f_{k}" not in figures:
+            raise BenchError(f"the model's run printed no f_{k}")
+        show(f"fmodel_{vct_tag(vct)}_mhz", figures[f"f_{k}"] / 1e6)
+        if k in MODEL_CHECK:
+            errors.append((vct_tag(vct), abs(figures[f"f_{k}"] / f_grid[k] - 1) * 100))
+    show("freq_err_pct", measure.highest(errors)[1])
+
+
+SELFTEST_SETTINGS = ((None, 15), (VCT_LOW, 15))  # (VCT, band): the top band at VDD and at 0.3 V, the tuning range's ends
+SELFTEST_AFTER = 20e-9
+
+
+def bench_selftest(corner):
+    """The model with the self-test logic in Icarus, one window at each of SELFTEST_SETTINGS:
+    count_err, the worst |count - f / 8 x 10.24 us|, f the model's own frequency at that setting.
+    Its parameters: the typical set (model/capravo_params.svh) at this corner's supply and temperature,
+    with C_T scaled so that the model's f at VCT = VDD, top band, is this corner's fmax: from one short
+    transistor run of the analog macro there (the tune deck, 30 ns from EN rising)."""
+    temp, ibias = _corner_number("SIGNOFF_TEMP"), _corner_number("SIGNOFF_IBIAS")
+    # five periods from 20 ns after EN: within about 1 % of the settled fmax (the band current's last
+    # creep), which sets the model's time scale only
+    top = counted(corner, "tune", "fmax", "out", 6, SELFTEST_AFTER, SELFTEST_AFTER + 10e-9, vctv=corner.vdd)
+    fmax = window_frequency(corner, top, "out", SELFTEST_AFTER, 5)
+    p = model.read_params(ROOT / "model" / "capravo_params.svh")
+    p.update(VDD=corner.vdd, TEMP_C=temp)
+    p["C_T"] *= model.frequency(p, corner.vdd, ibias, 15) / fmax
+    model.write_params(corner.folder / "capravo_params.svh", p, [
+        f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the self-test",
+        "bench (python3 -m capravo.bench selftest): model/capravo_params.svh with C_T scaled to this corner's fmax",
+        f"({fmax / 1e9:.5g} GHz 20 to 30 ns after EN rose, the analog macro's transistors with the core extracted, in {corner.folder})."])
+    show("fmax_ghz", fmax / 1e9)
+    folder = corner.folder / "icarus"
+    folder.mkdir(exist_ok=True)
+    plus = [f"+ibias={ibias:.6g}"]
+    for k, (vct, band) in enumerate(SELFTEST_SETTINGS):
+        plus += [f"+vct{k}={corner.vdd if vct is None else vct:.6f}", f"+band{k}={band}", f"+vdt{k}={corner.vdd / 2:.6f}"]
+    figures = model.run_icarus(folder, "selftest_tb.sv", corner.folder, plus)
+    errors = []
+    for k in range(len(SELFTEST_SETTINGS)):
+        for name in (f"count_{k}", f"expected_{k}", f"f_{k}"):
+            if name not in figures:
+                raise BenchError(f"the self-test run printed no {name}")
+        show(f"count_{k}", figures[f"count_{k}"])
+        show(f"expected_{k}", figures[f"expected_{k}"])
+        show(f"fmodel_{k}_mhz", figures[f"f_{k}"] / 1e6)
+        errors.append((f"setting {k}", abs(figures[f"count_{k}"] - figures[f"expected_{k}"])))
+    show("count_err", measure.highest(errors)[1])
+
+
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
@@ -585,7 +867,8 @@ FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "d
            "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
            "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
-           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": []}
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": [],
+           "model": ["freq_err_pct"], "selftest": ["count_err"]}
 
 
 def main(argv):

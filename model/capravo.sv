@@ -9,7 +9,9 @@
 //   band current      I = IBIAS / 8 * (1 + B)                        (B = B[3:0], 0 to 15)
 //   stage G_M         1 / G_M = 1 / (GI * I) + RS                    starving conductance in series with
 //                                                                     the inverter stack's resistance
-//   TG conductance    G_TG = G0 * ln(1 + exp((VCT - VT) / (2 NS UT)))^2   EKV interpolation, weak to strong
+//   TG conductance    G_TG = G0 * ln(1 + exp((VCT - VT) / (2 NS UT)))^2   EKV interpolation, weak to strong;
+//                     NS is the TG's slope factor, a MOS's over 1 + |dVCTB/dVCT|: its two gates move
+//                     against each other
 //   floor pair        G_FL = GFI * I                                  a fixed share of the starving current
 //   TG resistance     R_TG = 1 / (G_TG + G_FL)
 //   frequency         f = G_M / (2 N C_T (1 + G_M R_TG)),  N = 3
@@ -113,7 +115,7 @@ module capravo_vco (
   end
 
   // The prescaler: reset by EN low, counts OUT's rising edges, DIV8 its third stage.
-  logic [2:0] stage;
+  logic [2:0] stage = 3'd0;
   always_ff @(posedge OUT or negedge EN)
     if (!EN) stage <= 3'd0;
     else     stage <= stage + 3'd1;
