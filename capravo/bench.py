@@ -589,34 +589,50 @@ MODEL_WINDOW = 40e-9
 MODEL_SLEEP = 30e-9         # the sleep before the wake at VDD: the starver lines and VBN reach their rails
 BAND_SETTLE = 15e-9         # after the band switches: f(0111) within 0.5 % after about 12 ns at tt
 WAKE_SETTLE = 25e-9         # after the wake at VDD, before the window that the start-up is judged against
-# The settling time after each VCT step up the grid (grid points 1 to 6): VCTB follows through its MIM,
-# on the V-to-I leg's current, slowest at low VCT (about 20 ns to a third at 0.45 and 0.6 V, tt). The
-# values: the period within 0.5 % over the window in the stepped run at tt (scratch run of this bench),
-# with about 20 % of margin.
-MODEL_SETTLES = {"tt": (75e-9, 55e-9, 20e-9, 10e-9, 7e-9, 6e-9)}
-# fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b; with
-# the VCT seeds they size the stepped run's levels. Only a size: every level is measured, and a level
-# that has not settled is held longer in a new run.
+# The settling time of each grid point, from EN rising (point 0, 0.3 V, from the operating point with
+# EN low) and after each VCT step up the grid (points 1 to 6): VCTB follows through its MIM on the V-to-I
+# leg's current, slowest at low VCT. The values: the time after which the window's two halves agreed
+# to 0.25 % in the stepped runs of this bench (scratch runs, extracted core, before the corners' CI
+# runs), with 20 % of margin; a corner with no entry takes the largest of the others.
+MODEL_SETTLES = {"tt": (44e-9, 81e-9, 50e-9, 19e-9, 7.6e-9, 4.6e-9, 3e-9),
+                 "ss_cold": (227e-9, 112e-9, 95e-9, 28e-9, 11e-9, 4.6e-9, 3e-9),
+                 "ff_hot": (114e-9, 53e-9, 31e-9, 16e-9, 8.2e-9, 5e-9, 3e-9)}
+# f at the grid points, top band, in those runs: only a size for each level's window.
+MODEL_FREQUENCIES = {"tt": (61.6e6, 150.7e6, 520.5e6, 975.5e6, 1316e6, 1568e6, 1769e6),
+                     "ss_cold": (28.2e6, 41.0e6, 142.5e6, 465.7e6, 771.6e6, 975.6e6, 1113e6),
+                     "ff_hot": (109.4e6, 357.2e6, 880.9e6, 1420e6, 1845e6, 2189e6, 2496e6)}
+# fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b: with
+# the VCT seeds they size the windows at a corner with no entry above.
 FRANGE = {"tt": (61.6e6, 1.772e9), "ss_hot": (43.4e6, 1.103e9), "ss_cold": (28.2e6, 1.116e9),
           "ff_hot": (109.4e6, 2.499e9), "ff_cold": (82.2e6, 2.646e9)}
-
-
 def model_grid(vdd):
     step = (vdd - VCT_LOW) / (MODEL_POINTS - 1)
     return [VCT_LOW + index * step for index in range(MODEL_POINTS)]
 
 
 def expected_frequency(corner, vct):
-    """f at VCT, top band, from the recorded runs: log f interpolated between fmin at 0.3 V, the VCT
-    seeds for 200 MHz to 1 GHz and fmax at VDD."""
-    fmin, fmax = FRANGE.get(corner.name, FRANGE["tt"])
-    points = sorted([(VCT_LOW, fmin), (corner.vdd, fmax)] + [(seed(corner, target, 15), target) for target in (200e6, 300e6, 500e6, 1e9)])
+    """f at VCT, top band, from the recorded runs: log f interpolated between the grid frequencies of
+    MODEL_FREQUENCIES, or for a corner with none, between fmin at 0.3 V, the VCT seeds for 200 MHz to
+    1 GHz and fmax at VDD. Only a size: every level is measured, and one that has not settled is held
+    longer in a new run."""
+    if corner.name in MODEL_FREQUENCIES:
+        points = list(zip(model_grid(corner.vdd), MODEL_FREQUENCIES[corner.name]))
+    else:
+        fmin, fmax = FRANGE.get(corner.name, FRANGE["tt"])
+        points = sorted([(VCT_LOW, fmin), (corner.vdd, fmax)] + [(seed(corner, target, 15), target) for target in (200e6, 300e6, 500e6, 1e9)])
     if vct <= points[0][0]:
         return points[0][1]
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
         if v0 <= vct <= v1 and v1 > v0:
             return math.exp(math.log(f0) + (vct - v0) / (v1 - v0) * math.log(f1 / f0))
     return points[-1][1]
+
+
+def model_settles(corner):
+    """The settling time of each grid point at this corner (MODEL_SETTLES)."""
+    if corner.name in MODEL_SETTLES:
+        return MODEL_SETTLES[corner.name]
+    return tuple(max(column) for column in zip(*MODEL_SETTLES.values()))
 
 
 def vct_tag(vct):
@@ -656,10 +672,11 @@ def model_plan(corner, grid, duty_index, expected, settles):
     params = {**band_bits(15), "vdt0": half, "vdt1": half, "vdt2": half, "vdt3": half, "vdt4": half}
     steps = []
     t = 0.0
+    settles_here = model_settles(corner)
     for index, vct in enumerate(grid):
         steps.append((t, vct))
-        # the first level from EN: the start-up's six periods at least
-        settle = SETTLE + 2 / expected[0] if index == 0 else MODEL_SETTLES.get(corner.name, MODEL_SETTLES["tt"])[index - 1]
+        # the first level, from EN: two periods at least before its window, for the start-up's six
+        settle = max(settles_here[0], 2 / expected[0]) if index == 0 else settles_here[index]
         t = add(vct_tag(vct), t, settle, expected[index])
         if index == duty_index:
             params.update(tv1=t, vdt1=0.0)
@@ -776,8 +793,7 @@ def bench_model(corner):
         show(f"vctb_{vct_tag(vct)}_v", found[f"vctb_{vct_tag(vct)}"])
     c_t = model.stage_capacitance(corner.netlist)
     try:
-        ns = model.tg_slope_factor(grid[0], found[f"vctb_{vct_tag(grid[0])}"], grid[1], found[f"vctb_{vct_tag(grid[1])}"])
-        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT], temp, c_t, ns)
+        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT], temp, c_t)
         gfi = tuning["GF"] / model.band_current(ibias, 15)
         g_tg_vdd = model.g_tg({"TEMP_C": temp, **tuning}, corner.vdd)
         band = model.fit_band(f_grid[-1], found[f"b{MODEL_BAND:04b}"], MODEL_BAND, ibias, c_t, g_tg_vdd, gfi)

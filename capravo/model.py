@@ -3,16 +3,14 @@ parameter file that model/capravo.sv includes, and Icarus runs of the model.
 
 The laws are those of model/capravo.sv (its header comment), with N = 3 stages:
 
-    I = IBIAS / 8 (1 + B);  1 / G_M = 1 / (GI I) + RS;  G_TG = G0 ln(1 + exp((VCT - VT) / (2 NS UT)))^2
+    I = IBIAS / 8 (1 + B);  1 / G_M = 1 / (GI I) + RS;  G_TG = G0 ln(1 + exp((VCT - VT) / (2 NS UT)))
     G_FL = GFI I;  f = G_M / (2 N C_T (1 + G_M / (G_TG + G_FL)))
     duty = D0 + D1 v + D2 v^2 (v = VDT / VDD);  start-up = SU_T0 + SU_K / f
 
 Only the products of the conductances with 1 / C_T decide f, so C_T is not fitted: it is the stage's
-extracted wiring (stage_capacitance), and the conductances are fitted against it. NS, the TG's slope
-factor, is not fitted to frequencies either: where it matters, below threshold, the floor pair sets f.
-The TG's two gates move against each other (VCTB falls as VCT rises), so its drive moves faster than
-VCT: NS = N_MOS / (1 + |dVCTB/dVCT|) over the grid's lowest step, where the TG turns on
-(tg_slope_factor), with N_MOS a MOS slope factor taken as typical.
+extracted wiring (stage_capacitance), and the conductances are fitted against it. G_TG is the EKV
+channel conductance of a MOS in triode, which spans weak and strong inversion; its slope factor NS is
+not fitted (four grid points fit four parameters) but taken as N_MOS, a typical MOS slope factor.
 """
 
 import math
@@ -26,7 +24,6 @@ from .measure import MeasureError
 N_STAGES = 3
 K_Q = 8.617333e-5     # Boltzmann's constant over the electron charge, V/K
 N_MOS = 1.3           # a MOS's slope factor below threshold, taken as typical (not fitted, see above)
-NS_TYPICAL = N_MOS / 2  # the TG's, where VCTB falls as fast as VCT rises
 UNITS = 8.0           # the IBIAS diode is eight array units: a unit carries IBIAS / 8
 
 # The parameters that model/capravo.sv reads, in the file's order, with their units.
@@ -38,7 +35,7 @@ PARAMETERS = [
     ("RS", "Ohm", "the inverter stack's series resistance"),
     ("G0", "S", "TG conductance scale"),
     ("VT", "V", "TG threshold"),
-    ("NS", "", "TG slope factor: N_MOS / (1 + |dVCTB/dVCT|) at the TG's turn-on"),
+    ("NS", "", "TG slope factor (N_MOS, not fitted)"),
     ("GFI", "S/A", "floor-pair conductance per ampere of band current"),
     ("D0", "%", "duty at VDT = 0"),
     ("D1", "%", "duty slope in VDT / VDD"),
@@ -69,7 +66,7 @@ def band_current(ibias, band):
 
 
 def g_tg(p, vct):
-    return p["G0"] * softplus((vct - p["VT"]) / (2 * p["NS"] * thermal_voltage(p["TEMP_C"]))) ** 2
+    return p["G0"] * softplus((vct - p["VT"]) / (2 * p["NS"] * thermal_voltage(p["TEMP_C"])))
 
 
 def frequency(p, vct, ibias, band):
@@ -127,20 +124,7 @@ def minimise(cost, start, steps, iterations=4000, tolerance=1e-14):
     return points[best], values[best]
 
 
-def tg_slope_factor(vct_low, vctb_low, vct_high, vctb_high):
-    """NS from VCTB at two VCTs across the TG's turn-on: N_MOS / (1 + |dVCTB/dVCT|). VCTB must fall as
-    VCT rises (the bias block's complement); otherwise the points give no factor."""
-    vct_low, vctb_low = _number(vct_low, "VCT"), _number(vctb_low, "VCTB")
-    vct_high, vctb_high = _number(vct_high, "VCT"), _number(vctb_high, "VCTB")
-    if vct_high <= vct_low:
-        raise FitError(f"VCT {vct_high:.3f} V is not above {vct_low:.3f} V")
-    slope = (vctb_high - vctb_low) / (vct_high - vct_low)
-    if slope >= 0:
-        raise FitError(f"VCTB does not fall as VCT rises ({vctb_low:.3f} V at {vct_low:.3f} V, {vctb_high:.3f} V at {vct_high:.3f} V)")
-    return N_MOS / (1 - slope)
-
-
-def fit_tuning(points, temp_c, c_t, ns=NS_TYPICAL):
+def fit_tuning(points, temp_c, c_t, ns=N_MOS):
     """The VCT law from the top band's grid points [(VCT, f)], at least four, VCT rising or not.
 
     The period is 2 N C_T (1 / G_M + 1 / (G_TG(VCT) + G_FL)): four unknowns, 1 / G_M, G0, VT and G_FL,
@@ -162,7 +146,7 @@ def fit_tuning(points, temp_c, c_t, ns=NS_TYPICAL):
 
     def period(x, vct):
         rm, g0, vt, gf = math.exp(x[0]), math.exp(x[1]), x[2], math.exp(x[3])
-        return tau * (rm + 1 / (g0 * softplus((vct - vt) / scale) ** 2 + gf))
+        return tau * (rm + 1 / (g0 * softplus((vct - vt) / scale) + gf))
 
     def cost(x):
         if not -1.0 < x[2] < 3.0:
@@ -173,8 +157,8 @@ def fit_tuning(points, temp_c, c_t, ns=NS_TYPICAL):
     for share in (0.3, 0.5, 0.7):
         rm = share * p_high / tau
         gf = 1 / max(p_low / tau - rm, 1e-3 * rm)
-        for vt in (0.2, 0.35, 0.5, 0.65):
-            s = softplus((v_high - vt) / scale) ** 2
+        for vt in (0.1, 0.2, 0.35, 0.5, 0.65):
+            s = softplus((v_high - vt) / scale)
             g0 = max(1 / (p_high / tau - rm) - gf, 1e-3 * gf) / s
             x, value = minimise(cost, [math.log(rm), math.log(g0), vt, math.log(gf)], [0.3, 0.3, 0.05, 0.3])
             x, value = minimise(cost, x, [0.05, 0.05, 0.01, 0.05])

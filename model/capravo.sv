@@ -9,9 +9,8 @@
 //   band current      I = IBIAS / 8 * (1 + B)                        (B = B[3:0], 0 to 15)
 //   stage G_M         1 / G_M = 1 / (GI * I) + RS                    starving conductance in series with
 //                                                                     the inverter stack's resistance
-//   TG conductance    G_TG = G0 * ln(1 + exp((VCT - VT) / (2 NS UT)))^2   EKV interpolation, weak to strong;
-//                     NS is the TG's slope factor, a MOS's over 1 + |dVCTB/dVCT|: its two gates move
-//                     against each other
+//   TG conductance    G_TG = G0 * ln(1 + exp((VCT - VT) / (2 NS UT)))     the EKV channel conductance of a
+//                     MOS in triode, weak to strong inversion; NS a typical slope factor
 //   floor pair        G_FL = GFI * I                                  a fixed share of the starving current
 //   TG resistance     R_TG = 1 / (G_TG + G_FL)
 //   frequency         f = G_M / (2 N C_T (1 + G_M R_TG)),  N = 3
@@ -54,7 +53,7 @@ module capravo_vco (
   endfunction
 
   function automatic real g_tg(input real vct);
-    g_tg = G0 * softplus((vct - VT) / (2.0 * NS * UT)) ** 2;
+    g_tg = G0 * softplus((vct - VT) / (2.0 * NS * UT));
   endfunction
 
   // f(VCT, band) in Hz

@@ -15,8 +15,8 @@ from capravo.model import FitError
 CASES = model.ROOT / "tests" / "cases"
 
 # A parameter set of the size that the tt runs give (its values typed for the tests).
-KNOWN = {"VDD": 1.2, "TEMP_C": 27.0, "C_T": 20e-15, "GI": 50.0, "RS": 2800.0, "G0": 5e-6, "VT": 0.37,
-         "NS": model.NS_TYPICAL, "GFI": 0.22, "D0": 31.0, "D1": 44.0, "D2": -4.0, "DUTY_F": 5e8,
+KNOWN = {"VDD": 1.2, "TEMP_C": 27.0, "C_T": 20e-15, "GI": 50.0, "RS": 2800.0, "G0": 3e-5, "VT": 0.5,
+         "NS": model.N_MOS, "GFI": 0.22, "D0": 31.0, "D1": 44.0, "D2": -4.0, "DUTY_F": 5e8,
          "SU_T0": 15e-9, "SU_K": 3.0, "IBIAS_STOP": 2e-6}
 IBIAS = 20e-6
 GRID = bench.model_grid(1.2)
@@ -49,17 +49,6 @@ def test_period_is_linear_in_the_tg_resistance():
 
 
 # the fit of the VCT law
-
-def test_tg_slope_factor_halves_where_vctb_falls_as_fast_as_vct_rises():
-    assert model.tg_slope_factor(0.3, 0.9, 0.45, 0.75) == pytest.approx(model.N_MOS / 2)
-    assert model.tg_slope_factor(0.3, 0.9, 0.45, 0.9 - 0.15 / 3) == pytest.approx(model.N_MOS / (1 + 1 / 3))
-
-
-@pytest.mark.parametrize("args", [(0.3, 0.75, 0.45, 0.9), (0.45, 0.75, 0.3, 0.9), (0.3, 0.9, 0.45, math.nan), (0.3, 0.9, 0.3, 0.8)])
-def test_tg_slope_factor_refuses_a_rising_vctb_or_garbled_points(args):
-    with pytest.raises(FitError):
-        model.tg_slope_factor(*args)
-
 
 def test_fit_tuning_recovers_a_known_grid():
     points = grid_points()
@@ -288,7 +277,7 @@ def test_selftest_bench_reads_an_ideal_count(tmp_path):
         assert got[f"expected_{k}"] == pytest.approx(f / 8 * 10.24e-6, rel=1e-6)
         assert abs(got[f"count_{k}"] - got[f"expected_{k}"]) <= 1
         assert got[f"pass_{k}"] == 1
-    assert got["count_0"] > 2000 and got["count_1"] < 100
+    assert got["count_0"] > 1000 and got["count_1"] < 100
 
 
 @pytest.mark.parametrize("slip", [1, 2])
@@ -365,7 +354,7 @@ def test_plan_steps_vct_up_the_grid_and_sleeps_once():
 
 def test_measure_model_run_reads_each_level():
     grid, expected, levels, params, _ = plan()
-    truth = truths(grid, expected, 0.9)
+    truth = truths(grid, expected, 0.95)
     duties = {"vdt000": 30.0, "vdt100": 70.0, "v0600": 52.0}
     starts = {"v0300": 15e-9, "wake": 12e-9}
     data = synthetic_run(levels, params, lambda level: truth[level.tag], lambda level: duties.get(level.tag, 50.0),
