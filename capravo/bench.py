@@ -592,15 +592,23 @@ WAKE_SETTLE = 25e-9         # after the wake at VDD, before the window that the 
 # The settling time of each grid point, from EN rising (point 0, 0.3 V, from the operating point with
 # EN low) and after each VCT step up the grid (points 1 to 6): VCTB follows through its MIM on the V-to-I
 # leg's current, slowest at low VCT. The values: the time after which the window's two halves agreed
-# to 0.25 % in the stepped runs of this bench (scratch runs, extracted core, before the corners' CI
-# runs), with 20 % of margin; a corner with no entry takes the largest of the others.
+# to 0.25 % in the stepped runs of this bench (scratch runs of `signoff sim`, extracted core, one a
+# corner), with 20 % of margin (34 ns at ss_hot's point 3, where they did not within its level but
+# met the bench's 0.5 %); a corner with no entry takes the largest of the others.
 MODEL_SETTLES = {"tt": (44e-9, 81e-9, 50e-9, 19e-9, 7.6e-9, 4.6e-9, 3e-9),
                  "ss_cold": (227e-9, 112e-9, 95e-9, 28e-9, 11e-9, 4.6e-9, 3e-9),
-                 "ff_hot": (114e-9, 53e-9, 31e-9, 16e-9, 8.2e-9, 5e-9, 3e-9)}
+                 "ff_hot": (114e-9, 53e-9, 31e-9, 16e-9, 8.2e-9, 5e-9, 3e-9),
+                 "ss_hot": (241e-9, 102e-9, 83e-9, 34e-9, 20e-9, 10.6e-9, 3e-9),
+                 "ff_cold": (74e-9, 61e-9, 22.4e-9, 8.3e-9, 4.4e-9, 3e-9, 3e-9)}
+# The settling time after each VDT step where VDT_SETTLE is short: at the slow corners VDT' follows
+# more slowly (ss_cold: the duty still moved by 0.3 points a cycle 12 ns after the step, scratch run).
+MODEL_VDT_SETTLES = {"ss_cold": 30e-9, "ss_hot": 30e-9}
 # f at the grid points, top band, in those runs: only a size for each level's window.
 MODEL_FREQUENCIES = {"tt": (61.6e6, 150.7e6, 520.5e6, 975.5e6, 1316e6, 1568e6, 1769e6),
                      "ss_cold": (28.2e6, 41.0e6, 142.5e6, 465.7e6, 771.6e6, 975.6e6, 1113e6),
-                     "ff_hot": (109.4e6, 357.2e6, 880.9e6, 1420e6, 1845e6, 2189e6, 2496e6)}
+                     "ff_hot": (109.4e6, 357.2e6, 880.9e6, 1420e6, 1845e6, 2189e6, 2496e6),
+                     "ss_hot": (43.4e6, 81.6e6, 256.8e6, 544.3e6, 788.0e6, 963.3e6, 1095e6),
+                     "ff_cold": (82.2e6, 255.7e6, 879.3e6, 1528e6, 1999e6, 2354e6, 2645e6)}
 # fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b: with
 # the VCT seeds they size the windows at a corner with no entry above.
 FRANGE = {"tt": (61.6e6, 1.772e9), "ss_hot": (43.4e6, 1.103e9), "ss_cold": (28.2e6, 1.116e9),
@@ -679,10 +687,11 @@ def model_plan(corner, grid, duty_index, expected, settles):
         settle = max(settles_here[0], 2 / expected[0]) if index == 0 else settles_here[index]
         t = add(vct_tag(vct), t, settle, expected[index])
         if index == duty_index:
+            vdt_settle = MODEL_VDT_SETTLES.get(corner.name, VDT_SETTLE)
             params.update(tv1=t, vdt1=0.0)
-            t = add("vdt000", t, VDT_SETTLE, expected[index])
+            t = add("vdt000", t, vdt_settle, expected[index])
             params.update(tv2=t, vdt2=corner.vdd)
-            t = add("vdt100", t, VDT_SETTLE, expected[index])
+            t = add("vdt100", t, vdt_settle, expected[index])
             params.update(tv3=t)
     params.update(en_off=t, en_on2=t + MODEL_SLEEP)
     t = add("wake", t + MODEL_SLEEP, WAKE_SETTLE, expected[-1])
@@ -751,8 +760,9 @@ def model_run(corner):
     """The model bench's transistor run, repeated with the unsettled levels held longer (three runs at
     most). Returns the grid, the duty point's index, the levels' figures and the run's parameters."""
     grid = model_grid(corner.vdd)
-    duty_index = min(range(1, MODEL_POINTS - 1), key=lambda index: abs(grid[index] - seed(corner, 500e6, 15)))
     expected = [expected_frequency(corner, vct) for vct in grid]
+    # the duty point: the inner grid point nearest 500 MHz (the duty rows' frequency) in log f
+    duty_index = min(range(1, MODEL_POINTS - 1), key=lambda index: abs(math.log(expected[index] / 500e6)))
     settles = {}
     for attempt in range(3):
         levels, params, tstop = model_plan(corner, grid, duty_index, expected, settles)
@@ -807,7 +817,7 @@ def bench_model(corner):
     model.write_params(corner.folder / "capravo_params.svh", p, [
         f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the model",
         "bench (python3 -m capravo.bench model), fitted to its transistor run of the analog macro with the core",
-        f"extracted, in {corner.folder}."])
+        f"extracted, in {os.path.relpath(corner.folder, ROOT)}."])
     for name, _, _ in model.PARAMETERS:
         show(f"p_{name.lower()}", p[name])
     show("fit_err_pct", fit_err)
@@ -855,7 +865,7 @@ def bench_selftest(corner):
     model.write_params(corner.folder / "capravo_params.svh", p, [
         f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the self-test",
         "bench (python3 -m capravo.bench selftest): model/capravo_params.svh with C_T scaled to this corner's fmax",
-        f"({fmax / 1e9:.5g} GHz 20 to 30 ns after EN rose, the analog macro's transistors with the core extracted, in {corner.folder})."])
+        f"({fmax / 1e9:.5g} GHz 20 to 30 ns after EN rose, the analog macro's transistors with the core extracted, in {os.path.relpath(corner.folder, ROOT)})."])
     show("fmax_ghz", fmax / 1e9)
     folder = corner.folder / "icarus"
     folder.mkdir(exist_ok=True)
