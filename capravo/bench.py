@@ -583,6 +583,8 @@ def bench_vctcurve(corner):
 MODEL_POINTS = 7            # the VCT grid, 0.3 V to VDD in equal steps
 MODEL_FIT = (0, 2, 4, 6)    # the grid points that the model is fitted from (R12: four fit, three checked)
 MODEL_CHECK = (1, 3, 5)     # and the points where it is checked
+MODEL_GAIN = 0              # the fit's fifth frequency, half a grid step above this grid point, where the
+MODEL_GAIN_STEP = 0.5       # TG turns on: it pins the TG's slope factor (doc/design-notes.md)
 MODEL_BAND = 0b0111         # the band law's second band, at VCT = VDD
 MODEL_PERIODS = 6           # periods in a level's window, fewer (four at least) where six take over MODEL_WINDOW
 MODEL_WINDOW = 40e-9
@@ -643,6 +645,11 @@ def model_settles(corner):
     return tuple(max(column) for column in zip(*MODEL_SETTLES.values()))
 
 
+def gain_vct(grid):
+    """The VCT of the fit's fifth frequency: MODEL_GAIN_STEP of a grid step above grid point MODEL_GAIN."""
+    return grid[MODEL_GAIN] + MODEL_GAIN_STEP * (grid[1] - grid[0])
+
+
 def vct_tag(vct):
     return f"v{int(round(vct * 1000)):04d}"
 
@@ -667,8 +674,9 @@ def model_plan(corner, grid, duty_index, expected, settles):
 
     EN rises at VCT = 0.3 V, top band, from the operating point with EN low (the first start-up);
     VCT steps up the grid; at the grid point duty_index VDT steps to 0 and to VDD after the point's own
-    window (at VDD/2); at VDD the ring sleeps for MODEL_SLEEP and wakes (the second start-up), then the
-    band steps to MODEL_BAND. expected[i] sizes grid point i; settles overrides a level's settling time
+    window (at VDD/2); after grid point MODEL_GAIN, VCT steps to gain_vct for the fit's fifth frequency;
+    at VDD the ring sleeps for MODEL_SLEEP and wakes (the second start-up), then the band steps to
+    MODEL_BAND. expected[i] sizes grid point i; settles overrides a level's settling time
     by its tag."""
     levels = []
 
@@ -683,16 +691,25 @@ def model_plan(corner, grid, duty_index, expected, settles):
     settles_here = model_settles(corner)
     for index, vct in enumerate(grid):
         steps.append((t, vct))
-        # the first level, from EN: two periods at least before its window, for the start-up's six
+        # the first level, from EN: two periods at least before its window, for the start-up's six;
+        # after the fifth frequency's level, a half step: VCTB has half as far to go
         settle = max(settles_here[0], 2 / expected[0]) if index == 0 else settles_here[index]
+        if index == MODEL_GAIN + 1:
+            settle *= 0.7
         t = add(vct_tag(vct), t, settle, expected[index])
+        vdt_settle = MODEL_VDT_SETTLES.get(corner.name, VDT_SETTLE)
         if index == duty_index:
-            vdt_settle = MODEL_VDT_SETTLES.get(corner.name, VDT_SETTLE)
             params.update(tv1=t, vdt1=0.0)
             t = add("vdt000", t, vdt_settle, expected[index])
             params.update(tv2=t, vdt2=corner.vdd)
             t = add("vdt100", t, vdt_settle, expected[index])
             params.update(tv3=t)
+        if index == MODEL_GAIN:
+            # half a grid step: VCTB moves about half as far as after a grid step
+            gain = gain_vct(grid)
+            steps.append((t, gain))
+            t = add(vct_tag(gain), t, max(0.7 * settles_here[index + 1], vdt_settle if index == duty_index else 0.0),
+                    expected_frequency(corner, gain))
     params.update(en_off=t, en_on2=t + MODEL_SLEEP)
     t = add("wake", t + MODEL_SLEEP, WAKE_SETTLE, expected[-1])
     params.update({f"b{index}n": (MODEL_BAND >> index) & 1 for index in range(4)}, tb=t)
@@ -803,7 +820,8 @@ def bench_model(corner):
         show(f"vctb_{vct_tag(vct)}_v", found[f"vctb_{vct_tag(vct)}"])
     c_t = model.stage_capacitance(corner.netlist)
     try:
-        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT], temp, c_t)
+        gain = gain_vct(grid)
+        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT] + [(gain, found[vct_tag(gain)])], temp, c_t)
         gfi = tuning["GF"] / model.band_current(ibias, 15)
         g_tg_vdd = model.g_tg({"TEMP_C": temp, **tuning}, corner.vdd)
         band = model.fit_band(f_grid[-1], found[f"b{MODEL_BAND:04b}"], MODEL_BAND, ibias, c_t, g_tg_vdd, gfi)
@@ -820,6 +838,7 @@ def bench_model(corner):
         f"extracted, in {os.path.relpath(corner.folder, ROOT)}."])
     for name, _, _ in model.PARAMETERS:
         show(f"p_{name.lower()}", p[name])
+    show(f"f_gain_{vct_tag(gain_vct(grid))}_mhz", found[vct_tag(gain_vct(grid))] / 1e6)
     show("fit_err_pct", fit_err)
     show("f_band_mhz", found[f"b{MODEL_BAND:04b}"] / 1e6)
     show("f_duty_mhz", f_grid[duty_index] / 1e6)

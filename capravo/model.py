@@ -9,8 +9,9 @@ The laws are those of model/capravo.sv (its header comment), with N = 3 stages:
 
 Only the products of the conductances with 1 / C_T decide f, so C_T is not fitted: it is the stage's
 extracted wiring (stage_capacitance), and the conductances are fitted against it. G_TG is the EKV
-channel conductance of a MOS in triode, which spans weak and strong inversion; its slope factor NS is
-not fitted (four grid points fit four parameters) but taken as N_MOS, a typical MOS slope factor.
+channel conductance of a MOS in triode, which spans weak and strong inversion. Its slope factor NS sets
+the TG's onset between the grid's lowest points, which four frequencies can't pin: the fit takes a
+fifth, half a grid step above the grid's first point, where the TG turns on.
 """
 
 import math
@@ -23,7 +24,6 @@ from .measure import MeasureError
 
 N_STAGES = 3
 K_Q = 8.617333e-5     # Boltzmann's constant over the electron charge, V/K
-N_MOS = 1.3           # a MOS's slope factor below threshold, taken as typical (not fitted, see above)
 UNITS = 8.0           # the IBIAS diode is eight array units: a unit carries IBIAS / 8
 
 # The parameters that model/capravo.sv reads, in the file's order, with their units.
@@ -35,7 +35,7 @@ PARAMETERS = [
     ("RS", "Ohm", "the inverter stack's series resistance"),
     ("G0", "S", "TG conductance scale"),
     ("VT", "V", "TG threshold"),
-    ("NS", "", "TG slope factor (N_MOS, not fitted)"),
+    ("NS", "", "TG slope factor"),
     ("GFI", "S/A", "floor-pair conductance per ampere of band current"),
     ("D0", "%", "duty at VDT = 0"),
     ("D1", "%", "duty slope in VDT / VDD"),
@@ -124,48 +124,52 @@ def minimise(cost, start, steps, iterations=4000, tolerance=1e-14):
     return points[best], values[best]
 
 
-def fit_tuning(points, temp_c, c_t, ns=N_MOS):
-    """The VCT law from the top band's grid points [(VCT, f)], at least four, VCT rising or not.
+def fit_tuning(points, temp_c, c_t):
+    """The VCT law from the top band's points [(VCT, f)], at least five, VCT rising or not.
 
-    The period is 2 N C_T (1 / G_M + 1 / (G_TG(VCT) + G_FL)): four unknowns, 1 / G_M, G0, VT and G_FL,
-    fitted by least squares on log f. Returns ({"G0", "VT", "NS", "GF", "RM"}, worst |error| in %) with
-    RM = 1 / G_M and GF = G_FL at the top band (ohm, siemens)."""
-    if len(points) < 4:
-        raise FitError(f"{len(points)} grid points, fewer than the four that the VCT law needs")
+    The period is 2 N C_T (1 / G_M + 1 / (G_TG(VCT) + G_FL)): five unknowns, 1 / G_M, G0, VT, NS and
+    G_FL, fitted by least squares on log f. Returns ({"RM", "G0", "VT", "NS", "GF"}, worst |error| in
+    %) with RM = 1 / G_M and GF = G_FL at the top band (ohm, siemens). A slope factor outside 0.3 to 5
+    is no MOS's: it fails."""
+    if len(points) < 5:
+        raise FitError(f"{len(points)} points, fewer than the five that the VCT law needs")
     points = sorted((_number(v, "VCT"), _number(f, "f")) for v, f in points)
     if len({v for v, _ in points}) != len(points):
-        raise FitError("two grid points at one VCT")
+        raise FitError("two points at one VCT")
     if any(f <= 0 for _, f in points):
-        raise FitError("a grid point with no positive frequency")
+        raise FitError("a point with no positive frequency")
     if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
-        raise FitError("f does not rise with VCT over the grid: " + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))
+        raise FitError("f does not rise with VCT: " + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in points))
     tau = 2 * N_STAGES * c_t
-    scale = 2 * ns * thermal_voltage(temp_c)
+    ut = thermal_voltage(temp_c)
     periods = [(v, 1 / f) for v, f in points]
     (v_low, p_low), (v_high, p_high) = periods[0], periods[-1]
 
     def period(x, vct):
-        rm, g0, vt, gf = math.exp(x[0]), math.exp(x[1]), x[2], math.exp(x[3])
-        return tau * (rm + 1 / (g0 * softplus((vct - vt) / scale) + gf))
+        rm, g0, vt, gf, ns = math.exp(x[0]), math.exp(x[1]), x[2], math.exp(x[3]), math.exp(x[4])
+        return tau * (rm + 1 / (g0 * softplus((vct - vt) / (2 * ns * ut)) + gf))
 
     def cost(x):
-        if not -1.0 < x[2] < 3.0:
+        if not -1.0 < x[2] < 3.0 or not -3.0 < x[4] < 3.0:
             return 1e9
         return sum(math.log(period(x, v) / p) ** 2 for v, p in periods)
 
     best = None
-    for share in (0.3, 0.5, 0.7):
-        rm = share * p_high / tau
-        gf = 1 / max(p_low / tau - rm, 1e-3 * rm)
-        for vt in (0.1, 0.2, 0.35, 0.5, 0.65):
-            s = softplus((v_high - vt) / scale)
-            g0 = max(1 / (p_high / tau - rm) - gf, 1e-3 * gf) / s
-            x, value = minimise(cost, [math.log(rm), math.log(g0), vt, math.log(gf)], [0.3, 0.3, 0.05, 0.3])
-            x, value = minimise(cost, x, [0.05, 0.05, 0.01, 0.05])
-            if best is None or value < best[1]:
-                best = (x, value)
+    for ns in (0.7, 1.0, 1.5, 2.5):
+        for share in (0.3, 0.6):
+            rm = share * p_high / tau
+            gf = 1 / max(p_low / tau - rm, 1e-3 * rm)
+            for vt in (0.2, 0.35, 0.5, 0.65):
+                s = softplus((v_high - vt) / (2 * ns * ut))
+                g0 = max(1 / (p_high / tau - rm) - gf, 1e-3 * gf) / s
+                x, value = minimise(cost, [math.log(rm), math.log(g0), vt, math.log(gf), math.log(ns)], [0.3, 0.3, 0.05, 0.3, 0.3])
+                x, value = minimise(cost, x, [0.05, 0.05, 0.01, 0.05, 0.05])
+                if best is None or value < best[1]:
+                    best = (x, value)
     x = best[0]
-    fitted = {"RM": math.exp(x[0]), "G0": math.exp(x[1]), "VT": x[2], "GF": math.exp(x[3]), "NS": ns}
+    fitted = {"RM": math.exp(x[0]), "G0": math.exp(x[1]), "VT": x[2], "GF": math.exp(x[3]), "NS": math.exp(x[4])}
+    if not 0.3 <= fitted["NS"] <= 5:
+        raise FitError(f"the fitted slope factor {fitted['NS']:.3g} is no MOS's")
     worst = max(abs(period(x, v) / p - 1) * 100 for v, p in periods)
     return fitted, worst
 

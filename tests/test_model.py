@@ -16,7 +16,7 @@ CASES = model.ROOT / "tests" / "cases"
 
 # A parameter set of the size that the tt runs give (its values typed for the tests).
 KNOWN = {"VDD": 1.2, "TEMP_C": 27.0, "C_T": 20e-15, "GI": 50.0, "RS": 2800.0, "G0": 3e-5, "VT": 0.5,
-         "NS": model.N_MOS, "GFI": 0.22, "D0": 31.0, "D1": 44.0, "D2": -4.0, "DUTY_F": 5e8,
+         "NS": 1.2, "GFI": 0.22, "D0": 31.0, "D1": 44.0, "D2": -4.0, "DUTY_F": 5e8,
          "SU_T0": 15e-9, "SU_K": 3.0, "IBIAS_STOP": 2e-6}
 IBIAS = 20e-6
 GRID = bench.model_grid(1.2)
@@ -50,9 +50,15 @@ def test_period_is_linear_in_the_tg_resistance():
 
 # the fit of the VCT law
 
+def fit_points(p=KNOWN):
+    """The fit's five points: four grid points and the gain point."""
+    gain = bench.gain_vct(GRID)
+    return [grid_points(p)[i] for i in bench.MODEL_FIT] + [(gain, model.frequency(p, gain, IBIAS, 15))]
+
+
 def test_fit_tuning_recovers_a_known_grid():
     points = grid_points()
-    fitted, worst = model.fit_tuning([points[i] for i in bench.MODEL_FIT], 27.0, KNOWN["C_T"])
+    fitted, worst = model.fit_tuning(fit_points(), 27.0, KNOWN["C_T"])
     assert worst < 0.01
     p = {**KNOWN, "G0": fitted["G0"], "VT": fitted["VT"], "NS": fitted["NS"]}
     current = model.band_current(IBIAS, 15)
@@ -61,10 +67,23 @@ def test_fit_tuning_recovers_a_known_grid():
         period = tau * (fitted["RM"] + 1 / (model.g_tg(p, vct) + fitted["GF"]))
         assert 1 / period == pytest.approx(f, rel=0.005)
     assert fitted["GF"] == pytest.approx(KNOWN["GFI"] * current, rel=0.05)
+    assert fitted["NS"] == pytest.approx(KNOWN["NS"], rel=0.05) and fitted["VT"] == pytest.approx(KNOWN["VT"], abs=0.01)
+
+
+@pytest.mark.parametrize("ns", [0.9, 1.6])
+def test_fit_tuning_finds_the_slope_factor(ns):
+    p = {**KNOWN, "NS": ns}
+    fitted, _ = model.fit_tuning(fit_points(p), 27.0, KNOWN["C_T"])
+    assert fitted["NS"] == pytest.approx(ns, rel=0.05)
+
+
+def test_fit_tuning_needs_five_points():
+    with pytest.raises(FitError):
+        model.fit_tuning(fit_points()[:4], 27.0, KNOWN["C_T"])
 
 
 def test_fit_tuning_in_either_order():
-    points = [grid_points()[i] for i in bench.MODEL_FIT]
+    points = fit_points()
     one, _ = model.fit_tuning(points, 27.0, KNOWN["C_T"])
     two, _ = model.fit_tuning(points[::-1], 27.0, KNOWN["C_T"])
     assert one["VT"] == pytest.approx(two["VT"], abs=1e-6)
@@ -72,11 +91,11 @@ def test_fit_tuning_in_either_order():
 
 def test_a_point_off_by_two_shows_in_the_check():
     points = grid_points()
-    fit = [points[i] for i in bench.MODEL_FIT]
-    fit[0] = (fit[0][0], 2 * fit[0][1])
+    fit = fit_points()
+    fit[3] = (fit[3][0], 2 * fit[3][1])
     fitted, _ = model.fit_tuning(fit, 27.0, KNOWN["C_T"])
     tau = 2 * 3 * KNOWN["C_T"]
-    p = {**KNOWN, "G0": fitted["G0"], "VT": fitted["VT"]}
+    p = {**KNOWN, "G0": fitted["G0"], "VT": fitted["VT"], "NS": fitted["NS"]}
     errors = [abs(tau * (fitted["RM"] + 1 / (model.g_tg(p, points[i][0]) + fitted["GF"])) * points[i][1] - 1) for i in bench.MODEL_CHECK]
     assert max(errors) > 0.05
 
@@ -84,15 +103,15 @@ def test_a_point_off_by_two_shows_in_the_check():
 def test_fit_tuning_refuses_f_falling_with_vct():
     points = [(vct, f) for (vct, _), (_, f) in zip(grid_points(), grid_points()[::-1])]
     with pytest.raises(FitError):
-        model.fit_tuning([points[i] for i in bench.MODEL_FIT], 27.0, KNOWN["C_T"])
+        model.fit_tuning([points[i] for i in (0, 1, 2, 4, 6)], 27.0, KNOWN["C_T"])
 
 
 @pytest.mark.parametrize("points", [
-    [(0.3, 6e7), (0.6, 5e8), (1.2, 1.8e9)],
-    [(0.3, 6e7), (0.6, 5e8), (0.9, math.nan), (1.2, 1.8e9)],
-    [(0.3, 6e7), (0.6, 5e8), (0.6, 6e8), (1.2, 1.8e9)],
-    [(0.3, 6e7), (0.6, 5e8), (0.9, "1e9"), (1.2, 1.8e9)],
-    [(0.3, -6e7), (0.6, 5e8), (0.9, 1e9), (1.2, 1.8e9)],
+    [(0.3, 6e7), (0.6, 5e8), (0.9, 1e9), (1.2, 1.8e9)],
+    [(0.3, 6e7), (0.6, 5e8), (0.65, 6e8), (0.9, math.nan), (1.2, 1.8e9)],
+    [(0.3, 6e7), (0.6, 5e8), (0.6, 6e8), (0.9, 1e9), (1.2, 1.8e9)],
+    [(0.3, 6e7), (0.6, 5e8), (0.65, 6e8), (0.9, "1e9"), (1.2, 1.8e9)],
+    [(0.3, -6e7), (0.6, 5e8), (0.65, 6e8), (0.9, 1e9), (1.2, 1.8e9)],
 ])
 def test_fit_tuning_refuses_missing_or_garbled_points(points):
     with pytest.raises(FitError):
@@ -334,6 +353,7 @@ def plan():
 
 def truths(grid, expected, scale=1.0):
     truth = {bench.vct_tag(vct): scale * f for vct, f in zip(grid, expected)}
+    truth["v0375"] = scale * bench.expected_frequency(CORNER, 0.375)
     truth.update(wake=0.95 * expected[-1], b0111=0.85 * expected[-1], vdt000=truth["v0600"], vdt100=truth["v0600"])
     return truth
 
@@ -341,13 +361,14 @@ def truths(grid, expected, scale=1.0):
 def test_plan_steps_vct_up_the_grid_and_sleeps_once():
     grid, _, levels, params, tstop = plan()
     tags = [level.tag for level in levels]
-    assert tags == ["v0300", "v0450", "v0600", "vdt000", "vdt100", "v0750", "v0900", "v1050", "v1200", "wake", "b0111"]
-    assert [params[f"vct{index}"] for index in range(7)] == pytest.approx(grid)
-    assert [params[f"tc{index}"] for index in range(1, 7)] == pytest.approx([levels[i].start for i in (1, 2, 5, 6, 7, 8)])
+    assert tags == ["v0300", "v0375", "v0450", "v0600", "vdt000", "vdt100", "v0750", "v0900", "v1050", "v1200", "wake", "b0111"]
+    assert [params[f"vct{index}"] for index in range(8)] == pytest.approx(grid[:1] + [0.375] + grid[1:])
+    assert [params[f"tc{index}"] for index in range(1, 8)] == pytest.approx([levels[i].start for i in (1, 2, 3, 6, 7, 8, 9)])
+    assert params["tv3"] == pytest.approx(levels[6].start)
     assert all(earlier.end == pytest.approx(later.start) for earlier, later in zip(levels, levels[1:]) if later.tag != "wake")
-    assert params["en_off"] == pytest.approx(levels[8].end)
+    assert params["en_off"] == pytest.approx(levels[9].end)
     assert params["en_on2"] - params["en_off"] == pytest.approx(bench.MODEL_SLEEP)
-    assert params["tb"] == pytest.approx(levels[10].start) and params["b3n"] == 0 and params["b0n"] == 1
+    assert params["tb"] == pytest.approx(levels[11].start) and params["b3n"] == 0 and params["b0n"] == 1
     assert tstop == pytest.approx(levels[-1].end)
     assert levels[0].periods == 4 and levels[2].periods == 6
 
@@ -361,7 +382,7 @@ def test_measure_model_run_reads_each_level():
                          lambda tag: starts.get(tag, 0.0))
     found, redo = bench.measure_model_run(CORNER, data, levels, params, grid, 2)
     assert redo == {}
-    for tag in ("v0300", "v0450", "v0600", "v0750", "v0900", "v1050", "v1200", "wake", "b0111"):
+    for tag in ("v0300", "v0375", "v0450", "v0600", "v0750", "v0900", "v1050", "v1200", "wake", "b0111"):
         assert found[tag] == pytest.approx(truth[tag], rel=1e-6), tag
     assert found["vctb_v0300"] == pytest.approx(0.9) and found["vctb_v1200"] == pytest.approx(0.0)
     assert found["vdt000"] == pytest.approx(30.0, abs=0.05) and found["vdt100"] == pytest.approx(70.0, abs=0.05)
@@ -383,7 +404,7 @@ def test_measure_model_run_holds_a_moving_level_longer():
     moved = {"time": [stretched[i] for i in keep], "out": [data["out"][i] for i in keep],
              "xdut.vctb": [data["xdut.vctb"][i] for i in keep]}
     _, redo = bench.measure_model_run(CORNER, moved, levels, params, grid, 2)
-    assert "v0450" in redo and "v0300" not in redo and "v0600" not in redo
+    assert "v0450" in redo and "v0375" not in redo and "v0600" not in redo
 
 
 def test_measure_model_run_holds_a_short_level_longer():
