@@ -72,14 +72,15 @@ sweep-vct:
 	signoff sim signoff/capravo.toml vctcurve --corner tt
 
 # The model's typical parameter set, model/capravo_params.svh: the model bench's fit at tt, copied with
-# two lines that name the run (the commit, and whether the tree held changes not yet committed). A missed
+# two lines that name the run (the commit, and whether the files that the run reads held changes not yet
+# committed). A missed
 # row of the bench is printed and the fit is still copied; a bench that wrote no fit stops the target.
 .PHONY: model-params
 model-params:
 	signoff sim signoff/capravo.toml model --corner tt --out build/model-params || echo "model-params: the bench's row is missed (above); its fit is copied"
 	test -s build/model-params/spec/model/tt/capravo_params.svh
 	{ echo "// Copied by make model-params from the model bench's run \`signoff sim signoff/capravo.toml model --corner tt\`"; \
-	  echo "// on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with changes not yet committed'), $$(date -u +%F); its folder was build/model-params."; \
+	  echo "// on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- capravo benches spice layout model/capravo.sv model/model_tb.sv signoff/capravo.toml || echo ' with changes not yet committed'), $$(date -u +%F); its folder was build/model-params."; \
 	  cat build/model-params/spec/model/tt/capravo_params.svh; } > model/capravo_params.svh
 
 clean:

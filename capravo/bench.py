@@ -611,6 +611,8 @@ MODEL_FREQUENCIES = {"tt": (61.6e6, 150.7e6, 520.5e6, 975.5e6, 1316e6, 1568e6, 1
                      "ff_hot": (109.4e6, 357.2e6, 880.9e6, 1420e6, 1845e6, 2189e6, 2496e6),
                      "ss_hot": (43.4e6, 81.6e6, 256.8e6, 544.3e6, 788.0e6, 963.3e6, 1095e6),
                      "ff_cold": (82.2e6, 255.7e6, 879.3e6, 1528e6, 1999e6, 2354e6, 2645e6)}
+# f at the fifth frequency's VCT (gain_vct), top band, in this bench's scratch runs: only a size.
+MODEL_GAIN_FREQUENCIES = {"tt": 82.6e6, "ss_hot": 53.7e6, "ss_cold": 32.0e6, "ff_hot": 191.8e6, "ff_cold": 119.6e6}
 # fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b: with
 # the VCT seeds they size the windows at a corner with no entry above.
 FRANGE = {"tt": (61.6e6, 1.772e9), "ss_hot": (43.4e6, 1.103e9), "ss_cold": (28.2e6, 1.116e9),
@@ -669,19 +671,20 @@ class Level:
         return self.start + self.settle, self.end
 
 
-def model_plan(corner, grid, duty_index, expected, settles):
+def model_plan(corner, grid, duty_index, expected, settles, sizes=None):
     """The model bench's run: its levels in time order and the deck's parameters (benches/model.sp).
 
     EN rises at VCT = 0.3 V, top band, from the operating point with EN low (the first start-up);
     VCT steps up the grid; at the grid point duty_index VDT steps to 0 and to VDD after the point's own
     window (at VDD/2); after grid point MODEL_GAIN, VCT steps to gain_vct for the fit's fifth frequency;
     at VDD the ring sleeps for MODEL_SLEEP and wakes (the second start-up), then the band steps to
-    MODEL_BAND. expected[i] sizes grid point i; settles overrides a level's settling time
-    by its tag."""
+    MODEL_BAND. expected[i] sizes grid point i; settles and sizes override a level's settling time and
+    the frequency that sizes its window, by its tag."""
     levels = []
+    sizes = sizes or {}
 
     def add(tag, start, settle, frequency):
-        levels.append(Level(tag, start, settles.get(tag, settle), frequency))
+        levels.append(Level(tag, start, settles.get(tag, settle), sizes.get(tag, frequency)))
         return levels[-1].end
 
     half = corner.vdd / 2
@@ -709,7 +712,7 @@ def model_plan(corner, grid, duty_index, expected, settles):
             gain = gain_vct(grid)
             steps.append((t, gain))
             t = add(vct_tag(gain), t, max(0.7 * settles_here[index + 1], vdt_settle if index == duty_index else 0.0),
-                    expected_frequency(corner, gain))
+                    MODEL_GAIN_FREQUENCIES.get(corner.name) or expected_frequency(corner, gain))
     params.update(en_off=t, en_on2=t + MODEL_SLEEP)
     t = add("wake", t + MODEL_SLEEP, WAKE_SETTLE, expected[-1])
     params.update({f"b{index}n": (MODEL_BAND >> index) & 1 for index in range(4)}, tb=t)
@@ -780,9 +783,9 @@ def model_run(corner):
     expected = [expected_frequency(corner, vct) for vct in grid]
     # the duty point: the inner grid point nearest 500 MHz (the duty rows' frequency) in log f
     duty_index = min(range(1, MODEL_POINTS - 1), key=lambda index: abs(math.log(expected[index] / 500e6)))
-    settles = {}
+    settles, sizes = {}, {}
     for attempt in range(3):
-        levels, params, tstop = model_plan(corner, grid, duty_index, expected, settles)
+        levels, params, tstop = model_plan(corner, grid, duty_index, expected, settles, sizes)
         data = simulate(corner, "model", f"steps{attempt}", tstop, **params)
         found, redo = measure_model_run(corner, data, levels, params, grid, duty_index)
         if not redo:
@@ -792,9 +795,7 @@ def model_run(corner):
             if level.tag in redo:
                 settles[level.tag] = 2 * level.settle
                 rate = redo[level.tag]
-                index = next((i for i, vct in enumerate(grid) if vct_tag(vct) == level.tag), None)
-                if index is not None:
-                    expected[index] = min(expected[index], rate if rate else expected[index] / 4)
+                sizes[level.tag] = min(level.frequency, rate) if rate else level.frequency / 4
     raise CircuitFailure(f"model: {', '.join(sorted(redo))} did not settle within three runs")
 
 

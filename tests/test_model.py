@@ -447,3 +447,12 @@ def test_measure_model_run_fails_on_a_stuck_output():
     _, redo = bench.measure_model_run(CORNER, data, levels, params, grid, 2)
     assert set(redo) == {level.tag for level in levels}
     assert all(value is None for value in redo.values())
+
+
+def test_plan_takes_a_longer_settle_and_a_lower_size_by_tag():
+    grid, expected, levels, _, _ = plan()
+    again, _, _ = bench.model_plan(CORNER, grid, 2, expected, {"v0375": 1e-6}, {"v0375": 1e6})
+    old, new = levels[1], again[1]
+    assert new.tag == old.tag == "v0375"
+    assert new.settle == 1e-6 and new.frequency == 1e6 and new.periods == 4
+    assert new.end - new.start > 10 * (old.end - old.start)
