@@ -59,8 +59,12 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R8
      - fmin spreads by 10^3 across corners; fixed stop times fail
      - high
-     - a floor pair beside each TG bounds fmin; runs stop on counted periods
-     - bench tune at every corner; row tuning_ratio
+     - a floor pair beside each TG bounds fmin; runs stop on counted periods; the model's TG law is the
+       EKV channel conductance, weak to strong inversion, with the floor pair's conductance beside it
+     - bench tune at every corner; row tuning_ratio; bench model (the TG law fitted on four grid points
+       from 0.3 V to VDD and a fifth frequency where the TG turns on, checked on three; row
+       model_agreement: 0.32 to 4.41 %, worst at ss_cold, met at the five corners; runs of
+       ``signoff sim`` on commit 73e4e4a, extracted core)
    * - R9
      - fmax floor set at the wrong corner
      - high
@@ -80,8 +84,10 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R12
      - CI past 40 minutes
      - medium
-     - searches on the analog blocks, secant on log f in at most four runs; runs stop on counts
-     - CI's time in the README
+     - searches on the analog blocks, secant on log f in at most four runs; runs stop on counts; the
+       model fitted in one run on four grid points and, unlike the plan, a fifth frequency half a grid
+       step above 0.3 V (four can't pin the TG's slope factor: doc/design-notes.md), checked on three
+     - CI's time in the README; the model bench's time in the line for R16
    * - S1
      - the REF-timed window gating DIV8 directly can cut a pulse and corrupt the count
      - high
@@ -127,8 +133,14 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R16
      - CI would pass 30 minutes once extraction, the model and the logic land
      - medium
-     - VDT stepped in one run; a stopped ring's run ends at its first empty window; VCTB held in sleep
-     - CI's wall and CPU time in the README: 25 min 16 s on 8 cores, 150.9 CPU-minutes (0.9 over the aim)
+     - VDT stepped in one run; a stopped ring's run ends at its first empty window; VCTB held in sleep;
+       the model fitted from one run with VCT stepped up its grid, and VDT, EN and the band stepped in
+       the same run
+     - CI's wall and CPU time in the README: 25 min 16 s on 8 cores, 150.9 CPU-minutes (0.9 over the aim);
+       bench model: one transistor run of 0.49 to 1.29 us a corner (26,100 to 29,600 time points), 172 to 205 s of CPU a corner
+       and 23 to 33 s for bench selftest (``signoff sim`` runs of commit 73e4e4a, one corner at a time with other
+       runs on the machine; at tt, 131 s on a quieter machine for the run before
+       its fifth-frequency level was added)
    * - R17
      - (wrong) the fastest ring would be fast process at 1.08 V
      - none

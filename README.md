@@ -7,8 +7,9 @@ VCTB); a 4-bit binary-weighted current array starves the ring (band B[3:0]); a d
 output duty with VDT; a buffer drives 50 fF on OUT; a divide-by-8 TSPC prescaler gives DIV8. EN gates
 everything: in sleep the macro draws leakage only, from VDD and from the IBIAS pin, and holds VCTB so that
 a lane wakes at its own VCT. Capravo clocks a multi-rate link chip whose lanes change rate and sleep
-between bursts. The frequency self-test in logic, the behavioural model and the datasheet are part of the
-specification and are not built yet (`signoff/pending`).
+between bursts. The behavioural model is real-number SystemVerilog in `model/`, fitted at each corner
+to the transistors; the frequency self-test in logic and the datasheet are part of the specification
+and are not all built yet (`signoff/pending`).
 
 The core (ring, transmission gates, band array, duty stage) is drawn by a short klayout.db script and
 every bench of the macro simulates it extracted; the bias block, the buffer and the prescaler are
@@ -51,8 +52,8 @@ is signed off yet.
 | powerdown_current, VDD plus IBIAS pin, EN low | <= 2 uA | 0.289 uA | ff_hot | extracted, without the logic | powerdown |
 | power at 1 GHz (999 MHz), 50 fF | <= 1.0 mW | 0.614 mW | tt | extracted, without the logic | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
-| selftest_count | <= 1 count | not built | | | pending |
-| model_agreement | <= 5 % | not built | | | pending |
+| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.667 (0.448 to 0.667) | ff_hot | model (its time scale from the extracted core) | selftest |
+| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.41 % (0.32 to 4.41) | ss_cold | model against extracted | model |
 | logic_bench, logic_reset | 0 | not built | | | pending |
 | slack_setup, slack_hold, route_violations | >= 0 ns, 0 | not built | | | pending |
 | duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed (attempts in `doc/design-notes.md`) | ss_cold | extracted | dutyshift |
@@ -186,6 +187,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | bands16, vctcurve | sweeps outside CI: `make sweep-bands`, `make sweep-vct` | f at each band; f against VCT |
 | crossings | outside CI: `make crossings`, each block's shortest bench at ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives (doc/crossings.md) | as the benches |
+| model | one run (`benches/model.sp`): EN rises at VCT = 0.3 V, top band, from the operating point with EN low; VCT steps up a grid of seven points to VDD, with one more level half a grid step above 0.3 V; at the inner point nearest 500 MHz VDT steps to 0 and VDD; at VDD the ring sleeps 30 ns and wakes, then the band steps to 0111. The model is fitted (four grid points and the extra level, the band step, three duty levels, two start-ups), `capravo_params.svh` written in the run folder, and the model run in Icarus at the three other grid points | freq_err_pct, each point's f and VCTB, the fitted parameters |
+| selftest | one short run at VCT = VDD, top band (20 to 30 ns after EN) for the corner's fmax, which scales the typical parameter set's C_T; then the model with rtl/selftest.sv in Icarus, one window at VCT = VDD and one at 0.3 V, the count read on SDO | count_err, each window's count and expected count |
 
 ## Why the sizes are what they are
 
@@ -221,6 +224,36 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   still give CK1 a full high phase) and a 1.2u/2.4u inverter; the first TSPC stage is 1.5 times the
   size of the other two.
 
+## Model
+
+`model/capravo.sv` (Icarus 13, `iverilog -g2012`, `timescale 1ps/1fs`) holds `capravo_vco`, the analog
+macro's behaviour, and `capravo`, the macro's pins with `selftest` (rtl/selftest.sv) under them. Its
+laws, with N = 3 stages, the band current I = IBIAS / 8 (1 + B) and UT = kT/q:
+
+    1 / G_M = 1 / (GI I) + RS                          stage conductance: starving, in series with the stack
+    G_TG = G0 ln(1 + exp((VCT - VT) / (2 NS UT)))      the TG: the EKV channel conductance, weak to strong inversion
+    G_FL = GFI I                                       the floor pair, a share of the starving current
+    f = G_M / (2 N C_T (1 + G_M / (G_TG + G_FL)))      the period is linear in R_TG = 1 / (G_TG + G_FL)
+    duty = D0 + D1 v + D2 v^2, v = VDT / VDD           taken at DUTY_F
+    t_start = SU_T0 + SU_K / f                         EN rising to a period within 1 % of the level's last
+    EN low: OUT, DIV8 low, prescaler reset; IBIAS < IBIAS_STOP: the ring stops; DIV8 = OUT / 8
+
+C_T is the extracted wiring of a stage's A and T nets (14.6 fF), so only the conductances over C_T are
+fitted. The model bench fits them at each corner from its one transistor run: 1/G_M, G0, VT, NS and
+G_FL at the top band from four grid points (0.3 V and 2/6, 4/6 and 6/6 of the way to VDD) and a fifth
+frequency half a grid step above 0.3 V, where the TG turns on (four grid points can't pin its slope
+factor: doc/design-notes.md); GI and RS from the band step at VDD; the duty law from VDT = 0, VDD/2 and
+VDD at the inner grid point nearest 500 MHz; the start-up law from the start at 0.3 V and the wake at
+VDD. The typical set, `model/capravo_params.svh`, is the tt fit (`make model-params`, on commit
+091ffad): C_T = 14.6 fF, GI = 36.3 S/A, RS = 2.78 kOhm, G0 = 27.5 uS, VT = 0.507 V, NS = 1.12,
+GFI = 0.119 S/A, duty 30.1 + 49.9 v - 5.5 v^2 % at 520 MHz, start-up 9.98 ns + 2.61 periods. At the three
+check points (0.45, 0.75 and 1.05 V at tt) the model lies within 2.21 % of the transistors at tt, 0.32 %
+at ss_hot, 4.41 % at ss_cold, 0.77 % at ff_hot and 3.78 % at ff_cold (`signoff sim signoff/capravo.toml model` on commit 73e4e4a, one corner at a
+time, extracted core; the worst at ss_cold, 0.43 V: 42.74 against 40.94 MHz).
+The model bench takes 172 to 205 s of CPU a corner and the self-test bench 23 to 33 s (`signoff sim` one
+corner at a time on commit 73e4e4a, with other runs on the machine; at tt, 131 s on a quieter machine for the run
+before its fifth-frequency level was added): up to 232 s together, over the plan's 200 s a corner.
+
 ## Planted faults
 
 Patches in `tests/faults/`, each a deliberate test bug that signoff applies to a copy of the project and
@@ -231,6 +264,11 @@ that must turn a passing item into a failing one:
   at VCT = VDD). Written by `make_tg_pmos_on_vct.sh`.
 - `array_unit_open.patch` (in `signoff/core.toml`): one B3 unit of the drawn band array left off the
   sum node; lvs fails. Written by `make_array_unit_open.sh`.
+- `band_half_b3_on_b2.patch` (in `signoff/capravo.toml`): the four B3 units right of the array's centre
+  wired to B2's switch line, in the schematic and the layout alike, so LVS passes; band 0111 switches on
+  12 units instead of 8, the band step that the model's band law is fitted from falls, and the row
+  band_step_high fails (1.040 against 1.1 at tt; DRC, LVS and the bands bench on a patched copy, scratch
+  runs). Written by `make_band_half_b3_on_b2.sh`.
 
 ## Files
 
@@ -239,4 +277,6 @@ check (`rules.py`) and the PNG writer (`plot.py`), `benches/` decks, `capravo/` 
 measurements, `tests/` unit tests, their inputs (`tests/cases/`) and the planted faults, `signoff/` the
 configurations (the locked limits and corners are byte-equal copies), `sweeps/` the crossings'
 configuration, `doc/` design notes, the review table (`design_review.rst`), sweeps and crossings,
-`Makefile`, `.ci/run`.
+`model/` the real-number model (`capravo.sv`), its typical parameters (`capravo_params.svh`, written by
+`make model-params`) and the model and self-test benches' Icarus tops, `rtl/selftest.sv` the self-test
+logic, `Makefile`, `.ci/run`.

@@ -333,6 +333,60 @@ neighbours as loads), unless they name a signoff bench.
   failed, so a failure of the macro's rows left the drawn core's DRC and LVS unrun. Fix: every
   configuration runs, and the target fails at the end if any failed.
 
+### model and its benches
+
+Figures from `signoff sim signoff/capravo.toml model` (and `selftest`) runs on the extracted core, one
+corner at a time, unless they say otherwise; the fits of other laws were made again offline on the
+frequencies that those runs printed.
+
+- **The first stepped run cost four minutes and left two levels unsettled.** It stepped VCT down the
+  grid from VDD (tt): after each step VCTB rises on the diode load's small current through its 0.18 pF,
+  so the period at 0.45 and 0.6 V was still moving by over 0.5 % 40 to 60 ns after the step, and the
+  run (822 ns, 34,568 time points) took 240 s. Fix: the run starts at 0.3 V from the operating point
+  with EN low, where VCTB already sits within 5 mV of its settled value at tt (the tune bench's fmin
+  run: 0.731 V at t = 0, 0.736 V settled), and steps VCT up; each grid point's settling time and window
+  size are recorded from these runs (MODEL_SETTLES, MODEL_FREQUENCIES in capravo/bench.py); a sleep of
+  30 ns instead of 100 ns; windows of six periods. One run at tt then took 131 s.
+- **The band law's GI came out 1.5 % off on a synthetic grid of known answer.** Cause: the fit took the
+  TG's resistance at VCT = VDD as the same at both bands, but the floor pair's conductance scales with
+  the band current. Fix: `fit_band` subtracts each band's own R_TG (its floor at that band's current).
+- **The model's DIV8 stayed unknown in the self-test bench's first window** (count 0): the prescaler
+  reset only on EN's falling edge, and EN was low from time 0 with no edge. Fix: the prescaler's state
+  starts at 0. (The logic's own bench found the same, `model_prescaler_start` in its list.)
+- **The self-test bench's first count on a slow DIV8 came out 1.8 low** (10 against 11.8 at 1.15 MHz
+  of DIV8, rough parameters): TEST rose 200 ns after reset, while the logic's DIV8 side still waited
+  for the two DIV8 edges that release its reset, so the window opened late in that domain. Fix: the
+  bench raises TEST after the model's start-up and four DIV8 periods.
+- **The model missed the grid's second point, the lowest check, with four fit points.** With four fit
+  points (0.3 V and 2/6, 4/6 and 6/6 of the way to VDD) the law has four free parameters (1/G_M at
+  the top band, G0, VT, G_FL), and the TG's onset between 0.3 V and the third point is set by its slope
+  factor, which no fit point sees. Runs of the model bench (tt, ss_cold, ff_hot, ss_hot, ff_cold) and
+  offline fits on the frequencies that they printed, worst check error:
+  1. G_TG = G0 ln(1 + exp((VCT - VT) / (2 n UT)))^2 with n = 1.3: 12.3 % (tt, 0.45 V), 19 % (ss_cold),
+     12 % (ff_hot).
+  2. The same with n / (1 + |dVCTB/dVCT|) over the grid's lowest step (the TG's two gates move against
+     each other; 0.69 at tt): 2.97 % at tt, 27.5 % at ss_cold (0.43 V: model 29.7 MHz against 41.0),
+     11.7 % at ff_hot (0.47 V). At ss_cold the PMOS half starts to conduct on rising edges (VCTB 0.50 V
+     at 0.43 V) before the NMOS half does on falling ones; at ff_hot the TG already conducts at 0.3 V, so
+     four points can't part the floor from the TG.
+  3. The EKV channel conductance in triode, G_TG = G0 ln(1 + exp((VCT - VT) / (2 n UT))), n = 1.3: 6.8 %
+     at tt (0.45 V: 161.0 against 150.7 MHz), 14.0 % at ss_hot, 3.5 % at ss_cold, 0.8 % at ff_hot, 9.3 %
+     at ff_cold.
+  Also tried offline and not kept: a floor point at VCT = 0 (16 % at tt: at VCT = 0 the TG's PMOS half
+  still conducts on rising edges, VCTB 0.77 V), the band step at 0.3 V to part the floor from the TG
+  (up to 21 %), separate rise and fall paths (20 to 38 % at tt), the slope factor of the kit's NMOS from
+  a DC sweep (1.30 to 1.42). Cause found: with its slope factor free, the triode law of attempt 3 fits
+  all seven points within 0.5 % at tt, ss_hot, ss_cold and ff_hot (slope factors 0.98 to 1.38), so the
+  law holds and the fit was one datum short. A fifth frequency a quarter grid step above the grid's
+  third point (the VCO's gain there) gave 2.9 % at tt and ss_hot but 10.3 % at ss_cold and 4.7 % at
+  ff_hot: the slope factor is ill-set from there (at ss_cold f at that point lay 3.4 % above the
+  seven-point law). Kept: the fifth frequency half a grid step above 0.3 V, where the TG turns on
+  (offline, on the seven-point law with that point moved by 1 %: check errors within 2.2 %); the
+  three check points are untouched. This departs from the plan's four fit points (R12) by that one
+  level of the same run. Result: 2.21 % at tt, 0.32 % at ss_hot, 4.41 % at ss_cold (0.43 V: 42.74 against
+  40.94 MHz), 0.77 % at ff_hot, 3.78 % at ff_cold (`signoff sim signoff/capravo.toml model` on commit 73e4e4a, one corner at a time, extracted core); fitted slope factors 0.98
+  (ss_hot) to 1.50 (ss_cold).
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table). "CI"
