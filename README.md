@@ -267,8 +267,10 @@ that must turn a passing item into a failing one:
 - `band_half_b3_on_b2.patch` (in `signoff/capravo.toml`): the four B3 units right of the array's centre
   wired to B2's switch line, in the schematic and the layout alike, so LVS passes; band 0111 switches on
   12 units instead of 8, the band step that the model's band law is fitted from falls, and the row
-  band_step_high fails (1.040 against 1.1 at tt; DRC, LVS and the bands bench on a patched copy, scratch
-  runs). Written by `make_band_half_b3_on_b2.sh`.
+  band_step_high fails: 1.040 against 1.1 at tt in `signoff run signoff/capravo.toml --only faults` on
+  commit b94c521 (the patched copy built with `make build`; the run's clean baseline, which runs every
+  row, was stopped), and DRC and LVS pass on a patched copy (`signoff run signoff/core.toml --only
+  drc,lvs`, scratch run). Written by `make_band_half_b3_on_b2.sh`.
 
 ## Files
 
