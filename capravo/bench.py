@@ -25,7 +25,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, model
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -587,14 +587,15 @@ def bench_bands(corner):
     show("ring_duty_pct", window_duty(corner, data, "xdut.xcore.a2", SETTLE, 8))
 
 
-def settled_rate(corner, data, start, end):
+def settled_rate(corner, data, start, end, least=8):
     """Mean frequency of OUT over its whole periods between start and end, and how far the mean period
-    of the second half of them lies from the first half's (a share); OUT must toggle, eight periods at least."""
+    of the second half of them lies from the first half's (a share); OUT must toggle, `least` periods
+    at least."""
     time, out = _after(data, "out", start, end)
     toggles(corner, out, "out")
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")
-    if len(rises) < 9:
-        raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the nine that eight periods need")
+    if len(rises) < least + 1:
+        raise CircuitFailure(f"{len(rises)} rising edges of OUT in {(end - start) * 1e9:.1f} ns, not the {least + 1} that {least} periods need")
     rate, drift = _rate_and_drift(rises)
     return rate, abs(drift)
 
@@ -701,6 +702,333 @@ def bench_noise(corner):
         show(f"pn_bias_{offset:.0e}_dbc".replace("+0", ""), measure.phase_noise_dbc(terms, offset))
 
 
+# ---- the real-number model (model/capravo.sv): its bench and the self-test bench
+
+MODEL_POINTS = 7            # the VCT grid, 0.3 V to VDD in equal steps
+MODEL_FIT = (0, 2, 4, 6)    # the grid points that the model is fitted from (R12: four fit, three checked)
+MODEL_CHECK = (1, 3, 5)     # and the points where it is checked
+MODEL_GAIN = 0              # the fit's fifth frequency, half a grid step above this grid point, where the
+MODEL_GAIN_STEP = 0.5       # TG turns on: it pins the TG's slope factor (doc/design-notes.md)
+MODEL_BAND = 0b0111         # the band law's second band, at VCT = VDD
+MODEL_PERIODS = 6           # periods in a level's window, fewer (four at least) where six take over MODEL_WINDOW
+MODEL_WINDOW = 40e-9
+MODEL_SLEEP = 30e-9         # the sleep before the wake at VDD: the starver lines and VBN reach their rails
+BAND_SETTLE = 15e-9         # after the band switches: f(0111) within 0.5 % after about 12 ns at tt
+WAKE_SETTLE = 25e-9         # after the wake at VDD, before the window that the start-up is judged against
+# The settling time of each grid point, from EN rising (point 0, 0.3 V, from the operating point with
+# EN low) and after each VCT step up the grid (points 1 to 6): VCTB follows through its MIM on the V-to-I
+# leg's current, slowest at low VCT. The values: the time after which the window's two halves agreed
+# to 0.25 % in the stepped runs of this bench (scratch runs of `signoff sim`, extracted core, one a
+# corner), with 20 % of margin (34 ns at ss_hot's point 3, where they did not within its level but
+# met the bench's 0.5 %); a corner with no entry takes the largest of the others.
+MODEL_SETTLES = {"tt": (44e-9, 81e-9, 50e-9, 19e-9, 7.6e-9, 4.6e-9, 3e-9),
+                 "ss_cold": (227e-9, 112e-9, 95e-9, 28e-9, 11e-9, 4.6e-9, 3e-9),
+                 "ff_hot": (114e-9, 53e-9, 31e-9, 16e-9, 8.2e-9, 5e-9, 3e-9),
+                 "ss_hot": (241e-9, 102e-9, 83e-9, 34e-9, 20e-9, 10.6e-9, 3e-9),
+                 "ff_cold": (74e-9, 61e-9, 22.4e-9, 8.3e-9, 4.4e-9, 3e-9, 3e-9)}
+# The settling time after each VDT step where VDT_SETTLE is short: at the slow corners VDT' follows
+# more slowly (ss_cold: the duty still moved by 0.3 points a cycle 12 ns after the step, scratch run).
+MODEL_VDT_SETTLES = {"ss_cold": 30e-9, "ss_hot": 30e-9}
+# f at the grid points, top band, in those runs: only a size for each level's window.
+MODEL_FREQUENCIES = {"tt": (61.6e6, 150.7e6, 520.5e6, 975.5e6, 1316e6, 1568e6, 1769e6),
+                     "ss_cold": (28.2e6, 41.0e6, 142.5e6, 465.7e6, 771.6e6, 975.6e6, 1113e6),
+                     "ff_hot": (109.4e6, 357.2e6, 880.9e6, 1420e6, 1845e6, 2189e6, 2496e6),
+                     "ss_hot": (43.4e6, 81.6e6, 256.8e6, 544.3e6, 788.0e6, 963.3e6, 1095e6),
+                     "ff_cold": (82.2e6, 255.7e6, 879.3e6, 1528e6, 1999e6, 2354e6, 2645e6)}
+# f at the fifth frequency's VCT (gain_vct), top band, in this bench's scratch runs: only a size.
+MODEL_GAIN_FREQUENCIES = {"tt": 82.6e6, "ss_hot": 53.7e6, "ss_cold": 32.0e6, "ff_hot": 191.8e6, "ff_cold": 119.6e6}
+# fmin at 0.3 V and fmax at VDD, top band, from the tune bench in the CI run of commit c440c0b: with
+# the VCT seeds they size the windows at a corner with no entry above.
+FRANGE = {"tt": (61.6e6, 1.772e9), "ss_hot": (43.4e6, 1.103e9), "ss_cold": (28.2e6, 1.116e9),
+          "ff_hot": (109.4e6, 2.499e9), "ff_cold": (82.2e6, 2.646e9)}
+def model_grid(vdd):
+    step = (vdd - VCT_LOW) / (MODEL_POINTS - 1)
+    return [VCT_LOW + index * step for index in range(MODEL_POINTS)]
+
+
+def expected_frequency(corner, vct):
+    """f at VCT, top band, from the recorded runs: log f interpolated between the grid frequencies of
+    MODEL_FREQUENCIES, or for a corner with none, between fmin at 0.3 V, the VCT seeds for 200 MHz to
+    1 GHz and fmax at VDD. Only a size: every level is measured, and one that has not settled is held
+    longer in a new run."""
+    if corner.name in MODEL_FREQUENCIES:
+        points = list(zip(model_grid(corner.vdd), MODEL_FREQUENCIES[corner.name]))
+    else:
+        fmin, fmax = FRANGE.get(corner.name, FRANGE["tt"])
+        points = sorted([(VCT_LOW, fmin), (corner.vdd, fmax)] + [(seed(corner, target, 15), target) for target in (200e6, 300e6, 500e6, 1e9)])
+    if vct <= points[0][0]:
+        return points[0][1]
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vct <= v1 and v1 > v0:
+            return math.exp(math.log(f0) + (vct - v0) / (v1 - v0) * math.log(f1 / f0))
+    return points[-1][1]
+
+
+def model_settles(corner):
+    """The settling time of each grid point at this corner (MODEL_SETTLES)."""
+    if corner.name in MODEL_SETTLES:
+        return MODEL_SETTLES[corner.name]
+    return tuple(max(column) for column in zip(*MODEL_SETTLES.values()))
+
+
+def gain_vct(grid):
+    """The VCT of the fit's fifth frequency: MODEL_GAIN_STEP of a grid step above grid point MODEL_GAIN."""
+    return grid[MODEL_GAIN] + MODEL_GAIN_STEP * (grid[1] - grid[0])
+
+
+def vct_tag(vct):
+    return f"v{int(round(vct * 1000)):04d}"
+
+
+class Level:
+    """One level of the stepped run: from `start`, `settle` to settle, then a window of `periods`
+    periods at `frequency` (MODEL_PERIODS, or as many as MODEL_WINDOW holds, four at least) with room
+    for one more and 10 % of margin."""
+
+    def __init__(self, tag, start, settle, frequency):
+        self.tag, self.start, self.settle, self.frequency = tag, start, settle, frequency
+        self.periods = max(4, min(MODEL_PERIODS, int(MODEL_WINDOW * frequency)))
+        self.end = start + settle + 1.1 * (self.periods + 1) / frequency
+
+    @property
+    def window(self):
+        return self.start + self.settle, self.end
+
+
+def model_plan(corner, grid, duty_index, expected, settles, sizes=None):
+    """The model bench's run: its levels in time order and the deck's parameters (benches/model.sp).
+
+    EN rises at VCT = 0.3 V, top band, from the operating point with EN low (the first start-up);
+    VCT steps up the grid; at the grid point duty_index VDT steps to 0 and to VDD after the point's own
+    window (at VDD/2); after grid point MODEL_GAIN, VCT steps to gain_vct for the fit's fifth frequency;
+    at VDD the ring sleeps for MODEL_SLEEP and wakes (the second start-up), then the band steps to
+    MODEL_BAND. expected[i] sizes grid point i; settles and sizes override a level's settling time and
+    the frequency that sizes its window, by its tag."""
+    levels = []
+    sizes = sizes or {}
+
+    def add(tag, start, settle, frequency):
+        levels.append(Level(tag, start, settles.get(tag, settle), sizes.get(tag, frequency)))
+        return levels[-1].end
+
+    half = corner.vdd / 2
+    params = {**band_bits(15), "vdt0": half, "vdt1": half, "vdt2": half, "vdt3": half, "vdt4": half}
+    steps = []
+    t = 0.0
+    settles_here = model_settles(corner)
+    for index, vct in enumerate(grid):
+        steps.append((t, vct))
+        # the first level, from EN: two periods at least before its window, for the start-up's six;
+        # after the fifth frequency's level, a half step: VCTB has half as far to go
+        settle = max(settles_here[0], 2 / expected[0]) if index == 0 else settles_here[index]
+        if index == MODEL_GAIN + 1:
+            settle *= 0.7
+        t = add(vct_tag(vct), t, settle, expected[index])
+        vdt_settle = MODEL_VDT_SETTLES.get(corner.name, VDT_SETTLE)
+        if index == duty_index:
+            params.update(tv1=t, vdt1=0.0)
+            t = add("vdt000", t, vdt_settle, expected[index])
+            params.update(tv2=t, vdt2=corner.vdd)
+            t = add("vdt100", t, vdt_settle, expected[index])
+            params.update(tv3=t)
+        if index == MODEL_GAIN:
+            # half a grid step: VCTB moves about half as far as after a grid step
+            gain = gain_vct(grid)
+            steps.append((t, gain))
+            t = add(vct_tag(gain), t, max(0.7 * settles_here[index + 1], vdt_settle if index == duty_index else 0.0),
+                    MODEL_GAIN_FREQUENCIES.get(corner.name) or expected_frequency(corner, gain))
+    params.update(en_off=t, en_on2=t + MODEL_SLEEP)
+    t = add("wake", t + MODEL_SLEEP, WAKE_SETTLE, expected[-1])
+    params.update({f"b{index}n": (MODEL_BAND >> index) & 1 for index in range(4)}, tb=t)
+    t = add(f"b{MODEL_BAND:04b}", t, BAND_SETTLE, 0.9 * expected[-1])
+    if len(steps) > 8:
+        raise BenchError(f"{len(steps)} VCT levels, more than the deck's eight")
+    steps += [(t + 1.0, grid[-1])] * (8 - len(steps))
+    for index, (moment, vct) in enumerate(steps):
+        params[f"vct{index}"] = vct
+        if index:
+            params[f"tc{index}"] = moment
+    return levels, params, t
+
+
+def _rises(corner, data, start, end):
+    time, out = _after(data, "out", start, end)
+    return measure.crossings(time, out, corner.vdd / 2, "rise")
+
+
+def measure_model_run(corner, data, levels, params, grid, duty_index):
+    """Each level's figures from the stepped run: {tag: frequency} for the frequency levels, VCTB's mean
+    over each grid point's window (vctb_TAG), the duties
+    at VDT = VDD/2 (vdt050, the duty point's own window), 0 and VDD, and the start-up times from EN's
+    first rise (startup_first, at 0.3 V) and from the wake (startup_wake, at VDD); and {tag: new
+    expected frequency, or None} for the levels to hold longer: under periods + 1 edges in the window,
+    a period that moves by over SETTLED across it, a duty whose last half of the window differs from
+    the half before by over 0.5 points, or a start-up that has not settled within its level."""
+    found, redo = {}, {}
+    for level in levels:
+        start, end = level.window
+        rises = _rises(corner, data, start, end)
+        if len(rises) < level.periods + 1:
+            redo[level.tag] = (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) >= 3 else None
+            continue
+        if level.tag.startswith("vdt"):
+            half = level.periods // 2
+            late = _duty_point(corner, data, level.tag, start, end, half)
+            early = _duty_point(corner, data, level.tag, start, end - half / level.frequency, half)
+            if abs(late - early) > 0.5:
+                redo[level.tag] = level.frequency
+            found[level.tag] = _duty_point(corner, data, level.tag, start, end, level.periods)
+            continue
+        rate, drift = settled_rate(corner, data, start, end, level.periods)
+        if drift > SETTLED:
+            redo[level.tag] = rate
+        found[level.tag] = rate
+        if level.tag[0] == "v" and level.tag[1:].isdigit():
+            found[f"vctb_{level.tag}"] = measure.average(data["time"], data["xdut.vctb"], start, end)
+    if redo:
+        return found, redo
+    duty_level = next(level for level in levels if level.tag == vct_tag(grid[duty_index]))
+    found["vdt050"] = _duty_point(corner, data, duty_level.tag, *duty_level.window, duty_level.periods)
+    for name, tag, woke in (("first", vct_tag(grid[0]), params.get("en_on", 0.2e-9)), ("wake", "wake", params["en_on2"])):
+        level = next(level for level in levels if level.tag == tag)
+        time, out = _after(data, "out", woke, level.end)
+        try:
+            found[f"startup_{name}"] = measure.settling_time(time, out, corner.vdd / 2, woke + 50e-12, 0.01)
+        except MeasureError as error:
+            print(f"model: start-up at {tag}: {error}", file=sys.stderr)
+            redo[tag] = found[tag]
+    return found, redo
+
+
+def model_run(corner):
+    """The model bench's transistor run, repeated with the unsettled levels held longer (three runs at
+    most). Returns the grid, the duty point's index, the levels' figures and the run's parameters."""
+    grid = model_grid(corner.vdd)
+    expected = [expected_frequency(corner, vct) for vct in grid]
+    # the duty point: the inner grid point nearest 500 MHz (the duty rows' frequency) in log f
+    duty_index = min(range(1, MODEL_POINTS - 1), key=lambda index: abs(math.log(expected[index] / 500e6)))
+    settles, sizes = {}, {}
+    for attempt in range(3):
+        levels, params, tstop = model_plan(corner, grid, duty_index, expected, settles, sizes)
+        data = simulate(corner, "model", f"steps{attempt}", tstop, **params)
+        found, redo = measure_model_run(corner, data, levels, params, grid, duty_index)
+        if not redo:
+            return grid, duty_index, found, params
+        print(f"model: {', '.join(sorted(redo))} not settled in run {attempt + 1}; holding them longer", file=sys.stderr)
+        for level in levels:
+            if level.tag in redo:
+                settles[level.tag] = 2 * level.settle
+                rate = redo[level.tag]
+                sizes[level.tag] = min(level.frequency, rate) if rate else level.frequency / 4
+    raise CircuitFailure(f"model: {', '.join(sorted(redo))} did not settle within three runs")
+
+
+def _corner_number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise BenchError(f"run by signoff: the variable {name} is missing or not a number") from None
+
+
+def bench_model(corner):
+    """One transistor run of the whole analog macro (the core extracted) with VCT stepped through a grid
+    of seven points from 0.3 V to VDD, top band, the band, VDT and EN stepped within it (model_plan);
+    the model's parameters fitted from four grid points, the band step, three VDT levels and two
+    start-ups; capravo_params.svh written in the run folder; the model run in Icarus at the three other
+    grid points and its frequency compared with the transistors': freq_err_pct, the worst
+    |f_model / f_transistor - 1| in %."""
+    temp, ibias = _corner_number("SIGNOFF_TEMP"), _corner_number("SIGNOFF_IBIAS")
+    grid, duty_index, found, params = model_run(corner)
+    f_grid = [found[vct_tag(vct)] for vct in grid]
+    for vct, frequency in zip(grid, f_grid):
+        show(f"f_{vct_tag(vct)}_mhz", frequency / 1e6)
+        show(f"vctb_{vct_tag(vct)}_v", found[f"vctb_{vct_tag(vct)}"])
+    c_t = model.stage_capacitance(corner.netlist)
+    try:
+        gain = gain_vct(grid)
+        tuning, fit_err = model.fit_tuning([(grid[i], f_grid[i]) for i in MODEL_FIT] + [(gain, found[vct_tag(gain)])], temp, c_t)
+        gfi = tuning["GF"] / model.band_current(ibias, 15)
+        g_tg_vdd = model.g_tg({"TEMP_C": temp, **tuning}, corner.vdd)
+        band = model.fit_band(f_grid[-1], found[f"b{MODEL_BAND:04b}"], MODEL_BAND, ibias, c_t, g_tg_vdd, gfi)
+        duties = model.fit_duty([(0.0, found["vdt000"]), (0.5, found["vdt050"]), (1.0, found["vdt100"])])
+        start = model.fit_startup([(f_grid[0], found["startup_first"]), (found["wake"], found["startup_wake"])])
+    except model.FitError as error:
+        raise CircuitFailure(f"model fit: {error}") from None
+    p = {"VDD": corner.vdd, "TEMP_C": temp, "C_T": c_t, **band, "G0": tuning["G0"], "VT": tuning["VT"],
+         "NS": tuning["NS"], "GFI": gfi, **duties, "DUTY_F": f_grid[duty_index],
+         **start, "IBIAS_STOP": model.IBIAS_STOP}
+    model.write_params(corner.folder / "capravo_params.svh", p, [
+        f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the model",
+        "bench (python3 -m capravo.bench model), fitted to its transistor run of the analog macro with the core",
+        f"extracted, in {os.path.relpath(corner.folder, ROOT)}."])
+    for name, _, _ in model.PARAMETERS:
+        show(f"p_{name.lower()}", p[name])
+    show(f"f_gain_{vct_tag(gain_vct(grid))}_mhz", found[vct_tag(gain_vct(grid))] / 1e6)
+    show("fit_err_pct", fit_err)
+    show("f_band_mhz", found[f"b{MODEL_BAND:04b}"] / 1e6)
+    show("f_duty_mhz", f_grid[duty_index] / 1e6)
+    show("f_wake_mhz", found["wake"] / 1e6)
+    for tag in ("vdt000", "vdt050", "vdt100"):
+        show(f"duty_{tag}_pct", found[tag])
+    show("startup_first_ns", found["startup_first"] * 1e9)
+    show("startup_wake_ns", found["startup_wake"] * 1e9)
+    folder = corner.folder / "icarus"
+    folder.mkdir(exist_ok=True)
+    plus = [f"+ibias={ibias:.6g}"]
+    for k, vct in enumerate(grid):
+        plus += [f"+vct{k}={vct:.6f}", f"+vdt{k}={corner.vdd / 2:.6f}", f"+band{k}=15"]
+    figures = model.run_icarus(folder, "model_tb.sv", corner.folder, plus)
+    errors = []
+    for k, vct in enumerate(grid):
+        if f"f_{k}" not in figures:
+            raise BenchError(f"the model's run printed no f_{k}")
+        show(f"fmodel_{vct_tag(vct)}_mhz", figures[f"f_{k}"] / 1e6)
+        if k in MODEL_CHECK:
+            errors.append((vct_tag(vct), abs(figures[f"f_{k}"] / f_grid[k] - 1) * 100))
+    show("freq_err_pct", measure.highest(errors)[1])
+
+
+SELFTEST_SETTINGS = ((None, 15), (VCT_LOW, 15))  # (VCT, band): the top band at VDD and at 0.3 V, the tuning range's ends
+SELFTEST_AFTER = 20e-9
+
+
+def bench_selftest(corner):
+    """The model with the self-test logic in Icarus, one window at each of SELFTEST_SETTINGS:
+    count_err, the worst |count - f / 8 x 10.24 us|, f the model's own frequency at that setting.
+    Its parameters: the typical set (model/capravo_params.svh) at this corner's supply and temperature,
+    with C_T scaled so that the model's f at VCT = VDD, top band, is this corner's fmax: from one short
+    transistor run of the analog macro there (the tune deck, 30 ns from EN rising)."""
+    temp, ibias = _corner_number("SIGNOFF_TEMP"), _corner_number("SIGNOFF_IBIAS")
+    # five periods from 20 ns after EN: within about 1 % of the settled fmax (the band current's last
+    # creep), which sets the model's time scale only
+    top = counted(corner, "tune", "fmax", "out", 6, SELFTEST_AFTER, SELFTEST_AFTER + 10e-9, vctv=corner.vdd)
+    fmax = window_frequency(corner, top, "out", SELFTEST_AFTER, 5)
+    p = model.read_params(ROOT / "model" / "capravo_params.svh")
+    p.update(VDD=corner.vdd, TEMP_C=temp)
+    p["C_T"] *= model.frequency(p, corner.vdd, ibias, 15) / fmax
+    model.write_params(corner.folder / "capravo_params.svh", p, [
+        f"Capravo model parameters for corner {corner.name} ({corner.vdd:g} V, {temp:g} C): written by the self-test",
+        "bench (python3 -m capravo.bench selftest): model/capravo_params.svh with C_T scaled to this corner's fmax",
+        f"({fmax / 1e9:.5g} GHz 20 to 30 ns after EN rose, the analog macro's transistors with the core extracted, in {os.path.relpath(corner.folder, ROOT)})."])
+    show("fmax_ghz", fmax / 1e9)
+    folder = corner.folder / "icarus"
+    folder.mkdir(exist_ok=True)
+    plus = [f"+ibias={ibias:.6g}"]
+    for k, (vct, band) in enumerate(SELFTEST_SETTINGS):
+        plus += [f"+vct{k}={corner.vdd if vct is None else vct:.6f}", f"+band{k}={band}", f"+vdt{k}={corner.vdd / 2:.6f}"]
+    figures = model.run_icarus(folder, "selftest_tb.sv", corner.folder, plus)
+    errors = []
+    for k in range(len(SELFTEST_SETTINGS)):
+        for name in (f"count_{k}", f"expected_{k}", f"f_{k}"):
+            if name not in figures:
+                raise BenchError(f"the self-test run printed no {name}")
+        show(f"count_{k}", figures[f"count_{k}"])
+        show(f"expected_{k}", figures[f"expected_{k}"])
+        show(f"fmodel_{k}_mhz", figures[f"f_{k}"] / 1e6)
+        errors.append((f"setting {k}", abs(figures[f"count_{k}"] - figures[f"expected_{k}"])))
+    show("count_err", measure.highest(errors)[1])
+
+
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
@@ -709,7 +1037,8 @@ FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "d
            "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
            "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
-           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": []}
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": [],
+           "model": ["freq_err_pct"], "selftest": ["count_err"]}
 
 
 def main(argv):

@@ -14,3 +14,8 @@ For `flow/run.py` (tests/test_flow_run.py): `flow/`, a work folder in the flow's
 reports (the timing tables of flow/sta.tcl, the route and finish metrics, a rule-deck database with two
 density markers and two spacing markers; the test adds `flow_small.v` as its routed netlist) and a known
 answer.
+
+For `tests/test_model.py`: `extracted_small.spice`, a netlist in the form of the core's extraction with
+known capacitances on the ring's A and T nets; `model_modes_tb.sv`, a bench of the model's sleep,
+prescaler and IBIAS stop; `selftest_ideal.sv`, a behavioural stand-in for the self-test logic with two
+plantable slips, for the tests of the self-test bench's readout. All were written for this project.
