@@ -7,7 +7,7 @@ PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has the kl
 # Configurations that signoff runs whole; the limits and corners files are parts that they include.
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct sweep-sharedref noise lock clean
+.PHONY: all layout build sim unit test signoff pending rules plot crossings sweep-bands sweep-vct sweep-sharedref noise curves lock clean
 
 all: test
 
@@ -96,9 +96,14 @@ crossings:
 
 # Longer sweeps, outside CI; their results are recorded in doc/sweeps.md.
 sweep-bands:
-	signoff sim signoff/capravo.toml bands16 --corner tt
+	signoff sim signoff/capravo.toml bands16 --corner tt --out build/sweep-bands
 sweep-vct:
 	signoff sim signoff/capravo.toml vctcurve --corner tt
+# The datasheet's curves (doc/curve-*.png, committed) from the last `make signoff` and `make sweep-bands`;
+# needs matplotlib, which CI does not use.
+curves:
+	$(PYTHON) doc/curves.py build/signoff/capravo/spec build/sweep-bands/spec
+
 # The bias path's share of the clock's phase noise (an estimate from .noise); the datasheet records it.
 noise:
 	signoff sim signoff/capravo.toml noise --corner tt --out build/noise

@@ -2,8 +2,8 @@
 .include whole.inc
 .param tstop=60n tstep=5p
 .save v(out) v(ibias) i(vdd) i(vibm)
-* KLU: the routed logic makes the matrix about 25 times the analog part's
+* KLU: the routed logic makes the circuit about 13 times the analog part's devices (about 15 % faster)
 .options method=gear reltol=1e-4 klu
-* steps of at most 20 ps: within 1 % of the analog benches' steps on f and on power at 1 GHz (scratch runs)
+* steps of at most 20 ps, 50 a period at 1 GHz; ngspice's error control takes shorter ones at edges
 .tran {tstep} {tstop} 0 20p
 .include record.inc

@@ -494,28 +494,34 @@ def reference_excess(data, woke):
 
 
 def bench_powerdown(corner):
-    """Ring running, EN falls mid-cycle; VDD plus IBIAS pin current averaged from 2.0 to 2.5 us after the fall."""
+    """Ring running, EN falls mid-cycle; VDD plus IBIAS pin current averaged from 0.5 to 0.6 us after the fall."""
     en_off = 20.37e-9
-    data = simulate(corner, "powerdown", "sleep", en_off + 2.5e-6, en_off=en_off)
+    # A 2.5 us run of the whole macro at ff_hot settles within 0.1 % of its 2.0 to 2.5 us average from
+    # 0.5 us on (design notes); each sleeping microsecond costs about 3 CPU-minutes with the logic in.
+    data = simulate(corner, "powerdown", "sleep", en_off + 0.6e-6, en_off=en_off)
     toggles(corner, [v for t, v in zip(data["time"], data["out"]) if SETTLE / 2 < t < en_off], "out before sleep")
-    vdd = abs(measure.average(data["time"], data["i(vdd)"], en_off + 2.0e-6, en_off + 2.5e-6))
-    pin = abs(measure.average(data["time"], data["i(vibm)"], en_off + 2.0e-6, en_off + 2.5e-6))
+    vdd = abs(measure.average(data["time"], data["i(vdd)"], en_off + 0.5e-6, en_off + 0.6e-6))
+    pin = abs(measure.average(data["time"], data["i(vibm)"], en_off + 0.5e-6, en_off + 0.6e-6))
     show("idd_ua", (vdd + pin) * 1e6)
     show("idd_vdd_ua", vdd * 1e6)
     show("iibias_ua", pin * 1e6)
 
 
+POWER_AFTER = 25e-9   # at 1 GHz the period is within 1 % by 21.5 ns after a wake at every corner (row startup_1g)
+
+
 def bench_power(corner):
     """VCT searched for 1 GHz (within 1 %) on the analog part; then the whole macro at that VCT, the
     logic idle with REF running: power from VDD and the IBIAS pin over its last 16 periods."""
-    vct, _, found = search(corner, "tune", 1e9, "f1g", periods=16, tolerance=0.01)
-    # The whole macro at that VCT: as long as the search's run, which ended with 16 settled periods.
-    data = simulate(corner, "power", "whole", found["time"][-1], vctv=vct)
-    frequency, drift = last_periods(corner, data, SETTLE, math.inf, 16)
+    vct, frequency, _ = search(corner, "tune", 1e9, "f1g", periods=16, tolerance=0.01)
+    # The whole macro at that VCT, over POWER_AFTER and 16 periods: the routed logic makes each nanosecond
+    # cost about 15 times the analog part's.
+    data = simulate(corner, "power", "whole", POWER_AFTER + 17.5 / frequency, vctv=vct)
+    frequency, drift = last_periods(corner, data, POWER_AFTER, math.inf, 16)
     if abs(frequency / 1e9 - 1) > 0.01 or abs(drift) > SETTLED:
         raise BenchError(f"the whole macro runs at {frequency / 1e6:.1f} MHz ({100 * drift:+.2f} % across its "
                          "window) at the VCT that gave 1 GHz within 1 % on the analog part")
-    time, out = _after(data, "out", SETTLE)
+    time, out = _after(data, "out", POWER_AFTER)
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")[-17:]
     supply = -measure.average(data["time"], data["i(vdd)"], rises[0], rises[-1])
     pin = measure.average(data["time"], [v * i for v, i in zip(data["ibias"], data["i(vibm)"])], rises[0], rises[-1])
@@ -626,8 +632,9 @@ def bench_bands16(corner):
     """Sweep, outside CI: f at each of the 16 bands, VCT = VDD."""
     for band in range(16):
         bits = band_bits(band)
-        data = run_at(corner, "tune", f"b{band:04b}", corner.vdd, 8, **bits)
-        show(f"f_b{band:02d}_mhz", window_frequency(corner, data, "out", SETTLE, 8) / 1e6)
+        after = BAND0_SETTLE if band == 0 else SETTLE
+        data = run_at(corner, "tune", f"b{band:04b}", corner.vdd, 8, after=after, **bits)
+        show(f"f_b{band:02d}_mhz", window_frequency(corner, data, "out", after, 8) / 1e6)
 
 
 def bench_vctcurve(corner):

@@ -19,16 +19,18 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R1
      - REF clocks the self-test logic in sleep and idle
      - high
-     - logic: REF through one gate with EN, one clock gate behind it on TEST, SHIFT or busy
-     - powerdown and power benches with REF at 100 MHz: to come with the logic (pending
-       ``sleep_ref_running``)
+     - logic: REF through one gate with EN, one clock gate behind it on TEST, SHIFT or busy; in sleep the
+       logic's supply is cut as well (R10)
+     - powerdown and power benches on the whole macro, the routed logic in the top and REF at 100 MHz
+       (benches/whole.inc); rows powerdown_current (ff_hot) and power (tt, test mode idle); the rtl
+       bench's R1 checks (no gated REF edge in idle or sleep); figures in the README (CI run)
    * - R2
      - live paths in sleep; floating ring nodes; a clamp on OUT
      - high
      - bias: EN switch in the V-to-I leg; core: every ring node held at a rail, the duty node driven to
        a rail; outbuf: NAND with EN first, OUT never clamped
      - bench powerdown (ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111, current
-       averaged 2.0 to 2.5 us after); row powerdown_current
+       averaged 0.5 to 0.6 us after); row powerdown_current
    * - R3
      - VBN discharged in sleep slows wake-up
      - medium
@@ -73,9 +75,11 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
    * - R10
      - the logic's leakage could take the power-down row
      - medium
-     - at most 32 flip-flops, dfrbpq_1, no decap fill
-     - Liberty estimate in doc/design-notes.md; the routed logic in the powerdown bench to come
-       (pending ``logic_leakage``)
+     - at most 32 flip-flops (32, dfrbpq_1), no decap fill; the routed logic still leaked 1.96 uA at
+       ff_hot (bench logicidle), so the fallback: a PMOS header cuts its supply in sleep
+       (spice/logicsw.sp, doc/design-notes.md)
+     - bench powerdown on the whole macro with the routed logic and its switch, REF running; row
+       powerdown_current at ff_hot; figure in the README (CI run)
    * - R11
      - the self-test handshake breaks with a slow, stopped or reset DIV8
      - high
@@ -133,8 +137,10 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - medium
      - none in the macro (keeping the pin at its voltage would cost the 20 uA that the power-down row
        counts): the datasheet asks for one reference branch per macro
-     - a bench of two macros on one mirror bank: to come with the datasheet (pending ``datasheet``);
-       bench wake prints the pin current's excess 10 ns after wake (``ibias_excess_*_pct``), which sets
+     - bench sharedref (``make sweep-sharedref``, outside CI): two macros on one mirror bank, A sleeps
+       200 ns and wakes while B runs near 1 GHz; B's single periods move by up to 2.1 % at A's sleep and
+       at its wake, decaying over tens of nanoseconds (0.2 % left 50 ns after the sleep, 0.1 % 60 ns after
+       the wake; tt, extracted core, run recorded in doc/datasheet.md); bench wake prints the pin current's excess 10 ns after wake (``ibias_excess_*_pct``), which sets
        the tail of startup_300m at ff_hot (scratch runs in doc/attempts/startup_300m-3.md)
    * - R16
      - CI would pass 30 minutes once extraction, the model and the logic land

@@ -10,6 +10,9 @@ XMN1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * 60 uA at 1 GHz), 30 nA off at ff_hot against the logic's 1.96 uA; L = 0.3u would leak 8 times less
 * but drop 3 times more (scratch DC runs)
 XMh VDDL ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+* VDDL to VSS in sleep: the logic's nodes settle at 0 within nanoseconds instead of drifting down with its
+* leakage, and DONE, PASS and SDO are held low; it carries the header's off current (minimum size)
+XMd VDDL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * MIM on VDDL, 30u x 30u, about 1.4 pF beside the logic's own: it carries the DIV8 domain's edge
 * currents, so the header's drop stays its DC one; a MIM leaks nothing in sleep
 XCm VDDL VSS cap_cmim w=30u l=30u

@@ -7,13 +7,16 @@ VCTB); a 4-bit binary-weighted current array starves the ring (band B[3:0]); a d
 output duty with VDT; a buffer drives 50 fF on OUT; a divide-by-8 TSPC prescaler gives DIV8. EN gates
 everything: in sleep the macro draws leakage only, from VDD and from the IBIAS pin, and holds VCTB so that
 a lane wakes at its own VCT. Capravo clocks a multi-rate link chip whose lanes change rate and sleep
-between bursts. The behavioural model is real-number SystemVerilog in `model/`, fitted at each corner
-to the transistors; the frequency self-test in logic and the datasheet are part of the specification
-and are not all built yet (`signoff/pending`).
+between bursts. A frequency self-test in logic counts DIV8 over 1024 cycles of a 100 MHz reference,
+compares the count with two limits and shifts it out, so that a production tester needs no counter; it
+runs on its own supply, cut in sleep. The behavioural model is real-number SystemVerilog in `model/`,
+fitted at each corner to the transistors. The datasheet, with the tester procedure, is
+`doc/datasheet.md`.
 
 The core (ring, transmission gates, band array, duty stage) is drawn by a short klayout.db script and
-every bench of the macro simulates it extracted; the bias block, the buffer and the prescaler are
-schematic with estimated wire loads.
+every bench of the macro simulates it extracted; the bias block, the buffer, the prescaler and the logic's
+power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
+OpenROAD flow, and its routed netlist, with each net's routed capacitance, is simulated as kit cells.
 
 ```
  IBIAS(20u in) EN VCT                 B[3:0]         VDT
@@ -26,7 +29,10 @@ schematic with estimated wire loads.
   +---------------------+   EN -->|  3 x [starved INV -> TG(VCT, VCTB)], held in     |
                                   |  sleep; duty stage (VDT) -> DCK -----------------+--> outbuf --> OUT (50 fF)
                                   |  PCK chain from a starved-inverter output -PCK---+--> prescaler (TSPC /8) --> DIV8
-                                  +-------------------------------------------------+
+                                  +-------------------------------------------------+                      |
+   EN --> logicsw: PMOS header VDD -> VDDL (off in sleep), ENL once VDDL is up                                 |
+   REF(100 MHz) RST_N TEST SHIFT LIM_LO[11:0] LIM_HI[11:0] --> selftest (on VDDL, EN = ENL) <--------------------+
+                                                              --> DONE PASS SDO
 ```
 
 ## Specification
@@ -122,9 +128,13 @@ the machine's.
 | B3, B2, B1, B0 | in | band, binary-weighted, static; 1111 is the top band |
 | OUT | out | clock into 50 fF |
 | DIV8 | out | OUT / 8 from the TSPC prescaler (the self-test counter's clock) |
+| REF | in | self-test reference, 100 MHz, may run through sleep: one gate with EN is its only load |
+| RST_N | in | self-test reset, low; asynchronous, released through two flip-flops in each clock domain |
+| TEST, SHIFT | in | on REF: TEST high starts one count window; SHIFT high shifts the count out on SDO |
+| LIM_LO[11:0], LIM_HI[11:0] | in | pass limits, inclusive, on REF |
+| DONE, PASS, SDO | out | window finished; LIM_LO <= count <= LIM_HI with no error; the count, MSB first |
 
-The self-test pins (REF, RST_N, TEST, SHIFT, LIM_LO[11:0], LIM_HI[11:0], DONE, PASS, SDO) join the top
-with the logic.
+The tester procedure, the timing of these pins and how to set the limits are in `doc/datasheet.md`.
 
 ## Cells
 
@@ -137,6 +147,8 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | band array (base unit plus 1, 2, 4, 8 equal units, common centroid with dummies), sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
 | outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
+| logicsw | spice/logicsw.sp | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 1.4 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
+| selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
 
 ## Layout
 
@@ -164,28 +176,37 @@ netlist is an extraction of the core's schematic before each run.
 
 ## Benches
 
-Plain ngspice decks in `benches/` (each includes `surround.inc`: every input through 1 kOhm, EN and VDT
-and the band bits with 100 ps edges, IBIAS from a PMOS mirror on its own supply, 50 fF on OUT, DIV8 into
-a kit gate input). `capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted
+Plain ngspice decks in `benches/`. Most include `surround.inc`, the analog part alone: every input
+through 1 kOhm, EN and VDT and the band bits with 100 ps edges, IBIAS from a PMOS mirror on its own
+supply, 50 fF on OUT, DIV8 into a kit gate input. macro, power and powerdown include `whole.inc`, the
+whole macro with the routed logic and its switch: REF at 100 MHz with 100 ps edges, running through sleep,
+RST_N high, TEST and SHIFT low (test mode idle), the limits tied, each through 1 kOhm; DONE, PASS and SDO
+into kit gates. The routed logic makes a nanosecond of the whole macro cost about 15 times the analog
+part's, so these three are sized to what they measure (doc/design-notes.md). `capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted
 periods, ends a stopped ring's run at its first empty window, and searches VCT for a frequency on log f
 in at most four runs, starting from the VCT recorded for that corner. `capravo/measure.py` measures
 period, duty and settling from the runs' `wrdata` files; `tests/` tests both on synthetic waveforms.
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| macro | whole macro from EN rising, top band, VCT = VDD; settling plus three DIV8 periods | div_ratio, f_out_ghz, f_div8_mhz, idd_ma |
+| macro | whole macro with the logic idle, from EN rising, top band, VCT = VDD; the OUT edges in the three DIV8 periods after the first | div_ratio, f_out_ghz, f_div8_mhz, idd_ma |
 | tune | top band at VCT = VDD, and at VCT = 0.3 V until its periods have settled | fmax_ghz, fmin_mhz, ratio, VCTB ripple |
 | duty | VCT searched for 500 MHz, then one run with VDT stepped through 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any level sticks | low_pct, high_pct, each level's duty |
 | startup | from a settled sleep (the operating point with EN low), EN rises, VCT = VDD; settling against the period 300 ns on | settle_ns |
 | wake | at the VCT for 1 GHz and for 300 MHz (searched): the ring runs, sleeps 1 us, wakes; settling against the period 300 ns on | settle_1g_ns, settle_300m_ns, vctb_droop_*_mv, ibias_excess_*_pct (the IBIAS pin current 10 ns after wake over its settled value) |
-| powerdown | ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111; current averaged 2.0 to 2.5 us after | idd_ua (VDD plus IBIAS pin), iibias_ua |
-| power | VCT searched for 1 GHz (within 1 %); VDD and IBIAS pin power over 16 whole periods | p_mw |
+| powerdown | whole macro, REF running: ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111; current averaged 0.5 to 0.6 us after (settled: design notes) | idd_ua (VDD plus IBIAS pin), iibias_ua |
+| power | VCT searched for 1 GHz (within 1 %) on the analog part; then the whole macro at that VCT, logic idle, REF running: VDD and IBIAS pin power over 16 whole periods from 25 ns | p_mw |
 | prescale | band and VCT searched for 100 MHz; the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples | shift_pts, duty_pct |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
+| rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
+| flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |
 | bands16, vctcurve | sweeps outside CI: `make sweep-bands`, `make sweep-vct` | f at each band; f against VCT |
+| sharedref | outside CI, `make sweep-sharedref` (R15): two macros on one mirror bank, A sleeps 200 ns and wakes while B runs near 1 GHz | b_period_sleep_pct, b_period_wake_pct, b_period_end_pct |
+| noise | outside CI, `make noise`: .noise of VBN and VCTB at the DC point, and each line's df/dV from the ring with a small current drawn from it | k_*_mhz_per_mv, vn_*_nv, pn_bias_*_dbc |
+| logicidle | outside CI: the routed logic alone, idle with REF running, then asleep (flow/idle.py) | idle and sleep current |
 | crossings | outside CI: `make crossings`, each block's shortest bench at ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives (doc/crossings.md) | as the benches |
 | model | one run (`benches/model.sp`): EN rises at VCT = 0.3 V, top band, from the operating point with EN low; VCT steps up a grid of seven points to VDD, with one more level half a grid step above 0.3 V; at the inner point nearest 500 MHz VDT steps to 0 and VDD; at VDD the ring sleeps 30 ns and wakes, then the band steps to 0111. The model is fitted (four grid points and the extra level, the band step, three duty levels, two start-ups), `capravo_params.svh` written in the run folder, and the model run in Icarus at the three other grid points | freq_err_pct, each point's f and VCTB, the fitted parameters |
 | selftest | one short run at VCT = VDD, top band (20 to 30 ns after EN) for the corner's fmax, which scales the typical parameter set's C_T; then the model with rtl/selftest.sv in Icarus, one window at VCT = VDD and one at 0.3 V, the count read on SDO | count_err, each window's count and expected count |

@@ -503,6 +503,41 @@ frequencies that those runs printed.
   40.94 MHz), 0.77 % at ff_hot, 3.78 % at ff_cold (`signoff sim signoff/capravo.toml model` on commit 73e4e4a, one corner at a time, extracted core); fitted slope factors 0.98
   (ss_hot) to 1.50 (ss_cold).
 
+### whole macro: the logic in the top
+
+Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted core with the routed logic
+(build/flow/selftest.sp) in the top, unless they say otherwise.
+
+- **The routed logic would have taken the power-down row.** Its 1.96 uA at ff_hot (bench logicidle,
+  above) and the analog part's 0.289 uA make 2.25 uA against 2 uA. Fix, R10's fallback: the logic runs on
+  its own supply VDDL behind a PMOS header (spice/logicsw.sp, 8u at minimum L: 30 nA off at ff_hot, 0.02 to
+  0.04 V drop at 100 uA, scratch DC runs), with a 1.4 pF MIM on VDDL. At wake the logic's reset must hold
+  while VDDL ramps, or its flip-flops power up in any state with their reset already released: the
+  logic's EN (ENL) rises only once an inverter on VDDL, tripping at 0.59 to 0.72 VDD, sees it up.
+- **A whole-macro nanosecond costs about 15 times the analog part's.** The routed logic brings about 2700
+  PSP devices to the analog part's 210 (the core's fingers merged), and ngspice evaluates every device at
+  every step: 10 ns of the macro deck took 142 s against 6.7 s for the analog part alone (tt, scratch
+  runs); KLU gave 120 s, steps of at most 25 ps 95 s, device bypass and reltol = 1e-3 about 110 s each. So
+  the three benches that hold the logic are sized to what they measure: macro counts the OUT edges in the
+  three DIV8 periods after the first (a count needs no settled frequency; 312 s at tt, 302 s at ss_hot),
+  power searches 1 GHz on the analog part and runs the whole macro once, 25 ns and 16 periods (490 s at tt,
+  0.728 mW; a first form as long as the search's run, 70 ns, took 713 s and gave 0.707 mW: the shorter
+  run reads 3 % high, as the band current is still creeping, which errs on the safe side of the row), and
+  powerdown takes steps of up to 1 ns in sleep.
+- **The logic's supply drifted down for microseconds in sleep.** With the header off, VDDL fell only with
+  the logic's own leakage, about 0.7 V/us from its 2.9 pF, and every node of the logic drifted with it,
+  which held the powerdown run's steps short (a first run of 2.5 us at ff_hot, stopped unfinished after 16
+  minutes).
+  Fix: a minimum NMOS pulls VDDL to VSS in sleep, so the logic settles at 0 V within nanoseconds and holds
+  DONE, PASS and SDO low; it carries only the header's off current.
+- **A sleeping microsecond still cost about 3 CPU-minutes.** With VDDL at 0 V the steps in sleep are set
+  by REF's edges (38 time points a REF cycle), so the 2.5 us run at ff_hot took 697 s. Its current
+  (VDD plus the IBIAS pin) averaged over 100 ns windows after EN fell: 0.351 uA at 0.1 us, 0.3334 at
+  0.3 us, 0.3346 at 0.5 us, 0.3349 at 1.0 and 1.5 us, 0.3350 over 2.0 to 2.5 us (IBIAS pin 0.108 uA
+  throughout). Fix: the bench averages from 0.5 to 0.6 us after the fall, within 0.1 % of the long run's
+  figure (the 2.5 us run: `signoff sim signoff/capravo.toml powerdown --corner ff_hot` with the bench's
+  earlier 2.0 to 2.5 us window, on this logicsw with its pull-down).
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table). "CI"
@@ -519,7 +554,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | duty at 500 MHz, low / high | <= 30 % and >= 70 % | missed: 30.9 % worst low (ff_cold), 67.4 % worst high (ss_hot); the locked 35 / 65 % hold | bench duty, CI |
 | start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
 | start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
-| power at 1 GHz, tt | <= 0.85 mW | met: 0.614 mW (analog only, without the logic) | bench power, CI |
+| power at 1 GHz, tt | <= 0.85 mW | met: 0.707 mW with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, scratch run of the first whole-macro form |
 | band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
 | CI | <= 30 minutes on 8 cores, <= 150 CPU-minutes | see the README | CI |
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
