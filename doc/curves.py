@@ -1,0 +1,148 @@
+"""Writes the datasheet's curves (doc/curve-*.png) from recorded runs; `make curves`.
+
+    python3 doc/curves.py SPEC SWEEP
+
+SPEC is the spec folder of a whole `signoff run signoff/capravo.toml` (build/signoff/capravo/spec of
+a CI run), SWEEP the spec folder of `make sweep-bands`. Each PNG says in its Comment chunk which
+folder it was drawn from. Needs matplotlib (not used by CI).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from capravo import measure, model  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+VDD = {"tt": 1.2, "ss_hot": 1.08, "ss_cold": 1.08, "ff_hot": 1.32, "ff_cold": 1.32}
+IBIAS = 20e-6
+SIZE = (5.0, 3.2)
+
+
+def figures(log):
+    """The `name = number` lines of a bench's command.log; a missing log fails."""
+    if not log.is_file():
+        raise SystemExit(f"curves: {log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def save(fig, name, source):
+    path = ROOT / "doc" / name
+    fig.tight_layout()
+    fig.savefig(path, dpi=100, metadata={"Comment": f"Written by doc/curves.py from {source}"})
+    plt.close(fig)
+    print(f"curves: {path.relative_to(ROOT)} ({path.stat().st_size} bytes)")
+
+
+def vct_curves(spec):
+    """f against VCT, top band, at the five corners: the model's law with each corner's fitted
+    parameters, and the transistor run's grid points that the model bench fitted and checked."""
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        p = model.read_params(folder / "capravo_params.svh")
+        vdd = VDD[corner]
+        vcts = [0.3 + (vdd - 0.3) * k / 100 for k in range(101)]
+        line, = ax.plot(vcts, [model.frequency(p, v, IBIAS, 15) / 1e9 for v in vcts], label=corner)
+        grid = [(int(m.group(1)) / 1000, value / 1e3) for name, value in figures(folder / "command.log").items()
+                if (m := re.fullmatch(r"f_(\d{4})_mhz", name))]
+        ax.plot([v for v, _ in grid], [f for _, f in grid], "o", ms=3, color=line.get_color())
+    ax.set_xlabel("VCT (V)")
+    ax.set_ylabel("f(OUT) (GHz)")
+    ax.set_yscale("log")
+    ax.set_title("f against VCT, band 1111: model (lines), extracted (dots)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(True, which="both", alpha=0.3)
+    save(fig, "curve-vct.png", spec)
+
+
+def band_curve(sweep, spec):
+    """f against the band at VCT = VDD, tt: the 16-band sweep (extracted) and the model's band law."""
+    found = figures(sweep / "bands16" / "tt" / "command.log")
+    bands = list(range(16))
+    missing = [band for band in bands if f"f_b{band:02d}_mhz" not in found]
+    if missing:
+        raise SystemExit(f"curves: the band sweep has no figure for bands {missing}")
+    p = model.read_params(spec / "model" / "tt" / "capravo_params.svh")
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot(bands, [found[f"f_b{band:02d}_mhz"] / 1e3 for band in bands], "o-", ms=3, label="extracted (sweep)")
+    ax.plot(bands, [model.frequency(p, 1.2, IBIAS, band) / 1e9 for band in bands], "--", label="model (fitted at 0111, 1111)")
+    ax.set_xlabel("B[3:0]")
+    ax.set_ylabel("f(OUT) (GHz)")
+    ax.set_title("f against the band, VCT = VDD, tt", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    save(fig, "curve-band.png", sweep)
+
+
+def duty_curves(spec):
+    """Duty of OUT against VDT at 500 MHz (VCT searched), the duty bench's five levels at each corner."""
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        found = figures(spec / "duty" / corner / "command.log")
+        shares = (0.0, 0.25, 0.5, 0.75, 1.0)
+        tags = [f"duty_vdt{round(share * 100):03d}_pct" for share in shares]
+        if any(tag not in found for tag in tags):
+            raise SystemExit(f"curves: the duty bench at {corner} printed no duty at each level")
+        ax.plot([share * VDD[corner] for share in shares], [found[tag] for tag in tags], "o-", ms=3, label=corner)
+    for level in (35, 65):
+        ax.axhline(level, color="grey", lw=0.8, ls=":")
+    ax.set_xlabel("VDT (V)")
+    ax.set_ylabel("duty of OUT (%)")
+    ax.set_title("duty against VDT at 500 MHz, extracted", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    save(fig, "curve-duty.png", spec)
+
+
+def startup_curve(spec):
+    """A start-up at tt, VCT = VDD: each period of OUT after EN rises, against the period 300 ns on."""
+    runs = sorted((spec / "startup" / "tt").glob("*_wake"))
+    if not runs:
+        raise SystemExit("curves: the startup bench's run at tt is missing")
+    data = measure.read_wrdata(runs[-1] / "wave.txt", ["out"])
+    rises = measure.crossings(data["time"], data["out"], VDD["tt"] / 2, "rise")
+    final = (rises[-1] - rises[-7]) / 6
+    en = 5e-9 + 50e-12   # the bench's EN midpoint (capravo/bench.py, bench_startup)
+    ends = [(b - en) * 1e9 for a, b in zip(rises, rises[1:])]
+    errors = [100 * ((b - a) / final - 1) for a, b in zip(rises, rises[1:])]
+    shown = [(t, e) for t, e in zip(ends, errors) if t <= 60]
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot([t for t, _ in shown], [e for _, e in shown], "o-", ms=2)
+    ax.axhspan(-1, 1, color="green", alpha=0.15, label="within 1 %")
+    ax.set_ylim(-4, 8)   # the first periods, from the held pattern, lie far above
+    ax.set_xlabel("time from EN rising (ns)")
+    ax.set_ylabel("period error (%)")
+    ax.set_title("start-up, VCT = VDD, tt, extracted: each period against the period 300 ns on", fontsize=8)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    save(fig, "curve-startup.png", spec)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit(__doc__)
+    spec, sweep = Path(argv[1]), Path(argv[2])
+    for folder in (spec, sweep):
+        if not folder.is_dir():
+            raise SystemExit(f"curves: {folder} is not a folder")
+    vct_curves(spec)
+    band_curve(sweep, spec)
+    duty_curves(spec)
+    startup_curve(spec)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
