@@ -331,7 +331,9 @@ def bench_macro(corner):
     f(OUT) / f(DIV8) as the count of OUT's rising edges in the three DIV8 periods after the first.
     The count needs no settled frequency, so the run ends there (about 36 periods of OUT)."""
     fmax = FMAX_SEEN.get(corner.name, FMAX_SEEN["tt"])
-    data = counted(corner, "macro", "fmax", "div8", 5, 0.0, 1e-9 + 1.15 * 5 * 8 / fmax)
+    # The fifth DIV8 rise came 3.0 (ff_hot) to 6.4 ns (ss_cold) later than 40 periods at fmax in the CI
+    # run of 5243974, as the ring's first periods are long: 5 ns and 15 % cover each corner in one run.
+    data = counted(corner, "macro", "fmax", "div8", 5, 0.0, 5e-9 + 1.15 * 5 * 8 / fmax)
     first = min(moment for moment in measure.crossings(data["time"], data["div8"], corner.vdd / 2, "rise"))
     ratio, divs = _division(corner, data, first)
     show("div_ratio", ratio)

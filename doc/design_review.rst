@@ -138,9 +138,10 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - none in the macro (keeping the pin at its voltage would cost the 20 uA that the power-down row
        counts): the datasheet asks for one reference branch per macro
      - bench sharedref (``make sweep-sharedref``, outside CI): two macros on one mirror bank, A sleeps
-       200 ns and wakes while B runs near 1 GHz; B's single periods move by up to 2.1 % at A's sleep and
-       at its wake, decaying over tens of nanoseconds (0.2 % left 50 ns after the sleep, 0.1 % 60 ns after
-       the wake; tt, extracted core, run recorded in doc/datasheet.md); bench wake prints the pin current's excess 10 ns after wake (``ibias_excess_*_pct``), which sets
+       200 ns and wakes while B runs near 1 GHz; B's single periods move by up to 2.1 % (tt) and 2.5 %
+       (ff_hot) within 20 ns of A's sleep and of its wake, and by at most 0.2 % (tt) and 0.4 % (ff_hot)
+       50 to 60 ns after (extracted core, ``make sweep-sharedref`` on the files of commit 58afd52, recorded
+       in doc/datasheet.md); bench wake prints the pin current's excess 10 ns after wake (``ibias_excess_*_pct``), which sets
        the tail of startup_300m at ff_hot (scratch runs in doc/attempts/startup_300m-3.md)
    * - R16
      - CI would pass 30 minutes once extraction, the model and the logic land
