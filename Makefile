@@ -12,8 +12,11 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard si
 all: test
 
 # The drawn core: layout/core.py writes build/layout/core.gds with the kit's PCells (KLayout, SG13_dev).
+# The kit's PCell library writes its preprocessed modules under a fixed name in the temporary folder, so
+# each copy of the project (signoff builds the planted faults' copies side by side) gets its own.
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and

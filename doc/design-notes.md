@@ -537,6 +537,23 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   throughout). Fix: the bench averages from 0.5 to 0.6 us after the fall, within 0.1 % of the long run's
   figure (the 2.5 us run: `signoff sim signoff/capravo.toml powerdown --corner ff_hot` with the bench's
   earlier 2.0 to 2.5 us window, on this logicsw with its pull-down).
+- **The model bench failed at every corner in the first whole CI run (commit 5243974).** Its deck still
+  named the top `capravo` with the analog pins only, written before the top gained the logic's pins:
+  ngspice stopped on "Too few parameters for subcircuit type capravo". Fix: the deck instantiates
+  `capravo_analog`, as the other analog decks do; the bench at tt then gave 2.21 % (104 s).
+- **The macro bench's first run was too short at ff_cold.** Its length, 1 ns plus 15 % over 40 periods
+  at fmax, ended at 18.4 ns at ff_cold, before the fifth DIV8 rise (19.2 ns): the ring's first periods
+  are long, so a second run of 28 ns followed (622 s in all), and at ss_cold the fifth rise came 0.01 ns
+  before the run's end (CI run of 5243974). Fix: 5 ns plus 15 %; ff_cold and ss_cold then took one run
+  each, 529 s of CPU together against 912 s. Steps under reltol = 1e-3 would halve the time again
+  (271 s), but moved f(OUT) by 1.9 % at ff_cold (2.620 against 2.672 GHz), so the deck keeps 1e-4
+  (scratch runs of both forms at ff_cold and ss_cold).
+- **A planted fault's build failed in the CI run of f0c8d67.** signoff builds the faults' copies side by
+  side, and each `make build` draws the core with the kit's PCells, whose library writes each module's
+  preprocessed code under a fixed name in the temporary folder and deletes it after loading: one copy's
+  KLayout found `/tmp/via_stack_code_pre.py` gone ("the fault's build failed, which is no catch"). The
+  run before passed the same faults by the order of events. Fix: `make layout` gives KLayout its own
+  temporary folder in the copy's build/layout/tmp.
 
 ## Targets of the plan that are missed
 
