@@ -57,7 +57,9 @@ def vct_curves(spec):
         vcts = [0.3 + (vdd - 0.3) * k / 100 for k in range(101)]
         line, = ax.plot(vcts, [model.frequency(p, v, IBIAS, 15) / 1e9 for v in vcts], label=corner)
         grid = [(int(m.group(1)) / 1000, value / 1e3) for name, value in figures(folder / "command.log").items()
-                if (m := re.fullmatch(r"f_(\d{4})_mhz", name))]
+                if (m := re.fullmatch(r"f_v(\d{4})_mhz", name))]
+        if len(grid) != 7:
+            raise SystemExit(f"curves: the model bench at {corner} printed {len(grid)} grid points, not 7")
         ax.plot([v for v, _ in grid], [f for _, f in grid], "o", ms=3, color=line.get_color())
     ax.set_xlabel("VCT (V)")
     ax.set_ylabel("f(OUT) (GHz)")

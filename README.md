@@ -38,30 +38,33 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit c440c0b on 2026-12-25 (`build/signoff/capravo/report.json` and
+clone of commit 2f2aaaf on 2026-12-26 (`build/signoff/capravo/report.json` and
 `build/signoff/core/report.json` of that run). "Extracted" means the drawn core extracted (Magic,
-capacitance), with the bias block, buffer and prescaler as schematics with estimated wire loads. The
-corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C),
-ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN** for
-`capravo.toml` (every failing item stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`; nothing
-is signed off yet.
+capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
+wire loads; "whole macro" adds the routed self-test logic as kit cells with its routed net capacitance.
+The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V,
+-40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN**
+for `capravo.toml` (every failing item stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`;
+nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typical and maximum of each.
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted | macro |
-| function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted | macro |
+| function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted, whole macro | macro |
+| function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted, whole macro | macro |
 | fmax, VCT = VDD | >= 1.0 GHz | 1.103 GHz (1.116 at ss_cold, 2.646 at ff_cold) | ss_hot | extracted | tune |
 | tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
 | duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
 | duty_high, the same | >= 65 % | 67.3 % | ss_hot | extracted | duty |
 | startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 20.0 ns | ff_hot | extracted | startup |
-| powerdown_current, VDD plus IBIAS pin, EN low | <= 2 uA | 0.289 uA | ff_hot | extracted, without the logic | powerdown |
-| power at 1 GHz (999 MHz), 50 fF | <= 1.0 mW | 0.614 mW | tt | extracted, without the logic | power |
+| powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.335 uA | ff_hot | extracted, whole macro | powerdown |
+| power at 1 GHz (999 MHz), 50 fF, test mode idle, REF running | <= 1.0 mW | 0.728 mW | tt | extracted, whole macro | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
 | selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.667 (0.448 to 0.667) | ff_hot | model (its time scale from the extracted core) | selftest |
 | model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.41 % (0.32 to 4.41) | ss_cold | model against extracted | model |
-| logic_bench, logic_reset | 0 | not built | | | pending |
-| slack_setup, slack_hold, route_violations | >= 0 ns, 0 | not built | | | pending |
+| logic_bench: failures of the self-checking bench, 1081 checks | 0 | 0 | once | RTL as the flow builds it, Icarus | rtl |
+| logic_reset: unknown outputs after reset, 13500 checks | 0 | 0 | once | RTL, Icarus | rtl |
+| slack_setup, slack_hold: DIV8 at 400 MHz, REF at 100 MHz, slow and fast Liberty, 5 % derate | >= 0 ns | 0.339 ns, 0.064 ns | once | routed | flow |
+| route_violations | 0 | 0 | once | routed | flow |
 | duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed (attempts in `doc/design-notes.md`) | ss_cold | extracted | dutyshift |
 | duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.7 %, missed (1 of 20; 51.1 to 56.7; attempts in `doc/design-notes.md`) | tt | extracted | dutymid |
 
@@ -69,7 +72,7 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
-| sleep_ibias_pin: IBIAS pin current with EN low | <= 0.2 uA | 0.108 uA | ff_hot | extracted | powerdown |
+| sleep_ibias_pin: IBIAS pin current with EN low | <= 0.2 uA | 0.108 uA | ff_hot | extracted, whole macro | powerdown |
 | band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
 | band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
 | ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
@@ -79,9 +82,10 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 | band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.012 | tt | extracted | carry |
 | ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.104 GHz | ss_hot | extracted | core_ring |
 
-The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio at all five
-corners (49 s), `array_unit_open` by lvs. Budgets of the plan that are missed (the ring nodes' wiring, the
-duty budget of 30 / 70 %, the band range) are in `doc/design-notes.md` with their figures.
+The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio,
+`band_half_b3_on_b2` by band_step_high, `window_1023` by logic_bench, and `array_unit_open` (core.toml) by
+lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budget of 30 / 70 %, the band
+range) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
 
@@ -99,22 +103,23 @@ make test                                # build, unit tests, rule check, the pe
 ```
 
 `bash .ci/run` does both (and installs `make` and `patch` from Debian where they are missing); it needs
-the machine's own `signoff`, `ngspice`, KLayout with `$PYTHON_EXE` (the Python with the klayout module)
-and the kit under `$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
+the machine's own `signoff`, `ngspice`, Icarus (`iverilog`, `vvp`), Yosys and OpenROAD with the stock
+flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout module) and the kit under
+`$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
 
-CI time. The last run of `.ci/run` (on a clean clone of commit c440c0b, beside `../shared`, with an empty
-HOME and nothing else running) took 20 min 3 s of wall time on 8 cores and 131.4 CPU-minutes (130 min 46 s
-user, 38 s system, from `times` at its end): the macro's spec check 859 s, its fault 49 s, the core's
-spec check 242 s, the unit tests 39 s. On a 2-core machine the same work needs about 66 to 70 minutes, within
-CI's 120. Simulation time of each bench in that run, summed over its corners and samples from the file
-times of its run folders: wake 1560 s, dutymid 919 s, carry 802 s, prescale 696 s, startup 624 s, duty
-605 s, tune 468 s, dutyshift 425 s, macro 210 s, bands 120 s, powerdown 33 s, power 33 s. Against the
-run before (157.7 CPU-minutes), the searches start from the VCTs that the last CI run found, and the
-prescale bench's divide run is sized to the four DIV8 rises that it measures. A second run, on commit
-62523d6 (this README's figures and two pending rows' reasons only), gave the same figures and verdicts in
-21 min 51 s and 140.3 CPU-minutes, and the last run, on commit baa4a25 (docs only since c440c0b), the same
-again in 21 min 51 s and 140.0 CPU-minutes (139 min 15 s user, 43 s system); the spread between the runs is
-the machine's.
+CI time. The last run of `.ci/run` (on a clean clone of commit 2f2aaaf, beside `../shared`, with an empty
+HOME and nothing else running) took 24 min 47 s of wall time on 8 cores and 153.4 CPU-minutes (152 min
+30 s user, 51 s system, from `times` at its end), over the 150 CPU-minutes aimed at (`ci_cpu_minutes` in
+`signoff/pending`); in wall time the macro's spec check took 1070 s, its faults 110 s, the core's spec
+check 196 s, the unit tests 41 s. On a 2-core machine the same work would need about 80 minutes (an estimate from the CPU
+time), within CI's 120. Simulation time of each bench in that run, summed over its corners and samples
+from the file times of its run folders: macro 1517 s, wake 1094 s, dutymid 725 s, startup 716 s, carry
+690 s, duty 672 s, model 648 s, prescale 434 s, powerdown 422 s, power 385 s, dutyshift 373 s, tune 372 s,
+bands 100 s, selftest 97 s. The macro, power and powerdown benches hold the routed logic, whose 2700 or
+so PSP devices make a whole-macro nanosecond cost about 10 s of CPU; they are sized to what they measure
+(doc/design-notes.md). The run before, on commit f0c8d67 (the same benches), summed 115.7 minutes of
+bench time against this run's 137.4: the spread between runs is the machine's. The analog part alone,
+on commit c440c0b, took 20 min 3 s and 131.4 CPU-minutes.
 
 ## Pins
 
@@ -269,11 +274,10 @@ VDD. The typical set, `model/capravo_params.svh`, is the tt fit (`make model-par
 091ffad): C_T = 14.6 fF, GI = 36.3 S/A, RS = 2.78 kOhm, G0 = 27.5 uS, VT = 0.507 V, NS = 1.12,
 GFI = 0.119 S/A, duty 30.1 + 49.9 v - 5.5 v^2 % at 520 MHz, start-up 9.98 ns + 2.61 periods. At the three
 check points (0.45, 0.75 and 1.05 V at tt) the model lies within 2.21 % of the transistors at tt, 0.32 %
-at ss_hot, 4.41 % at ss_cold, 0.77 % at ff_hot and 3.78 % at ff_cold (`signoff sim signoff/capravo.toml model` on commit 73e4e4a, one corner at a
-time, extracted core; the worst at ss_cold, 0.43 V: 42.74 against 40.94 MHz).
-The model bench takes 172 to 205 s of CPU a corner and the self-test bench 23 to 33 s (`signoff sim` one
-corner at a time on commit 73e4e4a, with other runs on the machine; at tt, 131 s on a quieter machine for the run
-before its fifth-frequency level was added): up to 232 s together, over the plan's 200 s a corner.
+at ss_hot, 4.41 % at ss_cold, 0.77 % at ff_hot and 3.78 % at ff_cold (CI run of 2f2aaaf, extracted core;
+the same figures as `signoff sim` on commit 73e4e4a; the worst at ss_cold, 0.43 V: 42.74 against
+40.94 MHz). In that run the model bench took 115 to 140 s a corner and the self-test bench 17 to 22 s (file times
+of their run folders), within the plan's 200 s a corner for both.
 
 ## Planted faults
 
@@ -292,6 +296,10 @@ that must turn a passing item into a failing one:
   commit b94c521 (the patched copy built with `make build`; the run's clean baseline, which runs every
   row, was stopped), and DRC and LVS pass on a patched copy (`signoff run signoff/core.toml --only
   drc,lvs`, scratch run). Written by `make_band_half_b3_on_b2.sh`.
+- `window_1023.patch` (in `signoff/capravo.toml`): the self-test's REF counter starts its window at 1
+  instead of 0, so the window is 1023 REF cycles; the rtl bench's count check fails where one REF cycle
+  is worth more than two counts (DIV8 over 200 MHz), and the row logic_bench fails. Written by
+  `make_window_1023.sh`.
 
 ## Files
 
@@ -299,7 +307,9 @@ that must turn a passing item into a failing one:
 check (`rules.py`) and the PNG writer (`plot.py`), `benches/` decks, `capravo/` bench driver and
 measurements, `tests/` unit tests, their inputs (`tests/cases/`) and the planted faults, `signoff/` the
 configurations (the locked limits and corners are byte-equal copies), `sweeps/` the crossings'
-configuration, `doc/` design notes, the review table (`design_review.rst`), sweeps and crossings,
+configuration, `doc/` the datasheet (`datasheet.md`) with its curves (written by `curves.py`, `make
+curves`), design notes, the review table (`design_review.rst`), sweeps and crossings,
 `model/` the real-number model (`capravo.sv`), its typical parameters (`capravo_params.svh`, written by
 `make model-params`) and the model and self-test benches' Icarus tops, `rtl/selftest.sv` the self-test
-logic, `Makefile`, `.ci/run`.
+logic, `tb/` its bench and reset test, `flow/` its run through the stock flow and the writer of its routed
+netlist as SPICE, `Makefile`, `.ci/run`.
