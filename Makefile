@@ -101,7 +101,7 @@ crossings:
 sweep-bands:
 	signoff sim signoff/capravo.toml bands16 --corner tt --out build/sweep-bands
 sweep-vct:
-	signoff sim signoff/capravo.toml vctcurve --corner tt
+	signoff sim signoff/capravo.toml vctcurve --corner tt --out build/sweep-vct
 # The datasheet's curves (doc/curve-*.png, committed) from the last `make signoff` and `make sweep-bands`;
 # needs matplotlib, which CI does not use.
 curves:

@@ -1,7 +1,7 @@
 * Capravo bench macro: the whole macro from EN rising, top band, VCT = VDD
 .include whole.inc
 .param tstop=60n tstep=5p
-.save v(out) v(div8) i(vdd)
+.save v(out) v(div8) i(vdd) v(xdut.enl) v(xdut.vddl)
 * KLU: the routed logic makes the circuit about 13 times the analog part's devices (about 15 % faster)
 .options method=gear reltol=1e-4 klu
 * steps of at most 20 ps, 19 a period at ff_cold's fmax; ngspice's error control takes shorter ones at edges

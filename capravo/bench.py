@@ -329,7 +329,8 @@ FMAX_SEEN = {"tt": 1.772e9, "ss_hot": 1.103e9, "ss_cold": 1.116e9, "ff_hot": 2.4
 def bench_macro(corner):
     """The whole macro, the logic idle with REF running, from EN rising, top band, VCT = VDD:
     f(OUT) / f(DIV8) as the count of OUT's rising edges in the three DIV8 periods after the first.
-    The count needs no settled frequency, so the run ends there (about 36 periods of OUT)."""
+    The count needs no settled frequency, so the run ends there (about 36 periods of OUT). The logic
+    must be awake over that window: ENL high, and VDDL's lowest printed."""
     fmax = FMAX_SEEN.get(corner.name, FMAX_SEEN["tt"])
     # The fifth DIV8 rise came 3.0 (ff_hot) to 6.4 ns (ss_cold) later than 40 periods at fmax in the CI
     # run of 5243974, as the ring's first periods are long: 5 ns and 15 % cover each corner in one run.
@@ -340,6 +341,15 @@ def bench_macro(corner):
     show("f_out_ghz", window_frequency(corner, data, "out", divs[0], int(round(3 * ratio)) - 1) / 1e9)
     show("f_div8_mhz", 3 / (divs[3] - divs[0]) / 1e6)
     show("idd_ma", -measure.average(data["time"], data["i(vdd)"], divs[0], divs[3]) * 1e3)
+    # The logic must be awake while DIV8 runs: its supply VDDL up and its EN (ENL, logicsw) high, or
+    # the self-test would sit in reset with nothing else to show it.
+    rises = measure.crossings(data["time"], data["xdut.enl"], corner.vdd / 2, "rise")
+    _, enl = _after(data, "xdut.enl", first)
+    if not rises or min(enl) < 0.9 * corner.vdd:
+        raise CircuitFailure(f"the logic's EN (ENL) is not high from the first DIV8 rise on: it rose "
+                             f"{len(rises)} times and falls to {min(enl):.3f} V")
+    show("enl_rise_ns", rises[0] * 1e9)
+    show("vddl_min_v", min(_after(data, "xdut.vddl", first)[1]))
 
 
 def bench_tune(corner):

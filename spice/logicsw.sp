@@ -6,16 +6,17 @@
 * --- EN inverter -> ENB, the header's gate (static but for wake and sleep)
 XMP1 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* --- header: 8u at minimum L, 0.02 V at 100 uA at ff_hot and 0.04 V at ss_hot (the logic draws about
-* 60 uA at 1 GHz), 30 nA off at ff_hot against the logic's 1.96 uA; L = 0.3u would leak 8 times less
-* but drop 3 times more (scratch DC runs)
-XMh VDDL ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
+* --- header: 16u at minimum L. 8u dropped 0.02 V at 100 uA at ff_hot and 0.04 V at ss_hot (scratch DC
+* runs), but with the DIV8 domain's edges VDDL dipped 11 % below VDD at every corner in the macro bench;
+* 16u with the larger MIM: mean drop about 2 %, dips 4 to 7 %. 60 nA off at ff_hot against the logic's
+* 1.96 uA; L = 0.3u would leak 8 times less but drop 3 times more (scratch DC runs)
+XMh VDDL ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 * VDDL to VSS in sleep: the logic's nodes settle at 0 within nanoseconds instead of drifting down with its
 * leakage, and DONE, PASS and SDO are held low; it carries the header's off current (minimum size)
 XMd VDDL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* MIM on VDDL, 30u x 30u, about 1.4 pF beside the logic's own: it carries the DIV8 domain's edge
-* currents, so the header's drop stays its DC one; a MIM leaks nothing in sleep
-XCm VDDL VSS cap_cmim w=30u l=30u
+* MIM on VDDL, 42u x 42u, about 2.6 pF beside the logic's own 2.9 pF: it carries the DIV8 domain's edge
+* currents; a MIM leaks nothing in sleep
+XCm VDDL VSS cap_cmim w=42u l=42u
 * --- VDDL detector: an inverter on VDDL, a strong PMOS over a weak, long NMOS, so it trips at 0.59 to
 * 0.72 VDD (ss 1.08 V to ff 1.32 V, scratch DC sweeps), then an inverter back: PG high once VDDL is up
 XMP2 PGB VDDL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -152,7 +152,7 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | band array (base unit plus 1, 2, 4, 8 equal units, common centroid with dummies), sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
 | outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
-| logicsw | spice/logicsw.sp | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 1.4 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
+| logicsw | spice/logicsw.sp | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
 | selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
 
 ## Layout
@@ -194,7 +194,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| macro | whole macro with the logic idle, from EN rising, top band, VCT = VDD; the OUT edges in the three DIV8 periods after the first | div_ratio, f_out_ghz, f_div8_mhz, idd_ma |
+| macro | whole macro with the logic idle, from EN rising, top band, VCT = VDD; the OUT edges in the three DIV8 periods after the first; fails unless the logic is awake over them (its EN, ENL, high) | div_ratio, f_out_ghz, f_div8_mhz, idd_ma, enl_rise_ns, vddl_min_v |
 | tune | top band at VCT = VDD, and at VCT = 0.3 V until its periods have settled | fmax_ghz, fmin_mhz, ratio, VCTB ripple |
 | duty | VCT searched for 500 MHz, then one run with VDT stepped through 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any level sticks | low_pct, high_pct, each level's duty |
 | startup | from a settled sleep (the operating point with EN low), EN rises, VCT = VDD; settling against the period 300 ns on | settle_ns |

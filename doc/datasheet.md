@@ -108,7 +108,7 @@ folder in its Comment chunk.
 f against VCT at the top band, the five corners: lines are the model with each corner's fitted
 parameters, dots the extracted grid points that the model bench fitted and checked (CI run, bench
 model). The full curve at every corner comes from the model: a transistor sweep of it is too long for
-CI (one corner, tt, is `make sweep-vct`).
+CI (one corner, tt, is `make sweep-vct`, within 2.3 % of the model's tt line: `doc/sweeps.md`).
 
 ![f against the band](curve-band.png)
 
@@ -276,7 +276,9 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
 - **Mismatch** is run at tt only (rows band_carry_mismatch and duty_mid_mismatch, 20 samples each).
 - **Crossings** of the corners (fast process at 1.08 V, passives at their opposite corner) were run on
   the analog part's benches before the logic joined the top (`doc/crossings.md`), not on the whole macro.
-- **The VCT curve in transistors** was swept at tt only, on the first cut (`doc/sweeps.md`); the curve
-  above at the five corners is the model's.
+- **The VCT curve in transistors** was swept at tt only (`make sweep-vct`, `doc/sweeps.md`, extracted
+  core); the curve above at the five corners is the model's. At tt the model's line lies within 2.3 %
+  of that sweep's ten points (0.5 V the worst: 235.9 against 241.5 MHz), points that the model was not
+  fitted to but for 0.3, 0.6, 0.9 and 1.2 V.
 - **The model's gaps**: the duty's change with frequency, the last creep of the band current after a wake,
   the bands under 0111 (extrapolated), a stopping current of its own (`signoff/pending`).

@@ -548,6 +548,15 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   each, 529 s of CPU together against 912 s. Steps under reltol = 1e-3 would halve the time again
   (271 s), but moved f(OUT) by 1.9 % at ff_cold (2.620 against 2.672 GHz), so the deck keeps 1e-4
   (scratch runs of both forms at ff_cold and ss_cold).
+- **The logic's supply dipped 11 % below VDD while DIV8 ran.** With the macro bench now printing VDDL's
+  lowest over the counted window (and failing unless ENL is high there), the 8u header with its 1.4 pF
+  MIM gave 0.964 V at ss_hot (1.08 V), 0.951 V at ff_hot_lowv, 0.975 V at ss_cold_bcs and 1.175 V at
+  ff_cold_wcs (1.32 V): a mean drop of 30 to 50 mV and dips at the DIV8 domain's edges, under the 1.08 V
+  at which the flow times the logic (the logic still ran: DIV8 runs at 138 MHz at ss against the 400 MHz
+  timed). Fix: header 16u, MIM 42u x 42u (about 2.6 pF): 1.000 V at ss_hot (mean about 1.06 V) and
+  1.226 V at ff_cold (mean about 1.29 V), the lowest at the first DIV8 edges as VDDL settles; the
+  power-down figure rises from 0.335 to 0.365 uA at ff_hot with the header's off current (runs of
+  `signoff sim` on the macro and powerdown benches, the crossings through `sweeps/crossings.toml`).
 - **A planted fault's build failed in the CI run of f0c8d67.** signoff builds the faults' copies side by
   side, and each `make build` draws the core with the kit's PCells, whose library writes each module's
   preprocessed code under a fixed name in the temporary folder and deletes it after loading: one copy's

@@ -27,15 +27,17 @@ core was drawn) gave 1141.7 MHz at 0000 to 1869.8 MHz at 1111.
 
 ## make sweep-vct: f against VCT, top band (bench vctcurve)
 
-Schematic, run of 2026-12-25 on the first cut (its first bias block, the core not yet drawn); not run
-again since, so it describes the first cut, not the macro as it stands; the datasheet's curve of f
-against VCT comes from the model bench's runs on the extracted core instead.
+Extracted core, run of 2026-12-26 on the files of commit 5f21a3a (`make sweep-vct`, 4 min 36 s on one
+core; each run sized from the point below it).
 
 | VCT (V) | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f (MHz) | 76.1 | 111.4 | 250.4 | 505.9 | 819.8 | 1116.9 | 1358.4 | 1555.4 | 1721.0 | 1866.6 |
+| f (MHz) | 61.6 | 97.6 | 241.5 | 520.8 | 836.3 | 1108.1 | 1325.6 | 1502.2 | 1650.6 | 1779.6 |
 
-f rises monotonically over the whole specified range; the ratio fmax/fmin is 24.5. Below about 0.45 V
-the floor pairs beside the transmission gates set f (76 MHz at 0.3 V); above it the gates tune. The
-sweep took about 32 minutes on one core, because each point's run was sized for 20 MHz; the sweep now sizes
-each run from the point below it (not re-run since).
+f rises monotonically over the whole specified range; the ratio fmax/fmin is 28.9 (the tune bench's
+28.75 at tt in CI). Below about 0.45 V the floor pairs beside the transmission gates set f; above it the
+gates tune, steepest between 0.5 and 0.7 V (about 3 MHz/mV). The other corners' curves are the model's
+(doc/curve-vct.png).
+
+The first run of this sweep (2026-12-25, the first cut, schematic) gave 76.1 MHz at 0.3 V to 1866.6 MHz
+at 1.2 V.
