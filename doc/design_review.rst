@@ -23,8 +23,8 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
        logic's supply is cut as well (R10)
      - powerdown and power benches on the whole macro, the routed logic in the top and REF at 100 MHz
        (benches/whole.inc); rows powerdown_current (ff_hot) and power (tt, test mode idle); the rtl
-       bench's R1 checks (no gated REF edge in idle or sleep); 0.335 uA and 0.728 mW in the CI run of
-       2f2aaaf (README)
+       bench's R1 checks (no gated REF edge in idle or sleep); 0.365 uA and 0.729 mW in the CI run of
+       f8d5875 (README)
    * - R2
      - live paths in sleep; floating ring nodes; a clamp on OUT
      - high
@@ -80,7 +80,7 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
        ff_hot (bench logicidle), so the fallback: a PMOS header cuts its supply in sleep
        (spice/logicsw.sp, doc/design-notes.md)
      - bench powerdown on the whole macro with the routed logic and its switch, REF running; row
-       powerdown_current at ff_hot: 0.335 uA (0.108 uA of it into IBIAS) in the CI run of 2f2aaaf, against
+       powerdown_current at ff_hot: 0.365 uA (0.108 uA of it into IBIAS) in the CI run of f8d5875, against
        0.289 uA for the analog part alone (CI run of c440c0b)
    * - R11
      - the self-test handshake breaks with a slow, stopped or reset DIV8

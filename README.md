@@ -38,7 +38,7 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit 2f2aaaf on 2026-12-26 (`build/signoff/capravo/report.json` and
+clone of commit f8d5875 on 2026-12-26 (`build/signoff/capravo/report.json` and
 `build/signoff/core/report.json` of that run). "Extracted" means the drawn core extracted (Magic,
 capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
 wire loads; "whole macro" adds the routed self-test logic as kit cells with its routed net capacitance.
@@ -56,8 +56,8 @@ nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typ
 | duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
 | duty_high, the same | >= 65 % | 67.3 % | ss_hot | extracted | duty |
 | startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 20.0 ns | ff_hot | extracted | startup |
-| powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.335 uA | ff_hot | extracted, whole macro | powerdown |
-| power at 1 GHz (999 MHz), 50 fF, test mode idle, REF running | <= 1.0 mW | 0.728 mW | tt | extracted, whole macro | power |
+| powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.365 uA | ff_hot | extracted, whole macro | powerdown |
+| power at 1 GHz (999 MHz), 50 fF, test mode idle, REF running | <= 1.0 mW | 0.729 mW | tt | extracted, whole macro | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
 | selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.667 (0.448 to 0.667) | ff_hot | model (its time scale from the extracted core) | selftest |
 | model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.41 % (0.32 to 4.41) | ss_cold | model against extracted | model |
@@ -107,19 +107,20 @@ the machine's own `signoff`, `ngspice`, Icarus (`iverilog`, `vvp`), Yosys and Op
 flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout module) and the kit under
 `$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
 
-CI time. The last run of `.ci/run` (on a clean clone of commit 2f2aaaf, beside `../shared`, with an empty
-HOME and nothing else running) took 24 min 47 s of wall time on 8 cores and 153.4 CPU-minutes (152 min
-30 s user, 51 s system, from `times` at its end), over the 150 CPU-minutes aimed at (`ci_cpu_minutes` in
-`signoff/pending`); in wall time the macro's spec check took 1070 s, its faults 110 s, the core's spec
-check 196 s, the unit tests 41 s. On a 2-core machine the same work would need about 80 minutes (an estimate from the CPU
-time), within CI's 120. Simulation time of each bench in that run, summed over its corners and samples
-from the file times of its run folders: macro 1517 s, wake 1094 s, dutymid 725 s, startup 716 s, carry
-690 s, duty 672 s, model 648 s, prescale 434 s, powerdown 422 s, power 385 s, dutyshift 373 s, tune 372 s,
-bands 100 s, selftest 97 s. The macro, power and powerdown benches hold the routed logic, whose 2700 or
-so PSP devices make a whole-macro nanosecond cost about 10 s of CPU; they are sized to what they measure
-(doc/design-notes.md). The run before, on commit f0c8d67 (the same benches), summed 115.7 minutes of
-bench time against this run's 137.4: the spread between runs is the machine's. The analog part alone,
-on commit c440c0b, took 20 min 3 s and 131.4 CPU-minutes.
+CI time. The last run of `.ci/run` (on a clean clone of commit f8d5875, beside `../shared`, with an empty
+HOME and nothing else running) took 24 min 22 s of wall time on 8 cores and 147.5 CPU-minutes (146 min
+39 s user, 50 s system, from `times` at its end); in wall time the macro's spec check took 1028 s, its
+faults 96 s, the core's spec check 225 s, the unit tests 40 s. On a 2-core machine the same work would
+need about 80 minutes (an estimate from the CPU time, not run), within CI's 120. Simulation time of each
+bench in that run, summed over its corners and samples from the file times of its run folders: wake
+1474 s, macro 1279 s, carry 921 s, dutymid 757 s, model 615 s, startup 500 s, duty 462 s, tune 370 s,
+powerdown 368 s, power 334 s, dutyshift 333 s, prescale 333 s, bands 111 s, selftest 85 s. The macro,
+power and powerdown benches hold the routed logic, whose 2700 or so PSP devices make a whole-macro
+nanosecond cost about 10 s of CPU; they are sized to what they measure (doc/design-notes.md). The run
+before, on commit 2f2aaaf (the logic's switch smaller; the macro bench saved two nodes fewer), took 24 min 47 s and 153.4
+CPU-minutes; between the two, wake's time moved from 1094 to 1474 s and carry's from 690 to 921 s with
+no change to them: the spread between runs is the machine's, and CI sits near the 150 CPU-minutes
+aimed at. The analog part alone, on commit c440c0b, took 20 min 3 s and 131.4 CPU-minutes.
 
 ## Pins
 
@@ -274,9 +275,9 @@ VDD. The typical set, `model/capravo_params.svh`, is the tt fit (`make model-par
 091ffad): C_T = 14.6 fF, GI = 36.3 S/A, RS = 2.78 kOhm, G0 = 27.5 uS, VT = 0.507 V, NS = 1.12,
 GFI = 0.119 S/A, duty 30.1 + 49.9 v - 5.5 v^2 % at 520 MHz, start-up 9.98 ns + 2.61 periods. At the three
 check points (0.45, 0.75 and 1.05 V at tt) the model lies within 2.21 % of the transistors at tt, 0.32 %
-at ss_hot, 4.41 % at ss_cold, 0.77 % at ff_hot and 3.78 % at ff_cold (CI run of 2f2aaaf, extracted core;
+at ss_hot, 4.41 % at ss_cold, 0.77 % at ff_hot and 3.78 % at ff_cold (CI run of f8d5875, extracted core;
 the same figures as `signoff sim` on commit 73e4e4a; the worst at ss_cold, 0.43 V: 42.74 against
-40.94 MHz). In that run the model bench took 115 to 140 s a corner and the self-test bench 17 to 22 s (file times
+40.94 MHz). In that run the model bench took 115 to 132 s a corner and the self-test bench 15 to 18 s (file times
 of their run folders), within the plan's 200 s a corner for both.
 
 ## Planted faults

@@ -43,3 +43,21 @@ Power-down (VDD plus the IBIAS pin, EN low, averaged 2.0 to 2.5 us after EN fell
 ff_hot_lowv (IBIAS pin 0.098 uA) and 0.0056 uA at ff_cold_wcs, against the row's 2 uA and the project's
 0.2 uA for the pin. This step ran alone after the first run of the target stopped at the bands' miss
 (the target now goes on past a miss).
+
+## The whole macro with the self-test logic
+
+The macro and powerdown benches hold the whole macro since the logic joined the top (the routed logic
+behind its switch, REF running, the test mode idle). Their step of `make crossings` ran again on
+2026-12-26 on the files of commit f8d5875 (`signoff sim sweeps/crossings.toml macro` and `powerdown`
+at these corners):
+
+| Bench: figure | Limit (its row) | ff_hot_lowv | ss_cold_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| macro: div_ratio | 7.99 to 8.01 | 8 | 8 | 8 |
+| macro: enl_rise_ns (the logic's EN after EN) | | 3.67 | 4.12 | 2.42 |
+| macro: vddl_min_v (VDDL's lowest while DIV8 runs) | | 0.990 (8.4 % under VDD) | 1.009 (6.6 %) | 1.225 (7.2 %) |
+| powerdown: idd_ua (VDD plus IBIAS pin) | <= 2 | 0.319 | not run | 0.013 |
+| powerdown: iibias_ua | <= 0.2 | 0.098 | not run | 0.0003 |
+
+The logic wakes at every crossing and the macro divides by 8. VDDL's dip at the DIV8 edges is largest
+at ff_hot_lowv, 8.4 % against 7.4 % at the locked corners (`logic_supply_drop` in `signoff/pending`).

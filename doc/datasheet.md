@@ -64,7 +64,7 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 
 ## Characteristics
 
-Figures of the CI run of `.ci/run` on a clean clone of commit 2f2aaaf (2026-12-26; `build/signoff/capravo/report.json`
+Figures of the CI run of `.ci/run` on a clean clone of commit f8d5875 (2026-12-26; `build/signoff/capravo/report.json`
 and each bench's `command.log` under `build/signoff/capravo/spec/`), at the locked corners: tt (1.2 V,
 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff,
 1.32 V, -40 C). Min and max are over the corners that the row names, with the corner beside them; typ is
@@ -87,9 +87,11 @@ tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says otherwise.
 | Wake at the VCT for 1 GHz | after a 1 us sleep | 15.1 ns (ss_cold) | 19.0 ns | 21.5 ns (ff_hot) | <= 30 ns | extracted | wake |
 | Wake at the VCT for 300 MHz | after a 1 us sleep | 17.1 ns (ss_cold) | 26.7 ns | 31.2 ns (ff_hot) | <= 30 ns (missed at ff_hot: out of reach with the bench's reference, `signoff/pending`) | extracted | wake |
 | VCT for 1 GHz | top band | 0.669 V (ff_cold) | 0.758 V | 0.976 V (ss_hot) | | extracted | wake |
-| Power at 1 GHz | tt, VCT for 1 GHz (999 MHz), test mode idle, REF running | | 0.728 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
-| Power-down current, VDD plus IBIAS pin | EN low, ff_hot (1.32 V, 85 C), REF running | | | 0.335 uA | <= 2 uA | extracted, whole macro with the routed logic | powerdown |
+| Power at 1 GHz | tt, VCT for 1 GHz (999 MHz), test mode idle, REF running | | 0.729 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
+| Power-down current, VDD plus IBIAS pin | EN low, ff_hot (1.32 V, 85 C), REF running | | | 0.365 uA | <= 2 uA | extracted, whole macro with the routed logic | powerdown |
 | of which into the IBIAS pin | EN low, ff_hot | | | 0.108 uA | <= 0.2 uA | extracted | powerdown |
+| The logic's EN (ENL) high after EN rises | VCT = VDD, whole macro | 2.3 ns (ff_cold) | 3.4 ns | 5.3 ns (ss_hot) | | extracted, whole macro | macro |
+| The logic's supply VDDL: its lowest below VDD while DIV8 runs | VCT = VDD, test mode idle | 6.4 % (ff_hot) | 6.4 % | 7.4 % (ss_hot: 1.000 V) | | extracted, whole macro | macro |
 | f(OUT) / f(DIV8) | VCT = VDD, whole macro | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted, whole macro | macro |
 | Prescaler at 100 MHz | band 0000, VCT searched, clocked by the core's own PCK | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted | prescale |
 | PCK 20-80 % rise | 100 MHz | 20.4 ps (ff_cold) | 30.3 ps | 46.2 ps (ss_hot) | <= 80 ps | extracted | prescale |
@@ -214,7 +216,7 @@ RST_N are asynchronous.
 1. **Set up.** VDD, IBIAS (20 uA from its own branch), VCT, VDT and B as for the frequency to test; TEST
    and SHIFT low; REF running at 100 MHz.
 2. **Wake.** EN high. Wait for the ring and the logic's supply: 100 ns is ample (the ring settles within
-   20 ns at VCT = VDD; the logic's own EN rises once its supply is up).
+   20 ns at VCT = VDD; the logic's own EN rises once its supply is up, 2.3 to 5.3 ns after EN).
 3. **Reset.** RST_N low for at least one REF cycle, then high; keep TEST low for at least four REF cycles
    after RST_N rises (two for the reset's release, one to see TEST low, one spare). DIV8 must be running
    (EN high) for the counter's own reset to release.
@@ -272,10 +274,16 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
 - **Extraction of the blocks other than the core.** The bias block, the buffer, the prescaler and the
   logic's switch are schematics with estimated wire loads; the logic is its routed netlist of kit cells
   with each net's routed capacitance, its cells' own parasitics as the kit's SPICE gives them.
+- **The header's drop in the logic's timing.** The flow times the logic at the Liberty supplies (1.08 V
+  slow, 1.32 V fast); VDDL runs about 2 % under VDD on average and dips by up to 7.4 % at the DIV8
+  domain's edges (table above), which that timing leaves out. DIV8 runs at 138 MHz at ss and 335 MHz at
+  ff_cold against the 400 MHz timed.
 - **Noise.** No periodic noise analysis; the ring's own device noise is not in the estimate above.
 - **Mismatch** is run at tt only (rows band_carry_mismatch and duty_mid_mismatch, 20 samples each).
-- **Crossings** of the corners (fast process at 1.08 V, passives at their opposite corner) were run on
-  the analog part's benches before the logic joined the top (`doc/crossings.md`), not on the whole macro.
+- **Crossings** of the corners (fast process at 1.08 V, passives at their opposite corner): the analog
+  part's benches ran there before the logic joined the top, and the whole macro's macro and powerdown
+  benches since (`doc/crossings.md`: the logic wakes and the macro divides by 8 at each; VDDL dips by
+  8.4 % at fast process, 85 C, 1.08 V).
 - **The VCT curve in transistors** was swept at tt only (`make sweep-vct`, `doc/sweeps.md`, extracted
   core); the curve above at the five corners is the model's. At tt the model's line lies within 2.3 %
   of that sweep's ten points (0.5 V the worst: 235.9 against 241.5 MHz), points that the model was not

@@ -580,7 +580,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | duty at 500 MHz, low / high | <= 30 % and >= 70 % | missed: 30.9 % worst low (ff_cold), 67.4 % worst high (ss_hot); the locked 35 / 65 % hold | bench duty, CI |
 | start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
 | start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
-| power at 1 GHz, tt | <= 0.85 mW | met: 0.728 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of 2f2aaaf |
+| power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
 | band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
 | CI | <= 30 minutes on 8 cores, <= 150 CPU-minutes | see the README | CI |
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
