@@ -38,6 +38,16 @@ def figures(log):
     return found
 
 
+def finish(fig, ax, xlabel, ylabel, title, name, source, title_size=9):
+    """Labels, legend and grid, then the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=title_size)
+    ax.legend(fontsize=7)
+    ax.grid(True, which="both", alpha=0.3)
+    save(fig, name, source)
+
+
 def save(fig, name, source):
     path = ROOT / "doc" / name
     fig.tight_layout()
@@ -53,7 +63,7 @@ def vct_curves(spec):
     for corner in CORNERS:
         folder = spec / "model" / corner
         p = model.read_params(folder / "capravo_params.svh")
-        vdd = VDD[corner]
+        vdd = p["VDD"]
         vcts = [0.3 + (vdd - 0.3) * k / 100 for k in range(101)]
         line, = ax.plot(vcts, [model.frequency(p, v, IBIAS, 15) / 1e9 for v in vcts], label=corner)
         grid = [(int(m.group(1)) / 1000, value / 1e3) for name, value in figures(folder / "command.log").items()
@@ -61,13 +71,9 @@ def vct_curves(spec):
         if len(grid) != 7:
             raise SystemExit(f"curves: the model bench at {corner} printed {len(grid)} grid points, not 7")
         ax.plot([v for v, _ in grid], [f for _, f in grid], "o", ms=3, color=line.get_color())
-    ax.set_xlabel("VCT (V)")
-    ax.set_ylabel("f(OUT) (GHz)")
     ax.set_yscale("log")
-    ax.set_title("f against VCT, band 1111: model (lines), extracted (dots)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, which="both", alpha=0.3)
-    save(fig, "curve-vct.png", spec)
+    finish(fig, ax, "VCT (V)", "f(OUT) (GHz)", "f against VCT, band 1111: model (lines), extracted (dots)",
+           "curve-vct.png", spec)
 
 
 def band_curve(sweep, spec):
@@ -80,13 +86,8 @@ def band_curve(sweep, spec):
     p = model.read_params(spec / "model" / "tt" / "capravo_params.svh")
     fig, ax = plt.subplots(figsize=SIZE)
     ax.plot(bands, [found[f"f_b{band:02d}_mhz"] / 1e3 for band in bands], "o-", ms=3, label="extracted (sweep)")
-    ax.plot(bands, [model.frequency(p, 1.2, IBIAS, band) / 1e9 for band in bands], "--", label="model (fitted at 0111, 1111)")
-    ax.set_xlabel("B[3:0]")
-    ax.set_ylabel("f(OUT) (GHz)")
-    ax.set_title("f against the band, VCT = VDD, tt", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, alpha=0.3)
-    save(fig, "curve-band.png", sweep)
+    ax.plot(bands, [model.frequency(p, p["VDD"], IBIAS, band) / 1e9 for band in bands], "--", label="model (fitted at 0111, 1111)")
+    finish(fig, ax, "B[3:0]", "f(OUT) (GHz)", "f against the band, VCT = VDD, tt", "curve-band.png", sweep)
 
 
 def duty_curves(spec):
@@ -101,12 +102,7 @@ def duty_curves(spec):
         ax.plot([share * VDD[corner] for share in shares], [found[tag] for tag in tags], "o-", ms=3, label=corner)
     for level in (35, 65):
         ax.axhline(level, color="grey", lw=0.8, ls=":")
-    ax.set_xlabel("VDT (V)")
-    ax.set_ylabel("duty of OUT (%)")
-    ax.set_title("duty against VDT at 500 MHz, extracted", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, alpha=0.3)
-    save(fig, "curve-duty.png", spec)
+    finish(fig, ax, "VDT (V)", "duty of OUT (%)", "duty against VDT at 500 MHz, extracted", "curve-duty.png", spec)
 
 
 def startup_curve(spec):
@@ -117,7 +113,11 @@ def startup_curve(spec):
     data = measure.read_wrdata(runs[-1] / "wave.txt", ["out"])
     rises = measure.crossings(data["time"], data["out"], VDD["tt"] / 2, "rise")
     final = (rises[-1] - rises[-7]) / 6
-    en = 5e-9 + 50e-12   # the bench's EN midpoint (capravo/bench.py, bench_startup)
+    # EN's midpoint: the run's own en_on, and half of its 100 ps edge (benches/sources.inc)
+    found = re.search(r"^\.param en_on=(\S+)$", (runs[-1] / "run.sp").read_text(errors="replace"), re.M)
+    if not found:
+        raise SystemExit(f"curves: {runs[-1] / 'run.sp'} sets no en_on")
+    en = float(found.group(1)) + 50e-12
     ends = [(b - en) * 1e9 for a, b in zip(rises, rises[1:])]
     errors = [100 * ((b - a) / final - 1) for a, b in zip(rises, rises[1:])]
     shown = [(t, e) for t, e in zip(ends, errors) if t <= 60]
@@ -125,12 +125,9 @@ def startup_curve(spec):
     ax.plot([t for t, _ in shown], [e for _, e in shown], "o-", ms=2)
     ax.axhspan(-1, 1, color="green", alpha=0.15, label="within 1 %")
     ax.set_ylim(-4, 8)   # the first periods, from the held pattern, lie far above
-    ax.set_xlabel("time from EN rising (ns)")
-    ax.set_ylabel("period error (%)")
-    ax.set_title("start-up, VCT = VDD, tt, extracted: each period against the period 300 ns on", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.grid(True, alpha=0.3)
-    save(fig, "curve-startup.png", spec)
+    finish(fig, ax, "time from EN rising (ns)", "period error (%)",
+           "start-up, VCT = VDD, tt, extracted: each period against the period 300 ns on", "curve-startup.png",
+           spec, title_size=8)
 
 
 def main(argv):
