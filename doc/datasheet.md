@@ -38,7 +38,7 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 | EN | in | high runs the macro. Low: the ring, the bias and the logic stop; OUT and DIV8 low; DONE, PASS and SDO low; no current through IBIAS; the test state is lost. Asynchronous |
 | IBIAS | in | 20 uA sunk into the macro from a PMOS current source on its own supply (the bench uses a 16u/4u mirror). The macro opens this path while EN is low, so the pin rises to the source's supply in sleep and returns at wake: give each macro its own reference branch (below) |
 | VCT | in | tuning, 0.3 V to VDD; f rises with VCT. High impedance (a MOS gate and the TG gates) |
-| VDT | in | duty, 0 to VDD; the duty of OUT rises with VDT; VDD/2 gives about 50 %. Loaded by a kit resistor divider, about 150 kOhm to an internal level while EN is high, open in sleep |
+| VDT | in | duty, 0 to VDD; the duty of OUT rises with VDT; VDD/2 gives about 50 %. Loaded by a kit resistor divider, about 150 kOhm to an internal level while EN is high (design values of spice/duty.sp), open in sleep |
 | B3, B2, B1, B0 | in | band, binary-weighted, static: the band current is IBIAS/8 x (1 + B); 1111 is the top band, where the rows below are taken |
 | OUT | out | the clock, into up to 50 fF |
 | DIV8 | out | OUT / 8 (TSPC prescaler); the self-test's counted clock; into a kit gate input |
@@ -132,6 +132,9 @@ The drawn core, 83.6 x 52.4 um (`make plot`, from `layout/core.py`).
 
 ## Using the macro
 
+The figures here are the characteristics table's (CI run of f8d5875, extracted core, whole macro where
+the table says so) and, for the bands, `make sweep-bands` (extracted core).
+
 - **Wake and sleep.** EN rising starts the ring from a held state; the period is within 1 % of its final
   value after at most 20.0 ns at VCT = VDD, and 21.5 ns at the VCT for 1 GHz (rows startup and
   startup_1g). At the VCT for 300 MHz the wake takes up to 31.2 ns at ff_hot (row startup_300m, which
@@ -199,7 +202,9 @@ run and no start-up run of a self-biased cell apply. The ring's own start-up fro
 
 ## Tester procedure (self-test)
 
-The self-test counts DIV8 over a window of 1024 REF cycles: 10.24 us at 100 MHz. The expected count is
+The self-test counts DIV8 over a window of 1024 REF cycles: 10.24 us at 100 MHz. Its figures come from
+the CI run of f8d5875: the count error from the model with the RTL, the timing from the routed logic, the
+wake of the logic's EN from the whole macro (extracted core); the DIV8 range is the logic bench's (RTL). The expected count is
 
     count = f(DIV8) x 1024 / f(REF) = f(OUT) / 8 x 10.24 us = f(OUT) x 1.28 us      (at f(REF) = 100 MHz)
 
