@@ -121,7 +121,9 @@ before, on commit 2f2aaaf (the logic's switch smaller; the macro bench saved two
 CPU-minutes; between the two, wake's time moved from 1094 to 1474 s and carry's from 690 to 921 s with
 no change to them: the spread between runs is the machine's, and CI sits near the 150 CPU-minutes
 aimed at. A last run on commit 317fa06 (docs and `signoff/pending`'s reasons only since f8d5875) gave
-the same figures and verdicts in 23 min 11 s and 144.5 CPU-minutes (143 min 39 s user, 49 s system).
+the same figures and verdicts in 23 min 11 s and 144.5 CPU-minutes (143 min 39 s user, 49 s system),
+and the last, on commit 3740e5a (the curves' script tidied, which CI does not run), in 23 min 36 s and
+149.5 CPU-minutes (148 min 36 s user, 53 s system), with the same figures and verdicts.
 The analog part alone, on commit c440c0b, took 20 min 3 s and 131.4 CPU-minutes.
 
 ## Pins
