@@ -34,7 +34,8 @@ selftest:
 	$(PYTHON) -m flow.to_spice
 
 # The main job: the whole macro at the typical corner; prints f(OUT), f(DIV8) and the supply current.
-sim:
+# It builds what it simulates first: the core's layout and extraction, and the routed self-test logic.
+sim: build
 	signoff sim signoff/capravo.toml macro --corner tt
 
 # The tests of the project's own measurement code.
@@ -69,11 +70,20 @@ rtl:
 	grep -q '^failures = [0-9][0-9]*$$' $(RTL_OUT)/bench.log
 	grep -q '^reset_unknowns = [0-9][0-9]*$$' $(RTL_OUT)/reset.log
 
-# Every configuration runs, and any that fails fails the target at the end.
+# Every configuration runs, side by side, each into its own log (printed whole once it ends), and any that
+# fails fails the target at the end. The configurations share the machine's cores: the small ones end
+# while the macro's long benches still run.
 signoff:
-	@failed=""; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config =="; \
-	  signoff run $$config || failed="$$failed $$config"; \
+	@mkdir -p build; rm -f build/signoff-*.rc build/signoff-*.log; failed=""; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config =="; cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.rc 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
 

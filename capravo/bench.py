@@ -75,16 +75,18 @@ class Corner:
         self.runs = 0
 
 
-def simulate(corner, deck, tag, tstop, scale="time", **params):
+def simulate(corner, deck, tag, tstop, scale="time", tstep=None, tmax=None, **params):
     """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote
-    (against time, or against `scale` for a record of another analysis)."""
+    (against time, or against `scale` for a record of another analysis). tstep defaults to one that
+    grows with the run; tmax, the longest step (decks that read it), to tstep."""
     if "vdtv" in params:
         level = params.pop("vdtv")
         params.update({f"vdt{index}": level for index in range(5)})
     corner.runs += 1
     folder = corner.folder / f"{corner.runs:02d}_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
-    tstep = min(5e-12 * max(1.0, tstop / 50e-9), tstop / 2000)
+    tstep = tstep or min(5e-12 * max(1.0, tstop / 50e-9), tstop / 2000)
+    params["tmax"] = tmax or tstep
     lines = [f"* Capravo bench {deck}, run {tag}, corner {corner.name}",
              f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT / "benches" / deck}.sp"',
              *(f".param {name}={value:.6g}" for name, value in params.items()),
@@ -267,18 +269,22 @@ def band_bits(band):
     return {f"b{index}": (band >> index) & 1 for index in range(4)}
 
 
-def search(corner, deck, target, tag, periods=10, band=15, tolerance=SEARCH_TOLERANCE, after=SETTLE, **params):
+def search(corner, deck, target, tag, periods=10, band=15, tolerance=SEARCH_TOLERANCE, after=SETTLE, first=None, **params):
     """VCT for the target frequency of OUT, by the secant method on log f, in at most four runs.
 
     Returns (vct, frequency, data of the last run). Fails where the target lies above the top of the
     range (VCT = VDD) or below its bottom (0.3 V), or where four runs end more than `tolerance` (a
-    share) from the target."""
+    share) from the target. `first`, (vct, frequency, data) of a run that a bench made at the seed,
+    stands for the search's first run."""
     bits = band_bits(band)
     points = []
     vct = seed(corner, target, band)
     for step in range(4):
-        data = run_at(corner, deck, f"{tag}_{step}", vct, periods, target, after, **bits, **params)
-        frequency = window_frequency(corner, data, "out", after, periods)
+        if step == 0 and first is not None:
+            vct, frequency, data = first
+        else:
+            data = run_at(corner, deck, f"{tag}_{step}", vct, periods, target, after, **bits, **params)
+            frequency = window_frequency(corner, data, "out", after, periods)
         points.append((vct, frequency, data))
         print(f"search {tag}: run {step + 1}, vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz", file=sys.stderr)
         if abs(frequency / target - 1) <= tolerance:
@@ -379,12 +385,12 @@ def _duty_point(corner, data, tag, after=SETTLE, before=math.inf, count=8):
         raise CircuitFailure(f"{tag}: {error}: the output sticks, so the sweep gives no value") from None
 
 
-def level_duties(corner, data, starts, hold, frequency):
-    """Duty of OUT at each VDT level of a stepped run (level k from starts[k] for `hold`): over the last
-    eight cycles of each level after VDT_SETTLE. Returns ([(tag, duty)], tags of the levels whose last
-    four cycles differ from the four before them by over 0.5 points)."""
+def level_duties(corner, data, starts, hold, frequency, shares=None):
+    """Duty of OUT at each VDT level of a stepped run (level k, VDT = shares[k] VDD, from starts[k] for
+    `hold`): over the last eight cycles of each level after VDT_SETTLE. Returns ([(tag, duty)], tags of
+    the levels whose last four cycles differ from the four before them by over 0.5 points)."""
     duties, moving = [], []
-    for start, share in zip(starts, VDT_SHARES):
+    for start, share in zip(starts, shares or VDT_SHARES):
         tag = f"vdt{int(share * 100):03d}"
         end = start + hold
         late = _duty_point(corner, data, tag, start + VDT_SETTLE, end, 4)
@@ -397,45 +403,87 @@ def level_duties(corner, data, starts, hold, frequency):
 
 VDT_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 VDT_SETTLE = 12e-9   # VDT' (about 40 kOhm into 55 fF) within 0.1 % of a step, six time constants
+# The duty bench's order: VDD/2 first, from EN rising, so that the run's first level is the search's window.
+DUTY_ORDER = (0.5, 0.0, 0.25, 0.75, 1.0)
+DUTY_TARGET = 500e6
+
+
+def duty_steps(corner, vct, frequency, first, hold):
+    """The duty deck at `vct`: VDT at VDD/2 from EN rising until `first`, then at 0, 1/4, 3/4 and 1 of VDD,
+    each held for `hold`. Returns the run and each level's start (the first level's taken `hold` before
+    `first`, so that every level's window is the same length)."""
+    starts = [first + (index - 1) * hold for index in range(len(DUTY_ORDER))]
+    levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(DUTY_ORDER)}
+    times = {f"tv{index}": start for index, start in enumerate(starts) if index}
+    return simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times), starts
 
 
 def bench_duty(corner):
-    """VCT searched for 500 MHz at VDT = VDD/2; then one run with VDT stepped through 0, 1/4, 1/2, 3/4
-    and 1 of VDD, each level held for VDT_SETTLE and twelve periods, its duty over the last eight;
-    no value if any level sticks. A level whose two halves differ by over 0.5 points doubles the hold."""
-    vct, frequency, found = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
-    show("vct_500m_v", vct)
-    show("f_mhz", frequency / 1e6)
-    first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
-    hold = VDT_SETTLE + 12 / frequency
-    for _ in range(3):
-        starts = [first + index * hold for index in range(len(VDT_SHARES))]
-        levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(VDT_SHARES)}
-        times = {f"tv{index}": start for index, start in enumerate(starts) if index}
-        data = simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times)
-        duties, moving = level_duties(corner, data, starts, hold, frequency)
+    """VCT for 500 MHz at VDT = VDD/2, then VDT stepped through 0, 1/4, 3/4 and 1 of VDD in the same run,
+    each level held for VDT_SETTLE and twelve periods, its duty over the last eight; no value if any
+    level sticks. The stepped run at the seed VCT is the search's first run: where its ten periods at
+    VDD/2 before the first step have settled and lie within the search's tolerance of 500 MHz, it is the
+    only run; else the search goes on and the stepped run is made again at the VCT found. A level whose
+    two halves differ by over 0.5 points doubles the hold (three runs at most)."""
+    vct, frequency = seed(corner, DUTY_TARGET, 15), DUTY_TARGET
+    first = SETTLE + max(30e-9, 1.3 * 13 / DUTY_TARGET)   # the search's first run (run_at)
+    hold = VDT_SETTLE + 12 / DUTY_TARGET
+    data, starts = duty_steps(corner, vct, frequency, first, hold)
+    try:
+        seen, drift = last_periods(corner, data, SETTLE, first, 10)
+    except CircuitFailure as failure:
+        print(f"duty: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+        seen, drift = math.nan, math.inf
+    print(f"duty: seed vct = {vct:.4f} V gives {seen / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+    if not (abs(drift) <= SETTLED and abs(seen / DUTY_TARGET - 1) <= SEARCH_TOLERANCE):
+        point = (vct, seen, data) if abs(drift) <= SETTLED else None   # settled, off the target
+        vct, frequency, found = search(corner, "duty", DUTY_TARGET, "f500m", first=point, vdtv=corner.vdd / 2)
+        first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
+        hold = VDT_SETTLE + 12 / frequency
+        data, starts = duty_steps(corner, vct, frequency, first, hold)
+    else:
+        frequency = seen
+    for attempt in range(3):
+        if attempt:
+            data, starts = duty_steps(corner, vct, frequency, first, hold)
+        duties, moving = level_duties(corner, data, starts, hold, frequency, DUTY_ORDER)
         if not moving:
             break
         print(f"duty: the duty still moves at {', '.join(moving)}; holding each level twice as long", file=sys.stderr)
+        first += hold
         hold *= 2
     else:
         raise CircuitFailure(f"duty: the duty did not settle at {', '.join(moving)} within three runs")
-    for tag, value in duties:
+    show("vct_500m_v", vct)
+    show("f_mhz", frequency / 1e6)
+    for tag, value in sorted(duties):
         show(f"duty_{tag}_pct", value)
     show("low_pct", measure.lowest(duties)[1])
     show("high_pct", measure.highest(duties)[1])
 
 
-FINAL_AFTER = 300e-9   # start-up is judged against the period at least this long after EN rises
+# Start-up is judged against the period at least FINAL_AFTER after EN rises. At VCT = VDD and at the VCT
+# for 1 GHz the period 100 ns after EN lay within 0.05 % of the one 300 ns after, a twentieth of the 1 %
+# that settling is judged by, and gave the same settling times (startup and wake runs, doc/design-notes.md).
+# At the VCT for 300 MHz the period comes in slowly along the 1 % line and a period's numerical noise of
+# 0.1 % moves the figure by a period or two, so that run keeps its 300 ns (FINAL_AFTER_300M).
+FINAL_AFTER = 100e-9
+FINAL_AFTER_300M = 300e-9
+# The longest step of the start-up and wake runs: those of the 300 ns records (tstep grows with a run),
+# kept so that their oscillation is computed as before. In sleep nothing moves but leakage, and the wake
+# run takes steps of up to WAKE_SLEEP_STEP there.
+STARTUP_STEP = 32e-12
+WAKE_STEP = 138e-12
+WAKE_SLEEP_STEP = 1e-9
 
 
-def _settle(corner, data, start, what):
+def _settle(corner, data, start, what, final_after=FINAL_AFTER):
     """Time from `start` to a period of OUT within 1 % of the final one (the last four periods, all at
-    least FINAL_AFTER after start)."""
+    least `final_after` after start)."""
     time, out = _after(data, "out", start)
     rises = measure.crossings(time, out, corner.vdd / 2, "rise")
-    if len(rises) < 5 or rises[-4] < start + FINAL_AFTER:
-        raise BenchError(f"{what}: the record holds no four periods {FINAL_AFTER * 1e9:.0f} ns after EN rose")
+    if len(rises) < 5 or rises[-4] < start + final_after:
+        raise BenchError(f"{what}: the record holds no four periods {final_after * 1e9:.0f} ns after EN rose")
     try:
         return measure.settling_time(time, out, corner.vdd / 2, start, 0.01)
     except MeasureError as error:
@@ -446,7 +494,7 @@ def bench_startup(corner):
     """From a settled sleep (the operating point with EN low), EN rises, VCT = VDD: time from EN's
     midpoint to a period of OUT within 1 % of the period after FINAL_AFTER."""
     en_on = 5e-9
-    data = simulate(corner, "startup", "wake", en_on + FINAL_AFTER + 15e-9, en_on=en_on)
+    data = simulate(corner, "startup", "wake", en_on + FINAL_AFTER + 15e-9, tstep=STARTUP_STEP, en_on=en_on)
     show("settle_ns", _settle(corner, data, en_on + 50e-12, "startup") * 1e9)
 
 
@@ -458,38 +506,47 @@ def bench_wake(corner):
     its period has settled, sleeps for SLEEP, and wakes; time from EN's second rise to a period within
     1 % of the period after FINAL_AFTER, VCTB's change over the sleep, and how far the IBIAS pin's
     current 10 ns after wake lies above its settled value."""
-    for target, tag in ((1e9, "1g"), (300e6, "300m")):
+    for target, tag, final_after in ((1e9, "1g", FINAL_AFTER), (300e6, "300m", FINAL_AFTER_300M)):
         # The wake run at the recorded seed serves as the search's first run where its periods before the
-        # sleep are settled and within the search's tolerance; else the search runs and the wake follows.
+        # sleep are settled and within the search's tolerance. Where they have not settled (VCTB still
+        # slews at mid VCT), the run before the sleep is made twice as long, as run_at does, three runs at
+        # most; where they lie off the target, the search goes on from them and the wake follows.
         vct = seed(corner, target, 15)
-        en_off = SETTLE + max(30e-9, 1.3 * 13 / target)
-        data = _wake_run(corner, tag, vct, en_off, target)
-        try:
-            frequency, drift = last_periods(corner, data, SETTLE, en_off, 10)
-            print(f"wake {tag}: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz before the sleep "
-                  f"(halves {100 * drift:+.2f} % apart)", file=sys.stderr)
-        except CircuitFailure as failure:
-            print(f"wake {tag}: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
-            frequency, drift = math.nan, math.inf
+        window = max(30e-9, 1.3 * 13 / target)
+        for _ in range(3):
+            en_off = SETTLE + window
+            data = _wake_run(corner, tag, vct, en_off, target, final_after)
+            try:
+                frequency, drift = last_periods(corner, data, SETTLE, en_off, 10)
+                print(f"wake {tag}: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz before the sleep "
+                      f"(halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+            except CircuitFailure as failure:
+                print(f"wake {tag}: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+                frequency, drift = math.nan, math.inf
+                break
+            if abs(drift) <= SETTLED:
+                break
+            window *= 2
         if not (abs(drift) <= SETTLED and abs(frequency / target - 1) <= SEARCH_TOLERANCE):
-            vct, frequency, found = search(corner, "startup", target, f"f{tag}")
+            point = (vct, frequency, data) if abs(drift) <= SETTLED else None   # settled, off the target
+            vct, frequency, found = search(corner, "startup", target, f"f{tag}", first=point)
             en_off = found["time"][-1]
-            data = _wake_run(corner, tag, vct, en_off, frequency)
+            data = _wake_run(corner, tag, vct, en_off, frequency, final_after)
         en_on2 = en_off + SLEEP
         toggles(corner, _after(data, "out", en_off - 10 / frequency, en_off)[1], f"out before sleep at {tag}")
         _, vctb = _after(data, "xdut.vctb", en_off - 100e-12, en_on2)
         show(f"vct_{tag}_v", vct)
         show(f"vctb_droop_{tag}_mv", abs(vctb[-1] - vctb[0]) * 1e3)
         show(f"ibias_excess_{tag}_pct", reference_excess(data, en_on2))
-        show(f"settle_{tag}_ns", _settle(corner, data, en_on2 + 50e-12, f"wake at {tag}") * 1e9)
+        show(f"settle_{tag}_ns", _settle(corner, data, en_on2 + 50e-12, f"wake at {tag}", final_after) * 1e9)
 
 
-def _wake_run(corner, tag, vct, en_off, frequency):
-    """The wake deck: the ring runs at `vct` until `en_off`, sleeps SLEEP, and runs FINAL_AFTER and six
+def _wake_run(corner, tag, vct, en_off, frequency, final_after):
+    """The wake deck: the ring runs at `vct` until `en_off`, sleeps SLEEP, and runs `final_after` and six
     periods more."""
     en_on2 = en_off + SLEEP
-    return simulate(corner, "wake", f"wake{tag}", en_on2 + FINAL_AFTER + 6 / frequency,
-                    vctv=vct, en_off=en_off, en_on2=en_on2)
+    return simulate(corner, "wake", f"wake{tag}", en_on2 + final_after + 6 / frequency, tstep=WAKE_STEP,
+                    tmax=WAKE_SLEEP_STEP, vctv=vct, en_off=en_off, en_on2=en_on2)
 
 
 def reference_excess(data, woke):
@@ -542,24 +599,46 @@ def bench_power(corner):
     show("p_mw", (corner.vdd * supply + pin) * 1e3)
 
 
+PRESCALE_TARGET = 100e6
+
+
 def bench_prescale(corner):
-    """Band and VCT searched for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods."""
+    """Band and VCT set for 100 MHz; the prescaler, clocked by the core's own PCK, over three DIV8 periods.
+    The divide run at band 0000 and the seed VCT is the search's first run: where its four periods
+    after BAND0_SETTLE (the search's window) have settled within the search's tolerance of 100 MHz, it
+    is the only run; else the search goes on and the divide run is made again at the VCT found."""
+    def divide(vct, frequency, bits):
+        # four DIV8 rises take at most 32 periods of OUT (the first within eight), and f lies within 3 %
+        return counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.1 * 4 * 8 / frequency,
+                       vctv=vct, **bits)
+
     # The lowest band that reaches 100 MHz: band 0000 at every corner so far; where its search ends at
     # VCT = VDD below the target, the band that the top frequency asks for is searched.
-    band = 0
+    band, vct = 0, seed(corner, PRESCALE_TARGET, 0)
+    data = divide(vct, PRESCALE_TARGET, band_bits(band))
+    window = BAND0_SETTLE + max(30e-9, 1.3 * 7 / PRESCALE_TARGET)   # the search's first run (run_at)
     try:
-        vct, frequency, _ = search(corner, "prescale", 100e6, "f100m_b0", 4, band=band, after=BAND0_SETTLE)
-    except AboveRange as failure:
-        band = min(15, math.ceil(100e6 / failure.top) - 1)
-        vct, frequency, _ = search(corner, "prescale", 100e6, f"f100m_b{band}", 4, band=band, after=BAND0_SETTLE)
-    bits = band_bits(band)
-    # four DIV8 rises take at most 32 periods of OUT (the first within eight), and f lies within 3 %
-    data = counted(corner, "prescale", "divide", "div8", 4, BAND0_SETTLE, BAND0_SETTLE + 1.1 * 4 * 8 / frequency,
-                   vctv=vct, **bits)
+        frequency, drift = last_periods(corner, data, BAND0_SETTLE, window, 4)
+    except CircuitFailure as failure:
+        print(f"prescale: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+        frequency, drift = math.nan, math.inf
+    print(f"prescale: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)",
+          file=sys.stderr)
+    if not (abs(drift) <= SETTLED and abs(frequency / PRESCALE_TARGET - 1) <= SEARCH_TOLERANCE):
+        point = (vct, frequency, data) if abs(drift) <= SETTLED else None   # settled, off the target
+        try:
+            vct, frequency, _ = search(corner, "prescale", PRESCALE_TARGET, "f100m_b0", 4, band=band,
+                                       after=BAND0_SETTLE, first=point)
+        except AboveRange as failure:
+            band = min(15, math.ceil(PRESCALE_TARGET / failure.top) - 1)
+            vct, frequency, _ = search(corner, "prescale", PRESCALE_TARGET, f"f100m_b{band}", 4, band=band,
+                                       after=BAND0_SETTLE)
+        data = divide(vct, frequency, band_bits(band))
     ratio, divs = _division(corner, data, BAND0_SETTLE)
     time, pck = _after(data, "xdut.pck", divs[0])
     toggles(corner, pck, "pck")
     show("band", band)
+    show("vct_100m_v", vct)
     show("f_mhz", frequency / 1e6)
     show("ratio_100m", ratio)
     show("pck_rise_ps", _edge_time(time, pck, corner.vdd) * 1e12)

@@ -52,6 +52,16 @@ def test_level_duties_reads_each_level_in_either_order(shares):
     assert bench.measure.highest(duties)[1] == pytest.approx(70, abs=0.1)
 
 
+def test_level_duties_reads_the_duty_bench_s_order():
+    # VDD/2 first, then 0, 1/4, 3/4, VDD: each level's tag is its own VDT, not its place in the run
+    hold = 20 * 2e-9
+    shares = (0.50, 0.30, 0.40, 0.60, 0.70)
+    data = stepped(shares)
+    starts = [index * hold for index in range(5)]
+    duties, _ = bench.level_duties(CORNER, data, starts, hold, 500e6, bench.DUTY_ORDER)
+    assert dict(duties) == pytest.approx({"vdt050": 50, "vdt000": 30, "vdt025": 40, "vdt075": 60, "vdt100": 70}, abs=0.1)
+
+
 def test_level_duties_flags_a_level_that_still_moves():
     hold = 20 * 2e-9
     shares = [0.5] * 20 + [0.3] * 14 + [0.34] * 6 + [0.5] * 60
@@ -131,7 +141,8 @@ def test_settle_time_of_a_decaying_period():
 
 
 def test_settle_needs_a_record_past_final_after():
-    data = clock([(1.0e-9, 0.5)] * 200, step=10e-12)
+    # the last four periods end 10 ns short of FINAL_AFTER
+    data = clock([(1.0e-9, 0.5)] * int(round(bench.FINAL_AFTER / 1e-9 - 10)), step=10e-12)
     with pytest.raises(BenchError):
         bench._settle(CORNER, data, 0.0, "test")
 

@@ -79,3 +79,45 @@ def test_a_bench_that_cannot_run_exits_non_zero_with_no_figure(monkeypatch, caps
 
 def test_an_unknown_bench_is_refused():
     assert bench.main(["bench", "nokit"]) == 2
+
+
+# A run that a bench made at the seed stands for the search's first run.
+
+def _curve_runs(monkeypatch, curve):
+    """run_at and window_frequency replaced by a known curve f(vct); returns the VCTs run, in order."""
+    ran = []
+
+    def run_at(corner, deck, tag, vct, *args, **params):
+        ran.append(vct)
+        return {"vct": vct}
+
+    monkeypatch.setattr(bench, "run_at", run_at)
+    monkeypatch.setattr(bench, "window_frequency", lambda corner, data, node, after, count: curve(data["vct"]))
+    monkeypatch.setattr(bench, "seed", lambda corner, target, band: 0.5)
+    return ran
+
+
+CORNER = type("Corner", (), {"vdd": 1.2, "name": "tt"})()
+
+
+def test_a_first_run_on_the_target_ends_the_search_with_no_run(monkeypatch):
+    ran = _curve_runs(monkeypatch, lambda vct: 1e6 * math.exp(10 * vct))
+    got = bench.search(CORNER, "duty", 500e6, "t", first=(0.62, 505e6, {"mine": 1}))
+    assert got == (0.62, 505e6, {"mine": 1})
+    assert ran == []
+
+
+@pytest.mark.parametrize("seen", [400e6, 600e6])
+def test_a_first_run_off_the_target_is_the_secant_s_first_point(monkeypatch, seen):
+    # from (0.5 V, seen) the first step is ln(500 MHz / seen) / SLOPE, in either direction
+    ran = _curve_runs(monkeypatch, lambda vct: 500e6 * math.exp(bench.SLOPE * (vct - 0.5)) * seen / 500e6)
+    vct, frequency, _ = bench.search(CORNER, "duty", 500e6, "t", first=(0.5, seen, None))
+    assert ran[0] == pytest.approx(0.5 + math.log(500e6 / seen) / bench.SLOPE, abs=1e-9)
+    assert ran[0] != 0.5
+    assert frequency == pytest.approx(500e6, rel=0.03)
+
+
+def test_without_a_first_run_the_search_runs_at_the_seed(monkeypatch):
+    ran = _curve_runs(monkeypatch, lambda vct: 500e6 * math.exp(10 * (vct - 0.5)))
+    bench.search(CORNER, "duty", 500e6, "t")
+    assert ran == [0.5]
