@@ -654,11 +654,17 @@ def _edge_time(time, value, vdd):
     return sum(high - low for low, high in pairs) / len(pairs)
 
 
+# The longest step of a run that measures duty at a searched frequency, a share of the target's period.
+# A hundredth gave the dutymid figure 0.09 points from a 7.4 ps step's, and the frequency 0.02 %, in two
+# thirds of the time (tt, two mismatch samples, doc/design-notes.md); the run's length set the step before.
+DUTY_STEP_SHARE = 0.01
+
+
 def bench_dutyshift(corner):
     """Duty at VDT = VDD/2 at 200 MHz and at 1 GHz (each VCT searched); the shift between them in points."""
     duties = []
     for target, tag in ((200e6, "f200m"), (1e9, "f1g")):
-        _, _, data = search(corner, "duty", target, tag, vdtv=corner.vdd / 2)
+        _, _, data = search(corner, "duty", target, tag, vdtv=corner.vdd / 2, tstep=DUTY_STEP_SHARE / target)
         duties.append(_duty_point(corner, data, tag))
         show(f"duty_{tag}_pct", duties[-1])
     show("shift_pts", abs(duties[0] - duties[1]))
@@ -666,7 +672,7 @@ def bench_dutyshift(corner):
 
 def bench_dutymid(corner):
     """Duty at VDT = VDD/2 at 500 MHz (VCT searched) for this mismatch sample."""
-    _, _, data = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2)
+    _, _, data = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2, tstep=DUTY_STEP_SHARE / 500e6)
     show("duty_pct", _duty_point(corner, data, "f500m"))
 
 

@@ -177,3 +177,34 @@ def test_reference_excess_fails_on_a_record_that_ends_before_10_ns():
     data = {"time": [0.0, 100e-9, 105e-9], "i(vibm)": [20e-6, 30e-6, 30e-6]}
     with pytest.raises(MeasureError):
         bench.reference_excess(data, 100e-9)
+
+
+# the deck that simulate() writes: its stop time, its step and its longest step
+
+def _written_params(monkeypatch, tmp_path, **options):
+    def run(argv, cwd, stdout, stderr):
+        (cwd / "wave.txt").write_text(" time out\n 0 0\n 1e-9 1.2\n")
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    bench.simulate(corner, "wake", "t", 1e-6, **options)
+    lines = (tmp_path / "01_t" / "run.sp").read_text().split("\n")
+    found = {}
+    for line in lines:
+        if line.startswith(".param"):
+            for word in line.split()[1:]:
+                name, value = word.split("=")
+                found[name] = float(value)
+    return found
+
+
+def test_simulate_takes_the_longest_step_equal_to_the_step_unless_told(monkeypatch, tmp_path):
+    found = _written_params(monkeypatch, tmp_path)
+    assert found["tstop"] == pytest.approx(1e-6)
+    assert found["tstep"] == pytest.approx(100e-12)   # 5 ps for each 50 ns of run
+    assert found["tmax"] == found["tstep"]
+
+
+def test_simulate_writes_a_given_step_and_longest_step(monkeypatch, tmp_path):
+    found = _written_params(monkeypatch, tmp_path, tstep=20e-12, tmax=1e-9)
+    assert (found["tstep"], found["tmax"]) == pytest.approx((20e-12, 1e-9))
