@@ -84,9 +84,10 @@ lock:
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
 
-# The core's layout as a small PNG for the docs (committed; written by layout/plot.py).
+# The core's layout as a small PNG for the docs (committed; written by layout/plot.py), with the band
+# row enlarged under it (its box written by layout/core.py beside the GDS).
 plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/core.gds core doc/core-layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds core doc/core-layout.png $$(cat build/layout/core.row)
 
 # Each block's shortest bench at the crossings outside the corners; results in doc/crossings.md.
 XCORNERS := ff_hot_lowv,ss_cold_bcs,ff_cold_wcs

@@ -20,8 +20,8 @@ Rb3 b1s b3 1k
 Rb2 b1s b2 1k
 Rb1 b1s b1 1k
 Rb0 b1s b0 1k
-Xbias vdd 0 en ibias vct vbn vctb bias
-Xcore vdd 0 en b0 b1 b2 b3 vbn vct vctb vdt dck pck core
+Xbias vdd 0 en vct vbn vctb bias
+Xcore vdd 0 en ibias b0 b1 b2 b3 vbn vct vctb vdt dck pck core
 Xbuf vdd 0 en dck out outbuf
 Xpre vdd 0 en pck div8 prescaler
 Cout out 0 50f
@@ -33,6 +33,7 @@ XCw1 vbn 0 cparasitic c=4f
 XCw2 vctb 0 cparasitic c=4f
 XCw3 dck 0 cparasitic c=2f
 XCw4 pck 0 cparasitic c=2f
+XCw5 ibias 0 cparasitic c=3f
 * rshunt: 1 TOhm from every node to ground (1 pA at VDD). The extracted core holds three floating poly pieces
 * at the divider's ends, which the sign-off tool ties to ground through 1e15 Ohm; without a shunt ngspice finds
 * no operating point at ss_cold.

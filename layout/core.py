@@ -33,7 +33,8 @@ SW_W = 0.3                         # VP / VN sleep switches
 DCP_W, DCP_NG, DCN_W, DCN_NG, DC_L = 5.0, 5, 3.0, 3, 2.0   # decaps, drawn as fingers of 1 um
 K2N_W, K2P_W, K2P_NG = 1.0, 2.0, 2 # PCK chain
 K3N_W, K3N_NG, K3P_W, K3P_NG = 2.0, 2, 4.0, 4
-U_WS, U_LS, U_WW = 1.0, 0.5, 0.5   # array unit: source device, switch
+U_WS, U_LS, U_WW = 1.0, 0.5, 0.5   # array unit: source device, switch; the reference finger likewise
+RS_W, RV_W = 0.5, 0.3              # reference: EN switch (N and P), VBN pull-down
 LMIN = 0.13
 
 L = {
@@ -659,6 +660,9 @@ def rhigh(xr, y, l):
     return ends
 
 
+ROW = []         # the band row's box (um), for the layout's PNG
+
+
 def draw():
     st = ring()
     s0, s1 = st[0], st[1]
@@ -713,6 +717,11 @@ def draw():
     b1.add("p", 30.1, "pmos", SD_W, SD_L, SD_NG, "VDD", "VP", "VN")
     b1.add("n", 24.5, "nmos", SW_W, LMIN, 1, "VSS", "ENB", "VN")
     b1.add("n", 26.3, "nmos", ND_W, SD_L, ND_NG, "VSS", "VN", "VN")
+    # reference branch (R19): the diode's EN switch, its PMOS here out of the band row, and the VBN
+    # pull-down; their IBIAS and VBN lines run down to block 2's tracks
+    b1.add("p", 34.53, "pmos", RS_W, LMIN, 1, "IBIAS", "ENB", "VBN")
+    b1.add("n", 37.65, "nmos", RS_W, LMIN, 1, "IBIAS", "EN", "VBN")
+    b1.add("n", 39.73, "nmos", RV_W, LMIN, 1, "VBN", "ENB", "VSS")
     # PCK chain, at the left beside the columns from the ring
     b1.add("p", -13.6, "pmos", K2P_W, LMIN, K2P_NG, "VDD", "k1", "k2")
     b1.add("p", -11.2, "pmos", K3P_W, LMIN, K3P_NG, "VDD", "k2", "PCK")
@@ -721,25 +730,33 @@ def draw():
     # decaps on the starver gate lines
     b1.add("p", 40.0, "pmos", DCP_W, DC_L, DCP_NG, "VDD", "VP", "VDD")
     b1.add("n", 41.0, "nmos", DCN_W, DC_L, DCN_NG, "VSS", "VN", "VSS")
+    T2 = ["S3", "S2", "S1", "S0", "ENI", "VBN", "IBIAS", "VP"]
+    ty2 = {k: ynr1 - 0.95 - 0.5 * i for i, k in enumerate(T2)}
+    ty["IBIAS"], ty["VBN"] = ty2["IBIAS"], ty2["VBN"]
     b1.route(ty, {"VSS": ynr1, "VDD": ypr1})
 
-    # ---- block 2: the band array, one row, common centroid, dummies at the ends
-    T2 = ["S3", "S2", "S1", "S0", "ENI", "VBN", "VP"]
-    ty2 = {k: ynr1 - 0.95 - 0.5 * i for i, k in enumerate(T2)}
+    # ---- block 2: the band array and the reference diode's fingers (R), one row, common centroid,
+    # dummies at the ends; a finger's slot holds the unit's two devices, its second off on the drain
     yn2 = ty2[T2[-1]] - 0.5 - 1.48
     ynr2 = yn2 - 1.05
     b2 = Block(yn2, None, ynr2, None)                  # N row only
-    order = ["d", "S3", "S3", "S3", "S3", "S2", "S2", "S1", "ENI", "S0", "S1", "S2", "S2", "S3", "S3", "S3", "S3", "d"]
-    x0a = -8.4
+    order = ["d", "S3", "R", "S2", "S1", "R", "S3", "S3", "R", "S2", "S3", "R", "ENI", "S0", "R", "S3", "S2", "R", "S3", "S3", "R", "S1", "S2", "R", "S3", "d"]
+    # right of the duty divider's dn line; its VSS and vdts lines cross the row between two devices
+    x0a = -6.67
     for j, w in enumerate(order):
         u = x0a + 3.3 * j
         if w == "d":
             b2.add("n", u, "nmos", U_WS, U_LS, 1, "VSS", "VSS", None)
             b2.add("n", u + 1.58, "nmos", U_WW, LMIN, 1, None, "VSS", "VSS", link=True)
+        elif w == "R":
+            b2.add("n", u, "nmos", U_WS, U_LS, 1, "VSS", "VBN", None)
+            t = b2.add("n", u + 1.58, "nmos", U_WW, LMIN, 1, None, "VSS", "IBIAS", link=True)
+            box("M2", t.xs(0), t.Y(t.d.yc) - 0.1, t.xs(1), t.Y(t.d.yc) + 0.1)   # its drain and source joined
         else:
             b2.add("n", u, "nmos", U_WS, U_LS, 1, "VSS", "VBN", None)
             b2.add("n", u + 1.58, "nmos", U_WW, LMIN, 1, None, w, "VP", link=True)
     b2.route(ty2, {"VSS": ynr2})
+    ROW.extend([x0a - 0.6, ynr2 - 0.6, x0a + 3.3 * len(order), ty2[T2[0]] + 0.3])
 
     # nets between block 1 and block 2: S0-S3 and ENI from the NMOS output stubs down, VP through a gap
     for net in ("S0", "S1", "S2", "S3", "ENI"):
@@ -748,13 +765,13 @@ def draw():
         column(x, y, ty2[net], net, 0, 2)
         xs = [p[1] if p[0] == "g" else p[0] for p in b2.terms[net]]
         box("M2", min(xs + [x]) - 0.145, ty2[net] - 0.1, max(xs + [x]) + 0.145, ty2[net] + 0.1)
-    column(23.99, ty["VP"], ty2["VP"], "VP", 2, 2)
+    column(x0a + 3.3 * 9 + 1.29, ty["VP"], ty2["VP"], "VP", 2, 2)
 
     # rails and wells of the blocks
     x0b, x1b = -21.0, 53.0
     rails_of(ypr1, x0b, x1b, ntap)
     rails_of(ynr1, x0b, x1b, ptap)
-    rails_of(ynr2, x0b, x1b, ptap)
+    rails_of(ynr2, x0b, max(x1b, x0a + 3.3 * len(order) + 0.3), ptap)
     box("NW", x0b - 0.3, yp1 - 1.45, x1b + 0.3, ypr1 + 0.8)
     box("PSD", x0b, yp1 - 1.45, x1b, yp1 + 0.3)
 
@@ -845,6 +862,8 @@ def draw():
         label("B%d" % k, sum(xs) / 2, ty["B"], size=0.2)
     xs = [p[1] for p in b2.terms["VBN"]]
     label("VBN", xs[0], ty2["VBN"], size=0.2)
+    xs = [p[0] for p in b2.terms["IBIAS"]]
+    label("IBIAS", xs[0], ty2["IBIAS"], size=0.2)
     xs = [p[0] for p in b1.terms["PCK"]]
     label("PCK", xs[0], ty["PCK"], size=0.2)
     return st
@@ -855,5 +874,7 @@ if __name__ == "__main__":
     draw()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
+    with open(os.path.splitext(out)[0] + ".row", "w") as f:
+        f.write("%.2f,%.2f,%.2f,%.2f\n" % tuple(ROW))
     b = top.dbbox()
     print("core: %.2f x %.2f um, %s" % (b.width(), b.height(), out))

@@ -1,19 +1,12 @@
-.subckt bias VDD VSS EN IBIAS VCT VBN VCTB
-* EN inverter: local ENB for the sleep switches (minimum, static inputs only)
+.subckt bias VDD VSS EN VCT VBN VCTB
+* EN inverter: local ENB for the load's sleep switch (minimum, static inputs only)
 XMib  ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMia  ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XCw1  ENB VSS cparasitic c=1f
-* reference diode: 8 fingers of the array unit (W 1u, L 0.5u each) -> IBIAS/8 per unit; wire loads
-* below are estimates (kit cparasitic): this block is not drawn
-XMd   IBIAS VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=8
-* diode connection (no DC current): TG, both halves so it conducts from 0 to the VBN level; EN low
-* opens the IBIAS pin (S3)
-XMsn  IBIAS EN  VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMsp  IBIAS ENB VBN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-* sleep: VBN to VSS so the diode and every array unit are off
-XMvbn VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCw2  IBIAS VSS cparasitic c=3f
-XCw3  VBN   VSS cparasitic c=8f
+* the reference diode, its EN switch and the VBN pull-down are drawn in the core's band row (R19); VBN
+* comes from there. Wire loads in this block are estimates (kit cparasitic): it is not drawn
+* VBN: from the block's edge to the floor's gate
+XCw3  VBN   VSS cparasitic c=1f
 * V-to-I on VCT: W/L 1/4; at mid VCT it keeps VCTB near VDD - VCT, so the TG's halves stay balanced
 * at 500 MHz (the duty stage's input edges); at VCT = VDD the diode pair takes VCTB under 0.25 V
 XMv   VCTB VCT nvs VSS sg13_lv_nmos w=0.5u l=2u ng=1

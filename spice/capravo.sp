@@ -17,15 +17,17 @@ XCw5 DIV8 VSS cparasitic c=3f
 .subckt capravo_analog VDD VSS EN IBIAS VCT VDT B3 B2 B1 B0 OUT DIV8
 * the analog blocks; the benches that need no logic (searches, tuning, duty, start-up) take this part
 * alone, with DIV8 loaded by the logic's input gate
-Xbias VDD VSS EN IBIAS VCT VBN VCTB bias
-Xcore VDD VSS EN B0 B1 B2 B3 VBN VCT VCTB VDT DCK PCK core
+Xbias VDD VSS EN VCT VBN VCTB bias
+Xcore VDD VSS EN IBIAS B0 B1 B2 B3 VBN VCT VCTB VDT DCK PCK core
 Xbuf  VDD VSS EN DCK OUT outbuf
 Xpre  VDD VSS EN PCK DIV8 prescaler
-* Estimated wire loads of the nets between blocks: VBN and VCTB run about 40 um from the bias block
-* into the core (about 0.1 fF/um with the fringe); DCK and PCK leave the core for the buffer and the
+* Estimated wire loads of the nets between blocks: VBN runs about 40 um from the core's reference
+* diode to the bias block's floor, VCTB as far back into the core (about 0.1 fF/um with the fringe);
+* IBIAS about 30 um from its pin into the core; DCK and PCK leave the core for the buffer and the
 * prescaler over about 20 um.
 XCw1 VBN  VSS cparasitic c=4f
 XCw2 VCTB VSS cparasitic c=4f
 XCw3 DCK  VSS cparasitic c=2f
 XCw4 PCK  VSS cparasitic c=2f
+XCw5 IBIAS VSS cparasitic c=3f
 .ends capravo_analog

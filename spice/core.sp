@@ -1,9 +1,16 @@
-* array unit: current source, same finger as the bias diode (IBIAS/8 each), and its switch
+* array unit: current source, same finger as the reference diode's (IBIAS/8 each), and its switch
 .subckt core_unit D VBN S VSS
 XMs x VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 * switch on the drain side: a few mV at 2.5 uA; off, it isolates the unit from the sum node
 XMw D S x VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends core_unit
+
+* reference finger: one eighth of the IBIAS diode, the unit's source device; in the switch's place an
+* off device on the drain, so each finger sees the neighbours and the wiring that a unit does
+.subckt core_ref D VBN VSS
+XMs D VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMx D VSS D VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends core_ref
 
 * static gates for the band switches (static inputs: no crowbar at rest)
 .subckt core_inv Y A VDD VSS
@@ -19,7 +26,7 @@ XMn3 Y yb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMp3 Y yb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends core_and2
 
-.subckt core VDD VSS EN B0 B1 B2 B3 VBN VCT VCTB VDT DCK PCK
+.subckt core VDD VSS EN IBIAS B0 B1 B2 B3 VBN VCT VCTB VDT DCK PCK
 * ---- enable and band decode
 XIe1 ENB EN VDD VSS core_inv
 XIe2 ENI ENB VDD VSS core_inv
@@ -28,25 +35,43 @@ XA1 S1 B1 ENI VDD VSS core_and2
 XA2 S2 B2 ENI VDD VSS core_and2
 XA3 S3 B3 ENI VDD VSS core_and2
 
-* ---- band array, I = Iu (1 + B): 16 equal units and 2 end dummies in the order of the drawn row,
-*   dummy | B3 x4 | B2 x2 | B1 | base | B0 | B1 | B2 x2 | B3 x4 | dummy
-* each weight split about the centre (common centroid); the dummies carry no current
+* ---- reference branch (R19): IBIAS diode, its EN switch, the VBN pull-down
+* diode connection (no DC current): TG, both halves so it conducts from 0 to the VBN level; EN low
+* opens the IBIAS pin (S3)
+XMsn IBIAS EN  VBN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMsp IBIAS ENB VBN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* sleep: VBN to VSS so the diode and every array unit are off
+XMvbn VBN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ---- band array, I = Iu (1 + B) with Iu = IBIAS / 8: 16 equal units, the diode's 8 fingers (R) and 2
+* end dummies in the order of the drawn row, each half the mirror of the other about the centre:
+*   dummy | B3 R B2 B1 R B3 B3 R B2 B3 R base | B0 R B3 B2 R B3 B3 R B1 B2 R B3 | dummy
+* every group's centroid at the centre (base and B0 straddle it); the fingers and the units at about
+* the same mean square distance from it; the dummies carry no current
 XUd1 VSS VSS VSS VSS core_unit
 XU3a VP VBN S3 VSS core_unit
+XR1  IBIAS VBN VSS core_ref
+XU2a VP VBN S2 VSS core_unit
+XU1a VP VBN S1 VSS core_unit
+XR2  IBIAS VBN VSS core_ref
 XU3b VP VBN S3 VSS core_unit
 XU3c VP VBN S3 VSS core_unit
-XU3d VP VBN S3 VSS core_unit
-XU2a VP VBN S2 VSS core_unit
+XR3  IBIAS VBN VSS core_ref
 XU2b VP VBN S2 VSS core_unit
-XU1a VP VBN S1 VSS core_unit
+XU3d VP VBN S3 VSS core_unit
+XR4  IBIAS VBN VSS core_ref
 XUb  VP VBN ENI VSS core_unit
 XU0  VP VBN S0 VSS core_unit
-XU1b VP VBN S1 VSS core_unit
-XU2c VP VBN S2 VSS core_unit
-XU2d VP VBN S2 VSS core_unit
+XR5  IBIAS VBN VSS core_ref
 XU3e VP VBN S3 VSS core_unit
+XU2c VP VBN S2 VSS core_unit
+XR6  IBIAS VBN VSS core_ref
 XU3f VP VBN S3 VSS core_unit
 XU3g VP VBN S3 VSS core_unit
+XR7  IBIAS VBN VSS core_ref
+XU1b VP VBN S1 VSS core_unit
+XU2d VP VBN S2 VSS core_unit
+XR8  IBIAS VBN VSS core_ref
 XU3h VP VBN S3 VSS core_unit
 XUd2 VSS VSS VSS VSS core_unit
 

@@ -483,9 +483,9 @@ def test_no_arguments_fails(python_exe):
 
 # layout/plot.py
 
-def run_plot(python_exe, gds, out, top="top"):
-    return subprocess.run([python_exe, str(PLOT), str(gds), top, str(out)], text=True,
-                          capture_output=True, timeout=120)
+def run_plot(python_exe, gds, out, top="top", window=None):
+    return subprocess.run([python_exe, str(PLOT), str(gds), top, str(out)] + ([window] if window else []),
+                          text=True, capture_output=True, timeout=120)
 
 
 def png_chunks(data):
@@ -563,4 +563,46 @@ def test_plot_missing_cell_fails(python_exe, tmp_path):
     out = tmp_path / "case.png"
     done = run_plot(python_exe, gds, out, top="core")
     assert done.returncode == 2 and "cell core is not in" in done.stderr
+    assert not out.exists()
+
+
+# Coloured pixels in each band of rows: the whole cell, then each piece of the window under it.
+BANDS = r"""
+import sys
+import klayout.lay as lay
+image = lay.PixelBuffer.read_png(sys.argv[1])
+edges = [int(v) for v in sys.argv[2:]]
+print(image.width(), image.height(), *[sum(1 for y in range(a, b) for x in range(image.width())
+                                            if image.pixel(x, y) & 0xFFFFFF != 0xFFFFFF)
+                                        for a, b in zip(edges, edges[1:])])
+"""
+
+
+def test_plot_window_stacks_its_pieces_left_first(python_exe, tmp_path):
+    # Activ over the left quarter of a 20 um x 10 um cell; the window is the whole cell, cut in two: the
+    # left piece (0 to 10 um) holds Activ, the right piece none. Each piece: 800 x round(800 * 2 * 10 /
+    # 20) = 800 px, under an 8 px grey bar.
+    boxes = [(*ACTIV, 0, 0, 5, 10), (*METAL[1], 19, 9, 20, 10)]
+    gds = write_gds(python_exe, tmp_path / "case.gds", boxes)
+    out = tmp_path / "case.png"
+    done = run_plot(python_exe, gds, out, window="0,0,20,9")
+    assert done.returncode == 0, done.stderr
+    look = subprocess.run([python_exe, "-c", BANDS, str(out), "0", "400", "408", "1128", "1136", "1856"],
+                          text=True, capture_output=True, timeout=120)
+    assert look.returncode == 0, look.stderr
+    width, height, whole, bar, left, bar2, right = map(int, look.stdout.split())
+    assert (width, height) == (800, 400 + 2 * (8 + 720))
+    assert whole > 1000 and bar == bar2 == 8 * 800
+    # left piece: Activ's hatching over half of its width; right piece: white (the Metal1 square lies
+    # above y 9)
+    assert left > 10000 and right == 0
+
+
+@pytest.mark.parametrize("window, said", [("1,2,3", "is not X0,Y0,X1,Y1"), ("5,5,1,1", "is empty"),
+                                          ("30,30,40,40", "outside the cell")])
+def test_plot_bad_window_fails(python_exe, tmp_path, window, said):
+    gds = write_gds(python_exe, tmp_path / "case.gds", TIE)
+    out = tmp_path / "case.png"
+    done = run_plot(python_exe, gds, out, window=window)
+    assert done.returncode == 2 and said in done.stderr
     assert not out.exists()

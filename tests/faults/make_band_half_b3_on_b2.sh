@@ -10,7 +10,7 @@ mkdir -p "$work/a/spice" "$work/b/spice" "$work/a/layout" "$work/b/layout"
 cp spice/core.sp "$work/a/spice/core.sp"
 cp layout/core.py "$work/a/layout/core.py"
 sed -E 's/^(XU3[efgh] +VP +VBN +)S3( +VSS +core_unit)$/\1S2\2/' spice/core.sp > "$work/b/spice/core.sp"
-sed -E 's/^( +order = \["d", "S3", "S3", "S3", "S3", "S2", "S2", "S1", "ENI", "S0", "S1", "S2", "S2", )"S3", "S3", "S3", "S3"(, "d"\])$/\1"S2", "S2", "S2", "S2"\2/' \
+sed -E 's/^( +order = \["d", "S3", "R", "S2", "S1", "R", "S3", "S3", "R", "S2", "S3", "R", "ENI", "S0", "R", )"S3"(, "S2", "R", )"S3", "S3"(, "R", "S1", "S2", "R", )"S3"(, "d"\])$/\1"S2"\2"S2", "S2"\3"S2"\4/' \
   layout/core.py > "$work/b/layout/core.py"
 changed=$(diff "$work/a/spice/core.sp" "$work/b/spice/core.sp" | grep -c '^>' || true)
 [ "$changed" = 4 ] || { echo "expected to rewire four B3 units in core.sp, rewired $changed" >&2; exit 1; }
