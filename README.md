@@ -13,20 +13,21 @@ runs on its own supply, cut in sleep. The behavioural model is real-number Syste
 fitted at each corner to the transistors. The datasheet, with the tester procedure, is
 `doc/datasheet.md`.
 
-The core (ring, transmission gates, band array, duty stage) is drawn by a short klayout.db script and
+The core (ring, transmission gates, band array with the reference diode, duty stage) is drawn by a short klayout.db script and
 every bench of the macro simulates it extracted; the bias block, the buffer, the prescaler and the logic's
 power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
 OpenROAD flow, and its routed netlist, with each net's routed capacitance, is simulated as kit cells.
 
 ```
- IBIAS(20u in) EN VCT                 B[3:0]         VDT
-      |         |  |                    |             |
-  +---v---------v--v---+  VBN     +-----v-------------v-----------------------------+
-  | bias                |-------->| core (drawn)                                    |
-  |  IBIAS diode, gated |  VCTB   |  band array (units switched by B_i.EN) -> PMOS  |
-  |  by EN; VCT -> VCTB |-------->|  sum diode -> top starvers; mirror leg -> NMOS   |
-  |  (held in sleep)    |         |  diode -> bottom starvers                       |
-  +---------------------+   EN -->|  3 x [starved INV -> TG(VCT, VCTB)], held in     |
+               EN VCT              IBIAS(20u in) B[3:0]      VDT
+                |  |                  |           |           |
+  +-------------v--v---+  VBN     +---v-----------v-----------v---------------------+
+  | bias                |<--------| core (drawn)                                    |
+  |  VCT -> VCTB, with  |  VCTB   |  IBIAS diode, gated by EN, in the band row      |
+  |  a VBN floor        |-------->|  band array (units switched by B_i.EN) -> PMOS  |
+  |  (held in sleep)    |         |  sum diode -> top starvers; mirror leg -> NMOS   |
+  +---------------------+   EN -->|  diode -> bottom starvers                       |
+                                  |  3 x [starved INV -> TG(VCT, VCTB)], held in     |
                                   |  sleep; duty stage (VDT) -> DCK -----------------+--> outbuf --> OUT (50 fF)
                                   |  PCK chain from a starved-inverter output -PCK---+--> prescaler (TSPC /8) --> DIV8
                                   +-------------------------------------------------+                      |
@@ -153,8 +154,8 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | Cell | File | Function |
 |---|---|---|
 | capravo | spice/capravo.sp | the top: wires the blocks, with the wire loads of the nets between them |
-| bias | spice/bias.sp | IBIAS diode (its path opened by EN low) giving VBN; VCTB from an NMOS V-to-I on VCT into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
-| core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | band array (base unit plus 1, 2, 4, 8 equal units, common centroid with dummies), sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
+| bias | spice/bias.sp | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
+| core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | the IBIAS diode (eight unit fingers, its path opened by EN low) giving VBN, and the band array (base unit plus 1, 2, 4, 8 equal units), in one row, common centroid with dummies; sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
 | outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
 | logicsw | spice/logicsw.sp | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
@@ -226,7 +227,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 Every size has its reason beside its device in `spice/`; these set the macro's figures.
 
 - **Reference and band current.** The 20 uA of IBIAS flows into an NMOS diode of eight fingers equal to
-  one band-array unit (1u/0.5u), so a unit copies IBIAS/8 = 2.5 uA and the band current is
+  one band-array unit (1u/0.5u), drawn among the units in the band row (common centroid), so a unit
+  copies IBIAS/8 = 2.5 uA and the band current is
   2.5 uA x (1 + B). The diode's gate-drain tie is a switch with no DC current, so EN low opens the
   reference's path: in sleep no current flows through IBIAS, and the power-down figure counts that pin.
 - **Starvers.** The summed band current sets a PMOS diode; a 1:1 mirror leg into an NMOS diode biases the

@@ -16,13 +16,14 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 ## Block diagram
 
 ```
- IBIAS(20u in) EN VCT                 B[3:0]         VDT
-      |         |  |                    |             |
-  +---v---------v--v---+  VBN     +-----v-------------v-----------------------------+
-  | bias                |-------->| core (drawn)                                    |
-  |  IBIAS diode, gated |  VCTB   |  band array -> top and bottom starvers          |
-  |  by EN; VCT -> VCTB |-------->|  3 x [starved INV -> TG(VCT, VCTB)]             |
-  |  (held in sleep)    |         |  duty stage (VDT) -> DCK ------------------------+--> outbuf --> OUT (50 fF)
+               EN VCT              IBIAS(20u in) B[3:0]      VDT
+                |  |                  |           |           |
+  +-------------v--v---+  VBN     +---v-----------v-----------v---------------------+
+  | bias                |<--------| core (drawn)                                    |
+  |  VCT -> VCTB, with  |  VCTB   |  IBIAS diode, gated by EN, in the band row      |
+  |  a VBN floor        |-------->|  band array -> top and bottom starvers          |
+  |  (held in sleep)    |         |  3 x [starved INV -> TG(VCT, VCTB)]             |
+  |                     |         |  duty stage (VDT) -> DCK ------------------------+--> outbuf --> OUT (50 fF)
   +---------------------+   EN -->|  PCK chain ---------------------------------PCK--+--> prescaler (/8) --> DIV8
                                   +-------------------------------------------------+                      |
    EN --> logicsw: header VDD -> VDDL (off in sleep); ENL once VDDL is up                                      |

@@ -167,6 +167,37 @@ neighbours as loads), unless they name a signoff bench.
   layout that does not match its schematic. The fault `array_unit_open` builds with `make layout`;
   `tg_pmos_gate_on_vct` patches the schematic and the layout alike, so its extraction matches.
 
+- **The reference branch in the band row (R19): no place for an 86 um row between the duty divider's
+  lines.** The row of 26 slots at 3.3 um (the two dummies, 16 units, the IBIAS diode's 8 fingers) needs
+  about 86 um; the duty divider's dp line (x = -21.2), dn line (-7.1), the VSS supply line (50.58) and the
+  vdts line with its via stack (54.16) cross block 2 on Metal3, and each must pass a slot between its two
+  devices' lines (1.09 to 1.485 um into the slot) or between two slots (-0.11 to 0.09 um). No start of the
+  row puts all four there (a scan in 10 nm steps). Fix: the row starts right of the dn line (x0a = -6.67),
+  the VSS and vdts lines pass 1.15 and 1.43 um into their slots; the core grows from 83.6 x 52.4 um to
+  101.0 x 52.9 um (`make layout`). The row's lines follow the divider's place: a change of a divider
+  resistor's length or of the MIM's place moves these lines and may need another x0a.
+- **Metal3 clashes of the reference's switches** (layout/core.py's own check, `make layout`). The EN
+  switch's NMOS at x = 32.8 put its gate line 0.06 um from the mirror leg's VN line; then its IBIAS line
+  at 36.7 ran 0.12 um from a band unit's VBN gate line in block 2. Fix: the switches' IBIAS and VBN lines,
+  which run down into block 2's tracks, placed in the row's gaps (EN switch N at 37.65, P at 34.53).
+- **M2.b and M3.b beside the VBN pull-down** (`signoff run signoff/core.toml --only drc,lvs`: two M2.b
+  and one M3.b at (40.365, -20.8)). Its VBN line landed 0.49 um from a unit's VBN gate line on the same
+  track: two via pads 0.2 um apart (same net, not joined). Fix: the pull-down turned, VBN on its left strip,
+  at x = 39.73, its line 0.69 um from the gate line.
+- **LVS: 100 NMOS in the layout against 86 in the schematic.** A finger's slot was drawn as a unit, its
+  second device (an off device in the switch's place) linked to the finger's drain on one side and to the
+  IBIAS track on the other, so each finger's drain reached IBIAS only through an off device (`signoff run
+  signoff/core.toml --only drc,lvs`). Fix: a Metal2 strap joins that device's drain and source, as
+  spice/core.sp has it (`core_ref`); LVS matches.
+- **The planted faults after the row changed.** `band_half_b3_on_b2.patch` no longer applied (the row's
+  order line changed) and `array_unit_open.patch` applied only with fuzz (`patch -p1 --dry-run`). Fix:
+  `make_band_half_b3_on_b2.sh` rewires the right half's four B3 slots of the new order line; both patches
+  written again by their scripts.
+- **The PNG did not show the row's order.** At the whole core's scale (about 8 px a um) a slot is 26 px
+  and the units, fingers and dummies differ only in where their gate and drain lines go. Fix:
+  `layout/plot.py` takes a window and stacks it, cut in two and enlarged, under the whole core;
+  `layout/core.py` writes the band row's box beside the GDS, and `make plot` passes it.
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
