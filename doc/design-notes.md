@@ -595,6 +595,64 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   run before passed the same faults by the order of events. Fix: `make layout` gives KLayout its own
   temporary folder in the copy's build/layout/tmp.
 
+### CI's cost (R21)
+
+CI ran at about twice the CPU that a two-core machine can finish in CI's 120 minutes (R21). What was cut,
+with the runs that show each figure unmoved beyond its bench's own noise. "Before" is the code of commit
+1dff859, "after" this change, both on the same extracted core, `signoff sim signoff/capravo.toml BENCH`
+in folders of build/ on 2026-12-26 with other simulations on the machine (so the seconds, each run
+folder's wall time, compare only roughly).
+
+- **Start-up judged against the period 300 ns on.** The startup runs of the five corners (300 ns
+  records, before) were measured again with each record cut four periods after 60, 80, 100, 150 and 200 ns
+  (a scratch script on the runs' own waveforms): the final period moved by at most 0.05 % and the settling
+  time at 100 ns was the 300 ns figure at every corner (tt 17.003, ss_hot 16.704, ss_cold 15.756, ff_hot
+  19.976, ff_cold 17.042 ns). Fix: FINAL_AFTER = 100 ns, with the step of the 320 ns record kept (32 ps),
+  since the step moves the period (below). After: tt 17.003 ns in 78 s (242 s before), ff_hot 19.976 ns in
+  110 s (435 s).
+- **The step moves the period.** The same 60 ns start-up deck at tt with a longest step of 5, 10, 20 and
+  50 ps gave a settled period of 563.6, 565.3, 568.3 and 568.1 ps (0.8 % between 5 and 20 ps) in 86, 54,
+  45 and 50 CPU-s (scratch runs). A change of step is a change of figure, so the cuts below keep each
+  run's step, except where a run measures duty only (last item).
+- **The wake run's sleep at the running step.** A 1 us sleep at a 138 ps step took 7,300 of a wake run's
+  26,400 time points at tt. Fix: the wake deck takes steps of up to 1 ns (`tmax`); ngspice's error control
+  still takes short steps at the edges. At tt (1 GHz, reference 100 ns on) the settling time was 19.03 ns
+  with either, in 145 against 185 CPU-s (scratch runs of one wake deck). VCTB's droop over the sleep
+  (printed, no row) is read from the sample 100 ps before EN falls, where VCTB still carries the ring's
+  ripple, so it moves with the steps: 3.36 mV before, 1.75 mV after at tt.
+- **The wake's reference.** At 1 GHz the settling time with the record cut 100 ns after wake was the
+  300 ns figure at tt, ss_hot and ss_cold. At 300 MHz the period comes in slowly along the 1 % line, and
+  the final period's numerical noise of 0.1 % moved tt's figure from 26.72 ns (300 ns) to 29.99 ns (100 ns)
+  or 23.47 ns (150 ns): that run keeps its 300 ns. The wake figures carry that noise in any case: the step
+  moved from 137.6 to 138 ps moved tt's 1 GHz figure from 19.03 to 20.02 ns, one period.
+- **The wake's search repeated its own run.** At ss_hot the wake run at the seed for 300 MHz had not
+  settled before its sleep (halves 1.3 % apart), so the search ran the same VCT twice (96 and 153 ns), then
+  the wake run again: four runs. Fix: the wake run itself is made again with the time before the sleep
+  doubled, and only a settled run off its target goes on to the search, as the search's first point. After:
+  two wake runs at ss_hot, 25.16 ns (25.18 before).
+- **Wake, before and after** (settle_1g / settle_300m, ns): tt 19.03 / 26.72 and 20.02 / 26.72; ss_hot
+  18.34 / 25.18 and 18.34 / 25.16; ss_cold 15.14 / 17.14 and 15.18 / 17.20; ff_hot 21.5 / 31.2 (the datasheet's CI run
+  of f8d5875) and 21.53 / 31.20; ff_cold 18.70 / 25.59 after. The run folders' wall time at tt, ss_hot and
+  ss_cold: 592, 799 and 544 s before; 273, 336 and 251 s after.
+- **The duty and prescale benches repeated their search's run.** The duty bench searched 500 MHz at
+  VDT = VDD/2 and then made its stepped run from EN again; the prescale bench searched 100 MHz and then
+  made its divide run from EN again. Fix: the stepped run starts with VDT at VDD/2, whose last ten periods
+  before the first step are the search's window, and the divide run's first four periods after 100 ns are
+  the search's window: at the seed VCT each is the only run unless its window misses the target or has not
+  settled. At tt: duty 30.33 / 74.90 % (low / high) in one run of 219 s (30.3 / 74.9 % in the datasheet's
+  CI run of f8d5875, two runs); prescale divides by 8 in one run of 130 s.
+- **The macro bench's tolerance.** Its row counts OUT's edges in three DIV8 periods. At tt, reltol 3e-4
+  took 1945 time points against 2951 at 1e-4 (519 CPU-s at 1e-4), with div_ratio 8 both, f(OUT) 1.7702
+  against 1.7794 GHz (0.5 % lower), the supply current 1.0039 against 1.0034 mA and VDDL's lowest 1.1226
+  against 1.1235 V. The macro deck now runs at 3e-4, as the start-up and wake decks do.
+- **Duty runs at a step set by the run's length.** The dutymid search's 74 ns run took 7.4 ps steps, 270
+  a period at 500 MHz. With a hundredth of the target's period (20 ps), two mismatch samples at tt gave
+  56.644 and 53.804 % against 56.731 and 53.889 % (0.09 points), the frequency 0.02 % apart, in 77 against
+  103 to 110 s. Fix: the dutymid and dutyshift searches take steps of a hundredth of their target's
+  period. The tune, bands, carry, model and power runs, whose rows read a frequency, keep theirs.
+- **The configurations ran one after another.** `make signoff` now starts them side by side, each into
+  its own log, printed whole when it ends; the small ones end while the macro's long benches run.
+
 ## Targets of the plan that are missed
 
 Budgets of architecture.md (design targets; the locked rows bind and are in the README's table). "CI"
