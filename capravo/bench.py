@@ -423,18 +423,27 @@ def bench_duty(corner):
     each level held for VDT_SETTLE and twelve periods, its duty over the last eight; no value if any
     level sticks. The stepped run at the seed VCT is the search's first run: where its ten periods at
     VDD/2 before the first step have settled and lie within the search's tolerance of 500 MHz, it is the
-    only run; else the search goes on and the stepped run is made again at the VCT found. A level whose
-    two halves differ by over 0.5 points doubles the hold (three runs at most)."""
+    only run. Where they have not settled, the run is made again with its first level twice as long (three
+    runs at most); where they lie off the target, the search goes on from them and the stepped run is made
+    again at the VCT found. A level whose two halves differ by over 0.5 points doubles the hold (three
+    runs at most)."""
     vct, frequency = seed(corner, DUTY_TARGET, 15), DUTY_TARGET
-    first = SETTLE + max(30e-9, 1.3 * 13 / DUTY_TARGET)   # the search's first run (run_at)
+    window = max(30e-9, 1.3 * 13 / DUTY_TARGET)   # the search's first run (run_at)
     hold = VDT_SETTLE + 12 / DUTY_TARGET
-    data, starts = duty_steps(corner, vct, frequency, first, hold)
-    try:
-        seen, drift = last_periods(corner, data, SETTLE, first, 10)
-    except CircuitFailure as failure:
-        print(f"duty: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
-        seen, drift = math.nan, math.inf
-    print(f"duty: seed vct = {vct:.4f} V gives {seen / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+    # where the window has not settled, the run is made again with it twice as long, as run_at does
+    for _ in range(3):
+        first = SETTLE + window
+        data, starts = duty_steps(corner, vct, frequency, first, hold)
+        try:
+            seen, drift = last_periods(corner, data, SETTLE, first, 10)
+        except CircuitFailure as failure:
+            print(f"duty: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+            seen, drift = math.nan, math.inf
+            break
+        print(f"duty: seed vct = {vct:.4f} V gives {seen / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+        if abs(drift) <= SETTLED:
+            break
+        window *= 2
     if not (abs(drift) <= SETTLED and abs(seen / DUTY_TARGET - 1) <= SEARCH_TOLERANCE):
         point = (vct, seen, data) if abs(drift) <= SETTLED else None   # settled, off the target
         vct, frequency, found = search(corner, "duty", DUTY_TARGET, "f500m", first=point, vdtv=corner.vdd / 2)
@@ -616,14 +625,22 @@ def bench_prescale(corner):
     # VCT = VDD below the target, the band that the top frequency asks for is searched.
     band, vct = 0, seed(corner, PRESCALE_TARGET, 0)
     data = divide(vct, PRESCALE_TARGET, band_bits(band))
-    window = BAND0_SETTLE + max(30e-9, 1.3 * 7 / PRESCALE_TARGET)   # the search's first run (run_at)
-    try:
-        frequency, drift = last_periods(corner, data, BAND0_SETTLE, window, 4)
-    except CircuitFailure as failure:
-        print(f"prescale: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
-        frequency, drift = math.nan, math.inf
-    print(f"prescale: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)",
-          file=sys.stderr)
+    # the search's first window (run_at), and where it has not settled, one twice and four times as long
+    # within the same run
+    window = max(30e-9, 1.3 * 7 / PRESCALE_TARGET)
+    for _ in range(3):
+        end = BAND0_SETTLE + window
+        try:
+            frequency, drift = last_periods(corner, data, BAND0_SETTLE, end, 4)
+        except CircuitFailure as failure:
+            print(f"prescale: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+            frequency, drift = math.nan, math.inf
+            break
+        print(f"prescale: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz up to {end * 1e9:.0f} ns "
+              f"(halves {100 * drift:+.2f} % apart)", file=sys.stderr)
+        if abs(drift) <= SETTLED or BAND0_SETTLE + 2 * window > data["time"][-1]:
+            break
+        window *= 2
     if not (abs(drift) <= SETTLED and abs(frequency / PRESCALE_TARGET - 1) <= SEARCH_TOLERANCE):
         point = (vct, frequency, data) if abs(drift) <= SETTLED else None   # settled, off the target
         try:
