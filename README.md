@@ -106,7 +106,8 @@ make test                                # build, unit tests, rule check, the pe
 `bash .ci/run` does both (and installs `make` and `patch` from Debian where they are missing); it needs
 the machine's own `signoff`, `ngspice`, Icarus (`iverilog`, `vvp`), Yosys and OpenROAD with the stock
 flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout module) and the kit under
-`$PDK_ROOT`. `make sim` runs the whole macro at the typical corner.
+`$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
+whole macro at the typical corner.
 
 CI time. The last run of `.ci/run` (on a clean clone of commit f8d5875, beside `../shared`, with an empty
 HOME and nothing else running) took 24 min 22 s of wall time on 8 cores and 147.5 CPU-minutes (146 min
@@ -202,12 +203,12 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 |---|---|---|
 | macro | whole macro with the logic idle, from EN rising, top band, VCT = VDD; the OUT edges in the three DIV8 periods after the first; fails unless the logic is awake over them (its EN, ENL, high) | div_ratio, f_out_ghz, f_div8_mhz, idd_ma, enl_rise_ns, vddl_min_v |
 | tune | top band at VCT = VDD, and at VCT = 0.3 V until its periods have settled | fmax_ghz, fmin_mhz, ratio, VCTB ripple |
-| duty | VCT searched for 500 MHz, then one run with VDT stepped through 0, 1/4, 1/2, 3/4 and 1 of VDD; no value if any level sticks | low_pct, high_pct, each level's duty |
-| startup | from a settled sleep (the operating point with EN low), EN rises, VCT = VDD; settling against the period 300 ns on | settle_ns |
-| wake | at the VCT for 1 GHz and for 300 MHz (searched): the ring runs, sleeps 1 us, wakes; settling against the period 300 ns on | settle_1g_ns, settle_300m_ns, vctb_droop_*_mv, ibias_excess_*_pct (the IBIAS pin current 10 ns after wake over its settled value) |
+| duty | one run from EN: VDT at VDD/2, whose last ten periods before the first step are the search's window for 500 MHz at the seed VCT, then 0, 1/4, 3/4 and 1 of VDD; a missed or unsettled window goes on to the search; no value if any level sticks | low_pct, high_pct, each level's duty |
+| startup | from a settled sleep (the operating point with EN low), EN rises, VCT = VDD; settling against the period 100 ns on | settle_ns |
+| wake | at the VCT for 1 GHz and for 300 MHz (searched; the wake run at the seed is the search's first run): the ring runs, sleeps 1 us (steps of up to 1 ns), wakes; settling against the period 100 ns on at 1 GHz and 300 ns on at 300 MHz | settle_1g_ns, settle_300m_ns, vctb_droop_*_mv, ibias_excess_*_pct (the IBIAS pin current 10 ns after wake over its settled value) |
 | powerdown | whole macro, REF running: ring running, EN falls mid-cycle, VCT = VDD, VDT = VDD/2, B = 1111; current averaged 0.5 to 0.6 us after (settled: design notes) | idd_ua (VDD plus IBIAS pin), iibias_ua |
 | power | VCT searched for 1 GHz (within 1 %) on the analog part; then the whole macro at that VCT, logic idle, REF running: VDD and IBIAS pin power over 16 whole periods from 25 ns | p_mw |
-| prescale | band and VCT searched for 100 MHz; the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
+| prescale | band and VCT set for 100 MHz (the divide run at band 0000 and the seed VCT is the search's first run); the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples | shift_pts, duty_pct |
