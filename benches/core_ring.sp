@@ -39,7 +39,8 @@ XCw5 ibias 0 cparasitic c=3f
 * no operating point at ss_cold.
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(pck)
-.tran 5p 120n
+* 75 ns: the 50th rise comes at 53 to 54 ns at ss, the slowest corners (1.10 to 1.12 GHz)
+.tran 5p 75n
 .meas tran t40 WHEN v(pck)={vdd/2} RISE=40
 .meas tran t50 WHEN v(pck)={vdd/2} RISE=50
 .meas tran fmax_ghz PARAM='10 / (t50 - t40) / 1e9'
