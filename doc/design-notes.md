@@ -650,6 +650,10 @@ folder's wall time, compare only roughly).
   56.644 and 53.804 % against 56.731 and 53.889 % (0.09 points), the frequency 0.02 % apart, in 77 against
   103 to 110 s. Fix: the dutymid and dutyshift searches take steps of a hundredth of their target's
   period. The tune, bands, carry, model and power runs, whose rows read a frequency, keep theirs.
+- **The core's own bench ran 66 ns past its window.** core_ring measures PCK's rises 40 to 50, which come
+  at 44 to 54 ns at ss (1.104 and 1.117 GHz at ss_hot and ss_cold, `signoff sim signoff/core.toml
+  core_ring`); its run ended at 120 ns. Fix: 75 ns, with the same 5 ps step and window, so the figure is
+  the same.
 - **The configurations ran one after another.** `make signoff` now starts them side by side, each into
   its own log, printed whole when it ends; the small ones end while the macro's long benches run.
 
