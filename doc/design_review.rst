@@ -1,11 +1,12 @@
 Capravo design review
 =====================
 
-The faults that the reviews of the plan and of the first cut found, each with its fix (or the reason
-for none) and the test or run that covers it. R1 to R12: the first review of the plan; S1 to S3: a
-second reading of the plan; R13 to R18: a review of the first cut as built. Severity: high, the
-specification or a locked row fails without the fix; medium, a budget or a use case fails; low, a
-record or a margin. Figures name their run; "schematic" is transistors with estimated wire loads.
+The faults that the reviews of the plan and of the first cut found, each with its fix (or the reason for
+none) and the test or run that covers it. R1 to R12: the first review of the plan; S1 to S3: a second
+reading of the plan; R13 to R18: a review of the first cut as built; R19: a review of the drawn core.
+Severity: high, the specification or a locked row fails without the fix; medium, a budget or a use case
+fails; low, a record or a margin. Figures name their run; "schematic" is transistors with estimated wire
+loads.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +168,14 @@ record or a margin. Figures name their run; "schematic" is transistors with esti
      - medium
      - none: the change was dropped; the band range stays compressed and listed
      - the 16-band sweep (doc/sweeps.md); pending ``band_range``
+   * - R19
+     - the IBIAS diode sat in the undrawn bias block, apart from the band array that copies it
+     - medium
+     - the diode's eight fingers in the core's band row, common centroid with the units and the dummies
+       (26 slots at 3.3 um), its EN switch and the VBN pull-down beside the bias devices, the switch's
+       PMOS out of the NMOS row; the core gains port IBIAS and gives VBN to the bias block's floor
+     - ``signoff run signoff/core.toml`` (DRC, LVS, extraction, ring_fmax at five corners, the fault
+       array_unit_open): SIGNOFF PASS; the row's order in doc/core-layout.png; the macro's benches on
+       the extracted core within their tolerance of the CI run of f8d5875 except wake and start-up
+       settling, which the IBIAS track's coupling moves (design notes; pending
+       ``ibias_track_coupling``)

@@ -164,10 +164,12 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 ## Layout
 
 `layout/core.py` (klayout.db, the kit's SG13_dev PCells, one at a time) draws the core into
-`build/layout/core.gds`, 83.6 x 52.4 um (4379 um2): the three ring stages in a row, each with its
+`build/layout/core.gds`, 101.0 x 52.9 um (5340 um2): the three ring stages in a row, each with its
 inverter, TG, floor pair, holds and taps beside one another; the starvers in rows of 16 fingers above
 and below with their MIM reservoirs stacked over them; A on Metal2, T on Metal4, the return T2 across on
-Metal5; the band array as one common-centroid row with a dummy at each end; the duty stage's signal
+Metal5; the band array and the IBIAS diode's eight fingers as one common-centroid row of 26 slots at
+3.3 um with a dummy at each end, the diode's EN switch and the VBN pull-down beside the bias devices
+above it (the switch's PMOS in their P row); the duty stage's signal
 inverter and its matched copy side by side in one orientation beside T1; the divider's straight rhigh
 resistors and the VDTS MIM in the periphery; ties within reach of every N+ area. `signoff/core.toml`
 holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and

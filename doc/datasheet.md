@@ -129,7 +129,9 @@ run, bench startup, extracted).
 
 ![The drawn core](core-layout.png)
 
-The drawn core, 83.6 x 52.4 um (`make plot`, from `layout/core.py`).
+The drawn core, 101.0 x 52.9 um, and under it its band row enlarged, in two halves, left first: dummy,
+B3 R B2 B1 R B3 B3 R B2 B3 R base | B0 R B3 B2 R B3 B3 R B1 B2 R B3, dummy, where R is a finger of the
+IBIAS diode (`make plot`, from `layout/core.py`).
 
 ## Using the macro
 

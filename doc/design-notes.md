@@ -198,6 +198,27 @@ neighbours as loads), unless they name a signoff bench.
   `layout/plot.py` takes a window and stacks it, cut in two and enlarged, under the whole core;
   `layout/core.py` writes the band row's box beside the GDS, and `make plot` passes it.
 
+- **Wake and start-up moved with the IBIAS track's coupling (a find, not yet fixed).** With the
+  reference drawn in the band row, the macro's benches on the extracted core (this layout, `signoff sim
+  signoff/capravo.toml BENCH`, one folder a bench) gave every figure within its bench's tolerance of the
+  CI run of f8d5875 except the settling figures: wake at the VCT for 1 GHz 20.3 ns at tt (19.0 before)
+  and 22.8 ns at ff_hot (21.5); at the VCT for 300 MHz 29.2 ns at tt (26.7) and 30.4 ns at ff_hot
+  (31.2); start-up 18.0 ns at tt (17.0), 20.9 ns at ff_hot (20.0, the plan's 20 ns budget), 14.0 ns at
+  ss_cold (15.8). Cause: the IBIAS track runs about 80 um between the VBN and VP tracks and couples
+  13.3 fF to VBN and 11.6 fF to VP (`make build`, the merged extraction), where the reference sat in
+  the undrawn bias block with 3 fF of estimated wire; VP swings at every wake. The same wake run at tt
+  with those two capacitors taken out of a copy of the extracted netlist gave 19.5 ns and 26.1 ns
+  (scratch run, extracted core less those two capacitors). Fix to make: the IBIAS track away from the
+  lines that swing at wake (a spare track between it and VP, or its own channel), then the wake and
+  start-up benches at the five corners again; listed in `signoff/pending` (ibias_track_coupling).
+  Not run on this layout: wake at ss_hot, ss_cold and ff_cold, where 300 MHz was 17.1 to 26.7 ns.
+- **The band carry's worst sample fell from 1.012 to 1.007** (bench carry, tt, the 20 fixed samples,
+  against the row's 1.005; spread 1.0068 to 1.030, sigma 0.0070). The nominal band frequencies did not
+  move (bench bands at tt: 1044.5, 1592.7, 1772.2 MHz against 1047, 1593, 1772) and the reference's
+  fingers cancel in f(1000) / f(0111), so the move is taken to come from the draws: the extracted netlist
+  now holds more devices, numbered anew, so each sample draws other offsets for the units (not checked
+  by a run).
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
