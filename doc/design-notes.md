@@ -198,20 +198,24 @@ neighbours as loads), unless they name a signoff bench.
   `layout/plot.py` takes a window and stacks it, cut in two and enlarged, under the whole core;
   `layout/core.py` writes the band row's box beside the GDS, and `make plot` passes it.
 
-- **Wake and start-up moved with the IBIAS track's coupling (a find, not yet fixed).** With the
+- **Wake and start-up moved with the IBIAS track's coupling (a find, not fixed).** With the
   reference drawn in the band row, the macro's benches on the extracted core (this layout, `signoff sim
   signoff/capravo.toml BENCH`, one folder a bench) gave every figure within its bench's tolerance of the
   CI run of f8d5875 except the settling figures: wake at the VCT for 1 GHz 20.3 ns at tt (19.0 before)
   and 22.8 ns at ff_hot (21.5); at the VCT for 300 MHz 29.2 ns at tt (26.7) and 30.4 ns at ff_hot
   (31.2); start-up 18.0 ns at tt (17.0), 20.9 ns at ff_hot (20.0, the plan's 20 ns budget), 14.0 ns at
-  ss_cold (15.8). Cause: the IBIAS track runs about 80 um between the VBN and VP tracks and couples
-  13.3 fF to VBN and 11.6 fF to VP (`make build`, the merged extraction), where the reference sat in
-  the undrawn bias block with 3 fF of estimated wire; VP swings at every wake. The same wake run at tt
-  with those two capacitors taken out of a copy of the extracted netlist gave 19.5 ns and 26.1 ns
-  (scratch run, extracted core less those two capacitors). Fix to make: the IBIAS track away from the
-  lines that swing at wake (a spare track between it and VP, or its own channel), then the wake and
-  start-up benches at the five corners again; listed in `signoff/pending` (ibias_track_coupling).
-  Not run on this layout: wake at ss_hot, ss_cold and ff_cold, where 300 MHz was 17.1 to 26.7 ns.
+  ss_cold (15.8). The IBIAS track runs about 80 um between the VBN and VP tracks and couples 13.3 fF to
+  VBN and 11.6 fF to VP (`make build`, the merged extraction), where the reference sat in the undrawn
+  bias block with 3 fF of estimated wire; VP swings at every wake. Scratch runs of the wake bench at tt
+  (extracted core): with the IBIAS-VP capacitor taken out of a copy of the netlist, 19.4 and 26.0 ns;
+  with both IBIAS capacitors out, 19.5 and 26.1 ns; with a spare track between IBIAS and VP (4.5 fF
+  left, DRC and LVS clean), 20.4 and 29.2 ns, no gain. Cause, from the periods after wake at 300 MHz
+  (tt): the period undershoots by 1.7 % at 16 ns and creeps back (the bench reference's recovery, R15)
+  through the 1 % band near 26 ns: -1.07 % there with this layout, -0.89 % without the IBIAS-VP
+  capacitor, -1.03 % with the spare track. A shift of 0.1 to 0.2 % in that tail moves the settling time
+  by one whole period (3.3 ns at 300 MHz). Not fixed: no change of the track that was tried reaches it;
+  listed in `signoff/pending` (ibias_track_coupling). Not run on this layout: wake at ss_hot, ss_cold
+  and ff_cold, where 300 MHz was 17.1 to 26.7 ns.
 - **The band carry's worst sample fell from 1.012 to 1.007** (bench carry, tt, the 20 fixed samples,
   against the row's 1.005; spread 1.0068 to 1.030, sigma 0.0070). The nominal band frequencies did not
   move (bench bands at tt: 1044.5, 1592.7, 1772.2 MHz against 1047, 1593, 1772) and the reference's
