@@ -591,6 +591,64 @@ def bench_dutymid(corner):
     show("duty_pct", _duty_point(corner, data, "f500m"))
 
 
+def bench_dutymm(corner):
+    """Duty at VDT = 0 and at VDT = VDD at 500 MHz for this mismatch sample, in one run where it can:
+    the ring settles at VDT = VDD/2 at the recorded seed VCT and its frequency is read over the first
+    window's last ten periods; then VDT steps to 0 and to VDD, each level held VDT_SETTLE and twelve
+    periods, its duty over the last eight. Only where that frequency is not settled or not within the
+    search's tolerance of 500 MHz does the search go on, and the levels follow in a run at its VCT. A
+    level whose two halves differ by over 0.5 points doubles the hold; no value if either level sticks."""
+    target, half = 500e6, corner.vdd / 2
+    vct = seed(corner, target, 15)
+    # the first window, as run_at sizes it, from `settle` to `first`: at ss_hot the period still moved by
+    # 0.5 % across ten periods that end 74 ns after EN (the first seed runs of this bench), so the window
+    # starts 16 ns later than SETTLE, here and in the search
+    settle = SETTLE + 16e-9
+    first = settle + max(30e-9, 1.3 * 13 / target)
+    slowest = target * (1 - SEARCH_TOLERANCE)
+    hold = VDT_SETTLE + 12 / slowest
+    data = simulate(corner, "duty", "seed", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0, vdt2=corner.vdd,
+                    vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
+    try:
+        frequency, drift = last_periods(corner, data, settle, first, 10)
+        print(f"dutymm: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)",
+              file=sys.stderr)
+    except CircuitFailure as failure:
+        print(f"dutymm: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+        frequency, drift = math.nan, math.inf
+    if not (abs(drift) <= SETTLED and abs(frequency / target - 1) <= SEARCH_TOLERANCE):
+        vct, frequency, found = search(corner, "duty", target, "f500m", after=settle, vdtv=half)
+        first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
+        data = None
+    for _ in range(3):
+        if data is None:
+            data = simulate(corner, "duty", "levels", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0,
+                            vdt2=corner.vdd, vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
+        duties, moving = [], []
+        for index, tag in enumerate(("vdt000", "vdt100")):
+            start = first + index * hold
+            end = start + hold
+            late = _duty_point(corner, data, tag, start + VDT_SETTLE, end, 4)
+            early = _duty_point(corner, data, tag, start + VDT_SETTLE, end - 4 / frequency, 4)
+            duties.append(_duty_point(corner, data, tag, start + VDT_SETTLE, end, 8))
+            if abs(late - early) > 0.5:
+                moving.append(tag)
+        if not moving:
+            break
+        print(f"dutymm: the duty still moves at {', '.join(moving)}; holding each level twice as long", file=sys.stderr)
+        hold *= 2
+        data = None
+    else:
+        raise CircuitFailure(f"dutymm: the duty did not settle at {', '.join(moving)} within three runs")
+    show("vct_500m_v", vct)
+    show("f_mhz", frequency / 1e6)
+    show("duty_vdt000_pct", duties[0])
+    show("duty_vdt100_pct", duties[1])
+    show("low_pct", duties[0])
+    show("high_pct", duties[1])
+    show("runs", corner.runs)
+
+
 def bench_bands(corner):
     """f at bands 0000, 0111 and 1111, VCT = VDD: f rises with the band; the ring's own duty at 1111 (R4)."""
     found = {}
@@ -1056,7 +1114,7 @@ FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "d
            "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
            "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
-           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": [],
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "dutymm": ["low_pct", "high_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": [],
            "model": ["freq_err_pct"], "selftest": ["count_err"]}
 
 

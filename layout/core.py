@@ -19,10 +19,11 @@ MIM_W = 7.0                        # rail reservoirs, square
 # duty stage (spice/duty.sp): signal inverter MN1/MP1 and copy MN2/MP2 are the T taps above
 D_WN, D_WP = 0.3, 0.6              # MN1 MN2 MN3 / MP1 MP2 MP3
 D_WX = 0.3                         # MPX
+D_WL, D_LL, D_NGL = 2.5, 0.26, 3   # MNL, the copy's current limit on VN (fingers under 1u: gate strap below A)
 D_WEP, D_WEN = 0.3, 0.15           # EN inverter
 D_WPD, D_WND = 1.0, 0.5            # divider rail switches
 D_WPH, D_NGPH, D_WNF = 2.0, 2, 1.0 # header (2 fingers) and footer
-D_RA, D_RBT, D_RBB, D_RW = 22.7, 74.0, 45.8, 0.5   # rhigh lengths and width
+D_RA, D_RBT, D_RBB, D_RW = 13.45, 62.1, 74.0, 0.5  # rhigh lengths and width
 D_MIM = 5.8
 # bias and decode (spice/core.sp)
 G_WN, G_WP = 0.3, 0.6              # core_inv, output stage of core_and2
@@ -321,7 +322,7 @@ def ring_stage(i, X0):
     if duty:
         cp_n = Inst(device("nmos", D_WN, LMIN, 1), xtt + 2.6, YN)
         cp_p = Inst(device("pmos", D_WP, LMIN, 1), xtt + 2.6, YP, True)
-        x_end = xtt + 7.0
+        x_end = xtt + 6.5 + device("nmos", D_WL, D_LL, D_NGL).right   # MNL at xtt + 5.6, vl beyond it
     width = max(x_end - X0, SX + nst.right + 0.6, SX + pst.right + 0.6)
     n["x0"], n["x1"] = X0, X0 + width
 
@@ -431,7 +432,7 @@ def ring_stage(i, X0):
         n["vh"] = [tt_p.stub(0, -0.95)]
         n["vdts_g"] = tap_pair(cp_n, cp_p, None, n, "x")
         n["vdts_y"] = cp_n.yg()
-        n["vl"].append(cp_n.stub(0, -0.45))
+        xc, yc = cp_n.stub(0, -0.45)      # the copy's source: to the limiter MNL, not to vl
         n["vh"].append(cp_p.stub(0, -0.95))
         # restoring inverter (DCK) and the sleep pull-up of x beside the pair, x joined on Metal2 at YA
         rn = Inst(device("nmos", D_WN, LMIN, 1), xtt + 4.0, YN)
@@ -450,6 +451,21 @@ def ring_stage(i, X0):
         yg = gstack(px, g)
         wire("M3", g, yg, g, Y4["EN"])
         via(3, g, Y4["EN"])
+        # MNL under MPX: drain (outer strips, track a) to the copy's source by a Metal2 jumper under the
+        # N row, gate on the VN line, source (middle strip, track b) carried right to vl
+        ml = Inst(device("nmos", D_WL, D_LL, D_NGL), xtt + 5.6, YN)
+        xd, yd = ml.X(ml.d.xa[0]), ml.ya()
+        yj = YN - 0.4
+        for x, y in ((xc, yc), (xd, yd)):
+            box("M2", x - 0.1, yj - 0.1, x + 0.1, y)
+        box("M2", xc - 0.1, yj - 0.1, xd + 0.1, yj + 0.1)
+        xe = ml.X(ml.d.right) + 0.3
+        box("M2", ml.X(ml.d.xb[0]) - 0.145, ml.yb() - 0.1, xe + 0.145, ml.yb() + 0.1)
+        n["vl"].append((xe, ml.yb()))
+        g = ml.X(ml.d.gx[0])
+        yg = gstack(ml, g)
+        wire("M3", g, yg, g, Y4["VN"])
+        via(3, g, Y4["VN"])
         (xa, ya), (xb, yb) = n["x"]
         v2(xa, YA)
         v2(xb, YA)
@@ -806,9 +822,9 @@ def draw():
     x, y = ra[1]
     label("VDT", x, y, size=0.29)
     for (x, y), net in ((rbb[1], "dn"), (rbt[1], "dp")):
-        if x > XDN:
+        if x > XDN - 3.0:
             # a Metal2 strap along the row to the column's place, clear of the decode columns
-            box("M2", XDN - 0.145, y - 0.1, x + 0.19, y + 0.1)
+            box("M2", min(XDN - 0.145, x - 0.19), y - 0.1, max(x + 0.19, XDN + 0.145), y + 0.1)
             x = XDN
         column(x, y, ty[net], net, 2, 2)
         pts = [p[0] for p in b1.terms[net]]

@@ -130,7 +130,7 @@ XMd1p kd1 A1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMd2n kd A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd2p kd A2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * duty stage on the TG node T1: RC edges that scale with the period reach the 35/65 % duty rows (R6)
-Xduty VDD VSS EN T1 VDT DCK duty
+Xduty VDD VSS EN T1 VDT DCK VN duty
 XMe0n ke0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMe0p ke0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMe2n ke2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

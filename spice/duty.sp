@@ -1,14 +1,16 @@
-.subckt duty VDD VSS EN IN VDT DCK
+.subckt duty VDD VSS EN IN VDT DCK VN
 * EN inverter for the PMOS switches: minimum, two static gates
 XMEP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * signal inverter (IN) and matched copy (VDTS) drive X; VDTS above the copy's trip point pulls X down,
 * so the duty of DCK (in phase with IN) rises with VDT
-* divider, rhigh 0.5u wide: VDTS = 0.555 VDT + 0.17 VDD (RA 67k, RBT 219k, RBB 135k), 0.17 to 0.725 VDD:
-* at the top ss_cold still reaches 65 % and ff_cold still toggles (it stops near 0.78 VDD) (R6)
-XRA  VDT vdts VSS rhigh w=0.5u l=22.7u
-XRBT dp vdts VSS rhigh w=0.5u l=74.0u
-XRBB dn vdts VSS rhigh w=0.5u l=45.8u
+* divider, rhigh 0.5u wide: VDTS = 0.715 VDT + 0.155 VDD (RA 40k, RBT 183k, RBB 218k), 0.155 to 0.87 VDD:
+* the bottom takes ff_cold to 30 % at VDT = 0 (ss_hot sticks under about 0.13 VDD); the top, with the
+* copy's pull-down capped (MNL), no longer stops the output at ff_cold; the mid-scale, 0.51 VDD, keeps
+* OUT toggling at band 0000 and VCT = VDD, where MNL carries a sixteenth (R6, R20)
+XRA  VDT vdts VSS rhigh w=0.5u l=13.45u
+XRBT dp vdts VSS rhigh w=0.5u l=62.1u
+XRBB dn vdts VSS rhigh w=0.5u l=74.0u
 * rail switches of the divider: about 2 kOhm on, under 1 % of RBT and RBB; off in sleep (no DC path)
 XMPD dp enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMND dn EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -22,7 +24,12 @@ XMP1 x IN vh VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN1 x IN vl VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * matched copy: same W, L and ng, drawn beside MP1/MN1 in the same orientation, so it tracks process
 XMP2 x vdts vh VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMN2 x vdts vl VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN2 x vdts cl VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* the copy's pull-down capped by a mirror of the starvers' NMOS diode (VN, 2u/0.26u): 1.25 times the band
+* current, about 55 uA at band 1111 and at every corner, where the copy's own drive follows process. At
+* VDT = VDD the signal PMOS must outrun it before X rises: weak at ss_hot, so the duty rises there; at
+* ff_cold, where T1 stops near 0.24 V, it still outruns it, so the output keeps toggling (R20)
+XMNL cl VN vl VSS sg13_lv_nmos w=2.5u l=0.26u ng=3
 * EN-low pull-up of X, so DCK is low in sleep
 XMPX x EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * restoring inverter, the pair's ratio: drives the outbuf NAND (1.5 um of gate) and the DCK wire
