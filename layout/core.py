@@ -23,7 +23,7 @@ D_WL, D_LL, D_NGL = 2.5, 0.26, 3   # MNL, the copy's current limit on VN (finger
 D_WEP, D_WEN = 0.3, 0.15           # EN inverter
 D_WPD, D_WND = 1.0, 0.5            # divider rail switches
 D_WPH, D_NGPH, D_WNF = 2.0, 2, 1.0 # header (2 fingers) and footer
-D_RA, D_RBT, D_RBB, D_RW = 13.45, 62.1, 74.0, 0.5  # rhigh lengths and width
+D_RA, D_RBT, D_RBB, D_RW = 13.74, 56.6, 74.0, 0.5  # rhigh lengths and width
 D_MIM = 5.8
 # bias and decode (spice/core.sp)
 G_WN, G_WP = 0.3, 0.6              # core_inv, output stage of core_and2

@@ -4,12 +4,12 @@ XMEP enb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * signal inverter (IN) and matched copy (VDTS) drive X; VDTS above the copy's trip point pulls X down,
 * so the duty of DCK (in phase with IN) rises with VDT
-* divider, rhigh 0.5u wide: VDTS = 0.715 VDT + 0.155 VDD (RA 40k, RBT 183k, RBB 218k), 0.155 to 0.87 VDD:
-* the bottom takes ff_cold to 30 % at VDT = 0 (ss_hot sticks under about 0.13 VDD); the top, with the
-* copy's pull-down capped (MNL), no longer stops the output at ff_cold; the mid-scale, 0.51 VDD, keeps
+* divider, rhigh 0.5u wide: VDTS = 0.70 VDT + 0.17 VDD (RA 41k, RBT 167k, RBB 218k), 0.17 to 0.87 VDD:
+* at the bottom, 0.155 VDD stuck the output at ss_hot in two of ten mismatch samples; the top, with the
+* copy's pull-down capped (MNL), no longer stops the output at ff_cold; the mid-scale, 0.52 VDD, keeps
 * OUT toggling at band 0000 and VCT = VDD, where MNL carries a sixteenth (R6, R20)
-XRA  VDT vdts VSS rhigh w=0.5u l=13.45u
-XRBT dp vdts VSS rhigh w=0.5u l=62.1u
+XRA  VDT vdts VSS rhigh w=0.5u l=13.74u
+XRBT dp vdts VSS rhigh w=0.5u l=56.6u
 XRBB dn vdts VSS rhigh w=0.5u l=74.0u
 * rail switches of the divider: about 2 kOhm on, under 1 % of RBT and RBB; off in sleep (no DC path)
 XMPD dp enb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1

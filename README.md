@@ -210,6 +210,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples | shift_pts, duty_pct |
+| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |

@@ -270,6 +270,59 @@ neighbours as loads), unless they name a signoff bench.
   rows of the reverted form (65.8 % high at ss_cold_bcs, 77.5 % at ff_cold_wcs; 64.2 % at ss_cold_bcs
   for 0.25u/0.26u) came from runs of the duty bench alone, `signoff sim sweeps/crossings.toml duty`.
 
+- **duty_high failed over mismatch at ss_hot, and the duty stage could not move to the 70 / 30 % budget
+  by its divider** (R20). The bench dutymm (VDT at 0 and VDD, 500 MHz, one run a sample where the seed
+  VCT holds) on the stage as it was, extracted core of 1dff859: at ss_hot, 10 samples, duty at VDD
+  64.83 to 70.29 % (sigma 1.58), sample 10 under 65 %; at ff_cold, the first two samples (the run was
+  stopped there for CPU time), duty at 0 33.95 and 32.19 %, at VDD 91.26 and 81.28 % (R20's own run:
+  28.4 to 33.9 % at 0). Cause, from scratch runs with VDTS driven directly (the divider left out, corner
+  models, extracted core of 1dff859, VCT at the seed for 500 MHz): duty against VDTS at ss_hot 26.1 %
+  (0.17 VDD), 67.2 (0.725), 72.8 (0.78), stuck at 0.85; at ff_cold 30.9 (0.17), 74.2 (0.65), 81.7
+  (0.725), stuck at 0.78. At ff_cold the ring's T1 swings only 0.24 to 1.33 V (VCT 0.545 V), so the
+  signal PMOS has 1.08 V of drive when the copy's NMOS, at 0.96 V of gate, must be outrun for X to rise:
+  the copy wins first there. 70 % at ss_hot needs VDTS = 0.75 VDD, where ff_cold stops, so no divider
+  meets both; and at the bottom ss_hot sticks under about 0.13 VDD while ff_cold needs 0.16 VDD for 30 %.
+  Three attempts, each first on scratch runs of that kind (duty at each VDTS level, `python3 -m
+  capravo.bench` on a copy of the deck with the duty devices edited in the extracted netlist):
+  1. The restoring inverter's NMOS doubled (0.6u / 0.6u, trip lower on X, so a short rise of X still
+     pulls DCK low): the stops move up, ss_hot to about 0.87 VDD and ff_cold to about 0.8, but the
+     curves fall with them: ss_hot 61.5 / 66.5 / 75.0 % at 0.72 / 0.78 / 0.85 VDD, ff_cold 78.5 / 88.0 %
+     at 0.72 / 0.78 (DCK 0.12 V from its rail) and stuck at 0.85; at the bottom ss_hot fell 4.8 points,
+     ff_cold only 2.3. ss_hot needs 0.81 VDD for 70 %, where ff_cold is at its stop. Failed, not drawn.
+  2. The copy's NMOS behind a current limit, so that its pull-down at the top is a fixed current rather
+     than a drive that follows process: a mirror of the IBIAS diode (8u / 0.5u on VBN, 20 uA) gave
+     ss_hot 68.5 / 74.0 / 79.1 % at 0.8 / 0.9 / 1.0 VDD and ff_cold 71.2 / 72.1 / 72.9 % (X still
+     reaching 1.2 V: far from a stop). VBN is drawn in the band row, away from the stage, so the limit
+     was taken from the starvers' NMOS line VN, which crosses the stage (banded: a sixteenth at band
+     0000). On VN, 1u / 0.26u: ss_hot 67.1 % at VDD, too weak; 1.5u / 0.26u: ss_hot 73.0, ss_cold 75.2,
+     tt 72.2, ff_cold 72.2, but ff_hot 63.9 % at VDTS = VDD, under the locked 65 %: a fixed current
+     favours the slow parts, and ff_hot's signal PMOS outruns it early; 2.5u / 0.26u: ff_hot 67.7 % at
+     0.9 VDD, ss_hot 77.5 % at 0.9 (DCK 36 mV off its rail) and stuck at VDD. 1u / 0.13u (the width that
+     fits under the A track in one finger): ss_hot only 60.5 % at 0.97 VDD, the minimum-length device
+     copies the 0.26u diode far below its ratio. An EN-gated 0.15u / 0.5u device beside the 1.5u mirror,
+     for a share that follows process: +3.4 points at ss_hot, +3.7 at ff_hot and +6.8 at ff_cold at 0.9
+     VDD, no better balance. At band 0000, VCT = VDD, ff_hot (T1 0.25 to 0.97 V), with 1.5u / 0.26u the
+     output stuck at VDTS = 0.5 VDD (OUT to 1.173 V) and toggled from 0.55 VDD: the mid-scale must stay
+     high. Kept as the direction: a limit on VN, sized between 1.5u and 2.5u, with the divider's top
+     under VDD.
+  3. Kept: MNL 2.5u / 0.26u in three fingers on VN (about 55 uA at band 1111 by its ratio to the 2u
+     diode), drawn under MPX with its own Metal2 jumper from the copy's source under the N row; the
+     duty stage 0.6 um wider (stage 1 of the ring; core area unchanged). Scratch, with VDTS = 0.715 VDT
+     + 0.155 VDD (old extraction, VDT 0 / VDD/2 / VDD): ss_hot 22.9 / 55.2 / 73.3 %, ff_hot 24.4 / 52.7
+     / 66.8 %, ss_cold 26.5 / 59.3 / 75.3 %; a 3u mirror with 0.83 VDD at the top gave ss_hot 71.9 and
+     ff_hot 67.6 but a mid-scale of 0.49 VDD; at band 0000, VCT = VDD, ff_hot, VDT = VDD/2 the kept
+     form toggles rail to rail at 23.9 % (DCK to 1.218 V). On the extracted core (drawn core rebuilt,
+     `signoff run signoff/core.toml --only drc,lvs` and `make rules` passed), divider 0.155 to 0.87 VDD
+     (RA 13.45, RBT 62.1, RBB 74.0 um): duty bench low / high, tt 28.67 / 75.35 %, ss_hot 22.29 /
+     73.67, ss_cold 26.04 / 75.85, ff_hot 24.23 / 66.94, ff_cold 29.51 / 75.97 (`signoff sim ... duty
+     --corner` the five, 1307 CPU-s); but dutymm at ss_hot, 10 samples, stuck the output at VDT = 0 in
+     samples 4 and 9 (OUT up to 0.711 and 0.947 V only), the others 15.6 to 33.5 % at 0 and 71.8 to
+     80.5 % at VDD: the bottom of 0.155 VDD lies within ss_hot's mismatch spread of its stop. The
+     bottom went back to 0.17 VDD (VDTS = 0.70 VDT + 0.17 VDD: RA 13.74, RBT 56.6, RBB 74.0 um;
+     Thevenin 28k, against 37k before), where the mismatch runs of the stage as it was (R20's and this
+     bench's) toggle in every sample at both corners, and where ff_cold gives about 31 % at VDT = 0:
+     the 30 % budget is given up for a stage that toggles in every part. FILLED.
+
 ### outbuf
 
 - **Duty error of -2.5 points at 1 GHz, tt**, with the NAND's DCK devices at 0.5u/1.0u. Cause: NB falls
