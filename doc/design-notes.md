@@ -321,7 +321,21 @@ neighbours as loads), unless they name a signoff bench.
      bottom went back to 0.17 VDD (VDTS = 0.70 VDT + 0.17 VDD: RA 13.74, RBT 56.6, RBB 74.0 um;
      Thevenin 28k, against 37k before), where the mismatch runs of the stage as it was (R20's and this
      bench's) toggle in every sample at both corners, and where ff_cold gives about 31 % at VDT = 0:
-     the 30 % budget is given up for a stage that toggles in every part. FILLED.
+     the 30 % budget is given up for a stage that toggles in every part. With that divider (runs of
+     `signoff sim signoff/capravo.toml dutymm --corner X -j 3 --samples 10`, extracted core of the kept
+     form): at ss_hot, duty at VDD 71.72 to 79.06 % (sigma 2.49, mean 74.6): duty_high_mismatch met,
+     its worst sample 6.7 points over 65; every sample toggles at both levels (duty at 0: 20.2 to 36.1 %).
+     At ff_cold, duty at VDD 74.5 to 83.9 % with every sample toggling (the stop at the top is gone), but
+     duty at 0 27.0 to 37.7 % (sigma 3.21, mean 31.4): samples 5 and 7 at 37.7 and 35.4 %,
+     duty_low_mismatch missed and listed in `signoff/pending`. The low end's spread is twice R20's (1.5
+     points); these samples are other draws than R20's, as the netlist gained a device, and the stage
+     as it was has not been run on them, so it is not known whether the spread is the new form's.
+     Where it comes from at VDT = 0 (a reading, not taken apart by runs): X falls only as far as the
+     signal NMOS (0.3u) outruns the copy's PMOS (0.6u, 1.1 V of drive), to about 0.32 V at ff_cold, so
+     the restoring inverter reads a partial swing whose depth rides on both devices' thresholds. CPU:
+     1009 CPU-s for the ten samples at ss_hot (one searched; a one-run sample took 80 to 97 s of wall
+     time), 2547 CPU-s at ff_cold, where the seed VCT of 0.545 V gave 480 to 528 MHz and five samples
+     went on to the search (four runs each: the search starts again at the seed).
 
 ### outbuf
 
@@ -630,7 +644,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
 | fmax at ff_cold | <= 3.0 GHz | met: 2.646 GHz | bench tune, CI |
 | tuning ratio, every corner | >= 12 | met: 22.8 (ff_hot) to 39.6 (ss_cold) | bench tune, CI |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | missed: 30.9 % worst low (ff_cold), 67.4 % worst high (ss_hot); the locked 35 / 65 % hold | bench duty, CI |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | DUTYROW | bench duty, `signoff sim` on the kept form (duty stage, R20) |
 | start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
 | start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
