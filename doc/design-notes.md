@@ -335,7 +335,19 @@ neighbours as loads), unless they name a signoff bench.
      the restoring inverter reads a partial swing whose depth rides on both devices' thresholds. CPU:
      1009 CPU-s for the ten samples at ss_hot (one searched; a one-run sample took 80 to 97 s of wall
      time), 2547 CPU-s at ff_cold, where the seed VCT of 0.545 V gave 480 to 528 MHz and five samples
-     went on to the search (four runs each: the search starts again at the seed).
+     went on to the search (four runs each: the search starts again at the seed). Duty bench, low /
+     high (`signoff sim signoff/capravo.toml duty --corner` the five, 940 CPU-s; every level of every
+     corner toggles): tt 30.25 / 75.36 %, ss_hot 25.55 / 73.67, ss_cold 29.20 / 75.85, ff_hot 26.04 /
+     66.93, ff_cold 30.90 / 75.97 (CI before: 30.9 % worst low at ff_cold, 67.3 % worst high at ss_hot).
+     The top's worst corner moved to ff_hot, 1.9 points over the locked 65 % (70.7 % with the stage as
+     it was): the fixed current that lifts ss_hot leaves the strong PMOS of ff_hot early.
+     ring_fmax (core.toml's core_ring deck, the run of `signoff run signoff/core.toml -j 3` stopped after
+     three corners for CPU time, on the layout with the 0.155 VDD divider, whose rows lie away from the ring):
+     1.1002 GHz at ss_hot (1.104 before), 1.1133 at ss_cold, 1.7720 at tt; not run at ff_hot and ff_cold, nor
+     the fault array_unit_open. prescale at ff_hot (`signoff sim ... prescale --corner ff_hot`): band
+     0000 at VCT = 0.411 V, 101.0 MHz, f(OUT) / f(DIV8) = 8, PCK rise 24.0 ps; the band-0000 case at VCT =
+     VDD was run on the scratch deck only, with the 0.155 VDD divider (mid-scale 0.51 VDD; the kept one
+     gives 0.52).
 
 ### outbuf
 
@@ -644,7 +656,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
 | fmax at ff_cold | <= 3.0 GHz | met: 2.646 GHz | bench tune, CI |
 | tuning ratio, every corner | >= 12 | met: 22.8 (ff_hot) to 39.6 (ss_cold) | bench tune, CI |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | DUTYROW | bench duty, `signoff sim` on the kept form (duty stage, R20) |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | high met at ss_hot (73.7 %, was 67.3 in CI) but missed at ff_hot (66.9 %); low missed: 30.9 % at ff_cold (unchanged); the locked 35 / 65 % hold at every corner | bench duty, `signoff sim` on the kept form (duty stage, R20) |
 | start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
 | start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
