@@ -347,7 +347,7 @@ neighbours as loads), unless they name a signoff bench.
      the fault array_unit_open. prescale at ff_hot (`signoff sim ... prescale --corner ff_hot`): band
      0000 at VCT = 0.411 V, 101.0 MHz, f(OUT) / f(DIV8) = 8, PCK rise 24.0 ps; the band-0000 case at VCT =
      VDD was run on the scratch deck only, with the 0.155 VDD divider (mid-scale 0.51 VDD; the kept one
-     gives 0.52).
+     gives 0.52). tune at ss_hot: fmax 1.0994 GHz (CI 1.103), ratio 25.35.
 
 ### outbuf
 
