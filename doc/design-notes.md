@@ -347,7 +347,12 @@ neighbours as loads), unless they name a signoff bench.
      the fault array_unit_open. prescale at ff_hot (`signoff sim ... prescale --corner ff_hot`): band
      0000 at VCT = 0.411 V, 101.0 MHz, f(OUT) / f(DIV8) = 8, PCK rise 24.0 ps; the band-0000 case at VCT =
      VDD was run on the scratch deck only, with the 0.155 VDD divider (mid-scale 0.51 VDD; the kept one
-     gives 0.52). tune at ss_hot: fmax 1.0994 GHz (CI 1.103), ratio 25.35.
+     gives 0.52). tune at ss_hot: fmax 1.0994 GHz (CI 1.103), ratio 25.35. Crossings
+     (`signoff sim sweeps/crossings.toml duty --corner ss_cold_bcs,ff_cold_wcs,ff_hot_lowv`), every level
+     toggling: ss_cold_bcs 29.54 / 73.36 % (66.0 high before), ff_cold_wcs 30.49 / 79.57 (93.2 before,
+     near the stop), ff_hot_lowv 24.22 / 70.44. Not run with the kept form: dutyshift and dutymid (the
+     stretch rows), startup, wake, power, powerdown, macro, bands, carry, model, and tune at the other
+     four corners.
 
 ### outbuf
 
