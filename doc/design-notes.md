@@ -326,6 +326,90 @@ neighbours as loads), unless they name a signoff bench.
   rows of the reverted form (65.8 % high at ss_cold_bcs, 77.5 % at ff_cold_wcs; 64.2 % at ss_cold_bcs
   for 0.25u/0.26u) came from runs of the duty bench alone, `signoff sim sweeps/crossings.toml duty`.
 
+- **duty_high failed over mismatch at ss_hot, and the duty stage could not move to the 70 / 30 % budget
+  by its divider** (R20). The bench dutymm (VDT at 0 and VDD, 500 MHz, one run a sample where the seed
+  VCT holds) on the stage as it was, extracted core of 1dff859: at ss_hot, 10 samples, duty at VDD
+  64.83 to 70.29 % (sigma 1.58), sample 10 under 65 %; at ff_cold, the first two samples (the run was
+  stopped there for CPU time), duty at 0 33.95 and 32.19 %, at VDD 91.26 and 81.28 % (R20's own run:
+  28.4 to 33.9 % at 0). Cause, from scratch runs with VDTS driven directly (the divider left out, corner
+  models, extracted core of 1dff859, VCT at the seed for 500 MHz): duty against VDTS at ss_hot 26.1 %
+  (0.17 VDD), 67.2 (0.725), 72.8 (0.78), stuck at 0.85; at ff_cold 30.9 (0.17), 74.2 (0.65), 81.7
+  (0.725), stuck at 0.78. At ff_cold the ring's T1 swings only 0.24 to 1.33 V (VCT 0.545 V), so the
+  signal PMOS has 1.08 V of drive when the copy's NMOS, at 0.96 V of gate, must be outrun for X to rise:
+  the copy wins first there. 70 % at ss_hot needs VDTS = 0.75 VDD, where ff_cold stops, so no divider
+  meets both; and at the bottom ss_hot sticks under about 0.13 VDD while ff_cold needs 0.16 VDD for 30 %.
+  Three attempts, each first on scratch runs of that kind (duty at each VDTS level, `python3 -m
+  capravo.bench` on a copy of the deck with the duty devices edited in the extracted netlist):
+  1. The restoring inverter's NMOS doubled (0.6u / 0.6u, trip lower on X, so a short rise of X still
+     pulls DCK low): the stops move up, ss_hot to about 0.87 VDD and ff_cold to about 0.8, but the
+     curves fall with them: ss_hot 61.5 / 66.5 / 75.0 % at 0.72 / 0.78 / 0.85 VDD, ff_cold 78.5 / 88.0 %
+     at 0.72 / 0.78 (DCK 0.12 V from its rail) and stuck at 0.85; at the bottom ss_hot fell 4.8 points,
+     ff_cold only 2.3. ss_hot needs 0.81 VDD for 70 %, where ff_cold is at its stop. Failed, not drawn.
+  2. The copy's NMOS behind a current limit, so that its pull-down at the top is a fixed current rather
+     than a drive that follows process: a mirror of the IBIAS diode (8u / 0.5u on VBN, 20 uA) gave
+     ss_hot 68.5 / 74.0 / 79.1 % at 0.8 / 0.9 / 1.0 VDD and ff_cold 71.2 / 72.1 / 72.9 % (X still
+     reaching 1.2 V: far from a stop). VBN is drawn in the band row, away from the stage, so the limit
+     was taken from the starvers' NMOS line VN, which crosses the stage (banded: a sixteenth at band
+     0000). On VN, 1u / 0.26u: ss_hot 67.1 % at VDD, too weak; 1.5u / 0.26u: ss_hot 73.0, ss_cold 75.2,
+     tt 72.2, ff_cold 72.2, but ff_hot 63.9 % at VDTS = VDD, under the locked 65 %: a fixed current
+     favours the slow parts, and ff_hot's signal PMOS outruns it early; 2.5u / 0.26u: ff_hot 67.7 % at
+     0.9 VDD, ss_hot 77.5 % at 0.9 (DCK 36 mV off its rail) and stuck at VDD. 1u / 0.13u (the width that
+     fits under the A track in one finger): ss_hot only 60.5 % at 0.97 VDD, the minimum-length device
+     copies the 0.26u diode far below its ratio. An EN-gated 0.15u / 0.5u device beside the 1.5u mirror,
+     for a share that follows process: +3.4 points at ss_hot, +3.7 at ff_hot and +6.8 at ff_cold at 0.9
+     VDD, no better balance. At band 0000, VCT = VDD, ff_hot (T1 0.25 to 0.97 V), with 1.5u / 0.26u the
+     output stuck at VDTS = 0.5 VDD (OUT to 1.173 V) and toggled from 0.55 VDD: the mid-scale must stay
+     high. Kept as the direction: a limit on VN, sized between 1.5u and 2.5u, with the divider's top
+     under VDD.
+  3. Kept: MNL 2.5u / 0.26u in three fingers on VN (about 55 uA at band 1111 by its ratio to the 2u
+     diode), drawn under MPX with its own Metal2 jumper from the copy's source under the N row; the
+     duty stage 0.6 um wider (stage 1 of the ring; core area unchanged). Scratch, with VDTS = 0.715 VDT
+     + 0.155 VDD (old extraction, VDT 0 / VDD/2 / VDD): ss_hot 22.9 / 55.2 / 73.3 %, ff_hot 24.4 / 52.7
+     / 66.8 %, ss_cold 26.5 / 59.3 / 75.3 %; a 3u mirror with 0.83 VDD at the top gave ss_hot 71.9 and
+     ff_hot 67.6 but a mid-scale of 0.49 VDD; at band 0000, VCT = VDD, ff_hot, VDT = VDD/2 the kept
+     form toggles rail to rail at 23.9 % (DCK to 1.218 V). On the extracted core (drawn core rebuilt,
+     `signoff run signoff/core.toml --only drc,lvs` and `make rules` passed), divider 0.155 to 0.87 VDD
+     (RA 13.45, RBT 62.1, RBB 74.0 um): duty bench low / high, tt 28.67 / 75.35 %, ss_hot 22.29 /
+     73.67, ss_cold 26.04 / 75.85, ff_hot 24.23 / 66.94, ff_cold 29.51 / 75.97 (`signoff sim ... duty
+     --corner` the five, 1307 CPU-s); but dutymm at ss_hot, 10 samples, stuck the output at VDT = 0 in
+     samples 4 and 9 (OUT up to 0.711 and 0.947 V only), the others 15.6 to 33.5 % at 0 and 71.8 to
+     80.5 % at VDD: the bottom of 0.155 VDD lies within ss_hot's mismatch spread of its stop. The
+     bottom went back to 0.17 VDD (VDTS = 0.70 VDT + 0.17 VDD: RA 13.74, RBT 56.6, RBB 74.0 um;
+     Thevenin 28k, against 37k before), where the mismatch runs of the stage as it was (R20's and this
+     bench's) toggle in every sample at both corners, and where ff_cold gives about 31 % at VDT = 0:
+     the 30 % budget is given up for a stage that toggles in every part. With that divider (runs of
+     `signoff sim signoff/capravo.toml dutymm --corner X -j 3 --samples 10`, extracted core of the kept
+     form): at ss_hot, duty at VDD 71.72 to 79.06 % (sigma 2.49, mean 74.6): duty_high_mismatch met,
+     its worst sample 6.7 points over 65; every sample toggles at both levels (duty at 0: 20.2 to 36.1 %).
+     At ff_cold, duty at VDD 74.5 to 83.9 % with every sample toggling (the stop at the top is gone), but
+     duty at 0 27.0 to 37.7 % (sigma 3.21, mean 31.4): samples 5 and 7 at 37.7 and 35.4 %,
+     duty_low_mismatch missed and listed in `signoff/pending`. The low end's spread is twice R20's (1.5
+     points); these samples are other draws than R20's, as the netlist gained a device, and the stage
+     as it was has not been run on them, so it is not known whether the spread is the new form's.
+     Where it comes from at VDT = 0 (a reading, not taken apart by runs): X falls only as far as the
+     signal NMOS (0.3u) outruns the copy's PMOS (0.6u, 1.1 V of drive), to about 0.32 V at ff_cold, so
+     the restoring inverter reads a partial swing whose depth rides on both devices' thresholds. CPU:
+     1009 CPU-s for the ten samples at ss_hot (one searched; a one-run sample took 80 to 97 s of wall
+     time), 2547 CPU-s at ff_cold, where the seed VCT of 0.545 V gave 480 to 528 MHz and five samples
+     went on to the search (four runs each: the search starts again at the seed). Duty bench, low /
+     high (`signoff sim signoff/capravo.toml duty --corner` the five, 940 CPU-s; every level of every
+     corner toggles): tt 30.25 / 75.36 %, ss_hot 25.55 / 73.67, ss_cold 29.20 / 75.85, ff_hot 26.04 /
+     66.93, ff_cold 30.90 / 75.97 (CI before: 30.9 % worst low at ff_cold, 67.3 % worst high at ss_hot).
+     The top's worst corner moved to ff_hot, 1.9 points over the locked 65 % (70.7 % with the stage as
+     it was): the fixed current that lifts ss_hot leaves the strong PMOS of ff_hot early.
+     ring_fmax (core.toml's core_ring deck, the run of `signoff run signoff/core.toml -j 3` stopped after
+     three corners for CPU time, on the layout with the 0.155 VDD divider, whose rows lie away from the ring):
+     1.1002 GHz at ss_hot (1.104 before), 1.1133 at ss_cold, 1.7720 at tt; not run at ff_hot and ff_cold, nor
+     the fault array_unit_open. prescale at ff_hot (`signoff sim ... prescale --corner ff_hot`): band
+     0000 at VCT = 0.411 V, 101.0 MHz, f(OUT) / f(DIV8) = 8, PCK rise 24.0 ps; the band-0000 case at VCT =
+     VDD was run on the scratch deck only, with the 0.155 VDD divider (mid-scale 0.51 VDD; the kept one
+     gives 0.52). tune at ss_hot: fmax 1.0994 GHz (CI 1.103), ratio 25.35. Crossings
+     (`signoff sim sweeps/crossings.toml duty --corner ss_cold_bcs,ff_cold_wcs,ff_hot_lowv`), every level
+     toggling: ss_cold_bcs 29.54 / 73.36 % (66.0 high before), ff_cold_wcs 30.49 / 79.57 (93.2 before,
+     near the stop), ff_hot_lowv 24.22 / 70.44. Not run with the kept form: dutyshift and dutymid (the
+     stretch rows), startup, wake, power, powerdown, macro, bands, carry, model, and tune at the other
+     four corners.
+
 ### outbuf
 
 - **Duty error of -2.5 points at 1 GHz, tt**, with the NAND's DCK devices at 0.5u/1.0u. Cause: NB falls
@@ -695,7 +779,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
 | fmax at ff_cold | <= 3.0 GHz | met: 2.646 GHz | bench tune, CI |
 | tuning ratio, every corner | >= 12 | met: 22.8 (ff_hot) to 39.6 (ss_cold) | bench tune, CI |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | missed: 30.9 % worst low (ff_cold), 67.4 % worst high (ss_hot); the locked 35 / 65 % hold | bench duty, CI |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | high met at ss_hot (73.7 %, was 67.3 in CI) but missed at ff_hot (66.9 %); low missed: 30.9 % at ff_cold (unchanged); the locked 35 / 65 % hold at every corner | bench duty, `signoff sim` on the kept form (duty stage, R20) |
 | start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
 | start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
