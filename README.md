@@ -213,8 +213,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | prescale | band and VCT set for 100 MHz (the divide run at band 0000 and the seed VCT is the search's first run); the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
-| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples | shift_pts, duty_pct |
-| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
+| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz (each searched); at the VCT searched once for 500 MHz at tt (the seed), over 20 mismatch samples, one run each | shift_pts, duty_pct |
+| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the VCT searched once for 500 MHz at the corner (the duty bench's, recorded as its seed), VDT at 0 from EN (the ring settles at it), then at VDD; each sample's own frequency printed | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |
@@ -252,9 +252,14 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   0.08 V at ss_cold, so the TG's PMOS conducts fully where fmax is set. EN switches at both ends of the
   generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT.
 - **Duty stage.** An inverter on the TG node T1 (0.3u/0.6u) is joined at its output to a matched copy
-  whose gates take VDTS = 0.555 VDT + 0.17 VDD, from a kit rhigh divider: the top, 0.725 VDD, is where
-  ss_cold still reaches 65 % and ff_cold still toggles. The TG node's RC edges scale with the period,
-  which turns the trip point's shift into a duty shift.
+  whose gates take VDTS = 0.70 VDT + 0.17 VDD, from a kit rhigh divider. The copy's pull-down runs
+  through MNL (2.5u/0.26u), a mirror of the starvers' NMOS diode, which caps it near 1.25 times the band
+  current at every corner while the copy's own drive follows process: at VDT = VDD the signal PMOS must
+  outrun that current before X rises, which it does late at ss_hot (so the duty's top rises there) and
+  still does at ff_cold, where T1 falls only to about 0.24 V (so the output no longer stops near
+  VDTS = 0.78 VDD there, and the divider's top can reach 0.87 VDD). The bottom, 0.17 VDD, is the lowest
+  at which every mismatch sample at ss_hot toggled. The TG node's RC edges scale with the period, which
+  turns the trip point's shift into a duty shift.
 - **Output buffer.** A NAND with EN whose DCK devices (0.62u N / 0.88u P) are split for a duty error
   under 0.4 points, then one inverter of 2.4u/4.8u, about fanout 5, into 50 fF.
 - **Prescaler.** PCK enters a NAND with EN (1.4u N / 1.6u P, trip point lowered so that slow PCK edges
