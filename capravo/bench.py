@@ -408,14 +408,14 @@ DUTY_ORDER = (0.5, 0.0, 0.25, 0.75, 1.0)
 DUTY_TARGET = 500e6
 
 
-def duty_steps(corner, vct, frequency, first, hold, order=DUTY_ORDER, **options):
-    """The duty deck at `vct`: VDT at order[0] VDD from EN rising until `first`, then at each later share of
-    `order` (by default 0, 1/4, 3/4 and 1 of VDD), each held for `hold`. Returns the run and each level's
-    start (the first level's taken `hold` before `first`, so that every level's window is the same length)."""
-    starts = [first + (index - 1) * hold for index in range(len(order))]
-    levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(order)}
+def duty_steps(corner, vct, frequency, first, hold):
+    """The duty deck at `vct`: VDT at VDD/2 from EN rising until `first`, then at 0, 1/4, 3/4 and 1 of VDD,
+    each held for `hold`. Returns the run and each level's start (the first level's taken `hold` before
+    `first`, so that every level's window is the same length)."""
+    starts = [first + (index - 1) * hold for index in range(len(DUTY_ORDER))]
+    levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(DUTY_ORDER)}
     times = {f"tv{index}": start for index, start in enumerate(starts) if index}
-    return simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times, **options), starts
+    return simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times), starts
 
 
 def bench_duty(corner):
@@ -688,50 +688,67 @@ def bench_dutyshift(corner):
 
 
 def bench_dutymid(corner):
-    """Duty at VDT = VDD/2 for this mismatch sample at the VCT searched once for 500 MHz at this corner (the
-    seed, as in dutymm): one run, the duty over the last eight of ten periods after SETTLE, at steps of a
-    hundredth of the period; the sample's own frequency printed."""
-    vct = seed(corner, DUTY_TARGET, 15)
-    data = counted(corner, "duty", "f500m", "out", 11, SETTLE, SETTLE + max(30e-9, 1.3 * 13 / DUTY_TARGET),
-                   vctv=vct, vdtv=corner.vdd / 2, tstep=DUTY_STEP_SHARE / DUTY_TARGET)
-    frequency, _ = last_periods(corner, data, SETTLE, math.inf, 10)
-    show("vct_500m_v", vct)
-    show("f_mhz", frequency / 1e6)
+    """Duty at VDT = VDD/2 at 500 MHz (VCT searched) for this mismatch sample."""
+    _, _, data = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2, tstep=DUTY_STEP_SHARE / 500e6)
     show("duty_pct", _duty_point(corner, data, "f500m"))
 
 
-MM_ORDER = (0.0, 1.0)   # the dutymm run: VDT at 0 from EN (the ring settles at it), then at VDD
-
-
 def bench_dutymm(corner):
-    """Duty at VDT = 0 and at VDT = VDD for this mismatch sample, at the VCT searched once for 500 MHz at
-    this corner: the seed, the VCT that the duty bench's search gave (SEEDS), not searched again for each
-    sample. One run: VDT at 0 from EN, the ring settling for SETTLE, then held VDT_SETTLE and twelve
-    periods more (the sample's frequency printed from its last ten periods), then VDT at VDD for as long;
-    each level's duty over its last eight cycles, at steps of a hundredth of the period. A level whose two
-    halves differ by over 0.5 points doubles the hold (three runs at most); no value if either level sticks."""
-    vct = seed(corner, DUTY_TARGET, 15)
-    hold = VDT_SETTLE + 12 / (DUTY_TARGET * (1 - SEARCH_TOLERANCE))
-    first = SETTLE + hold
-    for attempt in range(3):
-        data, starts = duty_steps(corner, vct, DUTY_TARGET, first, hold, MM_ORDER, tstep=DUTY_STEP_SHARE / DUTY_TARGET)
-        if attempt == 0:
-            frequency, _ = last_periods(corner, data, SETTLE, first, 10)
-        duties, moving = level_duties(corner, data, starts, hold, frequency, MM_ORDER)
+    """Duty at VDT = 0 and at VDT = VDD at 500 MHz for this mismatch sample, in one run where it can:
+    the ring settles at VDT = VDD/2 at the recorded seed VCT and its frequency is read over the first
+    window's last ten periods; then VDT steps to 0 and to VDD, each level held VDT_SETTLE and twelve
+    periods, its duty over the last eight. Only where that frequency is not settled or not within the
+    search's tolerance of 500 MHz does the search go on, and the levels follow in a run at its VCT. A
+    level whose two halves differ by over 0.5 points doubles the hold; no value if either level sticks."""
+    target, half = 500e6, corner.vdd / 2
+    vct = seed(corner, target, 15)
+    # the first window, as run_at sizes it, from `settle` to `first`: at ss_hot the period still moved by
+    # 0.5 % across ten periods that end 74 ns after EN (the first seed runs of this bench), so the window
+    # starts 16 ns later than SETTLE, here and in the search
+    settle = SETTLE + 16e-9
+    first = settle + max(30e-9, 1.3 * 13 / target)
+    slowest = target * (1 - SEARCH_TOLERANCE)
+    hold = VDT_SETTLE + 12 / slowest
+    data = simulate(corner, "duty", "seed", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0, vdt2=corner.vdd,
+                    vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
+    try:
+        frequency, drift = last_periods(corner, data, settle, first, 10)
+        print(f"dutymm: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)",
+              file=sys.stderr)
+    except CircuitFailure as failure:
+        print(f"dutymm: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
+        frequency, drift = math.nan, math.inf
+    if not (abs(drift) <= SETTLED and abs(frequency / target - 1) <= SEARCH_TOLERANCE):
+        point = (vct, frequency, data) if abs(drift) <= SETTLED else None   # settled, off the target
+        vct, frequency, found = search(corner, "duty", target, "f500m", after=settle, first=point, vdtv=half)
+        first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
+        data = None
+    for _ in range(3):
+        if data is None:
+            data = simulate(corner, "duty", "levels", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0,
+                            vdt2=corner.vdd, vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
+        duties, moving = [], []
+        for index, tag in enumerate(("vdt000", "vdt100")):
+            start = first + index * hold
+            end = start + hold
+            late = _duty_point(corner, data, tag, start + VDT_SETTLE, end, 4)
+            early = _duty_point(corner, data, tag, start + VDT_SETTLE, end - 4 / frequency, 4)
+            duties.append(_duty_point(corner, data, tag, start + VDT_SETTLE, end, 8))
+            if abs(late - early) > 0.5:
+                moving.append(tag)
         if not moving:
             break
         print(f"dutymm: the duty still moves at {', '.join(moving)}; holding each level twice as long", file=sys.stderr)
-        first += hold
         hold *= 2
+        data = None
     else:
         raise CircuitFailure(f"dutymm: the duty did not settle at {', '.join(moving)} within three runs")
-    found = dict(duties)
     show("vct_500m_v", vct)
     show("f_mhz", frequency / 1e6)
-    show("duty_vdt000_pct", found["vdt000"])
-    show("duty_vdt100_pct", found["vdt100"])
-    show("low_pct", found["vdt000"])
-    show("high_pct", found["vdt100"])
+    show("duty_vdt000_pct", duties[0])
+    show("duty_vdt100_pct", duties[1])
+    show("low_pct", duties[0])
+    show("high_pct", duties[1])
     show("runs", corner.runs)
 
 

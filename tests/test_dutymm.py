@@ -79,28 +79,25 @@ def test_the_levels_are_read_where_they_are_not_as_a_lowest_and_highest(monkeypa
     assert figures["high_pct"] == pytest.approx(30, abs=0.3)
 
 
-def test_a_sample_off_500_mhz_is_not_searched_again(monkeypatch, capsys):
-    # 400 MHz at the seed VCT (a sample's mismatch): the VCT was searched once, for the corner; one run,
-    # the sample's own frequency printed, its ends read at that frequency
+def test_the_search_goes_on_where_the_seed_misses(monkeypatch, capsys):
+    # 400 MHz at the seed VCT: 20 % off, outside the search's 3 %; the levels follow at the VCT found
     figures, calls = run(monkeypatch, capsys, at_seed(400e6), rising)
-    assert len(calls) == 1
+    assert len(calls) >= 3
     assert calls[0][1] == pytest.approx(SEED)
-    assert figures["vct_500m_v"] == pytest.approx(SEED, abs=1e-4)
-    assert figures["f_mhz"] == pytest.approx(400, abs=0.5)
+    assert calls[-1][0] == "levels"
+    assert calls[-1][1] == pytest.approx(figures["vct_500m_v"])
+    assert figures["vct_500m_v"] > SEED + 0.02
+    assert figures["f_mhz"] == pytest.approx(500, rel=bench.SEARCH_TOLERANCE)
     assert figures["low_pct"] == pytest.approx(30, abs=0.3)
     assert figures["high_pct"] == pytest.approx(70, abs=0.3)
 
 
-HOLD = bench.VDT_SETTLE + 12 / (500e6 * (1 - bench.SEARCH_TOLERANCE))
-FIRST = bench.SETTLE + HOLD      # VDT at 0 until here, then at VDD for HOLD
-
-
 def test_an_output_stuck_at_the_vdd_level_gives_no_value(monkeypatch, capsys):
-    # OUT sticks high 14 ns into the VDD level, before its window's last eight cycles
+    first = bench.SETTLE + 16e-9 + 1.3 * 13 / 500e6 + (bench.VDT_SETTLE + 12 / (500e6 * (1 - bench.SEARCH_TOLERANCE)))
     with pytest.raises(CircuitFailure):
-        run(monkeypatch, capsys, at_seed(500e6), rising, stuck_above=FIRST + 14e-9)
+        run(monkeypatch, capsys, at_seed(500e6), rising, stuck_above=first + 2e-9)
 
 
 def test_a_record_that_ends_before_the_levels_fails(monkeypatch, capsys):
     with pytest.raises(BenchError):
-        run(monkeypatch, capsys, at_seed(500e6), rising, cut=FIRST + bench.VDT_SETTLE - 4e-9)   # in the VDD level
+        run(monkeypatch, capsys, at_seed(500e6), rising, cut=92e-9)

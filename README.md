@@ -213,8 +213,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | prescale | band and VCT set for 100 MHz (the divide run at band 0000 and the seed VCT is the search's first run); the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
-| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz (each searched); at the VCT searched once for 500 MHz at tt (the seed), over 20 mismatch samples, one run each | shift_pts, duty_pct |
-| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the VCT searched once for 500 MHz at the corner (the duty bench's, recorded as its seed), VDT at 0 from EN (the ring settles at it), then at VDD; each sample's own frequency printed | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
+| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples (each searched) | shift_pts, duty_pct |
+| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search goes on from that run, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |
