@@ -3,7 +3,8 @@ Capravo design review
 
 The faults that the reviews of the plan and of the first cut found, each with its fix (or the reason for
 none) and the test or run that covers it. R1 to R12: the first review of the plan; S1 to S3: a second
-reading of the plan; R13 to R18: a review of the first cut as built; R19: a review of the drawn core.
+reading of the plan; R13 to R18: a review of the first cut as built; R19 to R24: a review of the macro as
+built through the logic, the model and the datasheet, and of the plan for drawing the whole macro.
 Severity: high, the specification or a locked row fails without the fix; medium, a budget or a use case
 fails; low, a record or a margin. Figures name their run; "schematic" is transistors with estimated wire
 loads.
@@ -179,3 +180,43 @@ loads.
        the extracted core within their tolerance of the CI run of f8d5875 except wake and start-up
        settling, which the IBIAS track's coupling moves (design notes; pending
        ``ibias_track_coupling``)
+   * - R20
+     - duty_high fails over mismatch at ss_hot, and duty_low sits 1.1 points from its limit at ff_cold
+     - high
+     - the duty stage's copy pulls down through MNL (2.5u/0.26u), a mirror of the starvers' NMOS diode,
+       so its pull-down is capped near 1.25 times the band current at every corner; the divider moved to
+       VDTS = 0.70 VDT + 0.17 VDD (0.17 to 0.87 VDD); three attempts in doc/design-notes.md (duty stage)
+     - rows duty_high_mismatch (ss_hot) and duty_low_mismatch (ff_cold), 10 fixed-seed samples each, bench
+       dutymm: 71.1 to 85.0 % and 28.2 to 34.5 % in the CI run of ab6b20a, both met; the budget of 70 % is
+       met at ss_hot, that of 30 % missed at ff_cold (34.5 %); the duty's top is now lowest at ff_hot
+       (66.9 % at the corner), where no mismatch run was made (pending ``duty_high_ff_hot``); the stretch
+       rows moved away (duty_mid_mismatch 57.6 to 62.3 %, duty_shift 15.6 points)
+   * - R21
+     - CI costs about twice what a two-core machine can land
+     - high
+     - runs that repeated another's simulation made once (duty, prescale, wake); start-up judged against
+       the period 100 ns on where the period 300 ns on gave the same figures (startup, wake at 1 GHz);
+       the wake's sleep at steps of up to 1 ns; the macro deck at reltol 3e-4; duty-only searches at a
+       hundredth of the period; core_ring's run ended after its window; the configurations side by side
+       (doc/design-notes.md, "CI's cost")
+     - missed: ``.ci/run`` on a clean clone of ab6b20a took 48.6 minutes and 18,312 CPU-s, 245 times the
+       reference job (74.8 CPU-s, alone, same session), with the new rows over mismatch in (README; pending
+       ``ci_cost``)
+   * - R22
+     - the top's assembly merges the blocks' cells
+     - high
+     - planned with the whole macro drawn: each block script prefixes its cells with the block's name,
+       and the top script fails where two inputs share a cell name other than the kit's standard cells
+     - not built yet: the top's DRC and LVS, with the blocks other than the core drawn (pending
+       ``whole_macro_layout``)
+   * - R23
+     - the top's LVS schematic would hold ideal capacitors
+     - high
+     - planned with the whole macro drawn: ``capravo.sp`` wires the blocks only, the inter-block loads in a
+       bench include, the logic's netlist written cells-only for LVS
+     - not built yet: the top's LVS (pending ``whole_macro_layout``)
+   * - R24
+     - the main job fails in a fresh clone
+     - medium
+     - ``make sim`` depends on ``make build`` (the core's layout and extraction, the logic's flow)
+     - @R24@

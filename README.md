@@ -39,35 +39,39 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit f8d5875 on 2026-12-26 (`build/signoff/capravo/report.json` and
-`build/signoff/core/report.json` of that run). "Extracted" means the drawn core extracted (Magic,
-capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
-wire loads; "whole macro" adds the routed self-test logic as kit cells with its routed net capacitance.
+clone of commit ab6b20a on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
+`build/signoff/core/report.json` of that run; the commits after it change only `signoff/pending` and the
+docs, and the CI run of the last commit is named under "CI time" below). "Extracted" means the drawn core
+extracted (Magic, capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics
+with estimated wire loads (signoff's table calls this "on the schematic", since not every block is
+drawn); "whole macro" adds the routed self-test logic as kit cells with its routed net capacitance.
 The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V,
--40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN**
-for `capravo.toml` (every failing item stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`;
-nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typical and maximum of each.
+-40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts: **SIGNOFF PASS** for
+`core.toml`; for `capravo.toml` that run ended SIGNOFF FAIL only because `signoff/pending` still listed
+duty_low_mismatch, which it met, and the list was mended; every other failing item stands in
+`signoff/pending` (SIGNOFF OPEN). Nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives
+minimum, typical and maximum of each, from the earlier CI run that it names.
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted, whole macro | macro |
 | function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted, whole macro | macro |
-| fmax, VCT = VDD | >= 1.0 GHz | 1.103 GHz (1.116 at ss_cold, 2.646 at ff_cold) | ss_hot | extracted | tune |
-| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
+| fmax, VCT = VDD | >= 1.0 GHz | 1.099 GHz (1.113 at ss_cold, 2.637 at ff_cold) | ss_hot | extracted | tune |
+| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.9 | ff_hot | extracted | tune |
 | duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
-| duty_high, the same | >= 65 % | 67.3 % | ss_hot | extracted | duty |
-| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 20.0 ns | ff_hot | extracted | startup |
+| duty_high, the same | >= 65 % | 66.9 % (73.7 at ss_hot) | ff_hot | extracted | duty |
+| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.8 ns | tt | extracted | startup |
 | powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.365 uA | ff_hot | extracted, whole macro | powerdown |
-| power at 1 GHz (999 MHz), 50 fF, test mode idle, REF running | <= 1.0 mW | 0.729 mW | tt | extracted, whole macro | power |
+| power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.728 mW | tt | extracted, whole macro | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
-| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.667 (0.448 to 0.667) | ff_hot | model (its time scale from the extracted core) | selftest |
-| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.41 % (0.32 to 4.41) | ss_cold | model against extracted | model |
+| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.728 (0.256 to 0.728) | ss_cold | model (its time scale from the extracted core) | selftest |
+| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.45 % (0.33 to 4.45) | ss_cold | model against extracted | model |
 | logic_bench: failures of the self-checking bench, 1081 checks | 0 | 0 | once | RTL as the flow builds it, Icarus | rtl |
 | logic_reset: unknown outputs after reset, 13500 checks | 0 | 0 | once | RTL, Icarus | rtl |
 | slack_setup, slack_hold: DIV8 at 400 MHz, REF at 100 MHz, slow and fast Liberty, 5 % derate | >= 0 ns | 0.339 ns, 0.064 ns | once | routed | flow |
 | route_violations | 0 | 0 | once | routed | flow |
-| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 14.6 points, missed (attempts in `doc/design-notes.md`) | ss_cold | extracted | dutyshift |
-| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 56.7 %, missed (1 of 20; 51.1 to 56.7; attempts in `doc/design-notes.md`) | tt | extracted | dutymid |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.6 points, missed (1.6 to 15.6) | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.3 %, missed (57.6 to 62.3: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
 
 The project's own rows, one for each fault that a review found (`doc/design_review.rst`):
 
@@ -77,16 +81,18 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 | band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
 | band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
 | ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
-| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 46.2 ps | ss_hot | extracted | prescale |
-| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 21.5 ns | ff_hot | extracted | wake |
-| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 31.2 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 17.1 to 26.7 ns elsewhere) | ff_hot | extracted | wake |
-| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.012 | tt | extracted | carry |
-| ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.104 GHz | ss_hot | extracted | core_ring |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 45.8 ps | ss_hot | extracted | prescale |
+| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 22.9 ns | ff_hot | extracted | wake |
+| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 33.7 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.4 to 29.3 ns elsewhere) | ff_hot | extracted | wake |
+| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.008 (1.008 to 1.033) | tt | extracted | carry |
+| duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 71.1 % (71.1 to 85.0) | ss_hot | extracted | dutymm |
+| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.5 % (28.2 to 34.5) | ff_cold | extracted | dutymm |
+| ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.100 GHz | ss_hot | extracted | core_ring |
 
 The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio,
 `band_half_b3_on_b2` by band_step_high, `window_1023` by logic_bench, and `array_unit_open` (core.toml) by
-lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budget of 30 / 70 %, the band
-range) are in `doc/design-notes.md` with their figures.
+lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budget of 30 % at ff_cold over
+mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
 
@@ -109,24 +115,20 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time. The last run of `.ci/run` (on a clean clone of commit f8d5875, beside `../shared`, with an empty
-HOME and nothing else running) took 24 min 22 s of wall time on 8 cores and 147.5 CPU-minutes (146 min
-39 s user, 50 s system, from `times` at its end); in wall time the macro's spec check took 1028 s, its
-faults 96 s, the core's spec check 225 s, the unit tests 40 s. On a 2-core machine the same work would
-need about 80 minutes (an estimate from the CPU time, not run), within CI's 120. Simulation time of each
-bench in that run, summed over its corners and samples from the file times of its run folders: wake
-1474 s, macro 1279 s, carry 921 s, dutymid 757 s, model 615 s, startup 500 s, duty 462 s, tune 370 s,
-powerdown 368 s, power 334 s, dutyshift 333 s, prescale 333 s, bands 111 s, selftest 85 s. The macro,
-power and powerdown benches hold the routed logic, whose 2700 or so PSP devices make a whole-macro
-nanosecond cost about 10 s of CPU; they are sized to what they measure (doc/design-notes.md). The run
-before, on commit 2f2aaaf (the logic's switch smaller; the macro bench saved two nodes fewer), took 24 min 47 s and 153.4
-CPU-minutes; between the two, wake's time moved from 1094 to 1474 s and carry's from 690 to 921 s with
-no change to them: the spread between runs is the machine's, and CI sits near the 150 CPU-minutes
-aimed at. A last run on commit 317fa06 (docs and `signoff/pending`'s reasons only since f8d5875) gave
-the same figures and verdicts in 23 min 11 s and 144.5 CPU-minutes (143 min 39 s user, 49 s system),
-and the last, on commit 3740e5a (the curves' script tidied, which CI does not run), in 23 min 36 s and
-149.5 CPU-minutes (148 min 36 s user, 53 s system), with the same figures and verdicts.
-The analog part alone, on commit c440c0b, took 20 min 3 s and 131.4 CPU-minutes.
+CI time and cost. `.ci/run` on a clean clone of commit ab6b20a, beside `../shared`, with an empty HOME and
+nothing else running, took 2917 s (48 min 37 s) of wall time on 8 cores and 18,312 CPU-s (the CPU of its
+process tree, read from the kernel's cpuacct group that held it); the reference job
+(`../shared/refjob/run`), run alone right after it in the same session, took 74.8 CPU-s (87.3 CPU-s at the
+start of the session): CI cost **245 reference jobs**, against the 150 aimed at, and 48.6 minutes against
+30. Both aims are missed and stand in `signoff/pending` (`ci_cost`); what was cut, what did not pay and
+where the time goes are in `doc/design-notes.md` ("CI's cost"). Simulation time of each bench in that run,
+summed over its corners and samples from the file times of its run folders: dutymm 2757 s, macro 2570 s,
+carry 2320 s, wake 2018 s, model 1529 s, tune 1500 s, dutymid 1269 s, duty 995 s, power 637 s, powerdown
+630 s, dutyshift 624 s, prescale 533 s, startup 442 s, bands 337 s, selftest 244 s; the faults 293 s of
+wall time. On a 2-core machine this work would take about 150 minutes (an estimate from the CPU time, not
+run), over CI's 120. The README's earlier figure of 147.5 CPU-minutes (commit f8d5875) was taken with
+`times` on another machine; the design review measured the same CI at 16,726 CPU-s and 43 minutes on a
+machine like this one (R21), so that earlier figure does not compare with this one.
 
 ## Pins
 

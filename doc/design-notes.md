@@ -223,6 +223,14 @@ neighbours as loads), unless they name a signoff bench.
   now holds more devices, numbered anew, so each sample draws other offsets for the units (not checked
   by a run).
 
+- **The two branches' layouts clashed when merged.** The duty stage's MNL widened ring stage 1 by 0.6 um,
+  which moved the ring's right end and with it the VSS column drawn just beyond it, onto the reference's
+  IBIAS line in the band row: `make layout` stopped on the script's own Metal3 clash check ("VSS at 52.300
+  and IBIAS at 52.120"). Fix: the VSS column stands at a fixed x (50.58 um, where it passes a band-row slot
+  between two devices' lines), under the ring's bottom rail, whatever the ring's width; the script asserts
+  that it still lands on that rail. `signoff run signoff/core.toml` then passed DRC, LVS, ring_fmax and the
+  fault, and `make rules` found no violation.
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
@@ -409,6 +417,12 @@ neighbours as loads), unless they name a signoff bench.
      near the stop), ff_hot_lowv 24.22 / 70.44. Not run with the kept form: dutyshift and dutymid (the
      stretch rows), startup, wake, power, powerdown, macro, bands, carry, model, and tune at the other
      four corners.
+  The kept form merged with the reference's band row, in the CI run of ab6b20a (its mismatch samples are
+  other draws again, as the netlist changed): duty_high_mismatch 71.1 to 85.0 % at ss_hot and
+  duty_low_mismatch 28.2 to 34.5 % at ff_cold, both met, the budget of 30 % at ff_cold missed by 4.5
+  points; the duty bench 30.9 % worst low (ff_cold) and 66.9 % worst high (ff_hot). The stretch rows moved
+  away with the divider's mid-scale (0.45 to 0.52 VDD): duty_mid_mismatch 57.6 to 62.3 %, duty_shift 15.6
+  points at ss_cold; they gate nothing and were not chased.
 
 ### outbuf
 
@@ -765,6 +779,27 @@ folder's wall time, compare only roughly).
   the same.
 - **The configurations ran one after another.** `make signoff` now starts them side by side, each into
   its own log, printed whole when it ends; the small ones end while the macro's long benches run.
+- **Two cuts that did not pay** (scratch runs, not kept). The macro deck with a longest step of 40 ps
+  instead of 20 ps took 1856 and 1886 time points against 1956 and 1979 at tt and ff_cold, with the same
+  figures to four digits: its steps are set by ngspice's error control, not by the cap. The carry run at a
+  16 ps step gave carry_step within 0.0003 of the 8 ps run's in three samples, in no less time (127 to
+  150 s against 117 to 122 s), for the same reason. The tune, bands and selftest runs are the ones whose
+  steps the cap sets (10,000 points for 70 ns at 7 ps); their rows read a frequency, whose figure the step
+  moves (above), so they keep it.
+- **Where it stands: missed.** `.ci/run` on a clean clone of ab6b20a took 2917 s of wall time and 18,312
+  CPU-s, 245 times the reference job (74.8 CPU-s, run alone after it; 87.3 CPU-s at the session's start),
+  against the aims of 30 minutes and 150. The cuts above save about a third of the benches they touch
+  (startup, wake, duty, prescale, core_ring and the duty-only searches), but the rows added with the duty
+  stage (dutymm, 20 sample runs, 2757 s with the searches that a sample's frequency 3 to 5 % off 500 MHz
+  asks for at ff_cold) took back most of it. In that run a bench's run cost 1.2 to 1.5 times what the same
+  run cost with fewer runs beside it (startup at tt: 111 s in CI, 78 s beside four others; the macro at
+  tt: 529 s, 380 s), so the cost in reference jobs grows with the number of runs side by side. The largest
+  users are now dutymm 2757 s, macro 2570 s, carry 2320 s, wake 2018 s, model 1529 s and tune 1500 s of
+  18,404 s of simulation. What is left to try, none of it run yet: dutymm and dutymid at the VCT searched
+  once for the corner (one run a sample; a first form of this, tried in this session, was not run in CI
+  and was set back, since it moves the mismatch rows' figures by the samples' frequencies); the model
+  bench's stepped run and the macro's whole-macro runs shortened where their windows allow; CI's
+  configurations with fewer runs side by side. Listed in `signoff/pending` as `ci_cost`.
 
 ## Targets of the plan that are missed
 
@@ -774,19 +809,20 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | Budget | Target | Figure | Run |
 |---|---|---|---|
 | fmax, schematic with wire loads, ss_hot and ss_cold | >= 1.25 GHz | met by the bias's attempt 3 (1.268 and 1.285 GHz); not measured for the final bias, since the core's schematic lost its wire loads when it was drawn | scratch runs of the tune bench |
-| fmax, extracted core, every corner | >= 1.05 GHz | met: 1.103 GHz (ss_hot), 1.116 (ss_cold) | bench tune, CI |
+| fmax, extracted core, every corner | >= 1.05 GHz | met: 1.099 GHz (ss_hot), 1.113 (ss_cold) | bench tune, CI run of ab6b20a |
 | ring-node wiring after extraction | <= 3 fF a node | missed: 7.3 to 11 fF on the A and T nodes | `signoff extract`, the layout run |
 | extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
-| fmax at ff_cold | <= 3.0 GHz | met: 2.646 GHz | bench tune, CI |
-| tuning ratio, every corner | >= 12 | met: 22.8 (ff_hot) to 39.6 (ss_cold) | bench tune, CI |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | high met at ss_hot (73.7 %, was 67.3 in CI) but missed at ff_hot (66.9 %); low missed: 30.9 % at ff_cold (unchanged); the locked 35 / 65 % hold at every corner | bench duty, `signoff sim` on the kept form (duty stage, R20) |
-| start-up, VCT = VDD | <= 20 ns | met: 20.0 ns worst (ff_hot, 19.98) | bench startup, CI |
-| start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (21.6 ns worst, ff_hot); 300 MHz missed at ff_hot (row pending) | bench wake, CI |
+| fmax at ff_cold | <= 3.0 GHz | met: 2.637 GHz | bench tune, CI run of ab6b20a |
+| tuning ratio, every corner | >= 12 | met: 22.9 (ff_hot) to 39.5 (ss_cold) | bench tune, CI run of ab6b20a |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | high met at ss_hot (73.7 %, 67.3 before) but missed at ff_hot (66.9 %); low missed: 30.9 % at ff_cold (unchanged); the locked 35 / 65 % hold at every corner | bench duty, CI run of ab6b20a |
+| start-up, VCT = VDD | <= 20 ns | met: 19.8 ns worst (tt) | bench startup, CI run of ab6b20a |
+| start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (22.9 ns worst, ff_hot); 300 MHz missed at ff_hot (33.7 ns, row pending; 29.3 ns at tt) | bench wake, CI run of ab6b20a |
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
 | band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
-| CI | <= 30 minutes on 8 cores, <= 150 CPU-minutes | see the README | CI |
-| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 14.6 points at ss_cold, 9.1 at ss_hot (0.4 to 2.5 elsewhere) | bench dutyshift, CI |
-| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | 51.1 to 56.7 %, one sample out | bench dutymid, CI |
+| duty over mismatch, 10 samples | >= 70 % at VDD (ss_hot), <= 30 % at 0 (ff_cold) | high met: 71.1 to 85.0 %; low missed: 28.2 to 34.5 % (the locked 35 % holds in every sample) | bench dutymm, CI run of ab6b20a |
+| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | missed: 48.6 minutes, 245 reference jobs (`ci_cost`) | CI run of ab6b20a |
+| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 15.6 points at ss_cold (1.6 to 15.6) | bench dutyshift, CI run of ab6b20a |
+| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | missed: 57.6 to 62.3 %, every sample out (51.1 to 56.7 before the duty stage's change: its mid-scale VDTS rose from 0.45 to 0.52 VDD) | bench dutymid, CI run of ab6b20a |
 
 The stretch rows' figures above are the CI run's, with the duty stage as it stands; their attempts
 (duty stage, "The stretch rows: the duty moved with frequency") were reverted, as recorded there.
