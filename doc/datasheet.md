@@ -65,7 +65,7 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 
 ## Characteristics
 
-Figures of the CI run of `.ci/run` on a clean clone of commit f8d5875 (2026-12-26; `build/signoff/capravo/report.json`
+Figures of the CI run of `.ci/run` on a clean clone of commit ab6b20a (2026-12-26; `build/signoff/capravo/report.json`
 and each bench's `command.log` under `build/signoff/capravo/spec/`), at the locked corners: tt (1.2 V,
 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff,
 1.32 V, -40 C). Min and max are over the corners that the row names, with the corner beside them; typ is
@@ -73,31 +73,33 @@ tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| fmax | VCT = VDD | 1.103 GHz (ss_hot) | 1.772 GHz | 2.646 GHz (ff_cold) | >= 1.0 GHz | extracted | tune |
-| fmin | VCT = 0.3 V | 28.2 MHz (ss_cold) | 61.6 MHz | 109.4 MHz (ff_hot) | | extracted | tune |
-| Tuning ratio fmax / fmin | VCT 0.3 V to VDD | 22.8 (ff_hot) | 28.8 | 39.6 (ss_cold) | >= 8 | extracted | tune |
-| f against the band | VCT = VDD, B = 0000 / 0111 / 1111 | | 1047 / 1593 / 1772 MHz | | f(0111)/f(0000) >= 1.1, f(1111)/f(0111) >= 1.1 (1.521, 1.113) | extracted | bands |
-| Band step at the major carry, f(1000) / f(0111) | VCT = VDD, 20 mismatch samples, tt | 1.012 | | 1.031 | >= 1.005 | extracted | carry |
-| Duty of OUT, VDT = 0 | 500 MHz (VCT searched) | 25.9 % (ss_hot) | 30.3 % | 30.9 % (ff_cold) | <= 35 % | extracted | duty |
-| Duty of OUT, VDT = VDD | 500 MHz | 67.3 % (ss_hot) | 74.9 % | 81.9 % (ff_cold) | >= 65 % | extracted | duty |
-| Duty of OUT, VDT = VDD/2 | 500 MHz | 47.9 % (ff_hot) | 53.8 % | 57.8 % (ss_cold) | | extracted | duty |
-| Duty at VDD/2 over mismatch (stretch) | 500 MHz, 20 samples, tt | 51.1 % | | 56.7 % | 44 to 56 % (missed by one sample) | extracted | dutymid |
-| Duty shift, 200 MHz to 1 GHz (stretch) | VDT = VDD/2 | 0.40 points (ff_hot) | 2.47 points | 14.6 points (ss_cold) | <= 5 points (missed at ss_cold and ss_hot) | extracted | dutyshift |
+| fmax | VCT = VDD | 1.099 GHz (ss_hot) | 1.767 GHz | 2.637 GHz (ff_cold) | >= 1.0 GHz | extracted | tune |
+| fmin | VCT = 0.3 V | 28.2 MHz (ss_cold) | 61.5 MHz | 109.0 MHz (ff_hot) | | extracted | tune |
+| Tuning ratio fmax / fmin | VCT 0.3 V to VDD | 22.9 (ff_hot) | 28.7 | 39.5 (ss_cold) | >= 8 | extracted | tune |
+| f against the band | VCT = VDD, B = 0000 / 0111 / 1111 | | 1044 / 1588 / 1767 MHz | | f(0111)/f(0000) >= 1.1, f(1111)/f(0111) >= 1.1 (1.521, 1.113) | extracted | bands |
+| Band step at the major carry, f(1000) / f(0111) | VCT = VDD, 20 mismatch samples, tt | 1.008 | | 1.033 | >= 1.005 | extracted | carry |
+| Duty of OUT, VDT = 0 | 500 MHz (VCT searched) | 25.6 % (ss_hot) | 30.3 % | 30.9 % (ff_cold) | <= 35 % | extracted | duty |
+| Duty of OUT, VDT = VDD | 500 MHz | 66.9 % (ff_hot) | 75.4 % | 76.0 % (ff_cold) | >= 65 % | extracted | duty |
+| Duty of OUT, VDT = VDD/2 | 500 MHz | 53.3 % (ff_hot) | 59.3 % | 61.1 % (ff_cold) | | extracted | duty |
+| Duty at VDT = VDD over mismatch | 500 MHz, 10 samples, ss_hot | 71.1 % | | 85.0 % | >= 65 % | extracted | dutymm |
+| Duty at VDT = 0 over mismatch | 500 MHz, 10 samples, ff_cold | 28.2 % | | 34.5 % | <= 35 % | extracted | dutymm |
+| Duty at VDD/2 over mismatch (stretch) | 500 MHz, 20 samples, tt | 57.6 % | | 62.3 % | 44 to 56 % (missed: every sample) | extracted | dutymid |
+| Duty shift, 200 MHz to 1 GHz (stretch) | VDT = VDD/2 | 1.57 points (ff_hot) | 5.97 points | 15.6 points (ss_cold) | <= 5 points (missed) | extracted | dutyshift |
 | The ring's own duty | VCT = VDD, tt | | 51.1 % | | 45 to 55 % | extracted | bands |
-| Start-up, EN rising to a period within 1 % of final | VCT = VDD, from a settled sleep | 15.8 ns (ss_cold) | 17.0 ns | 20.0 ns (ff_hot) | <= 30 ns | extracted | startup |
-| Wake at the VCT for 1 GHz | after a 1 us sleep | 15.1 ns (ss_cold) | 19.0 ns | 21.5 ns (ff_hot) | <= 30 ns | extracted | wake |
-| Wake at the VCT for 300 MHz | after a 1 us sleep | 17.1 ns (ss_cold) | 26.7 ns | 31.2 ns (ff_hot) | <= 30 ns (missed at ff_hot: out of reach with the bench's reference, `signoff/pending`) | extracted | wake |
+| Start-up, EN rising to a period within 1 % of final | VCT = VDD, from a settled sleep; final: the period 100 ns on | 16.2 ns (ss_hot) | 19.8 ns | 19.8 ns (tt) | <= 30 ns | extracted | startup |
+| Wake at the VCT for 1 GHz | after a 1 us sleep; final: the period 100 ns on | 14.4 ns (ss_cold) | 19.4 ns | 22.9 ns (ff_hot) | <= 30 ns | extracted | wake |
+| Wake at the VCT for 300 MHz | after a 1 us sleep; final: the period 300 ns on | 16.4 ns (ss_cold) | 29.3 ns | 33.7 ns (ff_hot) | <= 30 ns (missed at ff_hot: out of reach with the bench's reference, `signoff/pending`) | extracted | wake |
 | VCT for 1 GHz | top band | 0.669 V (ff_cold) | 0.758 V | 0.976 V (ss_hot) | | extracted | wake |
-| Power at 1 GHz | tt, VCT for 1 GHz (999 MHz), test mode idle, REF running | | 0.729 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
+| Power at 1 GHz | tt, VCT for 1 GHz (996 MHz), test mode idle, REF running | | 0.728 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
 | Power-down current, VDD plus IBIAS pin | EN low, ff_hot (1.32 V, 85 C), REF running | | | 0.365 uA | <= 2 uA | extracted, whole macro with the routed logic | powerdown |
 | of which into the IBIAS pin | EN low, ff_hot | | | 0.108 uA | <= 0.2 uA | extracted | powerdown |
 | The logic's EN (ENL) high after EN rises | VCT = VDD, whole macro | 2.3 ns (ff_cold) | 3.4 ns | 5.3 ns (ss_hot) | | extracted, whole macro | macro |
-| The logic's supply VDDL: its lowest below VDD while DIV8 runs | VCT = VDD, test mode idle | 6.4 % (ff_hot) | 6.4 % | 7.4 % (ss_hot: 1.000 V) | | extracted, whole macro | macro |
+| The logic's supply VDDL: its lowest below VDD while DIV8 runs | VCT = VDD, test mode idle | 6.0 % (ss_hot) | 7.5 % | 7.5 % (tt: 1.110 V) | | extracted, whole macro | macro |
 | f(OUT) / f(DIV8) | VCT = VDD, whole macro | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted, whole macro | macro |
 | Prescaler at 100 MHz | band 0000, VCT searched, clocked by the core's own PCK | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted | prescale |
-| PCK 20-80 % rise | 100 MHz | 20.4 ps (ff_cold) | 30.3 ps | 46.2 ps (ss_hot) | <= 80 ps | extracted | prescale |
-| Self-test count error, \|count - f/8 x 10.24 us\| | VCT = VDD and 0.3 V | 0.448 (tt) | 0.448 | 0.667 (ff_hot) | <= 1 count | model, with rtl/selftest.sv in Icarus | selftest |
-| Model against the transistors | three check points of a seven-point VCT grid | 0.32 % (ss_hot) | 2.21 % | 4.41 % (ss_cold) | <= 5 % | model against extracted | model |
+| PCK 20-80 % rise | 100 MHz | 20.3 ps (ff_cold) | 30.7 ps | 45.8 ps (ss_hot) | <= 80 ps | extracted | prescale |
+| Self-test count error, \|count - f/8 x 10.24 us\| | VCT = VDD and 0.3 V | 0.256 (tt) | 0.256 | 0.728 (ss_cold) | <= 1 count | model, with rtl/selftest.sv in Icarus | selftest |
+| Model against the transistors | three check points of a seven-point VCT grid | 0.33 % (ss_hot) | 2.40 % | 4.45 % (ss_cold) | <= 5 % | model against extracted | model |
 | Self-test logic: bench failures, unknown outputs after reset | Icarus | | 0 of 1081 checks, 0 of 13500 | | 0 | RTL (as the flow builds it) | rtl |
 | Self-test logic: setup, hold slack; route violations | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5 % derate, DIV8 at 400 MHz, REF at 100 MHz | | 0.339 ns, 0.064 ns; 0 | | >= 0, >= 0; 0 | routed (stock OpenROAD flow) | flow |
 
@@ -109,8 +111,9 @@ folder in its Comment chunk.
 ![f against VCT](curve-vct.png)
 
 f against VCT at the top band, the five corners: lines are the model with each corner's fitted
-parameters, dots the extracted grid points that the model bench fitted and checked (CI run, bench
-model). The full curve at every corner comes from the model: a transistor sweep of it is too long for
+parameters, dots the extracted grid points that the model bench fitted and checked (CI run of f8d5875,
+bench model, before the reference moved into the core and the duty stage changed; the model's figures
+of the later run are in the table). The full curve at every corner comes from the model: a transistor sweep of it is too long for
 CI (one corner, tt, is `make sweep-vct`, within 2.3 % of the model's tt line: `doc/sweeps.md`).
 
 ![f against the band](curve-band.png)
@@ -120,12 +123,14 @@ and the model's band law, fitted at 0111 and 1111 only (CI run, bench model at t
 
 ![duty against VDT](curve-duty.png)
 
-Duty of OUT against VDT at 500 MHz, the five corners (CI run, bench duty, extracted).
+Duty of OUT against VDT at 500 MHz, the five corners (CI run of f8d5875, bench duty, extracted): the duty
+stage as it was before its copy's pull-down was capped (R20); the curve has not been drawn again for the
+present stage, whose levels at VDT = 0, VDD/2 and VDD are the table's.
 
 ![start-up](curve-startup.png)
 
 Start-up at tt, VCT = VDD, from a settled sleep: each period of OUT against the period 300 ns on (CI
-run, bench startup, extracted).
+run of f8d5875, bench startup, extracted; the bench now judges against the period 100 ns on).
 
 ![The drawn core](core-layout.png)
 
@@ -135,25 +140,26 @@ IBIAS diode (`make plot`, from `layout/core.py`).
 
 ## Using the macro
 
-The figures here are the characteristics table's (CI run of f8d5875, extracted core, whole macro where
+The figures here are the characteristics table's (CI run of ab6b20a, extracted core, whole macro where
 the table says so) and, for the bands, `make sweep-bands` (extracted core).
 
 - **Wake and sleep.** EN rising starts the ring from a held state; the period is within 1 % of its final
-  value after at most 20.0 ns at VCT = VDD, and 21.5 ns at the VCT for 1 GHz (rows startup and
-  startup_1g). At the VCT for 300 MHz the wake takes up to 31.2 ns at ff_hot (row startup_300m, which
+  value after at most 19.8 ns at VCT = VDD, and 22.9 ns at the VCT for 1 GHz (rows startup and
+  startup_1g). At the VCT for 300 MHz the wake takes up to 33.7 ns at ff_hot (row startup_300m, which
   misses 30 ns, see the table). VCTB is held through sleep, so a lane wakes at its own VCT with no slew of
   the tuning line. EN falling stops everything within a few nanoseconds, the logic included; a test
   under way is lost.
 - **Choosing VCT and the band.** The frequency rises with VCT and with B. The top band, 1111, covers
-  61.6 MHz to 1.77 GHz at tt over VCT = 0.3 V to VDD and at least 1.0 GHz at every corner at VCT = VDD.
-  The band law at VCT = VDD is compressed: 1.05 to 1.77 GHz from 0000 to 1111 at tt (curve above), so the
+  61.5 MHz to 1.77 GHz at tt over VCT = 0.3 V to VDD and at least 1.0 GHz at every corner at VCT = VDD.
+  The band law at VCT = VDD is compressed: 1.04 to 1.77 GHz from 0000 to 1111 at tt (curve above), so the
   band mostly moves the low end of the tuning range. For a target frequency, the model
   (`model/capravo.sv` with a corner's `capravo_params.svh`) gives the VCT; the model lies within
-  4.41 % (ss_cold; 0.32 to 4.41 % over the corners) of the transistors at the check points of the VCT grid (row model_agreement).
-- **Duty.** VDT = VDD/2 gives near 50 % at 500 MHz (50 +/- 6 points over mismatch is a stretch row, see
-  the table); VDT = 0 and VDD reach 35 % and 65 % at 500 MHz at every corner (rows duty_low, duty_high).
-  The duty moves with frequency at a fixed VDT, by up to 14.6 points between 200 MHz and 1 GHz at
-  ss_cold (stretch row duty_shift, missed).
+  4.45 % (ss_cold; 0.33 to 4.45 % over the corners) of the transistors at the check points of the VCT grid (row model_agreement).
+- **Duty.** VDT = VDD/2 gives 53 to 61 % at 500 MHz (50 +/- 6 points over mismatch is a stretch row,
+  missed, see the table); VDT = 0 and VDD reach 35 % and 65 % at 500 MHz at every corner (rows duty_low,
+  duty_high) and in every mismatch sample at the corners where each end is tightest (rows
+  duty_low_mismatch at ff_cold, duty_high_mismatch at ss_hot). The duty moves with frequency at a fixed
+  VDT, by up to 15.6 points between 200 MHz and 1 GHz at ss_cold (stretch row duty_shift, missed).
 
 ## The reference current: one branch a macro
 
@@ -206,13 +212,13 @@ run and no start-up run of a self-biased cell apply. The ring's own start-up fro
 ## Tester procedure (self-test)
 
 The self-test counts DIV8 over a window of 1024 REF cycles: 10.24 us at 100 MHz. Its figures come from
-the CI run of f8d5875: the count error from the model with the RTL, the timing from the routed logic, the
+the CI run of ab6b20a: the count error from the model with the RTL, the timing from the routed logic, the
 wake of the logic's EN from the whole macro (extracted core); the DIV8 range is the logic bench's (RTL). The expected count is
 
     count = f(DIV8) x 1024 / f(REF) = f(OUT) / 8 x 10.24 us = f(OUT) x 1.28 us      (at f(REF) = 100 MHz)
 
 within +/- 1 count (the window's two ends each fall anywhere within a DIV8 period; row selftest_count:
-at most 0.667 on the model). 1 GHz gives 1280; one count is 0.78 MHz of f(OUT). The counter holds 0 to 4094;
+at most 0.728 on the model). 1 GHz gives 1280; one count is 0.78 MHz of f(OUT). The counter holds 0 to 4094;
 4095 means saturation (DIV8 at 399.9 MHz or faster) and fails. The logic's timing closes with DIV8 at
 400 MHz and REF at 100 MHz (rows slack_setup, slack_hold).
 

@@ -786,6 +786,29 @@ folder's wall time, compare only roughly).
   150 s against 117 to 122 s), for the same reason. The tune, bands and selftest runs are the ones whose
   steps the cap sets (10,000 points for 70 ns at 7 ps); their rows read a frequency, whose figure the step
   moves (above), so they keep it.
+- **Before and after, CI to CI.** The figures of the CI run of f8d5875 (before: the datasheet's
+  min / typ / max) against those of ab6b20a (after), which also holds the reference in the band row (R19)
+  and the duty stage's capped copy (R20); "why" names what moved a figure past its bench's noise.
+
+  | Figure | Before | After | Why |
+  |---|---|---|---|
+  | fmax, GHz (ss_hot / tt / ff_cold) | 1.103 / 1.772 / 2.646 | 1.099 / 1.767 / 2.637 | the duty stage's change: ring stage 1 drawn 0.6 um wider for MNL (0.3 to 0.4 %) |
+  | tuning ratio (ff_hot / tt / ss_cold) | 22.8 / 28.8 / 39.6 | 22.9 / 28.7 / 39.5 | within noise |
+  | bands at tt, MHz; steps | 1047 / 1593 / 1772; 1.521, 1.113 | 1044 / 1588 / 1767; 1.521, 1.113 | within noise |
+  | carry, 20 samples | 1.012 to 1.031 | 1.008 to 1.033 | other mismatch draws (the netlist gained devices) |
+  | duty low / high at the corners, % | 30.9 (ff_cold) / 67.3 (ss_hot) | 30.9 (ff_cold) / 66.9 (ff_hot) | the duty stage (R20) |
+  | start-up, ns (min / tt / max) | 15.8 / 17.0 / 20.0 | 16.2 / 19.8 / 19.8 | one to three periods: the IBIAS track's coupling (R19) and the settling figure's noise |
+  | wake at 1 GHz, ns | 15.1 / 19.0 / 21.5 | 14.4 / 19.4 / 22.9 | the IBIAS track's coupling (`ibias_track_coupling`) |
+  | wake at 300 MHz, ns | 17.1 / 26.7 / 31.2 | 16.4 / 29.3 / 33.7 | the same, and the slow approach along the 1 % line |
+  | power at 1 GHz, mW | 0.729 | 0.728 | within noise |
+  | power-down, uA (IBIAS pin) | 0.365 (0.108) | 0.365 (0.108) | unchanged |
+  | f(OUT) at tt, whole macro, GHz | 1.779 (`make sim`, R24) | 1.762 | reltol 3e-4 in the macro deck (0.5 %) and the MNL |
+  | PCK rise, ps (ff_cold / tt / ss_hot) | 20.4 / 30.3 / 46.2 | 20.3 / 30.7 / 45.8 | within noise |
+  | self-test count error (worst) | 0.667 (ff_hot) | 0.728 (ss_cold) | the model's parameters follow the transistors |
+  | model against transistors (worst) | 4.41 % (ss_cold) | 4.45 % (ss_cold) | within noise |
+  | duty shift (stretch), points | 14.6 | 15.6 | the duty stage |
+  | duty at VDD/2 over mismatch (stretch) | 51.1 to 56.7 % | 57.6 to 62.3 % | the divider's mid-scale rose (R20) |
+
 - **Where it stands: missed.** `.ci/run` on a clean clone of ab6b20a took 2917 s of wall time and 18,312
   CPU-s, 245 times the reference job (74.8 CPU-s, run alone after it; 87.3 CPU-s at the session's start),
   against the aims of 30 minutes and 150. The cuts above save about a third of the benches they touch
