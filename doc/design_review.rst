@@ -188,7 +188,8 @@ loads.
        VDTS = 0.70 VDT + 0.17 VDD (0.17 to 0.87 VDD); three attempts in doc/design-notes.md (duty stage)
      - rows duty_high_mismatch (ss_hot) and duty_low_mismatch (ff_cold), 10 fixed-seed samples each, bench
        dutymm: 71.1 to 85.0 % and 28.2 to 34.5 % in the CI run of ab6b20a, both met; the budget of 70 % is
-       met at ss_hot, that of 30 % missed at ff_cold (34.5 %); the duty's top is now lowest at ff_hot
+       met at ss_hot, that of 30 % missed at ff_cold (34.5 %); three sigma of each end's spread is not
+       cleared (61.8 % and 37.6 %; pending ``duty_three_sigma``); the duty's top is now lowest at ff_hot
        (66.9 % at the corner), where no mismatch run was made (pending ``duty_high_ff_hot``); the stretch
        rows moved away (duty_mid_mismatch 57.6 to 62.3 %, duty_shift 15.6 points)
    * - R21

@@ -423,6 +423,11 @@ neighbours as loads), unless they name a signoff bench.
   points; the duty bench 30.9 % worst low (ff_cold) and 66.9 % worst high (ff_hot). The stretch rows moved
   away with the divider's mid-scale (0.45 to 0.52 VDD): duty_mid_mismatch 57.6 to 62.3 %, duty_shift 15.6
   points at ss_cold; they gate nothing and were not chased.
+  Against R20's aim, each end clear of its limit by three sigma of its own spread: missed at both. At
+  ss_hot the duty at VDD has mean 75.4 % and sigma 4.5 points over the ten samples (one sample at 85.0 %
+  widens it), so mean less three sigma is 61.8 %; at ff_cold the duty at 0 has mean 31.6 % and sigma 2.0,
+  mean plus three sigma 37.6 %. Every sample holds the locked 65 / 35 %, but ten samples show no margin of
+  three sigma; listed in `signoff/pending` (duty_three_sigma).
 
 ### outbuf
 
