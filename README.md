@@ -99,13 +99,15 @@ mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their fig
 `signoff` is a tool that the project needs: it is installed on the machine, and the project writes no
 part of the checks that it makes. `make test` builds the core's layout and extraction, runs the unit
 tests and the project's own rule check of the drawn core, prints `signoff/pending`, then runs
-`signoff run` whole on each configuration in `signoff/`: `capravo.toml` (kind models, every locked row
-on the macro's benches) and `core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one
-row on the core alone). The last line of each run is its verdict, and only **SIGNOFF PASS** is signed
-off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI.
+`signoff run` whole on each configuration in `signoff/`, side by side, each into its own log that is
+printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches) and
+`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone). The last
+line of each run is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI.
 
 ```
-python3 -m pip install pytest==9.2.0     # the one package that the project's tests import
+python3 -m pip install pytest==9.2.0     # set-up: the one package that the project's tests import
+make sim                                 # the main job: builds, then the whole macro at tt
 make test                                # build, unit tests, rule check, the pending list, signoff run
 ```
 
