@@ -200,9 +200,9 @@ loads.
        the wake's sleep at steps of up to 1 ns; the macro deck at reltol 3e-4; duty-only searches at a
        hundredth of the period; core_ring's run ended after its window; the configurations side by side
        (doc/design-notes.md, "CI's cost")
-     - missed: ``.ci/run`` on a clean clone of ab6b20a took 48.6 minutes and 18,312 CPU-s, 245 times the
-       reference job (74.8 CPU-s, alone, same session), with the new rows over mismatch in (README; pending
-       ``ci_cost``)
+     - missed: ``.ci/run`` on a clean clone of 2930064 took 48.3 minutes and 18,926 CPU-s, 252 times the
+       reference job (75.2 CPU-s, alone, same session), with the new rows over mismatch in (245 on
+       ab6b20a; README; pending ``ci_cost``)
    * - R22
      - the top's assembly merges the blocks' cells
      - high

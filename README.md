@@ -39,18 +39,17 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit ab6b20a on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
-`build/signoff/core/report.json` of that run; the commits after it change only `signoff/pending` and the
-docs, and the CI run of the last commit is named under "CI time" below). "Extracted" means the drawn core
-extracted (Magic, capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics
-with estimated wire loads (signoff's table calls this "on the schematic", since not every block is
-drawn); "whole macro" adds the routed self-test logic as kit cells with its routed net capacitance.
-The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V,
--40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts: **SIGNOFF PASS** for
-`core.toml`; for `capravo.toml` that run ended SIGNOFF FAIL only because `signoff/pending` still listed
-duty_low_mismatch, which it met, and the list was mended; every other failing item stands in
-`signoff/pending` (SIGNOFF OPEN). Nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives
-minimum, typical and maximum of each, from the earlier CI run that it names.
+clone of commit 2930064 on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
+`build/signoff/core/report.json` of that run; its circuits, benches and code are those of ab6b20a, whose
+CI run gave the same figure in every row, and the commits after 2930064 change only the docs and the
+project's own rows of `signoff/pending`). "Extracted" means the drawn core extracted (Magic,
+capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
+wire loads (signoff's table calls this "on the schematic", since not every block is drawn); "whole
+macro" adds the routed self-test logic as kit cells with its routed net capacitance. The corners are the
+locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff,
+1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN** for `capravo.toml`
+(the one failing item, startup_300m, stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`;
+nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typical and maximum of each.
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -117,20 +116,24 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time and cost. `.ci/run` on a clean clone of commit ab6b20a, beside `../shared`, with an empty HOME and
-nothing else running, took 2917 s (48 min 37 s) of wall time on 8 cores and 18,312 CPU-s (the CPU of its
-process tree, read from the kernel's cpuacct group that held it); the reference job
-(`../shared/refjob/run`), run alone right after it in the same session, took 74.8 CPU-s (87.3 CPU-s at the
-start of the session): CI cost **245 reference jobs**, against the 150 aimed at, and 48.6 minutes against
-30. Both aims are missed and stand in `signoff/pending` (`ci_cost`); what was cut, what did not pay and
-where the time goes are in `doc/design-notes.md` ("CI's cost"). Simulation time of each bench in that run,
-summed over its corners and samples from the file times of its run folders: dutymm 2757 s, macro 2570 s,
-carry 2320 s, wake 2018 s, model 1529 s, tune 1500 s, dutymid 1269 s, duty 995 s, power 637 s, powerdown
-630 s, dutyshift 624 s, prescale 533 s, startup 442 s, bands 337 s, selftest 244 s; the faults 293 s of
-wall time. On a 2-core machine this work would take about 150 minutes (an estimate from the CPU time, not
+CI time and cost. `.ci/run` on a clean clone of commit 2930064, beside `../shared`, with an empty HOME and
+nothing else running, took 2897 s (48 min 17 s) of wall time on 8 cores and 18,926 CPU-s (the CPU of its
+process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 314 min
+1 s user and 1 min 25 s system); the reference job (`../shared/refjob/run`), run alone right after it in
+the same session, took 75.2 CPU-s (87.3 CPU-s at the start of the session): CI cost **252 reference
+jobs**, against the 150 aimed at, and 48.3 minutes against 30. The run before, on ab6b20a, took 2917 s
+and 18,312 CPU-s, with the reference job at 74.8 CPU-s (245). Both aims are missed and stand in
+`signoff/pending` (`ci_cost`); what was cut, what did not pay and where the time goes are in
+`doc/design-notes.md` ("CI's cost"). Simulation time of each bench in the run of 2930064, summed over its
+corners and samples from the file times of its run folders: dutymm 2687 s, macro 2598 s, carry 2242 s,
+model 1645 s, wake 1617 s, tune 1464 s, dutymid 1287 s, duty 924 s, power 725 s, dutyshift 668 s,
+powerdown 665 s, prescale 576 s, startup 500 s, bands 262 s, selftest 254 s; the faults 296 s of wall
+time. On a 2-core machine this work would take about 160 minutes (an estimate from the CPU time, not
 run), over CI's 120. The README's earlier figure of 147.5 CPU-minutes (commit f8d5875) was taken with
 `times` on another machine; the design review measured the same CI at 16,726 CPU-s and 43 minutes on a
 machine like this one (R21), so that earlier figure does not compare with this one.
+
+@R24@
 
 ## Pins
 

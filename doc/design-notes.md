@@ -816,7 +816,8 @@ folder's wall time, compare only roughly).
 
 - **Where it stands: missed.** `.ci/run` on a clean clone of ab6b20a took 2917 s of wall time and 18,312
   CPU-s, 245 times the reference job (74.8 CPU-s, run alone after it; 87.3 CPU-s at the session's start),
-  against the aims of 30 minutes and 150. The cuts above save about a third of the benches they touch
+  against the aims of 30 minutes and 150; on 2930064 (the same circuits and code, the same figures),
+  2897 s and 18,926 CPU-s, 252 times the reference job (75.2 CPU-s). The cuts above save about a third of the benches they touch
   (startup, wake, duty, prescale, core_ring and the duty-only searches), but the rows added with the duty
   stage (dutymm, 20 sample runs, 2757 s with the searches that a sample's frequency 3 to 5 % off 500 MHz
   asks for at ff_cold) took back most of it. In that run a bench's run cost 1.2 to 1.5 times what the same
@@ -848,7 +849,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
 | band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
 | duty over mismatch, 10 samples | >= 70 % at VDD (ss_hot), <= 30 % at 0 (ff_cold) | high met: 71.1 to 85.0 %; low missed: 28.2 to 34.5 % (the locked 35 % holds in every sample) | bench dutymm, CI run of ab6b20a |
-| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | missed: 48.6 minutes, 245 reference jobs (`ci_cost`) | CI run of ab6b20a |
+| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | missed: 48.3 minutes, 252 reference jobs (`ci_cost`; 48.6 and 245 on ab6b20a) | CI run of 2930064 |
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 15.6 points at ss_cold (1.6 to 15.6) | bench dutyshift, CI run of ab6b20a |
 | duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | missed: 57.6 to 62.3 %, every sample out (51.1 to 56.7 before the duty stage's change: its mid-scale VDTS rose from 0.45 to 0.52 VDD) | bench dutymid, CI run of ab6b20a |
 
