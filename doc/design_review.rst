@@ -220,4 +220,5 @@ loads.
      - the main job fails in a fresh clone
      - medium
      - ``make sim`` depends on ``make build`` (the core's layout and extraction, the logic's flow)
-     - @R24@
+     - ``make sim`` in a fresh clone of e5722b8: 347 s of wall time, the build then the whole macro at tt
+       (div_ratio 8, f(OUT) 1.762 GHz); the README's commands with their times

@@ -133,7 +133,7 @@ run), over CI's 120. The README's earlier figure of 147.5 CPU-minutes (commit f8
 `times` on another machine; the design review measured the same CI at 16,726 CPU-s and 43 minutes on a
 machine like this one (R21), so that earlier figure does not compare with this one.
 
-@R24@
+The README's commands in a fresh clone (`git clone` of commit e5722b8 into a new folder beside `../shared`, right after the CI run above, nothing else running): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 347 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7624, f_div8_mhz=221.06, idd_ma=1.0013, enl_rise_ns=3.4003, vddl_min_v=1.1098` (extracted core, whole macro); `make test` is the CI run above.
 
 ## Pins
 
