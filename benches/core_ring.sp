@@ -37,10 +37,12 @@ XCw5 ibias 0 cparasitic c=3f
 * rshunt: 1 TOhm from every node to ground (1 pA at VDD). The extracted core holds three floating poly pieces
 * at the divider's ends, which the sign-off tool ties to ground through 1e15 Ohm; without a shunt ngspice finds
 * no operating point at ss_cold.
-.options method=gear reltol=1e-4 rshunt=1e12
+* The trapezoidal rule at 10 ps: its error in the period at a step h is that of Gear's second order at
+* h / 2 (capravo/bench.py, STEP), so the figure is that of Gear's 5 ps steps, in about 0.6 of the time.
+.options method=trap reltol=3e-4 rshunt=1e12
 .save v(pck)
 * 75 ns: the 50th rise comes at 53 to 54 ns at ss, the slowest corners (1.10 to 1.12 GHz)
-.tran 5p 75n
+.tran 10p 75n
 .meas tran t40 WHEN v(pck)={vdd/2} RISE=40
 .meas tran t50 WHEN v(pck)={vdd/2} RISE=50
 .meas tran fmax_ghz PARAM='10 / (t50 - t40) / 1e9'

@@ -2,6 +2,6 @@
 .include surround.inc
 .param tstop=60n tstep=5p
 .save v(out)
-.options method=gear reltol=1e-4
+.options method=trap reltol=3e-4
 .tran {tstep} {tstop}
 .include record.inc

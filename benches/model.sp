@@ -37,6 +37,8 @@ Xdut vdd 0 en ibias vct vdt b3 b2 b1 b0 out div8 capravo_analog
 Cout out 0 50f
 Xlogic ndiv div8 vdd 0 sg13g2_inv_1
 .save v(out) v(xdut.vctb)
+* Gear's second order at 1e-4: a long stepped run, whose trapezoidal form stopped on "timestep too small"
+* at ss_cold (doc/design-notes.md, "CI's cost")
 .options method=gear reltol=1e-4
 .tran {tstep} {tstop}
 .include record.inc

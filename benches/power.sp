@@ -3,7 +3,8 @@
 .param tstop=60n tstep=5p
 .save v(out) v(ibias) i(vdd) i(vibm)
 * KLU: the routed logic makes the circuit about 13 times the analog part's devices (about 15 % faster)
-.options method=gear reltol=1e-4 klu
+* the trapezoidal rule at reltol 3e-4, as the macro deck
+.options method=trap reltol=3e-4 klu
 * steps of at most 20 ps, 50 a period at 1 GHz; ngspice's error control takes shorter ones at edges
 .tran {tstep} {tstop} 0 20p
 .include record.inc

@@ -5,6 +5,6 @@
 Ivbn xdut.vbn 0 {ivbn}
 Ivctb xdut.vctb 0 {ivctb}
 .save v(out) v(xdut.vbn) v(xdut.vctb)
-.options method=gear reltol=1e-4
+.options method=trap reltol=3e-4
 .tran {tstep} {tstop}
 .include record.inc

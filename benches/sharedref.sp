@@ -35,6 +35,6 @@ Coutb outb 0 50f
 Xla nda div8a vdd 0 sg13g2_inv_1
 Xlb ndb div8b vdd 0 sg13g2_inv_1
 .save v(outa) v(outb) i(vibma) i(vibmb)
-.options method=gear reltol=1e-4
+.options method=trap reltol=3e-4
 .tran {tstep} {tstop}
 .include record.inc

@@ -41,6 +41,11 @@ SETTLED = 0.005     # a frequency counts once the two halves of its window agree
 NO_OSCILLATION = 2e-6   # a node with under two rising edges in a run this long does not oscillate
                         # (the floor pair keeps fmin above 20 MHz at every corner)
 VCT_LOW = 0.3       # the bottom of the specified VCT range
+# The step (and longest step) of a run, STEP for each 50 ns of it. The frequency decks integrate by the
+# trapezoidal rule, whose error in the period at a step h is that of Gear's second order at h / 2: the
+# carry run at 16 ps gave 1609.74 MHz against Gear's 1609.76 at 8 ps, in 0.72 of the time, and both
+# lay 0.18 % under the 2 ps runs' 1612.6 (doc/design-notes.md, "CI's cost").
+STEP = 10e-12
 
 
 class BenchError(Exception):
@@ -75,35 +80,58 @@ class Corner:
         self.runs = 0
 
 
+def trapezoidal(deck):
+    """Whether benches/DECK.sp integrates by the trapezoidal rule; the others take Gear's second order."""
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    return re.search(r"(?im)^\.options\b.*\bmethod=trap", text) is not None
+
+
 def simulate(corner, deck, tag, tstop, scale="time", tstep=None, tmax=None, **params):
     """One ngspice run of benches/DECK.sp with the given parameters; returns the waveforms it wrote
-    (against time, or against `scale` for a record of another analysis). tstep defaults to one that
-    grows with the run; tmax, the longest step (decks that read it), to tstep."""
+    (against time, or against `scale` for a record of another analysis). tstep defaults to STEP for each
+    50 ns of the run under the trapezoidal rule and to half that under Gear's (the same error in the
+    period); tmax, the longest step (decks that read it), to tstep. Where a trapezoidal run stops on
+    "timestep too small", it is made again under Gear at half its steps, which gives the same figure."""
     if "vdtv" in params:
         level = params.pop("vdtv")
         params.update({f"vdt{index}": level for index in range(5)})
     corner.runs += 1
     folder = corner.folder / f"{corner.runs:02d}_{tag}"
-    folder.mkdir(parents=True, exist_ok=True)
-    tstep = tstep or min(5e-12 * max(1.0, tstop / 50e-9), tstop / 2000)
+    trap = trapezoidal(deck)
+    tstep = tstep or (1.0 if trap else 0.5) * min(STEP * max(1.0, tstop / 50e-9), tstop / 1000)
     params["tmax"] = tmax or tstep
     lines = [f"* Capravo bench {deck}, run {tag}, corner {corner.name}",
              f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT / "benches" / deck}.sp"',
              *(f".param {name}={value:.6g}" for name, value in params.items()),
-             f".param tstop={tstop:.6g} tstep={tstep:.6g}", ".end"]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    found = NGSPICE_ERROR.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
+             f".param tstop={tstop:.6g} tstep={tstep:.6g}"]
+    found = _ngspice(folder, lines)
+    if found and trap and re.fullmatch(r"timestep too small", found, re.I):
+        print(f"{tag}: the trapezoidal run stopped on '{found}' in {folder}; made again under Gear at half the steps",
+              file=sys.stderr)
+        folder = folder.with_name(folder.name + "_gear")
+        lines[-1] = f".param tstop={tstop:.6g} tstep={tstep / 2:.6g}"
+        lines += [f".param tmax={params['tmax'] / 2:.6g}", ".options method=gear"]
+        found = _ngspice(folder, lines)
+    if found:
+        raise BenchError(f"ngspice failed in {folder}: {found}")
     wave = folder / "wave.txt"
     header = wave.read_text(errors="replace").split("\n", 1)[0].split() if wave.is_file() else []
     data = measure.read_wrdata(wave, [name for name in header if name.lower() != scale], scale)
     # ngspice names a saved source current NAME#branch; the benches call it i(NAME).
     return {re.sub(r"^(.*)#branch$", r"i(\1)", name.lower()): values for name, values in data.items()}
+
+
+def _ngspice(folder, lines):
+    """ngspice on the deck `lines` in `folder`; returns the error that it stopped on, or None."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines + [".end"]) + "\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    found = NGSPICE_ERROR.search(text)
+    if found:
+        return found.group(0).strip()
+    return f"exit code {done.returncode}" if done.returncode != 0 else None
 
 
 def counted(corner, deck, tag, node, edges, after, tstop, runs=6, dead_after=None, empty=None, **params):
@@ -408,14 +436,14 @@ DUTY_ORDER = (0.5, 0.0, 0.25, 0.75, 1.0)
 DUTY_TARGET = 500e6
 
 
-def duty_steps(corner, vct, frequency, first, hold):
-    """The duty deck at `vct`: VDT at VDD/2 from EN rising until `first`, then at 0, 1/4, 3/4 and 1 of VDD,
-    each held for `hold`. Returns the run and each level's start (the first level's taken `hold` before
-    `first`, so that every level's window is the same length)."""
-    starts = [first + (index - 1) * hold for index in range(len(DUTY_ORDER))]
-    levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(DUTY_ORDER)}
+def duty_steps(corner, vct, frequency, first, hold, order=DUTY_ORDER, tag="vdtsteps", tstep=None):
+    """The duty deck at `vct`: VDT at order[0] VDD from EN rising until `first`, then at each later share
+    of VDD in `order`, each held for `hold`. Returns the run and each level's start (the first level's
+    taken `hold` before `first`, so that every level's window is the same length)."""
+    starts = [first + (index - 1) * hold for index in range(len(order))]
+    levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(order)}
     times = {f"tv{index}": start for index, start in enumerate(starts) if index}
-    return simulate(corner, "duty", "vdtsteps", starts[-1] + hold, vctv=vct, **levels, **times), starts
+    return simulate(corner, "duty", tag, starts[-1] + hold, tstep=tstep, vctv=vct, **levels, **times), starts
 
 
 def bench_duty(corner):
@@ -672,9 +700,10 @@ def _edge_time(time, value, vdd):
 
 
 # The longest step of a run that measures duty at a searched frequency, a share of the target's period.
-# A hundredth gave the dutymid figure 0.09 points from a 7.4 ps step's, and the frequency 0.02 %, in two
-# thirds of the time (tt, two mismatch samples, doc/design-notes.md); the run's length set the step before.
-DUTY_STEP_SHARE = 0.01
+# Under Gear a hundredth gave the dutymid figure 0.09 points from a 7.4 ps step's, and the frequency
+# 0.02 %, in two thirds of the time (tt, two mismatch samples, doc/design-notes.md); the trapezoidal rule
+# at twice the step matches Gear's (STEP).
+DUTY_STEP_SHARE = 0.02
 
 
 def bench_dutyshift(corner):
@@ -687,68 +716,59 @@ def bench_dutyshift(corner):
     show("shift_pts", abs(duties[0] - duties[1]))
 
 
+# The VCT that gives 500 MHz at each corner, top band, VDT = VDD/2: the recorded seeds, which the duty
+# bench checks in every CI run (its run at the seed is its only one where it lies within 3 % of 500 MHz:
+# 498.4 to 501.8 MHz at the five corners in the scratch runs of doc/design-notes.md, "CI's cost"). The
+# rows over mismatch run every sample there, as a part tuned once at its corner would be (R20); mismatch
+# moves a sample's own frequency around 500 MHz (482.7 to 530.8 MHz there), and it is printed.
+VCT_500M = {name: vct for (name, target, band), vct in SEEDS.items() if target == 500e6 and band == 15}
+MISMATCH_SPREAD = 0.10   # a sample more than 10 % off 500 MHz at its corner's VCT shows a stale table
+
+
+def mismatch_levels(corner, order, tstep=None):
+    """VDT at each share of VDD in `order`, in one run at the corner's VCT for 500 MHz (VCT_500M): the
+    first level from EN rising, its window SETTLE to SETTLE plus twelve periods; each later level held
+    VDT_SETTLE and twelve periods; each level's duty over its last eight cycles, and the sample's
+    frequency over the first level's last ten periods. A level whose two halves differ by over 0.5
+    points doubles the holds (three runs at most). Returns (vct, frequency, [(tag, duty)])."""
+    vct = VCT_500M.get(corner.name, seed(corner, DUTY_TARGET, 15))
+    slowest = DUTY_TARGET * (1 - MISMATCH_SPREAD)
+    hold = VDT_SETTLE + 12 / slowest
+    first = SETTLE + 12 / slowest
+    for _ in range(3):
+        data, starts = duty_steps(corner, vct, DUTY_TARGET, first, hold, order, "levels", tstep)
+        frequency, _ = last_periods(corner, data, SETTLE, first, 10)
+        if abs(frequency / DUTY_TARGET - 1) > MISMATCH_SPREAD:
+            raise BenchError(f"VCT = {vct:.4f} V, the corner's VCT for 500 MHz, gives {frequency / 1e6:.1f} MHz "
+                             f"in this sample: over {100 * MISMATCH_SPREAD:g} % off, so VCT_500M is stale")
+        duties, moving = level_duties(corner, data, starts, hold, frequency, order)
+        if not moving:
+            return vct, frequency, duties
+        print(f"mismatch levels: the duty still moves at {', '.join(moving)}; holding each level twice as long",
+              file=sys.stderr)
+        first += hold
+        hold *= 2
+    raise CircuitFailure(f"the duty did not settle at {', '.join(moving)} within three runs")
+
+
 def bench_dutymid(corner):
-    """Duty at VDT = VDD/2 at 500 MHz (VCT searched) for this mismatch sample."""
-    _, _, data = search(corner, "duty", 500e6, "f500m", vdtv=corner.vdd / 2, tstep=DUTY_STEP_SHARE / 500e6)
-    show("duty_pct", _duty_point(corner, data, "f500m"))
+    """Duty at VDT = VDD/2 for this mismatch sample, at the corner's VCT for 500 MHz (mismatch_levels)."""
+    vct, frequency, duties = mismatch_levels(corner, (0.5,), tstep=DUTY_STEP_SHARE / DUTY_TARGET)
+    show("vct_500m_v", vct)
+    show("f_mhz", frequency / 1e6)
+    show("duty_pct", duties[0][1])
 
 
 def bench_dutymm(corner):
-    """Duty at VDT = 0 and at VDT = VDD at 500 MHz for this mismatch sample, in one run where it can:
-    the ring settles at VDT = VDD/2 at the recorded seed VCT and its frequency is read over the first
-    window's last ten periods; then VDT steps to 0 and to VDD, each level held VDT_SETTLE and twelve
-    periods, its duty over the last eight. Only where that frequency is not settled or not within the
-    search's tolerance of 500 MHz does the search go on, and the levels follow in a run at its VCT. A
-    level whose two halves differ by over 0.5 points doubles the hold; no value if either level sticks."""
-    target, half = 500e6, corner.vdd / 2
-    vct = seed(corner, target, 15)
-    # the first window, as run_at sizes it, from `settle` to `first`: at ss_hot the period still moved by
-    # 0.5 % across ten periods that end 74 ns after EN (the first seed runs of this bench), so the window
-    # starts 16 ns later than SETTLE, here and in the search
-    settle = SETTLE + 16e-9
-    first = settle + max(30e-9, 1.3 * 13 / target)
-    slowest = target * (1 - SEARCH_TOLERANCE)
-    hold = VDT_SETTLE + 12 / slowest
-    data = simulate(corner, "duty", "seed", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0, vdt2=corner.vdd,
-                    vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
-    try:
-        frequency, drift = last_periods(corner, data, settle, first, 10)
-        print(f"dutymm: seed vct = {vct:.4f} V gives {frequency / 1e6:.2f} MHz (halves {100 * drift:+.2f} % apart)",
-              file=sys.stderr)
-    except CircuitFailure as failure:
-        print(f"dutymm: seed vct = {vct:.4f} V: {failure}", file=sys.stderr)
-        frequency, drift = math.nan, math.inf
-    if not (abs(drift) <= SETTLED and abs(frequency / target - 1) <= SEARCH_TOLERANCE):
-        point = (vct, frequency, data) if abs(drift) <= SETTLED else None   # settled, off the target
-        vct, frequency, found = search(corner, "duty", target, "f500m", after=settle, first=point, vdtv=half)
-        first = max(SETTLE, found["time"][-1] - 10 / frequency)   # where the search's run had settled
-        data = None
-    for _ in range(3):
-        if data is None:
-            data = simulate(corner, "duty", "levels", first + 2 * hold, vctv=vct, vdt0=half, vdt1=0.0,
-                            vdt2=corner.vdd, vdt3=corner.vdd, vdt4=corner.vdd, tv1=first, tv2=first + hold)
-        duties, moving = [], []
-        for index, tag in enumerate(("vdt000", "vdt100")):
-            start = first + index * hold
-            end = start + hold
-            late = _duty_point(corner, data, tag, start + VDT_SETTLE, end, 4)
-            early = _duty_point(corner, data, tag, start + VDT_SETTLE, end - 4 / frequency, 4)
-            duties.append(_duty_point(corner, data, tag, start + VDT_SETTLE, end, 8))
-            if abs(late - early) > 0.5:
-                moving.append(tag)
-        if not moving:
-            break
-        print(f"dutymm: the duty still moves at {', '.join(moving)}; holding each level twice as long", file=sys.stderr)
-        hold *= 2
-        data = None
-    else:
-        raise CircuitFailure(f"dutymm: the duty did not settle at {', '.join(moving)} within three runs")
+    """Duty at VDT = 0 and at VDT = VDD for this mismatch sample, at the corner's VCT for 500 MHz, in one
+    run (mismatch_levels): VDT at 0 from EN rising, then at VDD; no value if either level sticks."""
+    vct, frequency, duties = mismatch_levels(corner, (0.0, 1.0))
     show("vct_500m_v", vct)
     show("f_mhz", frequency / 1e6)
-    show("duty_vdt000_pct", duties[0])
-    show("duty_vdt100_pct", duties[1])
-    show("low_pct", duties[0])
-    show("high_pct", duties[1])
+    show("duty_vdt000_pct", duties[0][1])
+    show("duty_vdt100_pct", duties[1][1])
+    show("low_pct", duties[0][1])
+    show("high_pct", duties[1][1])
     show("runs", corner.runs)
 
 

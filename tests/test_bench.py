@@ -181,16 +181,9 @@ def test_reference_excess_fails_on_a_record_that_ends_before_10_ns():
 
 # the deck that simulate() writes: its stop time, its step and its longest step
 
-def _written_params(monkeypatch, tmp_path, **options):
-    def run(argv, cwd, stdout, stderr):
-        (cwd / "wave.txt").write_text(" time out\n 0 0\n 1e-9 1.2\n")
-        return type("Done", (), {"returncode": 0})()
-    monkeypatch.setattr(bench.subprocess, "run", run)
-    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
-    bench.simulate(corner, "wake", "t", 1e-6, **options)
-    lines = (tmp_path / "01_t" / "run.sp").read_text().split("\n")
+def _params_of(path):
     found = {}
-    for line in lines:
+    for line in path.read_text().split("\n"):
         if line.startswith(".param"):
             for word in line.split()[1:]:
                 name, value = word.split("=")
@@ -198,11 +191,78 @@ def _written_params(monkeypatch, tmp_path, **options):
     return found
 
 
+def _written_params(monkeypatch, tmp_path, deck="wake", **options):
+    def run(argv, cwd, stdout, stderr):
+        (cwd / "wave.txt").write_text(" time out\n 0 0\n 1e-9 1.2\n")
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    bench.simulate(corner, deck, "t", 1e-6, **options)
+    return _params_of(tmp_path / "01_t" / "run.sp")
+
+
 def test_simulate_takes_the_longest_step_equal_to_the_step_unless_told(monkeypatch, tmp_path):
     found = _written_params(monkeypatch, tmp_path)
     assert found["tstop"] == pytest.approx(1e-6)
-    assert found["tstep"] == pytest.approx(100e-12)   # 5 ps for each 50 ns of run
+    assert found["tstep"] == pytest.approx(100e-12)   # Gear (wake deck): 5 ps for each 50 ns of run
     assert found["tmax"] == found["tstep"]
+
+
+def test_simulate_takes_twice_the_step_under_the_trapezoidal_rule(monkeypatch, tmp_path):
+    assert bench.trapezoidal("tune") and not bench.trapezoidal("wake")
+    found = _written_params(monkeypatch, tmp_path, deck="tune")
+    assert found["tstep"] == pytest.approx(200e-12)   # 10 ps for each 50 ns of run
+    assert found["tmax"] == found["tstep"]
+
+
+def _stopping(monkeypatch, message, times):
+    """ngspice stand-in whose first `times` runs stop with `message` in their log."""
+    calls = []
+
+    def run(argv, cwd, stdout, stderr):
+        calls.append(cwd)
+        if len(calls) <= times:
+            stdout.write(f"doAnalyses: TRAN:  {message}; time = 8e-08\n")
+            return type("Done", (), {"returncode": 1})()
+        (cwd / "wave.txt").write_text(" time out\n 0 0\n 1e-9 1.2\n")
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    return calls
+
+
+def test_a_trapezoidal_run_that_stops_is_made_again_under_gear_at_half_the_steps(monkeypatch, tmp_path):
+    calls = _stopping(monkeypatch, "Timestep too small", 1)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    data = bench.simulate(corner, "tune", "t", 1e-6)
+    assert [folder.name for folder in calls] == ["01_t", "01_t_gear"]
+    first, second = _params_of(calls[0] / "run.sp"), _params_of(calls[1] / "run.sp")
+    assert second["tstep"] == pytest.approx(first["tstep"] / 2)
+    assert second["tmax"] == pytest.approx(first["tmax"] / 2)
+    assert (calls[1] / "run.sp").read_text().split("\n")[-3] == ".options method=gear"
+    assert data["time"] == [0.0, 1e-9]
+
+
+def test_a_gear_run_that_stops_fails_at_once(monkeypatch, tmp_path):
+    calls = _stopping(monkeypatch, "Timestep too small", 1)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    with pytest.raises(bench.BenchError, match="too small"):
+        bench.simulate(corner, "wake", "t", 1e-6)
+    assert len(calls) == 1
+
+
+def test_a_trapezoidal_run_that_stops_twice_fails(monkeypatch, tmp_path):
+    _stopping(monkeypatch, "Timestep too small", 2)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    with pytest.raises(bench.BenchError, match="01_t_gear"):
+        bench.simulate(corner, "tune", "t", 1e-6)
+
+
+def test_a_trapezoidal_run_that_stops_on_another_error_is_not_made_again(monkeypatch, tmp_path):
+    calls = _stopping(monkeypatch, "Error: unknown subckt xyz", 1)
+    corner = SimpleNamespace(name="tt", vdd=VDD, folder=tmp_path, header=tmp_path / "h", netlist=tmp_path / "n", runs=0)
+    with pytest.raises(bench.BenchError):
+        bench.simulate(corner, "tune", "t", 1e-6)
+    assert len(calls) == 1
 
 
 def test_simulate_writes_a_given_step_and_longest_step(monkeypatch, tmp_path):
