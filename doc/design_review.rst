@@ -197,12 +197,15 @@ loads.
      - high
      - runs that repeated another's simulation made once (duty, prescale, wake); start-up judged against
        the period 100 ns on where the period 300 ns on gave the same figures (startup, wake at 1 GHz);
-       the wake's sleep at steps of up to 1 ns; the macro deck at reltol 3e-4; duty-only searches at a
-       hundredth of the period; core_ring's run ended after its window; the configurations side by side
+       the wake's sleep at steps of up to 1 ns; core_ring's run ended after its window; the
+       configurations side by side; then the frequency decks under the trapezoidal rule at twice the
+       step that Gear's second order needs for the same figure (a run that stops made again under Gear
+       at half the step), and the rows over mismatch one run a sample at the corner's VCT for 500 MHz
        (doc/design-notes.md, "CI's cost")
-     - missed: ``.ci/run`` on a clean clone of 2930064 took 48.3 minutes and 18,926 CPU-s, 252 times the
-       reference job (75.2 CPU-s, alone, same session), with the new rows over mismatch in (245 on
-       ab6b20a; README; pending ``ci_cost``)
+     - met: ``.ci/run`` on a clean clone of bde8ca9 took 15.6 minutes and 5821 CPU-s, 107 times the
+       reference job (54.3 CPU-s, alone, same session), every row within its bench's tolerance of the CI
+       run of 2930064 (48.3 minutes, 252 reference jobs; the table of before and after in the design
+       notes; README)
    * - R22
      - the top's assembly merges the blocks' cells
      - high

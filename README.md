@@ -39,9 +39,10 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit 2930064 on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
-`build/signoff/core/report.json` of that run; its circuits, benches and code are those of ab6b20a, whose
-CI run gave the same figure in every row, and the commits after 2930064 change only the docs and the
+clone of commit bde8ca9 on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
+`build/signoff/core/report.json` of that run; every row gave the figure of the CI run of 2930064 within
+its bench's tolerance, as the table in doc/design-notes.md, "CI's cost", shows, and the commits after
+bde8ca9 change only the docs, the drawing helpers that no configuration reads yet, and the
 project's own rows of `signoff/pending`). "Extracted" means the drawn core extracted (Magic,
 capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
 wire loads (signoff's table calls this "on the schematic", since not every block is drawn); "whole
@@ -56,9 +57,9 @@ nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typ
 | function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted, whole macro | macro |
 | function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted, whole macro | macro |
 | fmax, VCT = VDD | >= 1.0 GHz | 1.099 GHz (1.113 at ss_cold, 2.637 at ff_cold) | ss_hot | extracted | tune |
-| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.9 | ff_hot | extracted | tune |
+| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
 | duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
-| duty_high, the same | >= 65 % | 66.9 % (73.7 at ss_hot) | ff_hot | extracted | duty |
+| duty_high, the same | >= 65 % | 67.0 % (73.7 at ss_hot) | ff_hot | extracted | duty |
 | startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.8 ns | tt | extracted | startup |
 | powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.365 uA | ff_hot | extracted, whole macro | powerdown |
 | power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.728 mW | tt | extracted, whole macro | power |
@@ -69,8 +70,8 @@ nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typ
 | logic_reset: unknown outputs after reset, 13500 checks | 0 | 0 | once | RTL, Icarus | rtl |
 | slack_setup, slack_hold: DIV8 at 400 MHz, REF at 100 MHz, slow and fast Liberty, 5 % derate | >= 0 ns | 0.339 ns, 0.064 ns | once | routed | flow |
 | route_violations | 0 | 0 | once | routed | flow |
-| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.6 points, missed (1.6 to 15.6) | ss_cold | extracted | dutyshift |
-| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.3 %, missed (57.6 to 62.3: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.7 points, missed (1.6 to 15.7) | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.4 %, missed (57.7 to 62.4: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
 
 The project's own rows, one for each fault that a review found (`doc/design_review.rst`):
 
@@ -85,7 +86,7 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 | startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 33.7 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.4 to 29.3 ns elsewhere) | ff_hot | extracted | wake |
 | band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.008 (1.008 to 1.033) | tt | extracted | carry |
 | duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 71.1 % (71.1 to 85.0) | ss_hot | extracted | dutymm |
-| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.5 % (28.2 to 34.5) | ff_cold | extracted | dutymm |
+| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.4 % (28.2 to 34.4) | ff_cold | extracted | dutymm |
 | ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.100 GHz | ss_hot | extracted | core_ring |
 
 The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio,
@@ -116,22 +117,20 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time and cost. `.ci/run` on a clean clone of commit 2930064, beside `../shared`, with an empty HOME and
-nothing else running, took 2897 s (48 min 17 s) of wall time on 8 cores and 18,926 CPU-s (the CPU of its
-process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 314 min
-1 s user and 1 min 25 s system); the reference job (`../shared/refjob/run`), run alone right after it in
-the same session, took 75.2 CPU-s (87.3 CPU-s at the start of the session): CI cost **252 reference
-jobs**, against the 150 aimed at, and 48.3 minutes against 30. The run before, on ab6b20a, took 2917 s
-and 18,312 CPU-s, with the reference job at 74.8 CPU-s (245). Both aims are missed and stand in
-`signoff/pending` (`ci_cost`); what was cut, what did not pay and where the time goes are in
-`doc/design-notes.md` ("CI's cost"). Simulation time of each bench in the run of 2930064, summed over its
-corners and samples from the file times of its run folders: dutymm 2687 s, macro 2598 s, carry 2242 s,
-model 1645 s, wake 1617 s, tune 1464 s, dutymid 1287 s, duty 924 s, power 725 s, dutyshift 668 s,
-powerdown 665 s, prescale 576 s, startup 500 s, bands 262 s, selftest 254 s; the faults 296 s of wall
-time. On a 2-core machine this work would take about 160 minutes (an estimate from the CPU time, not
-run), over CI's 120. The README's earlier figure of 147.5 CPU-minutes (commit f8d5875) was taken with
-`times` on another machine; the design review measured the same CI at 16,726 CPU-s and 43 minutes on a
-machine like this one (R21), so that earlier figure does not compare with this one.
+CI time and cost. `.ci/run` on a clean clone of commit bde8ca9, beside `../shared`, with an empty HOME and
+nothing else running, took 936 s (15 min 36 s) of wall time on 8 cores and 5821 CPU-s (the CPU of its
+process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 96 min
+10 s user and 51 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
+same session, took 54.3 CPU-s (56.4 CPU-s at the start of the session): CI cost **107 reference jobs**,
+against the 150 aimed at, and 15.6 minutes against 30. The CI run of 2930064, before the cuts, cost 252
+reference jobs and 48.3 minutes. The cuts and their runs are in `doc/design-notes.md` ("CI's cost"): the
+frequency decks integrate by the trapezoidal rule at twice the step that Gear's second order needs for
+the same figure, and the rows over mismatch take one run a sample at the corner's VCT. Simulation time of
+each bench in the run of bde8ca9, summed over its corners and samples from the file times of its run
+folders: macro 1018 s, model 731 s, wake 706 s, carry 500 s, dutymm 459 s, tune 378 s, prescale 262 s,
+powerdown 237 s, startup 236 s, dutymid 221 s, duty 219 s, power 197 s, dutyshift 155 s, bands 62 s,
+selftest 61 s; core_ring about 135 s a corner. On a 2-core machine the run would take about 50 minutes
+(an estimate from the CPU time, not run), within CI's 120.
 
 The README's commands in a fresh clone (`git clone` of commit e5722b8 into a new folder beside `../shared`, right after the CI run above, nothing else running): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 347 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7624, f_div8_mhz=221.06, idd_ma=1.0013, enl_rise_ns=3.4003, vddl_min_v=1.1098` (extracted core, whole macro); `make test` is the CI run above.
 
@@ -205,7 +204,10 @@ RST_N high, TEST and SHIFT low (test mode idle), the limits tied, each through 1
 into kit gates. The routed logic makes a nanosecond of the whole macro cost about 15 times the analog
 part's, so these three are sized to what they measure (doc/design-notes.md). `capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted
 periods, ends a stopped ring's run at its first empty window, and searches VCT for a frequency on log f
-in at most four runs, starting from the VCT recorded for that corner. `capravo/measure.py` measures
+in at most four runs, starting from the VCT recorded for that corner. The decks that read a frequency or
+a duty integrate by the trapezoidal rule at twice the step that Gear's second order needs for the same
+figure; prescale, model, startup and wake keep Gear (doc/design-notes.md, "CI's cost"), and a trapezoidal
+run that stops on "timestep too small" is made again under Gear at half the step. `capravo/measure.py` measures
 period, duty and settling from the runs' `wrdata` files; `tests/` tests both on synthetic waveforms.
 
 | Bench | What it runs | Prints |
@@ -220,8 +222,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | prescale | band and VCT set for 100 MHz (the divide run at band 0000 and the seed VCT is the search's first run); the prescaler clocked by the core's own PCK | ratio_100m, pck_rise_ps |
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
-| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples (each searched) | shift_pts, duty_pct |
-| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search goes on from that run, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
+| dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz (each searched); at the corner's VCT for 500 MHz over 20 mismatch samples, one run each | shift_pts, duty_pct |
+| dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the corner's VCT for 500 MHz (`VCT_500M`, the seeds that the duty bench confirms), VDT at 0 from EN, then at VDD; the sample's own frequency printed, one over 10 % off 500 MHz fails | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |

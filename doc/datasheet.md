@@ -70,6 +70,10 @@ and each bench's `command.log` under `build/signoff/capravo/spec/`), at the lock
 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff,
 1.32 V, -40 C). Min and max are over the corners that the row names, with the corner beside them; typ is
 tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says otherwise.
+The CI run of bde8ca9, whose benches integrate the frequency decks by the trapezoidal rule and run the
+rows over mismatch at the corner's VCT for 500 MHz, gave every row's worst figure within its bench's
+tolerance of these (the table of before and after in doc/design-notes.md, "CI's cost"); the table here
+keeps the run of ab6b20a, whose every figure was read off.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|

@@ -814,7 +814,7 @@ folder's wall time, compare only roughly).
   | duty shift (stretch), points | 14.6 | 15.6 | the duty stage |
   | duty at VDD/2 over mismatch (stretch) | 51.1 to 56.7 % | 57.6 to 62.3 % | the divider's mid-scale rose (R20) |
 
-- **Where it stands: missed.** `.ci/run` on a clean clone of ab6b20a took 2917 s of wall time and 18,312
+- **Where it stood: missed.** `.ci/run` on a clean clone of ab6b20a took 2917 s of wall time and 18,312
   CPU-s, 245 times the reference job (74.8 CPU-s, run alone after it; 87.3 CPU-s at the session's start),
   against the aims of 30 minutes and 150; on 2930064 (the same circuits and code, the same figures),
   2897 s and 18,926 CPU-s, 252 times the reference job (75.2 CPU-s). The cuts above save about a third of the benches they touch
@@ -829,6 +829,98 @@ folder's wall time, compare only roughly).
   and was set back, since it moves the mismatch rows' figures by the samples' frequencies); the model
   bench's stepped run and the macro's whole-macro runs shortened where their windows allow; CI's
   configurations with fewer runs side by side. Listed in `signoff/pending` as `ci_cost`.
+
+- **Where the time went: the device models, at every time point.** ngspice's own accounting (`rusage
+  all` after the run, a scratch copy of the carry run at tt, 819 equations) put 90 % of a run in loading
+  the devices (32.7 of 36.6 s), 3.8 Newton iterations a time point, and the matrix under 2.5 s: KLU gave
+  34.5 s. The run held exactly its 10,048 capped steps of 8 ps (tstop / 10,000); under Gear at 1e-4 a
+  larger cap only brought rejected steps (16, 24 and 32 ps: 38 to 40 s). So the cost is the count of time
+  points, and the count is set by the accuracy asked of the period.
+- **The trapezoidal rule at twice the step** (`STEP` in `capravo/bench.py`). The same carry run, f(0111)
+  and the carry step (f over 40 to 60 ns and 70 to 80 ns):
+
+  | Run | Steps | Time | f(0111), MHz | carry_step |
+  |---|---|---|---|---|
+  | Gear, reltol 1e-5, cap 2 ps (reference) | 40,020 | 116 s | 1612.51 | 1.00997 |
+  | trapezoidal, 1e-5, 2 ps (reference) | 40,020 | 117 s | 1612.65 | 1.00997 |
+  | Gear, 3e-5, 4 ps | 20,031 | 65 s | 1611.95 | 1.00996 |
+  | trapezoidal, 1e-4, 8 ps | 10,019 | 38 s | 1611.94 | 1.00996 |
+  | Gear, 1e-4, 8 ps (the benches before) | 10,048 | 37 s | 1609.76 | 1.00992 |
+  | trapezoidal, 1e-4, 16 ps | 5,530 | 27 s | 1609.74 | 1.00993 |
+  | trapezoidal, 3e-4, 16 ps (the benches now) | 5,020 | 22 s | 1609.65 | 1.00992 |
+  | Gear, 3e-4, 16 ps | 5,238 | 26 s | 1601.10 | 1.00976 |
+  | trapezoidal, 3e-4, 32 ps | 3,216 | 21 s | 1603.26 | 1.01033 |
+  | trapezoidal, 1e-3, 32 ps | 2,520 | 13 s | 1600.45 | 1.00972 |
+
+  The trapezoidal rule's error in the period at a step h is Gear's at h / 2, and where its own error
+  control sets the steps (32 ps cap) the period falls 0.4 to 0.6 % short. Fix: the frequency decks (tune,
+  bands and carry, duty and its mismatch forms, the power search, core_ring, and the whole-macro decks
+  macro, power and powerdown) integrate by the trapezoidal rule at reltol 3e-4, with the step cap doubled
+  (10 ps for each 50 ns of run; `DUTY_STEP_SHARE` a fiftieth of the period; core_ring 10 ps): each figure
+  stays that of Gear's capped run. The macro deck at tt: 1627 time points, 130 s and f(OUT) 1.7735 GHz,
+  against Gear's 1955, 161 s and 1.7624 at 3e-4 (1.7794 at 1e-4); core_ring at tt: 7514 points, 76 s,
+  1.77234 GHz, against 15,014, 130 s and 1.77236 under Gear at 5 ps.
+- **Where the trapezoidal rule did not serve**, three decks keep Gear: the first whole run under it
+  (scratch, every bench and corner) met every row but two. The prescale bench gave PCK a 20-80 % rise of
+  89.2 ps at ss_hot (45.8 ps under Gear): its 450 ns run at a 90 ps cap left the edge to the error
+  control, which at 3e-4 spaced its points as wide as the edge (1e-4: 50.4 ps; a 20 ps cap: 42.1 ps in
+  66 s). The model bench's stepped run at ss_cold (1.3 us, 277 ps cap) stopped on "timestep too small" at
+  the bench reference's node 18.8 ns in, in its second run. Both decks keep Gear at 1e-4 and their
+  earlier steps (`simulate` halves its default step for a Gear deck), as do startup and wake, whose
+  settling figures are judged against the same run's period and which the error control steps anyway.
+- **A run that stops.** A trapezoidal run of the carry deck at 8 ps stopped on "timestep too small" at
+  its stop time, at the IBIAS ammeter's branch; the same deck with `.options method=gear` appended ran
+  through, with the same figure as the Gear deck to all digits. Fix: `simulate` makes a trapezoidal run
+  that stops on "timestep too small" again under Gear at half its steps, in a folder of its own, and says
+  so on stderr; any other error, or a second stop, fails the run. Unit tests plant both.
+- **The rows over mismatch, one run a sample.** dutymm made a 163 ns run at the seed VCT with VDT at
+  VDD/2, checked the frequency against 500 MHz and went on to a search where a sample lay over 3 % off
+  (at ff_cold most did), and dutymid searched every sample. Fix, as R20 asks: each sample runs at its
+  corner's VCT for 500 MHz (`VCT_500M`, the recorded seeds that the duty bench confirms at each corner:
+  498.4 to 501.8 MHz), VDT at its first level from EN; a level is read over eight of twelve periods (at
+  the slowest sample's 450 MHz) after SETTLE or after VDT_SETTLE; the sample's own frequency is printed
+  (482.7 to 530.8 MHz in the scratch run) and a sample over 10 % off fails as a stale table. dutymm is
+  105 ns, dutymid 67 ns. The figures hardly moved: duty_high_mismatch 71.148 to 85.006 % and
+  duty_low_mismatch 28.227 to 34.400 % (71.1 to 85.0 and 28.2 to 34.5 % before), duty_mid_mismatch 57.67
+  to 62.39 % (57.6 to 62.3).
+- **The scratch runs of the whole set.** `make signoff` in a copy of the project (every configuration,
+  faults included, nothing else running): 776 s of wall time and 5448 CPU-s, against 770 s and 5324 CPU-s
+  for the first form above (the prescale and model decks under the trapezoidal rule). Simulation time of
+  each bench (ngspice's own elapsed time, summed): macro 994 s, model 711, wake 699, carry 494, dutymm 400,
+  tune 359, prescale 249, powerdown 228, duty 214, startup 212, dutymid 203, power 178, dutyshift 153,
+  bands 60, selftest 59; core_ring about 135 s a corner. The reference job took 56.4 CPU-s on this
+  machine at the session's start.
+- **Where it stands: met.** `.ci/run` on a clean clone of bde8ca9 (beside `../shared`, an empty HOME,
+  nothing else running) exited 0 in 936 s of wall time (15.6 minutes) and 5821 CPU-s, read from the
+  cpuacct group that held it (`times`: 96 min 10 s user, 51 s system); the reference job, run alone right
+  after it, took 54.3 CPU-s (56.4 at the session's start): 107 reference jobs, against 150 and 30
+  minutes. No run fell back to Gear. Simulation time of each bench in that run (its run folders' file
+  times): macro 1018 s, model 731, wake 706, carry 500, dutymm 459, tune 378, prescale 262, powerdown 237,
+  startup 236, dutymid 221, duty 219, power 197, dutyshift 155, bands 62, selftest 61 (5441 s). On a
+  2-core machine it would take about 50 minutes (the CPU time over two cores; an estimate, not run).
+- **Before and after, CI to CI.** The CI run of 2930064 (before: trapezoidal nowhere, the mismatch
+  benches searching) against that of bde8ca9 (after); every figure within its bench's tolerance:
+
+  | Figure (worst, at) | Before | After |
+  |---|---|---|
+  | function, div_ratio (all five) | 8 | 8 |
+  | fmax, GHz (ss_hot; ff_cold) | 1.099; 2.637 | 1.0994; 2.6357 |
+  | tuning ratio (ff_hot; ss_cold) | 22.9; 39.5 | 22.84; 39.53 |
+  | duty low (ff_cold) / high (ff_hot), % | 30.9 / 66.9 | 30.904 / 66.993 |
+  | start-up, ns (tt) | 19.8 | 19.834 |
+  | power-down, uA (ff_hot; IBIAS pin) | 0.365; 0.108 | 0.3650; 0.1083 |
+  | power at 1 GHz, mW (tt) | 0.728 | 0.7277 |
+  | prescale_100m; PCK rise, ps (ss_hot) | 8; 45.8 | 8; 45.84 |
+  | self-test count error (ss_cold) | 0.728 | 0.7273 |
+  | model against transistors, % (ss_cold) | 4.45 | 4.455 |
+  | band steps (tt); ring duty, % | 1.521, 1.113; 51.1 | 1.521, 1.1129; 51.10 |
+  | wake 1 GHz / 300 MHz, ns (ff_hot) | 22.9 / 33.7 | 22.89 / 33.75 |
+  | carry, 20 samples | 1.008 to 1.033 | 1.0083 to 1.0325 |
+  | duty_high_mismatch (ss_hot), % | 71.1 to 85.0 | 71.15 to 85.01 |
+  | duty_low_mismatch (ff_cold), % | 28.2 to 34.5 | 28.23 to 34.40 |
+  | duty_mid_mismatch (tt, stretch), % | 57.6 to 62.3 | 57.67 to 62.39 |
+  | duty_shift (ss_cold, stretch), points | 15.6 | 15.69 |
+  | ring_fmax, core alone (ss_hot), GHz | 1.100 | 1.1002 |
 
 ## Targets of the plan that are missed
 
@@ -849,7 +941,7 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
 | band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
 | duty over mismatch, 10 samples | >= 70 % at VDD (ss_hot), <= 30 % at 0 (ff_cold) | high met: 71.1 to 85.0 %; low missed: 28.2 to 34.5 % (the locked 35 % holds in every sample) | bench dutymm, CI run of ab6b20a |
-| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | missed: 48.3 minutes, 252 reference jobs (`ci_cost`; 48.6 and 245 on ab6b20a) | CI run of 2930064 |
+| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | met: 15.6 minutes, 107 reference jobs (48.3 and 252 on 2930064) | CI run of bde8ca9 |
 | duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 15.6 points at ss_cold (1.6 to 15.6) | bench dutyshift, CI run of ab6b20a |
 | duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | missed: 57.6 to 62.3 %, every sample out (51.1 to 56.7 before the duty stage's change: its mid-scale VDTS rose from 0.45 to 0.52 VDD) | bench dutymid, CI run of ab6b20a |
 
