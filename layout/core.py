@@ -38,45 +38,12 @@ U_WS, U_LS, U_WW = 1.0, 0.5, 0.5   # array unit: source device, switch; the refe
 RS_W, RV_W = 0.5, 0.3              # reference: EN switch (N and P), VBN pull-down
 LMIN = 0.13
 
-L = {
-    "ACT": (1, 0), "GP": (5, 0), "CNT": (6, 0), "PSD": (14, 0), "NW": (31, 0),
-    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
-    "TM1": (126, 0), "MIM": (36, 0),
-    "M1P": (8, 2), "M1T": (8, 25), "M2P": (10, 2), "M2T": (10, 25),
-}
-METAL = ["M1", "M2", "M3", "M4", "M5"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw as dr  # noqa: E402  the drawing helpers shared with the other block scripts
+from draw import METAL, Dev, box, cmim, device, gstack, hrail, label, ntap, ptap, rail, via, wire  # noqa: E402,F401
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("core")
-LI = {k: ly.layer(*v) for k, v in L.items()}
-
-
-def box(layer, x0, y0, x1, y1, cell=None):
-    (cell or top).shapes(LI[layer]).insert(
-        db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def wire(layer, x0, y0, x1, y1, w=0.2):
-    """Manhattan segment of width w; ends flush with the given points plus w/2."""
-    h = w / 2
-    if abs(y0 - y1) < 1e-6:
-        box(layer, min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
-    elif abs(x0 - x1) < 1e-6:
-        box(layer, x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
-    else:
-        raise ValueError("wire not Manhattan")
-
-
-def via(n, x, y, lo=0.29, hi=0.29, cell=None, lo_h=None):
-    """Via n (1: M1-M2 ... 4: M4-M5): cut 0.19 and square pads (0 for none); lo_h: a taller lower pad."""
-    box("V%d" % n, x - 0.095, y - 0.095, x + 0.095, y + 0.095, cell)
-    if lo:
-        h = lo_h or lo
-        box(METAL[n - 1], x - lo / 2, y - h / 2, x + lo / 2, y + h / 2, cell)
-    if hi:
-        box(METAL[n], x - hi / 2, y - hi / 2, x + hi / 2, y + hi / 2, cell)
+top = dr.begin("core")
+ly, LI = dr.ly, dr.LI
 
 
 def v2(x, y):
@@ -90,102 +57,8 @@ def drop(x, y0, y1):
     wire("M3", x, y0, x, y1)
 
 
-def label(name, x, y, layer="M2", size=0.4):
-    box(layer + "P", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    top.shapes(LI[layer + "T"]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-# ---- devices: the kit's PCell plus a gate strap (poly bar, contacts, Metal1 bar at yv) and, for
-# ng >= 2, Metal2 source/drain tracks over the diffusion: a on the even strips at ya, b on the odd at yb.
-class Dev:
-    pass
-
-
-_devs = {}
-
-
-def device(kind, w, l, ng):
-    key = (kind, round(w, 4), round(l, 4), ng)
-    if key in _devs:
-        return _devs[key]
-    pc = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)})
-    if pc is None:
-        raise RuntimeError("PCell %s not found" % kind)
-    c = ly.create_cell("%s_w%g_l%g_ng%d" % (kind, w, l, ng))
-    c.insert(db.DCellInstArray(pc.cell_index(), db.DTrans()))
-    d = Dev()
-    d.cell, d.kind, d.w, d.l, d.ng = c, kind, w, l, ng
-    um = ly.dbu
-
-    def boxes(layer):
-        r = db.Region(pc.begin_shapes_rec(LI[layer])).merged()
-        return sorted([b.bbox() for b in r.each()], key=lambda b: b.left)
-
-    m1 = boxes("M1")
-    gp = boxes("GP")
-    act = db.Region(pc.begin_shapes_rec(LI["ACT"])).bbox()
-    d.xs = [(b.left + b.right) / 2 * um for b in m1]
-    d.gx = [(b.left + b.right) / 2 * um for b in gp]
-    d.st = max(b.top for b in m1) * um
-    d.sb = min(b.bottom for b in m1) * um
-    d.yc = (d.st + d.sb) / 2
-    if d.st - d.sb < 0.29:
-        d.yc -= 0.02          # keeps the strip's via pad 0.18 from the gate strap's
-    d.right = act.right * um
-    d.atop = act.top * um
-    d.yv = d.st + 0.335
-    yv = d.yv
-    for b in gp:
-        box("GP", b.left * um, b.top * um - 0.01, b.right * um, yv, c)
-    box("GP", min(d.gx) - 0.15, yv - 0.15, max(d.gx) + 0.15, yv + 0.15, c)
-    for x in d.gx:
-        box("CNT", x - 0.08, yv - 0.08, x + 0.08, yv + 0.08, c)
-    d.g0, d.g1 = min(d.gx) - 0.145, max(d.gx) + 0.145
-    if d.g1 - d.g0 < 0.4:
-        d.g0, d.g1 = (d.g0 + d.g1) / 2 - 0.2, (d.g0 + d.g1) / 2 + 0.2
-    box("M1", d.g0, yv - 0.105, d.g1, yv + 0.105, c)
-    if ng >= 2:
-        d.ya, d.yb = d.sb + 0.145, d.st - 0.145
-        xa = d.xs[0::2]
-        xb = d.xs[1::2]
-        for i, x in enumerate(d.xs):
-            y = d.ya if i % 2 == 0 else d.yb
-            via(1, x, y, lo=0.29, hi=0, cell=c)
-        box("M2", xa[0] - 0.145, d.ya - 0.1, xa[-1] + 0.145, d.ya + 0.1, c)
-        box("M2", xb[0] - 0.145, d.yb - 0.1, xb[-1] + 0.145, d.yb + 0.1, c)
-        d.xa = (xa[0], xa[-1])
-        d.xb = (xb[0], xb[-1])
-    _devs[key] = d
-    return d
-
-
-class Inst:
-    """A placed device: local (x, y) -> top cell; mirror flips y (gate strap below the diffusion)."""
-
-    def __init__(self, d, x, y, mirror=False):
-        self.d, self.x0, self.y0, self.m = d, x, y, mirror
-        t = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
-        top.insert(db.DCellInstArray(d.cell.cell_index(), t))
-
-    def X(self, lx):
-        return self.x0 + lx
-
-    def Y(self, lyy):
-        return self.y0 - lyy if self.m else self.y0 + lyy
-
-    # terminals on Metal2: ('a' | 'b') tracks of a multi-finger device
-    def ya(self):
-        return self.Y(self.d.ya)
-
-    def yb(self):
-        return self.Y(self.d.yb)
-
-    def yg(self):
-        return self.Y(self.d.yv)
-
-    def xs(self, i):
-        return self.X(self.d.xs[i])
+class Inst(dr.Inst):
+    """A placed device (draw.Inst), with the core's gate riser and rail drop."""
 
     def gate_up(self, gx, y_to):
         """Gate strap -> via1, via2 -> Metal3 to y_to (an M2 track), via2 there."""
@@ -196,14 +69,6 @@ class Inst:
         wire("M3", gx, yg, gx, y_to)
         v2(gx, y_to)
 
-    def stub(self, i, dx, y=None):
-        """Metal2 stub from strip i of a single-finger device to x + dx; returns the far end."""
-        x = self.xs(i)
-        yy = self.Y(self.d.yc) if y is None else y
-        via(1, x, yy, lo=0.29, hi=0, lo_h=0.32)
-        box("M2", min(x, x + dx) - 0.145, yy - 0.1, max(x, x + dx) + 0.145, yy + 0.1)
-        return (x + dx, yy)
-
     def rail(self, i, y_rail):
         """Metal1 from strip i straight to a Metal1 rail at y_rail."""
         x = self.xs(i)
@@ -211,48 +76,6 @@ class Inst:
         if self.m:
             y = self.Y(self.d.st) if (y_rail < self.Y(self.d.yc)) else self.Y(self.d.sb)
         box("M1", x - 0.08, y, x + 0.08, y_rail)
-
-
-def ptap(x, y, w=1.0, l=1.0):
-    pc = ly.create_cell("ptap1", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
-    top.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def ntap(x, y, w=1.0, l=1.0):
-    pc = ly.create_cell("ntap1", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
-    top.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def cmim(x, y, w, l):
-    pc = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
-    top.insert(db.DCellInstArray(pc.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def gstack(inst, gx):
-    """Gate strap of a placed device -> via1, via2 at (gx, gate y); returns the gate y."""
-    yg = inst.yg()
-    via(1, gx, yg, lo=0.29, hi=0)
-    box("M2", gx - 0.25, yg - 0.145, gx + 0.25, yg + 0.145)
-    via(2, gx, yg, lo=0, hi=0.38)
-    return yg
-
-
-def rail(inst, i, y_rail):
-    """Metal1 from strip i of a placed device straight to a Metal1 rail centred at y_rail."""
-    x = inst.xs(i)
-    ys = [inst.Y(inst.d.sb), inst.Y(inst.d.st)]
-    y = min(ys, key=lambda v: abs(v - y_rail))
-    box("M1", x - 0.08, y, x + 0.08, y_rail)
-
-
-def hrail(y0, y1, x0, x1, m2=True):
-    box("M1", x0, y0, x1, y1)
-    if m2:
-        box("M2", x0, y0 + 0.2, x1, y1 - 0.2)
-        x = x0 + 0.3
-        while x < x1 - 0.3:
-            via(1, x, (y0 + y1) / 2, lo=0, hi=0)
-            x += 1.0
 
 
 # ---- ring: three stages in a row (x); each stage from bottom to top: VSS rail, bottom starver rows,
@@ -893,7 +716,7 @@ if __name__ == "__main__":
     out = os.environ.get("CORE_GDS", "build/layout/core.gds")
     draw()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    ly.write(out)
+    dr.save(out)
     with open(os.path.splitext(out)[0] + ".row", "w") as f:
         f.write("%.2f,%.2f,%.2f,%.2f\n" % tuple(ROW))
     b = top.dbbox()

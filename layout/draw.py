@@ -40,9 +40,14 @@ def begin(block):
 def save(path):
     """Write the block's GDS, every cell but the top renamed BLOCK_NAME (PCell variants made static)."""
     for cell in list(ly.each_cell()):
-        if cell.is_pcell_variant():
-            ly.convert_cell_to_static(cell.cell_index())
-    ly.cleanup()
+        if cell.is_proxy():
+            old = cell.cell_index()
+            static = ly.convert_cell_to_static(old)
+            for parent in list(cell.each_parent_inst()):
+                parent.child_inst().cell_index = static
+            ly.delete_cell(old)
+    if len(ly.top_cells()) != 1:
+        raise RuntimeError("%s: %d top cells" % (BLOCK, len(ly.top_cells())))
     for cell in list(ly.each_cell()):
         if cell.cell_index() != top.cell_index() and not cell.name.startswith(BLOCK + "_"):
             cell.name = BLOCK + "_" + cell.name.replace("$", "_")

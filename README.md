@@ -170,6 +170,8 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 
 ## Layout
 
+`layout/draw.py` holds the drawing helpers that the block scripts share (rectangles, wires, vias, pins,
+device placement, the write of a block's GDS with every cell named after its block, R22).
 `layout/core.py` (klayout.db, the kit's SG13_dev PCells, one at a time) draws the core into
 `build/layout/core.gds`, 101.0 x 52.9 um (5340 um2): the three ring stages in a row, each with its
 inverter, TG, floor pair, holds and taps beside one another; the starvers in rows of 16 fingers above
