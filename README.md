@@ -132,7 +132,7 @@ powerdown 237 s, startup 236 s, dutymid 221 s, duty 219 s, power 197 s, dutyshif
 selftest 61 s; core_ring about 135 s a corner. On a 2-core machine the run would take about 50 minutes
 (an estimate from the CPU time, not run), within CI's 120.
 
-The README's commands in a fresh clone (`git clone` of commit e5722b8 into a new folder beside `../shared`, right after the CI run above, nothing else running): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 347 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7624, f_div8_mhz=221.06, idd_ma=1.0013, enl_rise_ns=3.4003, vddl_min_v=1.1098` (extracted core, whole macro); `make test` is the CI run above.
+The README's commands in a fresh clone (`git clone` of commit 0ec7872 into a new folder beside `../shared`, right after the CI run above, with the helpers' block drawings running beside it on the same machine): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 239 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7735, f_div8_mhz=222.41, idd_ma=1.0047, enl_rise_ns=3.3988, vddl_min_v=1.1122` (extracted core, whole macro; 1.7624 GHz under Gear at commit e5722b8); `make test` is the CI run above.
 
 ## Pins
 
