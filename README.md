@@ -162,7 +162,7 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | Cell | File | Function |
 |---|---|---|
 | capravo | spice/capravo.sp | the top: wires the blocks, with the wire loads of the nets between them |
-| bias | spice/bias.sp | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
+| bias | spice/bias.sp; drawn by layout/bias.py | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | the IBIAS diode (eight unit fingers, its path opened by EN low) giving VBN, and the band array (base unit plus 1, 2, 4, 8 equal units), in one row, common centroid with dummies; sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
 | outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
@@ -195,6 +195,17 @@ netlist is an extraction of the core's schematic before each run.
 
 ![The drawn core](doc/core-layout.png)
 
+`layout/bias.py` draws the bias block into `build/layout/bias.gds`, 28.9 x 16.0 um (463 um2): an NMOS
+row over a VSS rail of p-ties and a mirrored PMOS row under a VDD rail of n-ties in one well, nets on
+Metal2 tracks between them; the EN inverter, the two EN switches, the floor and the V-to-I side by side,
+then the diode pair, NMOS under PMOS, drain over drain on one Metal3 line; the rhigh upright beside the
+pair and the VCTB MIM beside it (bottom plate VCTB, top plate VDD through a TopMetal1 arm).
+`signoff/bias.toml` holds it to DRC, LVS against `spice/bias.sp` and its own rows (bench bias_vctb), and
+`make rules` measures it too. The macro's benches simulate signoff's extraction of it (no fingers to
+merge: every device is one finger).
+
+![The drawn bias block](doc/bias-layout.png)
+
 ## Benches
 
 Plain ngspice decks in `benches/`. Most include `surround.inc`, the analog part alone: every input
@@ -222,6 +233,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples (each searched) | shift_pts, duty_pct |
 | dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search goes on from that run, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
+| bias_vctb (bias.toml) | the drawn bias block alone: EN and VCT through 1 kOhm, VBN from an NMOS diode of the reference's size fed {ibias} by the bench mirror, VCTB loaded by the three TG PMOS gates; VCT at VDD, then falling to 0.3 V, VCTB read 600 ns on | vctb_top_v, floor_drop_v |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |

@@ -231,6 +231,24 @@ neighbours as loads), unless they name a signoff bench.
   that it still lands on that rail. `signoff run signoff/core.toml` then passed DRC, LVS, ring_fmax and the
   fault, and `make rules` found no violation.
 
+### bias, drawn
+
+- **M2.d and M3.d at the via stacks.** The first GDS of `layout/bias.py` failed the kit's DRC in
+  `signoff run signoff/bias.toml`: seven Metal2 pieces under the 0.144 um2 minimum area (the via1-via2
+  stacks on the floor's, the V-to-I's and the pair's strips, each only the vias' 0.29 um pads) and one
+  Metal3 piece (the VDD rail's via2-via3 stack to the MIM's Metal4 feed). Fix: a 0.29 x 0.5 um Metal2
+  pad at each stack, and a 0.4 um Metal3 pad at the rail's; the next run passed DRC, LVS and extraction.
+- **VCTB at VCT = VDD over the schematic's note at ff_hot.** spice/bias.sp said that the diode pair takes
+  VCTB under 0.25 V at VCT = VDD; the block's bench (bias_vctb, extracted block, and the same with
+  `--schematic`) gives 0.33 V at ff_hot (0.08 V at ss_cold, 0.17 at ss_hot, 0.19 at tt, 0.22 at
+  ff_cold). Cause: the note's figures were taken at ss_cold and ff_cold only; ff_hot was not in it.
+  Fix: the note gives the five corners' range; the block's row vctb_top holds VCTB at or under 0.35 V,
+  where fmax binds at ss (0.17 V at most) and the fast corners sit highest by design. With the block
+  extracted in the macro's benches (`signoff sim signoff/capravo.toml tune|duty --corner tt`), tune
+  gives fmax 1.7666 GHz, fmin 61.51 MHz, ratio 28.72 and duty 30.29 / 75.42 % at VDT = 0 / VDD, against
+  1.7666 GHz, 61.51 MHz, 28.72 and 30.29 / 75.43 % with its schematic (same session, same commit
+  otherwise).
+
 ### duty stage
 
 - **Too little duty range on a starved-inverter output.** On A1 (full swing, about 145 ps edges at
