@@ -3,6 +3,7 @@
 * Sleep: CK1 low, Q pulled high, Y2 Y3 low, every node at a rail; DIV8 = not Q3 = 0. DIV8 rises on the
 * 4th rising PCK edge after EN (the 3rd if PCK is high as EN rises). The dynamic nodes hold their state
 * down to 10 MHz on PCK at ff_hot.
+* Drawn by layout/prescaler.py: no wire loads here; the benches simulate the extracted layout.
 * --- clock input: NAND2(PCK, EN) -> CKB, inverter -> CK1
 * PCK sees 1.4u N + 1.6u P = 3u of gate, the load of a Wn 1u / Wp 2u inverter. The N/P split lowers the
 * NAND trip point: with 1u/2u, 85 ps PCK edges at 3.2 GHz ss_hot shrank the CK1 high phase to 34 % and
@@ -62,31 +63,4 @@ XM3S Y3 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * keeps the Q3 load small and still gives DIV8 edges well under 100 ps
 XMONN DIV8 Q3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMONP DIV8 Q3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-* --- estimated wire loads (kit cparasitic): 0.1 to 0.2 fF on stack nodes (one diffusion strap), 0.3 to 0.5 fF
-* on short local nets, 1 fF on the clock nets that cross a stage (CK1, Q1, Q2), 2 fF on EN (to 9 gates)
-XCwPC PCK VSS cparasitic c=0.8f
-XCwEN EN VSS cparasitic c=2f
-XCwEB ENB VSS cparasitic c=1f
-XCwCS CS VSS cparasitic c=0.2f
-XCwCB CKB VSS cparasitic c=0.5f
-XCwK1 CK1 VSS cparasitic c=1f
-XCwA1 A1 VSS cparasitic c=0.1f
-XCwX1 X1 VSS cparasitic c=0.3f
-XCwY1 Y1 VSS cparasitic c=0.4f
-XCwB1 B1 VSS cparasitic c=0.1f
-XCwC1 C1 VSS cparasitic c=0.1f
-XCwQ1 Q1 VSS cparasitic c=1f
-XCwA2 A2 VSS cparasitic c=0.1f
-XCwX2 X2 VSS cparasitic c=0.3f
-XCwY2 Y2 VSS cparasitic c=0.4f
-XCwB2 B2 VSS cparasitic c=0.1f
-XCwC2 C2 VSS cparasitic c=0.1f
-XCwQ2 Q2 VSS cparasitic c=1f
-XCwA3 A3 VSS cparasitic c=0.1f
-XCwX3 X3 VSS cparasitic c=0.3f
-XCwY3 Y3 VSS cparasitic c=0.4f
-XCwB3 B3 VSS cparasitic c=0.1f
-XCwC3 C3 VSS cparasitic c=0.1f
-XCwQ3 Q3 VSS cparasitic c=0.6f
-XCwD8 DIV8 VSS cparasitic c=0.5f
 .ends prescaler

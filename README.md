@@ -14,8 +14,8 @@ fitted at each corner to the transistors. The datasheet, with the tester procedu
 `doc/datasheet.md`.
 
 The core (ring, transmission gates, band array with the reference diode, duty stage) is drawn by a short klayout.db script and
-every bench of the macro simulates it extracted; the bias block, the buffer, the prescaler and the logic's
-power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
+every bench of the macro simulates it extracted, as it does the drawn prescaler; the bias block, the buffer
+and the logic's power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
 OpenROAD flow, and its routed netlist, with each net's routed capacitance, is simulated as kit cells.
 
 ```
@@ -99,8 +99,9 @@ mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their fig
 part of the checks that it makes. `make test` builds the core's layout and extraction, runs the unit
 tests and the project's own rule check of the drawn core, prints `signoff/pending`, then runs
 `signoff run` whole on each configuration in `signoff/`, side by side, each into its own log that is
-printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches) and
-`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone). The last
+printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches),
+`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone) and
+`prescaler.toml` (the same for the drawn prescaler). The last
 line of each run is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI.
 
@@ -183,6 +184,13 @@ resistors and the VDTS MIM in the periphery; ties within reach of every N+ area.
 holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and
 `layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make rules`, in CI).
 
+`layout/prescaler.py` draws the prescaler into `build/layout/prescaler.gds`, 38.5 x 11.2 um (432 um2,
+`doc/prescaler-layout.png`, `make plot`): a P row over an N row around eight Metal2 tracks, the clock NAND
+and the CK1 driver at PCK's entry on the left, stage 1 beside them, stages 2 and 3, and the output
+inverter at the right end with DIV8 on a short strap to its pin; ties on both rails every 4 um.
+`signoff/prescaler.toml` holds it to the kit's DRC deck, to LVS against `spice/prescaler.sp` and to one
+row on the extracted block (div_ratio), and `make rules` measures it too.
+
 The ring's A and T nets carry 7.3 to 11 fF of extracted wiring each, over the plan's 3 fF a node: the
 devices' own metal is already 3 to 3.5 fF. The drawn core runs at 0.81 of the wire-load-free schematic's
 frequency (bench core_ring at ss_cold, layout run recorded in doc/design-notes.md).
@@ -223,6 +231,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz; at 500 MHz over 20 mismatch samples (each searched) | shift_pts, duty_pct |
 | dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the recorded seed VCT where it gives 500 MHz within 3 %, settled at VDT = VDD/2, then VDT at 0 and at VDD; else the search goes on from that run, then the two levels | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
+| prescaler_div (prescaler.toml) | the drawn prescaler alone, extracted, PCK through 1 kOhm and two kit inv_1 at the corner's fclk (20 % above the ring's fmax of the corner), DIV8 into one kit gate input; rising PCK edges counted over four DIV8 periods | ratio, count, pck_rise_ps |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |
 | bands16, vctcurve | sweeps outside CI: `make sweep-bands`, `make sweep-vct` | f at each band; f against VCT |

@@ -450,6 +450,23 @@ neighbours as loads), unless they name a signoff bench.
   PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
   at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
 
+### drawn prescaler
+
+Failures of the first layout (`layout/prescaler.py`), found by `signoff run signoff/prescaler.toml`
+(kit DRC; LVS passed on the first run), each fixed in the script before the run that passed:
+
+- **V2.a, merged Via2 cuts.** Two terminals of one net landed 5 to 100 nm apart on one track (the X
+  drain of B beside E's gate; D's and F's clock gates), and R's and G's Q drain stubs each took a via2
+  0.15 um apart: the overlapping cuts merged into cuts wider than 0.19 um. Fix: B 5 nm left and D on F's
+  gate line, so the cuts coincide; R's drain joins G's drain stub on Metal2 under G's one via2.
+- **V2.b and M2.b on CS.** The NAND's EN foot carried its drain 0.38 um from the PCK device's source
+  stub: cuts 0.19 um apart (0.22) and a 0.09 um Metal2 gap. Fix: the EN foot and its PMOS 0.2 um left.
+- **M3.b notch at the outer tracks.** A gate's 0.38 um Metal3 pad sat 0.18 um under the 0.29 um via2 pad
+  of its own net's track, joined by a 0.2 um line: a notch under 0.21 um. Fix: the outer tracks 0.05 um
+  further from both rows.
+- **M2.b between the CK1 driver and stage 1.** The driver PMOS's drain track, carried right, ended
+  0.19 um from stage 1's first gate pad. Fix: the stages 0.1 um right.
+
 ### self-test logic
 
 Figures from `make rtl` at commit 928a6a6 (tb/selftest_tb.sv around model/capravo.sv with the model's
