@@ -466,6 +466,14 @@ Failures of the first layout (`layout/prescaler.py`), found by `signoff run sign
   further from both rows.
 - **M2.b between the CK1 driver and stage 1.** The driver PMOS's drain track, carried right, ended
   0.19 um from stage 1's first gate pad. Fix: the stages 0.1 um right.
+- **Wiring over the schematic's estimate.** The drawn block carries 59.4 fF of wiring (signoff's pex
+  figure) against 12.7 fF of estimated loads: 10.6 fF on Q1 and 10.4 fF on Q2 (1 fF estimated; each runs
+  from its stage to the next stage's four clock gates, on a track and a Metal3 line a terminal across the
+  channel), 6.8 fF on CK1 (1), 4.0 fF on CKB (0.5), 2.0 fF on PCK (0.8), capacitance to every other net
+  summed (`signoff extract signoff/prescaler.toml prescaler`). It still divides at 20 % above each
+  corner's fmax (row div_ratio), and the macro bench at tt draws 1.054 mA against 0.997 mA with the
+  schematic (`signoff sim signoff/capravo.toml macro --corner tt`, both runs on this branch); not
+  changed yet: local nets on Metal1 inside the rows would shorten the Metal3 lines.
 
 ### self-test logic
 
