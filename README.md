@@ -14,8 +14,8 @@ fitted at each corner to the transistors. The datasheet, with the tester procedu
 `doc/datasheet.md`.
 
 The core (ring, transmission gates, band array with the reference diode, duty stage) is drawn by a short klayout.db script and
-every bench of the macro simulates it extracted; the bias block, the buffer, the prescaler and the logic's
-power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
+every bench of the macro simulates it extracted, as it does the drawn prescaler; the bias block, the buffer
+and the logic's power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
 OpenROAD flow, and its routed netlist, with each net's routed capacitance, is simulated as kit cells.
 
 ```
@@ -100,8 +100,9 @@ mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their fig
 part of the checks that it makes. `make test` builds the core's layout and extraction, runs the unit
 tests and the project's own rule check of the drawn core, prints `signoff/pending`, then runs
 `signoff run` whole on each configuration in `signoff/`, side by side, each into its own log that is
-printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches) and
-`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone). The last
+printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches),
+`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone) and
+`prescaler.toml` (the same for the drawn prescaler). The last
 line of each run is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI.
 
@@ -184,6 +185,13 @@ resistors and the VDTS MIM in the periphery; ties within reach of every N+ area.
 holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and
 `layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make rules`, in CI).
 
+`layout/prescaler.py` draws the prescaler into `build/layout/prescaler.gds`, 38.5 x 11.2 um (432 um2,
+`doc/prescaler-layout.png`, `make plot`): a P row over an N row around eight Metal2 tracks, the clock NAND
+and the CK1 driver at PCK's entry on the left, stage 1 beside them, stages 2 and 3, and the output
+inverter at the right end with DIV8 on a short strap to its pin; ties on both rails every 4 um.
+`signoff/prescaler.toml` holds it to the kit's DRC deck, to LVS against `spice/prescaler.sp` and to one
+row on the extracted block (div_ratio), and `make rules` measures it too.
+
 The ring's A and T nets carry 7.3 to 11 fF of extracted wiring each, over the plan's 3 fF a node: the
 devices' own metal is already 3 to 3.5 fF. The drawn core runs at 0.81 of the wire-load-free schematic's
 frequency (bench core_ring at ss_cold, layout run recorded in doc/design-notes.md).
@@ -239,6 +247,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the corner's VCT for 500 MHz (`VCT_500M`, the seeds that the duty bench confirms), VDT at 0 from EN, then at VDD; the sample's own frequency printed, one over 10 % off 500 MHz fails | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | bias_vctb (bias.toml) | the drawn bias block alone: EN and VCT through 1 kOhm, VBN from an NMOS diode of the reference's size fed {ibias} by the bench mirror, VCTB loaded by the three TG PMOS gates; VCT at VDD, then falling to 0.3 V, VCTB read 600 ns on | vctb_top_v, floor_drop_v |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
+| prescaler_div (prescaler.toml) | the drawn prescaler alone, extracted, PCK through 1 kOhm and two kit inv_1 at the corner's fclk (20 % above the ring's fmax of the corner), DIV8 into one kit gate input; rising PCK edges counted over four DIV8 periods | ratio, count, pck_rise_ps |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |
 | bands16, vctcurve | sweeps outside CI: `make sweep-bands`, `make sweep-vct` | f at each band; f against VCT |

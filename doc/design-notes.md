@@ -468,6 +468,31 @@ neighbours as loads), unless they name a signoff bench.
   PCK edge and divides exactly from there. PCK falling 100 to 200 ps after EN was tried at three points each
   at ss_hot and ff_cold and resolved to clean edges; no exhaustive search for a metastable window was made.
 
+### drawn prescaler
+
+Failures of the first layout (`layout/prescaler.py`), found by `signoff run signoff/prescaler.toml`
+(kit DRC; LVS passed on the first run), each fixed in the script before the run that passed:
+
+- **V2.a, merged Via2 cuts.** Two terminals of one net landed 5 to 100 nm apart on one track (the X
+  drain of B beside E's gate; D's and F's clock gates), and R's and G's Q drain stubs each took a via2
+  0.15 um apart: the overlapping cuts merged into cuts wider than 0.19 um. Fix: B 5 nm left and D on F's
+  gate line, so the cuts coincide; R's drain joins G's drain stub on Metal2 under G's one via2.
+- **V2.b and M2.b on CS.** The NAND's EN foot carried its drain 0.38 um from the PCK device's source
+  stub: cuts 0.19 um apart (0.22) and a 0.09 um Metal2 gap. Fix: the EN foot and its PMOS 0.2 um left.
+- **M3.b notch at the outer tracks.** A gate's 0.38 um Metal3 pad sat 0.18 um under the 0.29 um via2 pad
+  of its own net's track, joined by a 0.2 um line: a notch under 0.21 um. Fix: the outer tracks 0.05 um
+  further from both rows.
+- **M2.b between the CK1 driver and stage 1.** The driver PMOS's drain track, carried right, ended
+  0.19 um from stage 1's first gate pad. Fix: the stages 0.1 um right.
+- **Wiring over the schematic's estimate.** The drawn block carries 59.4 fF of wiring (signoff's pex
+  figure) against 12.7 fF of estimated loads: 10.6 fF on Q1 and 10.4 fF on Q2 (1 fF estimated; each runs
+  from its stage to the next stage's four clock gates, on a track and a Metal3 line a terminal across the
+  channel), 6.8 fF on CK1 (1), 4.0 fF on CKB (0.5), 2.0 fF on PCK (0.8), capacitance to every other net
+  summed (`signoff extract signoff/prescaler.toml prescaler`). It still divides at 20 % above each
+  corner's fmax (row div_ratio), and the macro bench at tt draws 1.054 mA against 0.997 mA with the
+  schematic (`signoff sim signoff/capravo.toml macro --corner tt`, both runs on this branch); not
+  changed yet: local nets on Metal1 inside the rows would shorten the Metal3 lines.
+
 ### self-test logic
 
 Figures from `make rtl` at commit 928a6a6 (tb/selftest_tb.sv around model/capravo.sv with the model's
