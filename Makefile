@@ -11,12 +11,13 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard si
 
 all: test
 
-# The drawn core: layout/core.py writes build/layout/core.gds with the kit's PCells (KLayout, SG13_dev).
+# The drawn blocks: layout/BLOCK.py writes build/layout/BLOCK.gds with the kit's PCells (KLayout, SG13_dev).
 # The kit's PCell library writes its preprocessed modules under a fixed name in the temporary folder, so
 # each copy of the project (signoff builds the planted faults' copies side by side) gets its own.
 layout:
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/outbuf.py
 
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and
@@ -93,6 +94,7 @@ lock:
 # The project's own check of LU.b and the wide-metal spacing rules on the drawn core.
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
+	$(PYTHON_EXE) layout/rules.py build/layout/outbuf.gds outbuf
 
 # The core's layout as a small PNG for the docs (committed; written by layout/plot.py), with the band
 # row enlarged under it (its box written by layout/core.py beside the GDS).
