@@ -18,6 +18,7 @@ layout:
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/outbuf.py
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logicsw.py
 
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and
@@ -95,6 +96,7 @@ lock:
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
 	$(PYTHON_EXE) layout/rules.py build/layout/outbuf.gds outbuf
+	$(PYTHON_EXE) layout/rules.py build/layout/logicsw.gds logicsw
 
 # The core's layout as a small PNG for the docs (committed; written by layout/plot.py), with the band
 # row enlarged under it (its box written by layout/core.py beside the GDS).

@@ -30,12 +30,4 @@ XMN4 ENLB EN NS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMN5 NS PG VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP6 ENL ENLB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN6 ENL ENLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* --- estimated wire loads: VDDL is the logic's rail stub to the header, the rest local
-XCw1 ENB  VSS cparasitic c=1f
-XCw2 VDDL VSS cparasitic c=5f
-XCw3 PGB  VSS cparasitic c=0.5f
-XCw4 PG   VSS cparasitic c=0.5f
-XCw5 ENLB VSS cparasitic c=0.5f
-XCw6 NS   VSS cparasitic c=0.2f
-XCw7 ENL  VSS cparasitic c=3f
 .ends logicsw
