@@ -11,7 +11,7 @@ import draw as d  # noqa: E402
 
 # ---- sizes, as in spice/outbuf.sp (um)
 L = 0.13
-WNA, WNE, WPA, WPE = 0.66, 1.0, 0.84, 0.3     # NAND: DCK and EN NMOS (series), DCK and EN PMOS
+WNA, WNE, WPA, WPE = 0.64, 1.0, 0.86, 0.3     # NAND: DCK and EN NMOS (series), DCK and EN PMOS
 WNO, NGNO, WPO, NGPO = 2.4, 2, 4.8, 4         # output inverter
 
 YN = 0.0            # N row, diffusion bottom

@@ -434,6 +434,32 @@ neighbours as loads), unless they name a signoff bench.
 - **Duty error of -2.5 points at 1 GHz, tt**, with the NAND's DCK devices at 0.5u/1.0u. Cause: NB falls
   through two series NMOS, so OUT rose late. Fix: the same 1.5 um of gate split N 0.62u / P 0.88u
   (0.7u/0.8u overshot to +1.6 points); the error is 0.34 points or less at every corner.
+- **Duty error of -0.55 to -1.32 points once drawn** (bench outbuf_edge, 1 GHz, DCK from two kit
+  inverters, extracted by `signoff sim signoff/outbuf.toml outbuf_edge`; -1.32 at ss_cold; -0.39 at tt
+  on the schematic with its estimated wire loads). Cause: the drawn wiring on NB is about 2.9 fF (0.2 fF
+  of it to DCK) against the 1.5 fF estimated, and NB's fall through the series pair came later still.
+  Fix: the split at 0.66u / 0.84u, the same 1.5 um of gate on DCK (on the schematic at tt, ss_cold and
+  ff_cold: 0.70u / 0.80u overshot to +0.6 to +1.4 points, 0.62u / 0.88u with a 1.5u EN NMOS gave +0.3
+  to +0.6): 0.02 to 0.17 points at every corner, extracted, OUT's 20-80 % edges 45 to 105 ps.
+- **The balanced buffer took the duty at VDT = 0 over mismatch past 35 % at ff_cold**: 35.13 % in sample 6
+  (`signoff sim signoff/capravo.toml dutymm --corner ff_cold`, 10 samples, extracted core and buffer;
+  34.5 % at most in the CI run of ab6b20a with the schematic buffer). Cause: the duty stage holds only
+  about 0.5 points of margin there (duty_three_sigma), and the buffer's error, -0.4 points before, went
+  to about zero. Kept for now: 0.64u / 0.86u, 34.83 % in the same run, which leaves the buffer's own row
+  (0.4 points) missed at ss_hot, ss_cold and ff_hot (0.42 to 0.69 points; pending outbuf:spec:out_duty_error);
+  the margin belongs in the duty stage (R20), after which the buffer returns to 0.66u / 0.84u.
+- **NBL.b in the kit's deck on the first drawing**: two errors between the n-taps of the VDD rail, laid at
+  a 2.5 um pitch (each ntap1 brings its own nBuLay; gaps of 1.5 um reported). Fix: ties at the core's
+  4 um pitch.
+- **The first outbuf_edge run measured nothing**: the driver's kit inverters were wired A, Y where the
+  kit's sg13g2_inv_1 is Y A VDD VSS (the source then drove the output). Fix: the kit's port order.
+
+### logicsw
+
+- Drawn as planned; the kit's DRC and LVS passed on the first run (`signoff run signoff/logicsw.toml`).
+  The bench's first form wrote `{vdd}` inside a `.meas ... PARAM` expression, which ngspice refuses
+  ("Syntax error: letter [{]"), and the row had no figure; fix: the parameter by its name. VDDL's drop
+  under a DIV8-like clock load is 3.5 to 4.0 % at the corners (extracted), under the plan's 10 %.
 
 ### prescaler
 
