@@ -11,8 +11,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard si
 
 all: test
 
-# The drawn blocks: layout/core.py, layout/bias.py and layout/prescaler.py write build/layout/BLOCK.gds
-# with the kit's PCells (KLayout, SG13_dev).
+# The drawn blocks: layout/BLOCK.py writes build/layout/BLOCK.gds with the kit's PCells (KLayout, SG13_dev).
 # The kit's PCell library writes its preprocessed modules under a fixed name in the temporary folder, so
 # each copy of the project (signoff builds the planted faults' copies side by side) gets its own.
 layout:
@@ -20,6 +19,8 @@ layout:
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/prescaler.py
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/outbuf.py
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logicsw.py
 
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and
@@ -98,6 +99,8 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
 	$(PYTHON_EXE) layout/rules.py build/layout/bias.gds bias
 	$(PYTHON_EXE) layout/rules.py build/layout/prescaler.gds prescaler
+	$(PYTHON_EXE) layout/rules.py build/layout/outbuf.gds outbuf
+	$(PYTHON_EXE) layout/rules.py build/layout/logicsw.gds logicsw
 
 # The core's and the prescaler's layouts as small PNGs for the docs (committed; written by layout/plot.py), with the band
 # row enlarged under it (its box written by layout/core.py beside the GDS).
