@@ -209,10 +209,13 @@ loads.
    * - R22
      - the top's assembly merges the blocks' cells
      - high
-     - planned with the whole macro drawn: each block script prefixes its cells with the block's name,
-       and the top script fails where two inputs share a cell name other than the kit's standard cells
-     - not built yet: the top's DRC and LVS, with the blocks other than the core drawn (pending
-       ``whole_macro_layout``)
+     - every block script writes its GDS through ``layout/draw.py``'s ``save``, which makes the kit's
+       PCell variants static and names every cell but the top BLOCK_...; it fails where two cells share a
+       name after the prefix. Planned with the top: the top script fails where two inputs share a cell
+       name other than the kit's standard cells
+     - the five block configurations' DRC and LVS (SIGNOFF PASS each, CI run of 996f092); the core's
+       shapes the same on every layer after the change, and its extracted netlist the same byte for byte;
+       the top's DRC and LVS not built yet (pending ``whole_macro_layout``)
    * - R23
      - the top's LVS schematic would hold ideal capacitors
      - high

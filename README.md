@@ -13,10 +13,13 @@ runs on its own supply, cut in sleep. The behavioural model is real-number Syste
 fitted at each corner to the transistors. The datasheet, with the tester procedure, is
 `doc/datasheet.md`.
 
-The core (ring, transmission gates, band array with the reference diode, duty stage) is drawn by a short klayout.db script and
-every bench of the macro simulates it extracted, as it does the drawn prescaler; the bias block, the buffer
-and the logic's power switch are schematic with estimated wire loads; the self-test logic goes through the kit's stock
-OpenROAD flow, and its routed netlist, with each net's routed capacitance, is simulated as kit cells.
+Every analog block (the core with the ring, transmission gates, band array, reference diode and duty
+stage; the bias block; the output buffer; the prescaler; the logic's power switch) is drawn by a short
+klayout.db script of its own, and every bench of the macro simulates them extracted; the self-test logic
+goes through the kit's stock OpenROAD flow, and its routed netlist, with each net's routed capacitance, is
+simulated as kit cells. The top, which places the blocks and the routed logic and joins them, is not
+drawn yet (`signoff/pending`, `whole_macro_layout`): the nets between the blocks carry estimated wire
+loads in `spice/capravo.sp`.
 
 ```
                EN VCT              IBIAS(20u in) B[3:0]      VDT
@@ -39,41 +42,41 @@ OpenROAD flow, and its routed netlist, with each net's routed capacitance, is si
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit bde8ca9 on 2026-12-26 (`build/signoff/capravo/report.json`, `spec/values.csv` and
-`build/signoff/core/report.json` of that run; every row gave the figure of the CI run of 2930064 within
-its bench's tolerance, as the table in doc/design-notes.md, "CI's cost", shows, and the commits after
-bde8ca9 change only the docs, the drawing helpers that no configuration reads yet, and the
-project's own rows of `signoff/pending`). "Extracted" means the drawn core extracted (Magic,
-capacitance), with the bias block, buffer, prescaler and the logic's switch as schematics with estimated
-wire loads (signoff's table calls this "on the schematic", since not every block is drawn); "whole
-macro" adds the routed self-test logic as kit cells with its routed net capacitance. The corners are the
-locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff,
-1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run: **SIGNOFF OPEN** for `capravo.toml`
-(the one failing item, startup_300m, stands in `signoff/pending`) and **SIGNOFF PASS** for `core.toml`;
-nothing is signed off yet. The datasheet (`doc/datasheet.md`) gives minimum, typical and maximum of each.
+clone of commit 996f092 on 2026-12-26 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
+configuration in that run). "Extracted" means every analog block drawn and extracted by signoff (Magic,
+capacitance; the core's MOS fingers merged by `layout/merge.py`), the nets between the blocks with the
+estimated wire loads of `spice/capravo.sp`, since the top is not drawn yet (signoff's table says "on the
+schematic" for a configuration of kind models, whose cells are not all drawn: the routed logic and the
+kit's gates in the benches); "whole macro" adds the routed self-test logic as kit cells with its routed
+net capacitance. The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold
+(ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). The verdicts of that run:
+**SIGNOFF OPEN** for `capravo.toml` (the one failing item, startup_300m, stands in `signoff/pending`) and
+**SIGNOFF PASS** for `core.toml`, `bias.toml`, `outbuf.toml`, `prescaler.toml` and `logicsw.toml`; nothing
+is signed off as a whole macro yet. The datasheet (`doc/datasheet.md`) gives minimum, typical and maximum
+of each.
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted, whole macro | macro |
 | function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted, whole macro | macro |
-| fmax, VCT = VDD | >= 1.0 GHz | 1.099 GHz (1.113 at ss_cold, 2.637 at ff_cold) | ss_hot | extracted | tune |
+| fmax, VCT = VDD | >= 1.0 GHz | 1.099 GHz (2.636 at ff_cold) | ss_hot | extracted | tune |
 | tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
-| duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 30.9 % | ff_cold | extracted | duty |
-| duty_high, the same | >= 65 % | 67.0 % (73.7 at ss_hot) | ff_hot | extracted | duty |
-| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.8 ns | tt | extracted | startup |
+| duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 31.1 % | ff_cold | extracted | duty |
+| duty_high, the same | >= 65 % | 67.0 % | ff_hot | extracted | duty |
+| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.5 ns | ff_cold | extracted | startup |
 | powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.365 uA | ff_hot | extracted, whole macro | powerdown |
-| power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.728 mW | tt | extracted, whole macro | power |
+| power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.760 mW | tt | extracted, whole macro | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
-| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.728 (0.256 to 0.728) | ss_cold | model (its time scale from the extracted core) | selftest |
-| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.45 % (0.33 to 4.45) | ss_cold | model against extracted | model |
+| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.861 (0.263 to 0.861) | ss_cold | model (its time scale from the extracted core) | selftest |
+| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.45 % (0.34 to 4.45) | ss_cold | model against extracted | model |
 | logic_bench: failures of the self-checking bench, 1081 checks | 0 | 0 | once | RTL as the flow builds it, Icarus | rtl |
 | logic_reset: unknown outputs after reset, 13500 checks | 0 | 0 | once | RTL, Icarus | rtl |
 | slack_setup, slack_hold: DIV8 at 400 MHz, REF at 100 MHz, slow and fast Liberty, 5 % derate | >= 0 ns | 0.339 ns, 0.064 ns | once | routed | flow |
 | route_violations | 0 | 0 | once | routed | flow |
-| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.7 points, missed (1.6 to 15.7) | ss_cold | extracted | dutyshift |
-| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.4 %, missed (57.7 to 62.4: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.2 points, missed (1.5 to 15.2) | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.4 %, missed (58.1 to 62.4: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
 
-The project's own rows, one for each fault that a review found (`doc/design_review.rst`):
+The project's own rows: one for each fault that a review found (`doc/design_review.rst`), and each drawn block's rows in its own configuration:
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
@@ -81,18 +84,24 @@ The project's own rows, one for each fault that a review found (`doc/design_revi
 | band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
 | band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
 | ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
-| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 45.8 ps | ss_hot | extracted | prescale |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 46.8 ps | ss_hot | extracted | prescale |
 | startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 22.9 ns | ff_hot | extracted | wake |
-| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 33.7 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.4 to 29.3 ns elsewhere) | ff_hot | extracted | wake |
-| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.008 (1.008 to 1.033) | tt | extracted | carry |
-| duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 71.1 % (71.1 to 85.0) | ss_hot | extracted | dutymm |
-| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.4 % (28.2 to 34.4) | ff_cold | extracted | dutymm |
+| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 33.7 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.4 to 28.1 ns elsewhere) | ff_hot | extracted | wake |
+| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.008 (1.008 to 1.032) | tt | extracted | carry |
+| duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 71.1 % (71.1 to 82.8) | ss_hot | extracted | dutymm |
+| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.8 % (28.3 to 34.8) | ff_cold | extracted | dutymm |
 | ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.100 GHz | ss_hot | extracted | core_ring |
+| vctb_top (bias.toml): VCTB at VCT = VDD, the bias block alone | <= 0.35 V | 0.328 V (0.085 at ss_cold) | ff_hot | extracted | bias_vctb |
+| vctb_floor (bias.toml): VDD - VCTB at VCT = 0.3 V | 0.3 to 0.6 V | 0.420 to 0.508 V | all five | extracted | bias_vctb |
+| out_duty_shift (outbuf.toml): OUT's duty less DCK's at 1 GHz, the buffer alone | -1 to 0 points | -0.69 to -0.20 | all five | extracted | outbuf_edge |
+| out_edge (outbuf.toml): OUT's 20-80 % rise into 50 fF at 1 GHz | <= 120 ps | 104.7 ps | ss_hot | extracted | outbuf_edge |
+| div_ratio (prescaler.toml): the prescaler alone, 20 % above the corner's fmax | 7.99 to 8.01 | 8 | all five | extracted | prescaler_div |
+| vddl_drop (logicsw.toml): VDDL's lowest below VDD under a DIV8-like load | <= 10 % | 4.01 % | ff_hot | extracted | logicsw_wake |
 
 The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio,
 `band_half_b3_on_b2` by band_step_high, `window_1023` by logic_bench, and `array_unit_open` (core.toml) by
 lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budget of 30 % at ff_cold over
-mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their figures.
+mismatch, the band range) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
 
@@ -100,9 +109,10 @@ mismatch, the band range, CI's cost) are in `doc/design-notes.md` with their fig
 part of the checks that it makes. `make test` builds the core's layout and extraction, runs the unit
 tests and the project's own rule check of the drawn core, prints `signoff/pending`, then runs
 `signoff run` whole on each configuration in `signoff/`, side by side, each into its own log that is
-printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches),
-`core.toml` (kind analog: the drawn core's DRC, LVS, extraction and one row on the core alone) and
-`prescaler.toml` (the same for the drawn prescaler). The last
+printed whole when it ends: `capravo.toml` (kind models, every locked row on the macro's benches), and
+one configuration of kind analog for each drawn block, `core.toml`, `bias.toml`, `outbuf.toml`,
+`prescaler.toml` and `logicsw.toml` (the block's DRC, LVS, extraction and its own rows on the block
+alone). The last
 line of each run is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, and SIGNOFF FAIL fails CI.
 
@@ -118,20 +128,21 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time and cost. `.ci/run` on a clean clone of commit bde8ca9, beside `../shared`, with an empty HOME and
-nothing else running, took 936 s (15 min 36 s) of wall time on 8 cores and 5821 CPU-s (the CPU of its
-process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 96 min
-10 s user and 51 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
-same session, took 54.3 CPU-s (56.4 CPU-s at the start of the session): CI cost **107 reference jobs**,
-against the 150 aimed at, and 15.6 minutes against 30. The CI run of 2930064, before the cuts, cost 252
-reference jobs and 48.3 minutes. The cuts and their runs are in `doc/design-notes.md` ("CI's cost"): the
-frequency decks integrate by the trapezoidal rule at twice the step that Gear's second order needs for
-the same figure, and the rows over mismatch take one run a sample at the corner's VCT. Simulation time of
-each bench in the run of bde8ca9, summed over its corners and samples from the file times of its run
-folders: macro 1018 s, model 731 s, wake 706 s, carry 500 s, dutymm 459 s, tune 378 s, prescale 262 s,
-powerdown 237 s, startup 236 s, dutymid 221 s, duty 219 s, power 197 s, dutyshift 155 s, bands 62 s,
-selftest 61 s; core_ring about 135 s a corner. On a 2-core machine the run would take about 50 minutes
-(an estimate from the CPU time, not run), within CI's 120.
+CI time and cost. `.ci/run` on a clean clone of commit 996f092, beside `../shared`, with an empty HOME and
+nothing else running, took 949 s (15 min 49 s) of wall time on 8 cores and 5925 CPU-s (the CPU of its
+process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 97 min
+42 s user and 62 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
+same session, took 53.7 CPU-s (56.4 CPU-s at the start of the session): CI cost **110 reference jobs**,
+against the 150 aimed at, and 15.8 minutes against 30. The run of bde8ca9, before the four blocks were
+drawn and got their configurations, took 936 s and 5821 CPU-s (107 reference jobs, its reference job
+54.3 CPU-s); the run of 2930064, before the cuts, cost 252 reference jobs and 48.3 minutes. The cuts and
+their runs are in `doc/design-notes.md` ("CI's cost"): the frequency decks integrate by the trapezoidal
+rule at twice the step that Gear's second order needs for the same figure, and the rows over mismatch
+take one run a sample at the corner's VCT. Simulation time of each bench in the run of bde8ca9, summed
+over its corners and samples from the file times of its run folders: macro 1018 s, model 731 s, wake 706 s,
+carry 500 s, dutymm 459 s, tune 378 s, prescale 262 s, powerdown 237 s, startup 236 s, dutymid 221 s,
+duty 219 s, power 197 s, dutyshift 155 s, bands 62 s, selftest 61 s; core_ring about 135 s a corner. On a
+2-core machine the run would take about 50 minutes (an estimate from the CPU time, not run), within CI's 120.
 
 The README's commands in a fresh clone (`git clone` of commit 0ec7872 into a new folder beside `../shared`, right after the CI run above, with the helpers' block drawings running beside it on the same machine): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 239 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7735, f_div8_mhz=222.41, idd_ma=1.0047, enl_rise_ns=3.3988, vddl_min_v=1.1122` (extracted core, whole macro; 1.7624 GHz under Gear at commit e5722b8); `make test` is the CI run above.
 
@@ -164,9 +175,9 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | capravo | spice/capravo.sp | the top: wires the blocks, with the wire loads of the nets between them |
 | bias | spice/bias.sp; drawn by layout/bias.py | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | the IBIAS diode (eight unit fingers, its path opened by EN low) giving VBN, and the band array (base unit plus 1, 2, 4, 8 equal units), in one row, common centroid with dummies; sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
-| outbuf | spice/outbuf.sp | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
-| prescaler | spice/prescaler.sp | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
-| logicsw | spice/logicsw.sp | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
+| outbuf | spice/outbuf.sp; drawn by layout/outbuf.py | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
+| prescaler | spice/prescaler.sp; drawn by layout/prescaler.py | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
+| logicsw | spice/logicsw.sp; drawn by layout/logicsw.py | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
 | selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
 
 ## Layout
@@ -215,6 +226,16 @@ merge: every device is one finger).
 
 ![The drawn bias block](doc/bias-layout.png)
 
+`layout/outbuf.py` draws the output buffer into `build/layout/outbuf.gds`, 9.2 x 8.4 um (78 um2): one
+row, the NAND at the left, the output inverter at the right with OUT on a 1 um Metal2 strap at the right
+edge, DCK and EN on Metal3 from the left edge, ties every 4 um on both rails. Its DCK split (0.64u N,
+0.86u P) leans OUT's duty low by 0.2 to 0.7 points on purpose (`spice/outbuf.sp`, design notes).
+`layout/logicsw.py` draws the logic's switch into `build/layout/logicsw.gds`, 67.3 x 45.2 um (3041 um2):
+one row of gates with the header's eight fingers in the P row, the 42 x 42 um MIM on VDDL beside it, VDDL
+on a 2.2 um TopMetal1 strap from the block's left edge (toward the logic's power ring) to the MIM's top
+plate. `signoff/outbuf.toml` and `signoff/logicsw.toml` hold them to DRC, LVS and their own rows, and
+`make rules` measures both.
+
 ## Benches
 
 Plain ngspice decks in `benches/`. Most include `surround.inc`, the analog part alone: every input
@@ -247,6 +268,8 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the corner's VCT for 500 MHz (`VCT_500M`, the seeds that the duty bench confirms), VDT at 0 from EN, then at VDD; the sample's own frequency printed, one over 10 % off 500 MHz fails | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | bias_vctb (bias.toml) | the drawn bias block alone: EN and VCT through 1 kOhm, VBN from an NMOS diode of the reference's size fed {ibias} by the bench mirror, VCTB loaded by the three TG PMOS gates; VCT at VDD, then falling to 0.3 V, VCTB read 600 ns on | vctb_top_v, floor_drop_v |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
+| outbuf_edge (outbuf.toml) | the drawn buffer alone at 1 GHz: DCK from two kit inv_1 behind 1 kOhm (50 % duty, 50 ps edges) with 2 fF of wire, OUT into 50 fF | duty_shift_pts (OUT's duty less DCK's), out_rise_ps, out_fall_ps |
+| logicsw_wake (logicsw.toml) | the drawn switch alone: EN through 1 kOhm rises from sleep; VDDL carries the logic's 2.9 pF and, from 20 ns, a kit inv_4 on VDDL switching 0.4 pF at 125 MHz (the DIV8 domain's edge charge) | vddl_drop_pct, enl_delay_ns |
 | prescaler_div (prescaler.toml) | the drawn prescaler alone, extracted, PCK through 1 kOhm and two kit inv_1 at the corner's fclk (20 % above the ring's fmax of the corner), DIV8 into one kit gate input; rising PCK edges counted over four DIV8 periods | ratio, count, pck_rise_ps |
 | rtl | `make rtl`: the self-checking bench of rtl/selftest.sv around the model in Icarus (tb/selftest_tb.sv), and the reset test (tb/selftest_reset_tb.sv) | failures, reset_unknowns |
 | flow | reads the run of the stock OpenROAD flow that `make build` made (flow/run.py); fails if rtl/ or flow/ changed since | setup_slack_ns, hold_slack_ns, violations |

@@ -10,7 +10,8 @@ counter. EN puts the whole macro to sleep, logic included. There is no trim: eve
 
 Every figure below names its run and its source: **extracted** (the drawn core extracted by Magic,
 capacitance only, with the bias block, buffer, prescaler and the logic's power switch as schematics with
-estimated wire loads, and the self-test logic as its routed netlist of kit cells), **schematic** (no
+estimated wire loads in the runs of ab6b20a and bde8ca9, and drawn and extracted too from 996f092 on,
+and the self-test logic as its routed netlist of kit cells), **schematic** (no
 drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` that the README names.
 
 ## Block diagram
@@ -73,7 +74,12 @@ tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says otherwise.
 The CI run of bde8ca9, whose benches integrate the frequency decks by the trapezoidal rule and run the
 rows over mismatch at the corner's VCT for 500 MHz, gave every row's worst figure within its bench's
 tolerance of these (the table of before and after in doc/design-notes.md, "CI's cost"); the table here
-keeps the run of ab6b20a, whose every figure was read off.
+keeps the run of ab6b20a, whose every figure was read off. The CI run of 996f092 simulates every analog
+block drawn and extracted; the figures that it moved past their benches' noise (doc/design-notes.md, "the
+blocks drawn"): power at 1 GHz 0.760 mW (tt), the whole macro's supply 1.050 mA (tt), duty at VDT = 0
+31.1 % (ff_cold), duty at VDT = 0 over mismatch 28.3 to 34.8 %, at VDD 71.1 to 82.8 %, PCK rise 46.8 ps
+(ss_hot), the self-test count error 0.861 (ss_cold), wake at 1 GHz 18.5 ns at ss_cold, at 300 MHz 26.0 ns
+at tt (33.7 ns at ff_hot, unchanged).
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -289,9 +295,10 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
   10.24 us, and a nanosecond of the whole macro costs about 10 s of CPU, so a window would take about 28
   CPU-hours. The count is checked on the model with the logic's RTL (row selftest_count), the logic in
   Icarus (rows logic_bench, logic_reset) and its timing on the routed design (slack_setup, slack_hold).
-- **Extraction of the blocks other than the core.** The bias block, the buffer, the prescaler and the
-  logic's switch are schematics with estimated wire loads; the logic is its routed netlist of kit cells
-  with each net's routed capacitance, its cells' own parasitics as the kit's SPICE gives them.
+- **The top's extraction.** Every analog block is drawn and extracted (from 996f092 on), but the top
+  that joins them is not drawn: the nets between the blocks carry estimated wire loads; the logic is its
+  routed netlist of kit cells with each net's routed capacitance, its cells' own parasitics as the kit's
+  SPICE gives them.
 - **The header's drop in the logic's timing.** The flow times the logic at the Liberty supplies (1.08 V
   slow, 1.32 V fast); VDDL runs about 2 % under VDD on average and dips by up to 7.4 % at the DIV8
   domain's edges (table above), which that timing leaves out. DIV8 runs at 138 MHz at ss and 335 MHz at

@@ -795,6 +795,38 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   run before passed the same faults by the order of events. Fix: `make layout` gives KLayout its own
   temporary folder in the copy's build/layout/tmp.
 
+### the blocks drawn: the macro's rows with every analog block extracted
+
+- **Before and after, CI to CI.** The CI run of bde8ca9 (the core drawn, the other analog blocks
+  schematics with estimated wire loads) against that of 996f092 (the bias block, the buffer, the
+  prescaler and the logic's switch drawn, each extracted by signoff in every bench of the macro, their
+  schematics without wire loads). Every row holds; what moved past its bench's noise, and why. Values
+  that are not a row's worst (wake at tt and ss_cold, the supply current) are, before, from the scratch
+  run of bde8ca9's code ("CI's cost"), whose rows gave the CI run's figures:
+
+  | Figure (worst, at) | Before | After | Why |
+  |---|---|---|---|
+  | fmax, GHz (ss_hot); tuning ratio (ff_hot) | 1.0994; 22.84 | 1.0994; 22.83 | within noise |
+  | duty low (ff_cold) / high (ff_hot), % | 30.90 / 66.99 | 31.14 / 67.03 | the drawn buffer's split (0.2 to 0.7 points low at 1 GHz, its own bench) against the schematic's |
+  | duty_low_mismatch (ff_cold), % | 28.23 to 34.40 | 28.29 to 34.81 | the same; 0.19 points from 35 % (duty_three_sigma) |
+  | duty_high_mismatch (ss_hot), % | 71.15 to 85.01 | 71.08 to 82.77 | the same |
+  | start-up, ns (worst) | 19.83 (tt) | 19.51 (ff_cold) | a period of the settling figure's noise |
+  | wake at 1 GHz, ns: ss_cold; ff_hot | 14.44; 22.89 | 18.48; 22.89 | ss_cold settles four periods later; the cause was not probed (the drawn bias block, which holds VCTB through the sleep, is in the wake's path) |
+  | wake at 300 MHz, ns: tt; ff_hot | 29.3; 33.75 | 26.01; 33.73 | not probed either; ff_hot, the row's worst, unchanged |
+  | power at 1 GHz, mW (tt) | 0.728 | 0.760 | the drawn prescaler's wiring, 59.4 fF against 12.7 fF estimated (its own note above) |
+  | whole macro supply, mA (tt) | 1.005 | 1.050 | the same |
+  | PCK 20-80 % rise, ps (ss_hot) | 45.8 | 46.8 | the prescaler's drawn input |
+  | self-test count error (ss_cold) | 0.727 | 0.861 | the model's time scale follows this corner's fmax run, 20 to 30 ns after EN |
+  | model against transistors, % (ss_cold) | 4.455 | 4.445 | within noise |
+  | power-down, uA (ff_hot) | 0.3650 | 0.3646 | within noise |
+  | duty_shift (stretch, ss_cold), points | 15.69 | 15.23 | the buffer |
+  | duty_mid_mismatch (stretch), % | 57.67 to 62.39 | 58.05 to 62.36 | the buffer |
+
+- **CI with the blocks' configurations.** `.ci/run` on a clean clone of 996f092 exited 0 in 949 s of wall
+  time and 5925 CPU-s (cpuacct; `times`: 97 min 42 s user, 62 s system); the reference job alone after it
+  took 53.7 CPU-s: 110 reference jobs. Every block's configuration ends in SIGNOFF PASS; capravo.toml in
+  SIGNOFF OPEN with startup_300m alone open.
+
 ### CI's cost (R21)
 
 CI ran at about twice the CPU that a two-core machine can finish in CI's 120 minutes (R21). What was cut,
