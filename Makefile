@@ -107,6 +107,9 @@ rules: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds core doc/core-layout.png $$(cat build/layout/core.row)
 	$(PYTHON_EXE) layout/plot.py build/layout/prescaler.gds prescaler doc/prescaler-layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/bias.gds bias doc/bias-layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/outbuf.gds outbuf doc/outbuf-layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/logicsw.gds logicsw doc/logicsw-layout.png
 
 # Each block's shortest bench at the crossings outside the corners; results in doc/crossings.md.
 XCORNERS := ff_hot_lowv,ss_cold_bcs,ff_cold_wcs

@@ -236,6 +236,10 @@ on a 2.2 um TopMetal1 strap from the block's left edge (toward the logic's power
 plate. `signoff/outbuf.toml` and `signoff/logicsw.toml` hold them to DRC, LVS and their own rows, and
 `make rules` measures both.
 
+![The drawn output buffer](doc/outbuf-layout.png)
+
+![The drawn switch of the logic's supply](doc/logicsw-layout.png)
+
 ## Benches
 
 Plain ngspice decks in `benches/`. Most include `surround.inc`, the analog part alone: every input
