@@ -144,7 +144,7 @@ carry 500 s, dutymm 459 s, tune 378 s, prescale 262 s, powerdown 237 s, startup 
 duty 219 s, power 197 s, dutyshift 155 s, bands 62 s, selftest 61 s; core_ring about 135 s a corner. On a
 2-core machine the run would take about 50 minutes (an estimate from the CPU time, not run), within CI's 120.
 
-The README's commands in a fresh clone (`git clone` of commit 0ec7872 into a new folder beside `../shared`, right after the CI run above, with the helpers' block drawings running beside it on the same machine): the set-up line took 2 s (pytest already installed), and `make sim`, which first builds the core's layout and extraction and runs the stock flow on the logic, took 239 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7735, f_div8_mhz=222.41, idd_ma=1.0047, enl_rise_ns=3.3988, vddl_min_v=1.1122` (extracted core, whole macro; 1.7624 GHz under Gear at commit e5722b8); `make test` is the CI run above.
+The README's commands in a fresh clone (`git clone` of commit 96b0b28 into a new folder beside `../shared`, after the CI run above, with other sign-off runs of the project's worktrees on the same machine): the set-up line took 1 s (pytest already installed), and `make sim`, which first draws and extracts the blocks and runs the stock flow on the logic, took 215 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7735, f_div8_mhz=222.44, idd_ma=1.0505, enl_rise_ns=3.6119, vddl_min_v=1.1228` (every analog block extracted, whole macro); `make test` is the CI run above.
 
 ## Pins
 
