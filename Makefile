@@ -11,16 +11,22 @@ CONFIGS := $(filter-out signoff/%.limits.toml signoff/corners.toml,$(wildcard si
 
 all: test
 
-# The drawn blocks: layout/BLOCK.py writes build/layout/BLOCK.gds with the kit's PCells (KLayout, SG13_dev).
+# The drawn blocks: layout/BLOCK.py writes build/layout/BLOCK.gds with the kit's PCells (KLayout, SG13_dev),
+# and layout/lef.py its abstract view build/layout/BLOCK.lef from the GDS and the block's subcircuit.
 # The kit's PCell library writes its preprocessed modules under a fixed name in the temporary folder, so
 # each copy of the project (signoff builds the planted faults' copies side by side) gets its own.
 layout:
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(PYTHON_EXE) layout/lef.py build/layout/core.gds spice/core.sp build/layout/core.lef
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+	$(PYTHON_EXE) layout/lef.py build/layout/bias.gds spice/bias.sp build/layout/bias.lef
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/prescaler.py
+	$(PYTHON_EXE) layout/lef.py build/layout/prescaler.gds spice/prescaler.sp build/layout/prescaler.lef
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/outbuf.py
+	$(PYTHON_EXE) layout/lef.py build/layout/outbuf.gds spice/outbuf.sp build/layout/outbuf.lef
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logicsw.py
+	$(PYTHON_EXE) layout/lef.py build/layout/logicsw.gds spice/logicsw.sp build/layout/logicsw.lef
 
 # The core's extraction for the macro's benches: signoff's own (Magic, capacitance), its MOS fingers
 # merged into the schematic's multi-finger devices by layout/merge.py. The routed self-test logic and

@@ -19,3 +19,6 @@ For `tests/test_model.py`: `extracted_small.spice`, a netlist in the form of the
 known capacitances on the ring's A and T nets; `model_modes_tb.sv`, a bench of the model's sleep,
 prescaler and IBIAS stop; `selftest_ideal.sv`, a behavioural stand-in for the self-test logic with two
 plantable slips, for the tests of the self-test bench's readout. All were written for this project.
+
+For `layout/lef.py` (tests/test_lef.py): `lef_pair.sp`, the subcircuit of a two-port block `pair` (input
+A, output Y) whose GDS the test draws. Written for this project.
