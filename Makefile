@@ -36,8 +36,10 @@ build: layout selftest
 	$(PYTHON) layout/merge.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # The self-test logic: the kit's stock OpenROAD flow on rtl/selftest.sv (flow/run.py; about 2 CPU-minutes
-# on two threads), then the routed netlist as a SPICE subcircuit of kit cells (flow/to_spice.py). The
-# flow runs again only when the logic's or the flow's files differ in content from its last run's.
+# on two threads), then the routed netlist as a SPICE subcircuit of kit cells (flow/to_spice.py), twice:
+# build/flow/selftest.sp with each net's routed capacitance for simulation, selftest_lvs.sp cells only for
+# the top's LVS. The flow runs again only when the logic's or the flow's files differ in content from its
+# last run's.
 .PHONY: selftest
 selftest:
 	$(PYTHON) -m flow.run --if-changed
