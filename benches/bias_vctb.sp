@@ -1,7 +1,7 @@
 * Capravo bench bias_vctb: the drawn bias block alone; prints VCTB at both ends of the tuning range.
 * EN, VCT through 1 kOhm; VBN from an NMOS diode of the core's reference size (eight fingers 1u/0.5u)
 * fed by the bench mirror's {ibias}; VCTB loaded by the three TG PMOS gates of the core (4.4u/0.13u,
-* four fingers, channel at mid-rail) and the top level's VCTB and VBN wire loads (spice/capravo.sp).
+* four fingers, channel at mid-rail) and the VCTB and VBN wire loads of benches/wires.inc.
 * VCT starts at VDD (operating point), ramps to 0.3 V at 100 ns with a 1 ns edge and stays there:
 * the slow direction, VCTB rising on the floor current alone, is the one measured at the end.
 .include ibias_src.inc

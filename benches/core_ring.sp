@@ -1,7 +1,8 @@
 * Capravo bench core_ring: the drawn core alone, top band, VCT = VDD; prints the ring's frequency at PCK.
 * The core with the bias block's schematic, DCK into the output buffer and PCK into the prescaler (their
-* schematics), the top level's wire loads between the blocks; inputs through 1 kOhm, EN with 100 ps edges,
-* IBIAS from the bench mirror. Frequency over 10 periods counted from the 40th rising PCK edge.
+* schematics), the estimated loads of the nets between the blocks (wires.inc); inputs through 1 kOhm, EN
+* with 100 ps edges, IBIAS from the bench mirror. Frequency over 10 periods counted from the 40th rising
+* PCK edge.
 .include ../spice/bias.sp
 .include ../spice/outbuf.sp
 .include ../spice/prescaler.sp
@@ -28,12 +29,9 @@ Cout out 0 50f
 * DIV8 drives one gate input, as in the macro: the devices of the kit's sg13g2_inv_1
 XMln ndiv div8 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 XMlp ndiv div8 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-* wire loads of the macro's top level (spice/capravo.sp)
-XCw1 vbn 0 cparasitic c=4f
-XCw2 vctb 0 cparasitic c=4f
-XCw3 dck 0 cparasitic c=2f
-XCw4 pck 0 cparasitic c=2f
-XCw5 ibias 0 cparasitic c=3f
+* the estimated loads of the nets between the blocks, as in the macro's benches
+.include wires.inc
+Xwires vbn vctb dck pck ibias 0 capravo_wires
 * rshunt: 1 TOhm from every node to ground (1 pA at VDD). The extracted core holds three floating poly pieces
 * at the divider's ends, which the sign-off tool ties to ground through 1e15 Ohm; without a shunt ngspice finds
 * no operating point at ss_cold.

@@ -34,6 +34,8 @@ Rb1 b1s b1 1k
 Vb0 b0s 0 PWL(0 {b0*vdd} {tb} {b0*vdd} {tb+100p} {b0n*vdd} {tb2} {b0n*vdd} {tb2+100p} {b0m*vdd})
 Rb0 b0s b0 1k
 Xdut vdd 0 en ibias vct vdt b3 b2 b1 b0 out div8 capravo_analog
+.include wires.inc
+Xwires xdut.vbn xdut.vctb xdut.dck xdut.pck ibias 0 capravo_wires
 Cout out 0 50f
 Xlogic ndiv div8 vdd 0 sg13g2_inv_1
 .save v(out) v(xdut.vctb)

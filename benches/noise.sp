@@ -19,6 +19,8 @@ Rb2 bands b2 1k
 Rb1 bands b1 1k
 Rb0 bands b0 1k
 Xdut vdd 0 en ibias vct vdt b3 b2 b1 b0 out div8 capravo_analog
+.include wires.inc
+Xwires xdut.vbn xdut.vctb xdut.dck xdut.pck ibias 0 capravo_wires
 Cout out 0 50f
 Xlogic ndiv div8 vdd 0 sg13g2_inv_1
 .options method=gear reltol=1e-4

@@ -1,7 +1,7 @@
 * Capravo bench outbuf_edge: the output buffer alone at 1 GHz, EN high; prints OUT's 20-80 % edges and the
 * duty shift that the buffer adds (duty at OUT less duty at DCK, in points, with its sign).
 * DCK from two kit inverters (sg13g2_inv_1) fed through 1 kOhm by a 1 GHz source of 50 % duty and 50 ps
-* edges; DCK carries the top level's 2 fF of wire (spice/capravo.sp); OUT into the 50 fF pin load.
+* edges; DCK carries its 2 fF of wire (benches/wires.inc); OUT into the 50 fF pin load.
 * Figures over 10 periods from the 10th rising edge, when the driver has settled.
 VDD vdd 0 {vdd}
 Ven ens 0 {vdd}

@@ -1,5 +1,5 @@
 * Capravo bench prescaler_div: the drawn prescaler alone, extracted, clocked above the ring's fmax of each corner.
-* PCK comes from a source through 1 kOhm and two kit inv_1, with the top level's 2 fF of wire: 20-80 %
+* PCK comes from a source through 1 kOhm and two kit inv_1, with its 2 fF of wire (benches/wires.inc): 20-80 %
 * edges of 26 to 61 ps (ff_cold to ss_hot), each corner's a little slower than the core's PCK (20 to 46 ps
 * in the prescale bench), the harder case for the clock NAND's trip point; EN rises through
 * 1 kOhm; DIV8 drives one kit gate input. After two DIV8 periods, PCK's rising edges are counted over
@@ -12,7 +12,7 @@ Vck cks 0 PULSE(0 {vdd} 0.5n 50p 50p {0.5 / fclk - 50p} {1 / fclk})
 Rck cks ck0 1k
 Xd1 ck1 ck0 vdd 0 sg13g2_inv_1
 Xd2 pck ck1 vdd 0 sg13g2_inv_1
-* PCK's wire from the core to the prescaler (spice/capravo.sp)
+* PCK's wire from the core to the prescaler (benches/wires.inc)
 XCw pck 0 cparasitic c=2f
 Xpre vdd 0 en pck div8 prescaler
 Xl ndiv div8 vdd 0 sg13g2_inv_1

@@ -30,6 +30,9 @@ Rbb1 bands bb1 1k
 Rbb0 bands bb0 1k
 Xa vdd 0 ena ibiasa vcta vdta ba3 ba2 ba1 ba0 outa div8a capravo_analog
 Xb vdd 0 enb ibiasb vctb vdtb bb3 bb2 bb1 bb0 outb div8b capravo_analog
+.include wires.inc
+Xwa xa.vbn xa.vctb xa.dck xa.pck ibiasa 0 capravo_wires
+Xwb xb.vbn xb.vctb xb.dck xb.pck ibiasb 0 capravo_wires
 Couta outa 0 50f
 Coutb outb 0 50f
 Xla nda div8a vdd 0 sg13g2_inv_1

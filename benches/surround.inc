@@ -3,5 +3,8 @@
 .include ../spice/capravo.sp
 .include sources.inc
 Xdut vdd 0 en ibias vct vdt b3 b2 b1 b0 out div8 capravo_analog
+* the estimated loads of the nets between the blocks
+.include wires.inc
+Xwires xdut.vbn xdut.vctb xdut.dck xdut.pck ibias 0 capravo_wires
 Cout out 0 50f
 Xlogic ndiv div8 vdd 0 sg13g2_inv_1

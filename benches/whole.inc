@@ -40,6 +40,10 @@ Xdut vdd 0 en ibias vct vdt b3 b2 b1 b0 out div8 ref rst_n test shift
 + lim_lo11 lim_lo10 lim_lo9 lim_lo8 lim_lo7 lim_lo6 lim_lo5 lim_lo4 lim_lo3 lim_lo2 lim_lo1 lim_lo0
 + lim_hi11 lim_hi10 lim_hi9 lim_hi8 lim_hi7 lim_hi6 lim_hi5 lim_hi4 lim_hi3 lim_hi2 lim_hi1 lim_hi0
 + done pass sdo capravo
+* the estimated loads of the nets between the blocks
+.include wires.inc
+Xwires xdut.xana.vbn xdut.xana.vctb xdut.xana.dck xdut.xana.pck ibias 0 capravo_wires
+Xwlogic div8 0 capravo_logic_wires
 Cout out 0 50f
 Xldiv ndiv div8 vdd 0 sg13g2_inv_1
 Xldone ndone done vdd 0 sg13g2_inv_1

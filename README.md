@@ -19,7 +19,7 @@ klayout.db script of its own, and every bench of the macro simulates them extrac
 goes through the kit's stock OpenROAD flow, and its routed netlist, with each net's routed capacitance, is
 simulated as kit cells. The top, which places the blocks and the routed logic and joins them, is not
 drawn yet (`signoff/pending`, `whole_macro_layout`): the nets between the blocks carry estimated wire
-loads in `spice/capravo.sp`.
+loads in `benches/wires.inc`.
 
 ```
                EN VCT              IBIAS(20u in) B[3:0]      VDT
@@ -45,7 +45,7 @@ Every figure is the worst over the corners that the row names, from the CI run o
 clone of commit 996f092 on 2026-12-26 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
 configuration in that run). "Extracted" means every analog block drawn and extracted by signoff (Magic,
 capacitance; the core's MOS fingers merged by `layout/merge.py`), the nets between the blocks with the
-estimated wire loads of `spice/capravo.sp`, since the top is not drawn yet (signoff's table says "on the
+estimated wire loads then in `spice/capravo.sp` (now `benches/wires.inc`, the same values), since the top is not drawn yet (signoff's table says "on the
 schematic" for a configuration of kind models, whose cells are not all drawn: the routed logic and the
 kit's gates in the benches); "whole macro" adds the routed self-test logic as kit cells with its routed
 net capacitance. The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold
@@ -172,13 +172,13 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 
 | Cell | File | Function |
 |---|---|---|
-| capravo | spice/capravo.sp | the top: wires the blocks, with the wire loads of the nets between them |
+| capravo | spice/capravo.sp | the top: wires the blocks only, as its LVS schematic; the estimated loads of the nets between them are the benches' (`benches/wires.inc`) |
 | bias | spice/bias.sp; drawn by layout/bias.py | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | the IBIAS diode (eight unit fingers, its path opened by EN low) giving VBN, and the band array (base unit plus 1, 2, 4, 8 equal units), in one row, common centroid with dummies; sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
 | outbuf | spice/outbuf.sp; drawn by layout/outbuf.py | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp; drawn by layout/prescaler.py | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
 | logicsw | spice/logicsw.sp; drawn by layout/logicsw.py | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
-| selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
+| selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp with each net's routed capacitance, and selftest_lvs.sp, cells only, for the top's LVS) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
 
 ## Layout
 
@@ -236,6 +236,15 @@ on a 2.2 um TopMetal1 strap from the block's left edge (toward the logic's power
 plate. `signoff/outbuf.toml` and `signoff/logicsw.toml` hold them to DRC, LVS and their own rows, and
 `make rules` measures both.
 
+`layout/lef.py` writes each drawn block's abstract view, `build/layout/BLOCK.lef` (`make layout`, after the
+block's GDS): MACRO of CLASS BLOCK, SIZE the top cell's bounding box, the geometry in the GDS's own
+coordinates with ORIGIN the lower-left corner's offset (FOREIGN at 0 0); a PIN for each port of the
+block's subcircuit, in its order, on the pin-purpose box under the port's label, with DIRECTION and USE
+from the script's table (bias lines ANALOG, clocks CLOCK, VDDL an OUTPUT of USE POWER); OBS on every
+metal that the block uses, the metal as drawn less the pin boxes. Each block's configuration names its
+LEF (`lef`), and signoff's lef check holds it to the layout: size, each pin on its own net's metal, all
+metal under a PIN or OBS. `tests/test_lef.py` tests the script on a two-pin block that it draws.
+
 ## Benches
 
 Plain ngspice decks in `benches/`. Most include `surround.inc`, the analog part alone: every input
@@ -243,8 +252,12 @@ through 1 kOhm, EN and VDT and the band bits with 100 ps edges, IBIAS from a PMO
 supply, 50 fF on OUT, DIV8 into a kit gate input. macro, power and powerdown include `whole.inc`, the
 whole macro with the routed logic and its switch: REF at 100 MHz with 100 ps edges, running through sleep,
 RST_N high, TEST and SHIFT low (test mode idle), the limits tied, each through 1 kOhm; DONE, PASS and SDO
-into kit gates. The routed logic makes a nanosecond of the whole macro cost about 15 times the analog
-part's, so these three are sized to what they measure (doc/design-notes.md). `capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted
+into kit gates. `spice/capravo.sp` wires the blocks only (it is the top's LVS schematic); the
+estimated loads of the nets between the blocks are in `benches/wires.inc` (`capravo_wires`: VBN, VCTB,
+DCK, PCK, IBIAS; `capravo_logic_wires`: DIV8), which every deck that includes the top instantiates on the
+nets inside its instance by ngspice's flattened names (`xdut.vbn`, or `xdut.xana.vbn` in the whole
+macro); core_ring instantiates it on its own top-level nets. The routed logic makes a nanosecond of the
+whole macro cost about 15 times the analog part's, so these three are sized to what they measure (doc/design-notes.md). `capravo/bench.py` runs them at each corner for signoff: it sizes runs by counted
 periods, ends a stopped ring's run at its first empty window, and searches VCT for a frequency on log f
 in at most four runs, starting from the VCT recorded for that corner. The decks that read a frequency or
 a duty integrate by the trapezoidal rule at twice the step that Gear's second order needs for the same
@@ -374,8 +387,9 @@ that must turn a passing item into a failing one:
 
 ## Files
 
-`spice/` blocks, `layout/` the core's layout script, the merge of its extraction (`merge.py`), the rule
-check (`rules.py`) and the PNG writer (`plot.py`), `benches/` decks, `capravo/` bench driver and
+`spice/` blocks, `layout/` the blocks' layout scripts, the writer of their LEF (`lef.py`), the merge of
+the core's extraction (`merge.py`), the rule check (`rules.py`) and the PNG writer (`plot.py`),
+`benches/` decks (the nets' estimated loads between the blocks in `wires.inc`), `capravo/` bench driver and
 measurements, `tests/` unit tests, their inputs (`tests/cases/`) and the planted faults, `signoff/` the
 configurations (the locked limits and corners are byte-equal copies), `sweeps/` the crossings'
 configuration, `doc/` the datasheet (`datasheet.md`) with its curves (written by `curves.py`, `make

@@ -827,6 +827,46 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   took 53.7 CPU-s: 110 reference jobs. Every block's configuration ends in SIGNOFF PASS; capravo.toml in
   SIGNOFF OPEN with startup_300m alone open.
 
+### the blocks' LEF and the top's schematic (R23)
+
+- **The first LEF was read off its pins by the block's offset.** layout/lef.py first wrote each block
+  with its lower-left corner at 0, 0 (the geometry moved) and FOREIGN at the GDS origin's place, which LEF
+  allows. signoff's lef check on outbuf (`signoff run signoff/outbuf.toml --only lef`) failed all three
+  items: every PIN "off its net's Metal2" by exactly (1.7, 1.58), 25 pieces of metal under no PIN or OBS,
+  and wiring outside SIZE. Cause: signoff places a LEF's geometry in the layout's own coordinates and
+  moves the outline by ORIGIN; it reads FOREIGN's name, not its point. Fix: the other form of the same
+  placement, geometry in the GDS's coordinates with ORIGIN the negative of the lower-left corner (FOREIGN
+  at 0 0); KLayout's LEF reader gives the macro outbuf the GDS's box, (-1.7, -1.58; 7.5, 6.85). All five
+  blocks' lef checks pass (`signoff run signoff/BLOCK.toml`, each SIGNOFF PASS).
+- **The nets' loads moved out of the top's schematic.** spice/capravo.sp held kit cparasitic loads on
+  the nets between the blocks, which signoff's LVS refuses (R23). They are now benches/wires.inc, a
+  subcircuit that each deck places on the nets inside its instance of the top by ngspice's flattened
+  names (xdut.pck for the net PCK of Xdut). Proof run (not kept: a scratch configuration with one command
+  bench, `signoff sim ... proof --corner tt`, schematic benches with the extracted blocks, 40 ns from EN,
+  Gear at 2 ps), surround.inc's form, figures at PCK, DCK, VBN and OUT:
+
+  | Variant | PCK 20-80 % rise, ps | DCK rise, ps | VBN at 1.5 ns, V | f(OUT), GHz |
+  |---|---|---|---|---|
+  | loads in capravo.sp (the previous commit) | 24.80 | 72.93 | 0.481719 | 1.78171 |
+  | loads from wires.inc on xdut.* | 24.80 | 72.93 | 0.481719 | 1.78171 |
+  | no loads | 22.98 | 59.19 | 0.476339 | 1.78172 |
+  | 100 fF more on PCK inside capravo_analog | 132.65 | 73.12 | 0.481721 | 1.78175 |
+  | 100 fF more on xdut.pck from the deck | 132.65 | 73.12 | 0.481721 | 1.78175 |
+
+  The same in whole.inc's form (the whole macro, xdut.xana.*, the macro deck's trapezoidal rule with
+  KLU, 30 ns; PCK and DCK at their 10th rise, OUT over its 10th to 20th): loads in capravo.sp and from
+  wires.inc 29.90 ps, 74.74 ps, 0.485203 V, 1.78435 GHz, each; 100 fF more on PCK inside capravo_analog
+  and on xdut.xana.pck from the deck 133.34 ps, 74.29 ps, 0.485205 V, 1.78480 GHz, each.
+PROOF_WHOLE
+- **The macro's figures at tt, before and after the move.** `signoff sim signoff/capravo.toml tune duty
+  macro --corner tt` (extracted blocks, routed logic) on the commit before (2253494, loads in capravo.sp)
+  and with wires.inc: every printed figure equal to all its digits (values.csv identical): f(OUT)
+  1.77349 GHz, f(DIV8) 222.444 MHz, 1.05045 mA, ENL 3.61192 ns, VDDL min 1.12283 V (macro); fmax
+  1.7666 GHz, fmin 61.509 MHz, ratio 28.721 (tune); duty 30.571 to 75.412 % at 498.41 MHz (duty). The
+  core's own bench, core_ring, now takes the same subcircuit on its top-level nets: ring_fmax 1.10019
+  (ss_hot), 1.1132 (ss_cold), 1.77231 GHz (tt) in `signoff run signoff/core.toml` (SIGNOFF PASS), against
+  1.1002, 1.1133 and 1.7720 in the run recorded under "duty stage" (an earlier design). model, noise
+  and sharedref take wires.inc in the same form and were not run.
 ### CI's cost (R21)
 
 CI ran at about twice the CPU that a two-core machine can finish in CI's 120 minutes (R21). What was cut,
