@@ -857,7 +857,6 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   KLU, 30 ns; PCK and DCK at their 10th rise, OUT over its 10th to 20th): loads in capravo.sp and from
   wires.inc 29.90 ps, 74.74 ps, 0.485203 V, 1.78435 GHz, each; 100 fF more on PCK inside capravo_analog
   and on xdut.xana.pck from the deck 133.34 ps, 74.29 ps, 0.485205 V, 1.78480 GHz, each.
-PROOF_WHOLE
 - **The macro's figures at tt, before and after the move.** `signoff sim signoff/capravo.toml tune duty
   macro --corner tt` (extracted blocks, routed logic) on the commit before (2253494, loads in capravo.sp)
   and with wires.inc: every printed figure equal to all its digits (values.csv identical): f(OUT)
