@@ -858,7 +858,7 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   wires.inc 29.90 ps, 74.74 ps, 0.485203 V, 1.78435 GHz, each; 100 fF more on PCK inside capravo_analog
   and on xdut.xana.pck from the deck 133.34 ps, 74.29 ps, 0.485205 V, 1.78480 GHz, each.
 - **The macro's figures at tt, before and after the move.** `signoff sim signoff/capravo.toml tune duty
-  macro --corner tt` (extracted blocks, routed logic) on the commit before (2253494, loads in capravo.sp)
+  macro --corner tt` (extracted blocks, routed logic) on the commit before (29fbe25, loads in capravo.sp)
   and with wires.inc: every printed figure equal to all its digits (values.csv identical): f(OUT)
   1.77349 GHz, f(DIV8) 222.444 MHz, 1.05045 mA, ENL 3.61192 ns, VDDL min 1.12283 V (macro); fmax
   1.7666 GHz, fmin 61.509 MHz, ratio 28.721 (tune); duty 30.571 to 75.412 % at 498.41 MHz (duty). The
@@ -866,6 +866,7 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   (ss_hot), 1.1132 (ss_cold), 1.77231 GHz (tt) in `signoff run signoff/core.toml` (SIGNOFF PASS), against
   1.1002, 1.1133 and 1.7720 in the run recorded under "duty stage" (an earlier design). model, noise
   and sharedref take wires.inc in the same form and were not run.
+
 ### CI's cost (R21)
 
 CI ran at about twice the CPU that a two-core machine can finish in CI's 120 minutes (R21). What was cut,
