@@ -1,30 +1,3 @@
-# The core (spice/core.sp with spice/duty.sp), drawn on the kit's PCells. Box -21.53 .. 79.43 um in x,
-# -31.34 .. 21.55 um in y; the ring along the top edge. Pins, each a straight wire from its net to the edge
-# and a pin box there with its label (pins() below; positions in um, the pin box's centre along the edge):
-#
-#   edge    layer  pin    position       from
-#   left    M4     VDD    y  20.55       the ring's top rail, strap 2 um
-#   left    M4     VCTB   y  10.40       the ring's VCTB line
-#   left    M4     VCT    y   6.50       the ring's VCT line
-#   left    M4     EN     y   3.00       EN's column left of the ring
-#   left    M4     VSS    y   0.10       the ring's bottom rail, strap 2 um
-#   left    M4     VDD    y  -3.90       block 1's VDD rail, strap 2 um
-#   left    M4     VBN    y  -6.30       the reference P switch's VBN line (x 35.64)
-#   left    M4     B0     y  -7.80       B0's gate riser (x 5.31)
-#   left    M4     B1     y  -9.50       B1's gate riser (x 10.31)
-#   left    M4     B2     y -11.20       B2's gate riser (x 15.31)
-#   left    M4     B3     y -12.90       B3's gate riser (x 20.31)
-#   left    M4     VSS    y -17.36       block 1's VSS rail, strap 2 um
-#   left    M4     IBIAS  y -21.31       the IBIAS track's left end (x 2.62)
-#   left    M4     VSS    y -24.40       block 2's VSS rail, strap 2 um
-#   left    M4     VDT    y -26.64       the duty divider's far end (x 39.06)
-#   right   M5     DCK    y  -3.00       the restoring inverter's line (x 33.33), under the ring
-#   bottom  M5     PCK    x  -9.58       the PCK chain's output line (y -13.80)
-#
-# The left edge faces the bias block (VCTB, VCT, EN and VBN at its top) and holds the analog inputs; the
-# right edge faces the buffer, the bottom edge the prescaler. No pin wire runs over the ring or within
-# 1 um of its A and T nodes (their wiring is the ring's margin).
-
 import os
 import sys
 
@@ -536,6 +509,12 @@ def draw():
     COL = dict(zip(["EN", "ENB", "VP", "VN", "k1", "vh", "vl"], XL))
     for k in ("EN", "ENB", "VP", "VN"):
         wire("M4", COL[k], Y4[k], -2.0, Y4[k])
+    # ports VCT, VCTB: the Metal4 lines to Metal2 pads at the far left
+    for k, x in (("VCT", -7.0), ("VCTB", -7.6)):
+        wire("M4", x, Y4[k], -2.0, Y4[k])
+        via(3, x, Y4[k])
+        via(2, x, Y4[k], lo=0.38, hi=0.38)
+        label(k, x, Y4[k])
 
     # ---- block 1 (decode, bias, PCK chain, duty switches): under the ring
     ypr1 = -3.9
@@ -659,7 +638,8 @@ def draw():
         box("M2", COL[nm] + 0.145, ty[nm] - 0.1, min(xt) - 0.145, ty[nm] + 0.1)
     # DCK: the restoring inverter's output, down to a port pad under the ring
     xd, yd = s1["dck"][0]
-    column(xd, yd, YJ["dck"], "DCK", 0, 0)     # its pin's via stack lands on the line's end
+    column(xd, yd, YJ["dck"], "DCK", 0, 2)
+    label("DCK", xd, YJ["dck"], size=0.38)
     # vdts: the copy's gate line down to the divider and its MIM at the bottom right
     xv = s1["vdts_g"]
     column(xv, s1["vdts_y"], YJ["vdts"], "vdts", 0, 2)
@@ -679,7 +659,8 @@ def draw():
     for (x, y) in (ra[0], rbb[0], rbt[0]):
         box("M2", x - 0.19, y - 0.1, XV + 0.145, y + 0.1)
     # the far ends: VDT (port), dn and dp up to their tracks
-    x_vdt, y_vdt = ra[1]
+    x, y = ra[1]
+    label("VDT", x, y, size=0.29)
     for (x, y), net in ((rbb[1], "dn"), (rbt[1], "dp")):
         if x > XDN - 3.0:
             # a Metal2 strap along the row to the column's place, clear of the decode columns
@@ -715,95 +696,20 @@ def draw():
     column(XVSS, YB, ynr2, "VSS", 2, 2)
     v2(XVSS, ynr1)
 
-    pins(b1, b2, COL, ty, (x_vdt, y_vdt), (xd, YJ["dck"]), (ypr1, ynr1, ynr2))
-    return st
-
-
-# ---- pins on the boundary: from the point where its net is reachable, each port runs on one straight
-# wire on a layer that the core leaves free along the way (Metal4 or Metal5) to the left, bottom or
-# right edge, and ends there in a pin box with its label. The edges are the core's box before the pins.
-PINS = []           # (name, edge, layer, centre along the edge, extent along the edge)
-PIN_GAP = 1.0       # least gap between two pin boxes on one edge
-STRAP_W = 2.0       # supply straps
-
-
-def edge_pin(name, edge, layer, pos, reach, w, E):
-    """Straight wire of width w on `layer` from `reach` (x for L and R, y for B) to the edge, at `pos`
-    (y for L and R, x for B); the pin box at the edge is the wire's width, at least 0.4 um."""
-    s = max(w, 0.4)
-    if edge == "L":
-        box(layer, E.left, pos - w / 2, reach, pos + w / 2)
-        label(name, E.left + s / 2, pos, layer=layer, size=s)
-    elif edge == "R":
-        box(layer, reach, pos - w / 2, E.right, pos + w / 2)
-        label(name, E.right - s / 2, pos, layer=layer, size=s)
-    else:
-        box(layer, pos - w / 2, E.bottom, pos + w / 2, reach)
-        label(name, pos, E.bottom + s / 2, layer=layer, size=s)
-    PINS.append((name, edge, layer, pos, s))
-
-
-def land(x, y, lo, hi):
-    """Vias from Metal`lo` up to Metal`hi` at a point of a net, pads 0.38 (Metal3 and Metal4 islands
-    keep the minimum area)."""
-    for n in range(lo, hi):
-        via(n, x, y, lo=0.38, hi=0.38)
-
-
-def pins(b1, b2, COL, ty, vdt, dck, block_rails):
-    E = top.dbbox()
-    ypr1, ynr1, ynr2 = block_rails
-    # supplies: a strap on Metal4 from each outer rail's left end to the left edge (the ring's top VDD
-    # rail and bottom VSS rail, block 1's VDD and VSS rails, block 2's VSS rail); via stacks on the rail
-    # where no Metal3 line passes. The ring's inner rails join its outer ones inside the ring.
-    straps = (("VDD", E.top - STRAP_W / 2, YTR, (-1.7, -1.1)),
-              ("VSS", YB, YB, (-1.7, -1.1, -0.5)),
-              ("VDD", ypr1, ypr1, (-20.4, -19.8, -19.2, -18.6)),
-              ("VSS", ynr1, ynr1, (-20.4, -19.8, -19.2, -18.6)),
-              ("VSS", ynr2 + 0.44, ynr2, (-20.4, -19.8, -19.2, -18.6)))
-    for net, yc, yr, xs in straps:
-        for x in xs:
-            land(x, yr, 2, 4)
-        edge_pin(net, "L", "M4", yc, max(xs) + 0.3, STRAP_W, E)
-    # the bias block's side (left edge, top): VCTB, VCT, EN on their Metal4 lines across the ring's left
-    # columns; VBN from the reference switches' VBN line in block 1, over the channel
-    for k in ("VCTB", "VCT"):
-        edge_pin(k, "L", "M4", Y4[k], -2.0, 0.2, E)
-    y_en = 3.0                     # EN's column between the ring's bottom rail and its VCT line
-    land(COL["EN"], y_en, 3, 4)
-    edge_pin("EN", "L", "M4", y_en, COL["EN"], 0.2, E)
-    x_vbn = min(p[0] for p in b1.terms["VBN"] if p[0] != "g")   # the P switch's VBN line
-    y_vbn = -6.3
-    land(x_vbn, y_vbn, 3, 4)
-    edge_pin("VBN", "L", "M4", y_vbn, x_vbn, 0.2, E)
-    # the band inputs: each B line's gate riser in block 1, one row of the channel each
+    # ---- ports on metal in the top cell
+    label("VDD", x0b + 1.0, ypr1, size=0.4)
+    label("VSS", x0b + 1.0, ynr1, size=0.4)
+    label("EN", COL["EN"], ty["EN"], size=0.29)
     for k in range(4):
         xs = [p[1] for p in b1.terms["B%d" % k]]
-        x, y = xs[0], -7.8 - 1.7 * k       # 0.67 um or more from the B track's via pads
-        land(x, y, 3, 4)
-        edge_pin("B%d" % k, "L", "M4", y, x, 0.2, E)
-    # IBIAS from the left end of its track in block 2 (the first reference finger's line), VDT from the
-    # duty divider's far end, under the band row
-    x_ib = min(p[0] for p in b2.terms["IBIAS"])
-    land(x_ib, ty["IBIAS"], 3, 4)
-    edge_pin("IBIAS", "L", "M4", ty["IBIAS"], x_ib, 0.2, E)
-    land(vdt[0], vdt[1], 2, 4)
-    edge_pin("VDT", "L", "M4", vdt[1], vdt[0], 0.2, E)
-    # the outputs: DCK to the right edge (the buffer's side) on Metal5 under the ring, PCK down to the
-    # bottom edge (the prescaler's side) on Metal5 across the left-edge lines
-    land(dck[0], dck[1], 3, 5)
-    edge_pin("DCK", "R", "M5", dck[1], dck[0], 0.2, E)
-    x_pck, y_pck = min(p[0] for p in b1.terms["PCK"]), -13.8
-    land(x_pck, y_pck, 3, 5)
-    edge_pin("PCK", "B", "M5", x_pck, y_pck, 0.2, E)
-    # pins 1 um apart on each edge, inside the box
-    for edge in "LBR":
-        row = sorted((p for p in PINS if p[1] == edge), key=lambda p: p[3])
-        for a, b in zip(row, row[1:]):
-            if (b[3] - b[4] / 2) - (a[3] + a[4] / 2) < PIN_GAP - 1e-6:
-                raise RuntimeError("pins %s and %s closer than %g um" % (a[0], b[0], PIN_GAP))
-    if top.dbbox() != E:
-        raise RuntimeError("the pins moved the core's box: %s against %s" % (top.dbbox(), E))
+        label("B%d" % k, sum(xs) / 2, ty["B"], size=0.2)
+    xs = [p[1] for p in b2.terms["VBN"]]
+    label("VBN", xs[0], ty2["VBN"], size=0.2)
+    xs = [p[0] for p in b2.terms["IBIAS"]]
+    label("IBIAS", xs[0], ty2["IBIAS"], size=0.2)
+    xs = [p[0] for p in b1.terms["PCK"]]
+    label("PCK", xs[0], ty["PCK"], size=0.2)
+    return st
 
 
 if __name__ == "__main__":

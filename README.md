@@ -192,12 +192,9 @@ Metal5; the band array and the IBIAS diode's eight fingers as one common-centroi
 3.3 um with a dummy at each end, the diode's EN switch and the VBN pull-down beside the bias devices
 above it (the switch's PMOS in their P row); the duty stage's signal
 inverter and its matched copy side by side in one orientation beside T1; the divider's straight rhigh
-resistors and the VDTS MIM in the periphery; ties within reach of every N+ area; every port on a pin
-at the edge, one straight Metal4 or Metal5 wire from its net (the inputs, VBN and VCTB on the left edge,
-DCK on the right, PCK at the bottom, VDD and VSS on 2 um straps; the table at the top of the script).
-`signoff/core.toml` holds it to the kit's DRC deck and to LVS against `spice/core.sp` and
-`spice/duty.sp`, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make
-rules`, in CI).
+resistors and the VDTS MIM in the periphery; ties within reach of every N+ area. `signoff/core.toml`
+holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and
+`layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make rules`, in CI).
 
 `layout/prescaler.py` draws the prescaler into `build/layout/prescaler.gds`, 38.5 x 11.2 um (432 um2,
 `doc/prescaler-layout.png`, `make plot`): a P row over an N row around eight Metal2 tracks, the clock NAND

@@ -231,46 +231,16 @@ neighbours as loads), unless they name a signoff bench.
   that it still lands on that rail. `signoff run signoff/core.toml` then passed DRC, LVS, ring_fmax and the
   fault, and `make rules` found no violation.
 
-- **The pins at the edge, and the wiring they add.** Every port now leaves the core on one straight
-  Metal4 or Metal5 wire from its net to the left, right or bottom edge (the table at the top of
-  `layout/core.py`): the inputs, VBN and VCTB on the left edge, where the bias block will sit; DCK on
-  Metal5 to the right edge, for the buffer; PCK on Metal5 down to the bottom edge, for the prescaler; VDD
-  and VSS on 2 um Metal4 straps from the ring's outer rails and the blocks' three rails. The ring's inner
-  rails reach the straps through its outer ones: the EN and ENB gate lines on Metal4 run along them, so
-  no via stack lands there. signoff's `core.wiring_fF` went from 560.16 to 588.93 fF (`signoff run
-  signoff/core.toml`, the layout of 29fbe25 against this one); ring_fmax 1.1002 against 1.1001 GHz at
-  ss_hot. Per net, every capacitor on the net in the flat extraction (`make build`,
-  build/extracted/core.spice, the same two layouts), in fF:
-
-  | Net | Before | After | The pin's wire |
-  |---|---|---|---|
-  | VDD | 130.35 | 133.32 | two straps, 21 and 3 um |
-  | VSS | 184.17 | 200.55 | three straps, 21, 3 and 3 um |
-  | VCTB / VCT | 19.28 / 18.95 | 19.94 / 19.57 | their Metal4 lines carried 14 um further left |
-  | EN | 29.57 | 31.74 | 19 um from its column left of the ring |
-  | VBN | 36.38 | 41.80 | 57 um across block 1, from the reference's P switch |
-  | B0 / B1 / B2 / B3 | 2.49 / 2.49 / 2.49 / 2.47 | 5.46 / 5.74 / 6.19 / 6.28 | 27 to 42 um across block 1 |
-  | IBIAS | 33.04 | 34.73 | 24 um from its track's left end |
-  | VDT | 0.20 | 4.22 | 61 um under the band row |
-  | DCK | 2.49 | 5.33 | 46 um on Metal5, between the ring and block 1, then beside the ring |
-  | PCK | 2.64 | 4.05 | 18 um on Metal5 |
-  | A0 to A2, T0 to T2, the duty stage's X | 7.28 to 11.13 | unchanged within 0.01 | none within 1 um |
-
-- **DCK's pin wire moved the duty by 0.75 points** (a find, not fixed). The macro's benches on the
-  extracted core, this layout against that of 29fbe25 (`signoff sim signoff/capravo.toml BENCH`, one
-  folder a run): tune at tt unchanged (1.7666 against 1.7665 GHz, 61.51 MHz, ratio 28.72); duty at tt,
-  VDT = 0 and VDD, 30.57 / 75.41 % before, 29.82 / 76.19 % after; dutymm at ff_cold, 10 samples, the duty
-  at VDT = 0 from 28.29 to 34.81 % (sample 6) before, 27.63 to 34.37 % (sample 6) after, at VDD from
-  73.53 to 83.42 % before, 73.89 to 84.26 % after; duty at ff_cold 30.67 / 76.44 % and at ff_hot
-  25.56 / 67.31 % after (31.14 % low at ff_cold and 67.03 % high at ff_hot in the CI run of 996f092, the
-  same core with its labels inside). Cause: DCK's 2.8 fF more (2.6 fF of it to VSS); a scratch run of
-  the duty bench at tt on this extraction with DCK's two capacitors to VDD and VSS set back to their
-  old values gave 30.57 / 75.46 %. Both ends moved away from their limits. The buffer beside the right
-  edge is 46 um from the restoring inverter at the nearest, so any floorplan with the buffer there puts
-  this wire on DCK, in the core or in the top; `spice/capravo.sp` still adds its 2 fF estimate for a
-  20 um route from the core to the buffer, which the core's extraction now holds in part (listed:
-  dck_pin_wire). Not run on this layout: dutyshift, dutymid, the duty bench at ss_hot and ss_cold, and
-  the other benches of the macro.
+- **The core's ports on its edge, set back.** A form of layout/core.py brought each of the fourteen ports
+  on a straight wire to the core's edge (Metal4 on the left, DCK on Metal5 46 um to the right edge, PCK on
+  Metal5 to the bottom), so that the top's straight wires can reach them: core.toml SIGNOFF PASS, ring_fmax
+  unchanged, core.wiring_fF 560 to 589 fF, DCK 2.5 to 5.3 fF. The DCK run moved the duty by about 0.75
+  points at tt (29.82 / 76.19 % against 30.57 / 75.41 %; 30.57 / 75.46 % with DCK's two capacitors set
+  back in a scratch run), widening the range, and in the CI run of b7986a4 two of the ten mismatch samples
+  at ss_hot no longer toggled rail to rail at VDT = VDD (OUT spanning 0.639 to 1.091 V: the duty's top
+  ran into the restoring inverter's stop), which failed the row duty_high_mismatch. The change was
+  reverted. Before the core's DCK pin moves, the buffer must sit at the duty stage's output, or DCK be
+  driven harder (pending whole_macro_layout).
 
 ### bias, drawn
 
