@@ -219,9 +219,12 @@ loads.
    * - R23
      - the top's LVS schematic would hold ideal capacitors
      - high
-     - planned with the whole macro drawn: ``capravo.sp`` wires the blocks only, the inter-block loads in a
-       bench include, the logic's netlist written cells-only for LVS
-     - not built yet: the top's LVS (pending ``whole_macro_layout``)
+     - ``capravo.sp`` wires the blocks only; the inter-block loads are in ``benches/wires.inc``, which each
+       deck places on the nets inside its instance of the top by their flattened names; the logic's
+       netlist is also written cells only (``build/flow/selftest_lvs.sp``)
+     - the macro's figures the same to every digit (CI runs of 996f092 and 6af8ba9); a short run with
+       100 fF on PCK from either place gave the same figures; the top's LVS, R23's own test, is not run
+       yet (pending ``whole_macro_layout``)
    * - R24
      - the main job fails in a fresh clone
      - medium

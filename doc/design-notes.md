@@ -837,6 +837,9 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   time and 5925 CPU-s (cpuacct; `times`: 97 min 42 s user, 62 s system); the reference job alone after it
   took 53.7 CPU-s: 110 reference jobs. Every block's configuration ends in SIGNOFF PASS; capravo.toml in
   SIGNOFF OPEN with startup_300m alone open.
+- **The last CI run.** On a clean clone of 6af8ba9 (the blocks' LEFs checked by their configurations, the
+  nets' loads in benches/wires.inc, the core's edge pins set back): exited 0 in 969 s and 6023 CPU-s, the
+  reference job 57.0 CPU-s, 106 reference jobs; every row's figure the same as in the run of 996f092.
 
 ### the blocks' LEF and the top's schematic (R23)
 
