@@ -203,9 +203,7 @@ def draw_block():
         label(net, XPIN, T[net], size=0.3)
     label("VCTB", x_ct, T["VCTB"], size=0.3)
 
-    out = os.environ.get("BLOCK_GDS", "build/layout/bias.gds")
-    bb = draw.save(out)
-    print("bias: %.2f x %.2f um, %s" % (bb.width(), bb.height(), out))
+    draw.write("build/layout/bias.gds")
 
 
 draw_block()

@@ -6,6 +6,8 @@ Every cell that a block writes, the kit's PCell variants too, carries the block'
 (BLOCK_...), so that the top can read every block's GDS into one layout without two cells of one name
 (R22); the top cell is BLOCK itself."""
 
+import os
+
 import klayout.db as db
 
 L = {
@@ -56,6 +58,15 @@ def save(path):
         raise RuntimeError("%s: two cells share a name after the prefix" % BLOCK)
     ly.write(path)
     return top.dbbox()
+
+
+def write(default):
+    """save() to $BLOCK_GDS, or else `default`, making its folder; prints the block's size."""
+    out = os.environ.get("BLOCK_GDS", default)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    b = save(out)
+    print("%s: %.2f x %.2f um, %s" % (BLOCK, b.width(), b.height(), out))
+    return b
 
 
 def box(layer, x0, y0, x1, y1, cell=None):

@@ -90,8 +90,5 @@ def draw():
 
 
 if __name__ == "__main__":
-    out = os.environ.get("BLOCK_GDS", "build/layout/outbuf.gds")
     draw()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    b = d.save(out)
-    print("outbuf: %.2f x %.2f um, %s" % (b.width(), b.height(), out))
+    d.write("build/layout/outbuf.gds")

@@ -10,7 +10,7 @@ Writes build/layout/prescaler.gds (or $BLOCK_GDS)."""
 import os
 import sys
 
-sys.path.insert(0, "layout")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 from draw import box, gstack, hrail, label, place, ptap, ntap, rail, via  # noqa: E402
 
@@ -178,8 +178,5 @@ def draw_block():
 
 
 if __name__ == "__main__":
-    out = os.environ.get("BLOCK_GDS", "build/layout/prescaler.gds")
     draw_block()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    bb = draw.save(out)
-    print("prescaler: %.2f x %.2f um, %s" % (bb.width(), bb.height(), out))
+    draw.write("build/layout/prescaler.gds")
