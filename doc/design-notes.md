@@ -840,6 +840,8 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
 - **The last CI run.** On a clean clone of 6af8ba9 (the blocks' LEFs checked by their configurations, the
   nets' loads in benches/wires.inc, the core's edge pins set back): exited 0 in 969 s and 6023 CPU-s, the
   reference job 57.0 CPU-s, 106 reference jobs; every row's figure the same as in the run of 996f092.
+  The run of 4c50134 (the blocks' GDS written through draw.write, the same shapes on every layer): 962 s
+  and 5931 CPU-s, the reference job 52.8 CPU-s, 112 reference jobs; the same figures.
 
 ### the blocks' LEF and the top's schematic (R23)
 
