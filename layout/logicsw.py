@@ -58,16 +58,22 @@ def track(x0, x1):
     d.box("M2", x0 - 0.1, YT - 0.1, x1, YT + 0.1)
 
 
+def inverter(wn, wp, x, n_rails, p_rails):
+    """An N and a P single-finger device at x, sources on their rails, gates joined; returns (n, p, gate x)."""
+    n = d.place("nmos", wn, L, 1, x, YN)
+    p = d.place("pmos", wp, L, 1, x, YP, mirror=True)
+    n_rails.append((n, 0))
+    p_rails.append((p, 0))
+    g = n.X(n.d.gx[0])
+    gate_line(n, p, g)
+    return n, p, g
+
+
 def draw():
     d.begin("logicsw")
     p_rails, n_rails = [], []
     # EN -> ENB
-    n1 = d.place("nmos", W1N, L, 1, 0.0, YN)
-    p1 = d.place("pmos", W1P, L, 1, 0.0, YP, mirror=True)
-    n_rails.append((n1, 0))
-    p_rails.append((p1, 0))
-    g_en1 = n1.X(n1.d.gx[0])
-    gate_line(n1, p1, g_en1)
+    n1, p1, g_en1 = inverter(W1N, W1P, 0.0, n_rails, p_rails)
     x_enb = out_pair(n1, p1)
     # ENB -> VDDL: the header, with the pull-down under its first finger
     nd = d.place("nmos", WD, L, 1, 2.0, YN)
@@ -103,12 +109,7 @@ def draw():
     xp, yp = p2.stub(1, 0.45)
     vline(xp, yp, YT)
     # PGB -> PG
-    n3 = d.place("nmos", W3N, L, 1, 13.8, YN)
-    p3 = d.place("pmos", W3P, L, 1, 13.8, YP, mirror=True)
-    n_rails.append((n3, 0))
-    p_rails.append((p3, 0))
-    g = n3.X(n3.d.gx[0])
-    gate_line(n3, p3, g)
+    n3, p3, g = inverter(W3N, W3P, 13.8, n_rails, p_rails)
     track(xp, g)
     x_pg = out_pair(n3, p3)
     # NAND (EN, PG) -> ENLB: PG pair at the left, EN pair at the right; NS and the P pair's shared drain
@@ -131,12 +132,7 @@ def draw():
     _, yp = p4.stub(0, x_enlb - p4.xs(0))
     vline(x_enlb, yn, yp)
     # ENLB -> ENL
-    n6 = d.place("nmos", W6N, L, 1, 18.8, YN)
-    p6 = d.place("pmos", W6P, L, 1, 18.8, YP, mirror=True)
-    n_rails.append((n6, 0))
-    p_rails.append((p6, 0))
-    g = n6.X(n6.d.gx[0])
-    gate_line(n6, p6, g)
+    n6, p6, g = inverter(W6N, W6P, 18.8, n_rails, p_rails)
     track(x_enlb, g)
     x_enl = out_pair(n6, p6)
     d.label("ENL", x_enl, YT, layer="M2", size=0.4)
