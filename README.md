@@ -42,10 +42,10 @@ loads in `benches/wires.inc`.
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit 4c50134 on 2026-12-26 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
+clone of commit f9aba78 on 2026-12-26 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
 configuration in that run; every row gave the figure of the CI run of 996f092 to all its digits: the
 commits between them add the blocks' LEFs, move the nets' estimated loads from `spice/capravo.sp` to
-`benches/wires.inc` and share the blocks' GDS write, with the same shapes). "Extracted" means every analog block drawn and extracted by signoff (Magic,
+`benches/wires.inc` and share the blocks' GDS write and one stage helper of the switch's script, with the same shapes). "Extracted" means every analog block drawn and extracted by signoff (Magic,
 capacitance; the core's MOS fingers merged by `layout/merge.py`), the nets between the blocks with the
 estimated wire loads then in `spice/capravo.sp` (now `benches/wires.inc`, the same values), since the top is not drawn yet (signoff's table says "on the
 schematic" for a configuration of kind models, whose cells are not all drawn: the routed logic and the
@@ -130,13 +130,14 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time and cost. `.ci/run` on a clean clone of commit 4c50134, beside `../shared`, with an empty HOME and
-nothing else running, took 962 s (16 min 2 s) of wall time on 8 cores and 5931 CPU-s (the CPU of its
-process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 97 min
-47 s user and 64 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
-same session, took 52.8 CPU-s (52.8 to 57.0 CPU-s over the session): CI cost **112 reference jobs**,
-against the 150 aimed at, and 16.0 minutes against 30. The runs of 6af8ba9 and 996f092 took 969 s and
-6023 CPU-s (106 reference jobs, its reference job 57.0 CPU-s) and 949 s and 5925 CPU-s (110, 53.7 CPU-s). The run of bde8ca9, before the four blocks were
+CI time and cost. `.ci/run` on a clean clone of commit f9aba78, beside `../shared`, with an empty HOME and
+nothing else running, took 1013 s (16 min 53 s) of wall time on 8 cores and 6224 CPU-s (the CPU of its
+process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 102 min
+39 s user and 65 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
+same session, took 60.6 CPU-s (52.8 to 60.6 CPU-s over the session): CI cost **103 reference jobs**,
+against the 150 aimed at, and 16.9 minutes against 30. The runs of 4c50134, 6af8ba9 and 996f092, with the
+same figures, took 962 s and 5931 CPU-s (112 reference jobs, its reference job 52.8 CPU-s), 969 s and 6023
+CPU-s (106, 57.0 CPU-s), and 949 s and 5925 CPU-s (110, 53.7 CPU-s). The run of bde8ca9, before the four blocks were
 drawn and got their configurations, took 936 s and 5821 CPU-s (107 reference jobs, its reference job
 54.3 CPU-s); the run of 2930064, before the cuts, cost 252 reference jobs and 48.3 minutes. The cuts and
 their runs are in `doc/design-notes.md` ("CI's cost"): the frequency decks integrate by the trapezoidal

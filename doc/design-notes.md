@@ -842,6 +842,8 @@ Runs of `signoff sim signoff/capravo.toml BENCH --corner C` on the extracted cor
   reference job 57.0 CPU-s, 106 reference jobs; every row's figure the same as in the run of 996f092.
   The run of 4c50134 (the blocks' GDS written through draw.write, the same shapes on every layer): 962 s
   and 5931 CPU-s, the reference job 52.8 CPU-s, 112 reference jobs; the same figures.
+  The run of f9aba78 (the switch's inverter stages through one helper, the same shapes): 1013 s and
+  6224 CPU-s, the reference job 60.6 CPU-s, 103 reference jobs; the same figures.
 
 ### the blocks' LEF and the top's schematic (R23)
 
