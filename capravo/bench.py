@@ -436,14 +436,14 @@ DUTY_ORDER = (0.5, 0.0, 0.25, 0.75, 1.0)
 DUTY_TARGET = 500e6
 
 
-def duty_steps(corner, vct, frequency, first, hold, order=DUTY_ORDER, tag="vdtsteps", tstep=None):
-    """The duty deck at `vct`: VDT at order[0] VDD from EN rising until `first`, then at each later share
-    of VDD in `order`, each held for `hold`. Returns the run and each level's start (the first level's
-    taken `hold` before `first`, so that every level's window is the same length)."""
+def duty_steps(corner, vct, frequency, first, hold, order=DUTY_ORDER, tag="vdtsteps", tstep=None, deck="duty"):
+    """The duty deck (or `deck`) at `vct`: VDT at order[0] VDD from EN rising until `first`, then at each
+    later share of VDD in `order`, each held for `hold`. Returns the run and each level's start (the first
+    level's taken `hold` before `first`, so that every level's window is the same length)."""
     starts = [first + (index - 1) * hold for index in range(len(order))]
     levels = {f"vdt{index}": share * corner.vdd for index, share in enumerate(order)}
     times = {f"tv{index}": start for index, start in enumerate(starts) if index}
-    return simulate(corner, "duty", tag, starts[-1] + hold, tstep=tstep, vctv=vct, **levels, **times), starts
+    return simulate(corner, deck, tag, starts[-1] + hold, tstep=tstep, vctv=vct, **levels, **times), starts
 
 
 def bench_duty(corner):
@@ -770,6 +770,81 @@ def bench_dutymm(corner):
     show("low_pct", duties[0][1])
     show("high_pct", duties[1][1])
     show("runs", corner.runs)
+
+
+# The duty's ends at the top of the range: VDT at 0 and at VDD with the ring at the VCT for 1 GHz and at
+# VCT = VDD, each level ENDS_PERIODS ring periods long after its settling; OUT must give one period
+# swinging at least ENDS_SWING of VDD for each period of the ring (PCK).
+ENDS_PERIODS = 16
+ENDS_SWING = 0.9
+ENDS_SHARES = (0.0, 1.0)
+
+
+def ends_levels(corner, vct, expected, tag):
+    """One run of the dutyends deck at `vct`, VDT at 0 from EN rising, then at VDD: for each level, the
+    ring periods of its last ENDS_PERIODS (after SETTLE from EN, or VDT_SETTLE from the step) in which OUT
+    gives no full period (measure.missed_periods), and OUT's duty where it has one. Sized for the ring's
+    `expected` frequency; where the ring runs slower than that, the run is made again for the frequency
+    seen (three runs at most). Returns (the ring's frequency over the first level, [(tag, missed, duty)])."""
+    level = corner.vdd / 2
+    for _ in range(3):
+        span = (ENDS_PERIODS + 3) / expected
+        first, hold = SETTLE + span, VDT_SETTLE + span
+        data, starts = duty_steps(corner, vct, expected, first, hold, ENDS_SHARES, tag, deck="dutyends")
+        rises = measure.crossings(data["time"], data["xdut.pck"], level, "rise")
+        windows = [(SETTLE, first), (first + VDT_SETTLE, first + hold)]
+        # the last ring rise of a level lies a period and a half before its end, so that OUT's period
+        # that starts there ends within the level
+        picked = [[moment for moment in rises if begin <= moment <= end - 1.5 / expected] for begin, end in windows]
+        if all(len(ring) >= ENDS_PERIODS + 1 for ring in picked):
+            break
+        seen = [ring for ring in picked if len(ring) >= 2]
+        if not seen:
+            raise CircuitFailure(f"{tag}: the ring (PCK) makes under two rising edges in a level at VCT = {vct:.4f} V")
+        expected = 0.9 * min((len(ring) - 1) / (ring[-1] - ring[0]) for ring in seen)
+    else:
+        raise CircuitFailure(f"{tag}: the ring (PCK) made under {ENDS_PERIODS + 1} rising edges in a level in three runs")
+    frequency = ENDS_PERIODS / (picked[0][ENDS_PERIODS] - picked[0][0])
+    found = []
+    for share, ring, (begin, end) in zip(ENDS_SHARES, picked, windows):
+        ring = ring[-1 - ENDS_PERIODS:]
+        time, out = _after(data, "out", begin, end)
+        missed = measure.missed_periods(time, out, ring, ENDS_SWING * corner.vdd, level)
+        try:
+            duty = measure.duty(*_after(data, "out", ring[0], end), level, ENDS_PERIODS - 2) if not missed else None
+        except MeasureError:
+            duty = None
+        span_of = f"{min(out):.3f} to {max(out):.3f} V"
+        print(f"{tag}: VDT = {share:g} VDD: {missed} of {ENDS_PERIODS} ring periods missed, OUT {span_of}",
+              file=sys.stderr)
+        found.append((f"vdt{int(share * 100):03d}", missed, duty))
+    return frequency, found
+
+
+def bench_dutyends(corner):
+    """OUT at the ends of VDT at the top of the tuning range: the ring at the VCT for 1 GHz (the recorded
+    seed, searched where the ring runs more than the search's tolerance off 1 GHz) and at VCT = VDD; at
+    each, VDT at 0 and at VDD (ends_levels). missed: the most ring periods missed in any of the four."""
+    vct = seed(corner, 1e9, 15)
+    frequency, found = ends_levels(corner, vct, 1e9, "f1g")
+    if abs(frequency / 1e9 - 1) > SEARCH_TOLERANCE:
+        print(f"dutyends: the ring runs at {frequency / 1e6:.1f} MHz at the seed VCT {vct:.4f} V; searching 1 GHz",
+              file=sys.stderr)
+        vct, _, _ = search(corner, "dutyends", 1e9, "f1g_search", vdtv=corner.vdd / 2)
+        frequency, found = ends_levels(corner, vct, 1e9, "f1g")
+    cases = [("1g", vct, frequency, found)]
+    top, found = ends_levels(corner, corner.vdd, FMAX_SEEN.get(corner.name, FMAX_SEEN["tt"]), "fmax")
+    cases.append(("top", corner.vdd, top, found))
+    misses = []
+    for name, vct, frequency, found in cases:
+        show(f"vct_{name}_v", vct)
+        show(f"f_{name}_mhz", frequency / 1e6)
+        for tag, missed, duty in found:
+            show(f"missed_{name}_{tag}", missed)
+            if duty is not None:
+                show(f"duty_{name}_{tag}_pct", duty)
+            misses.append((f"{name} {tag}", missed))
+    show("missed", measure.highest(misses)[1])
 
 
 def bench_bands(corner):
@@ -1237,7 +1312,7 @@ FIGURES = {"macro": ["div_ratio"], "tune": ["fmax_ghz", "fmin_mhz", "ratio"], "d
            "startup": ["settle_ns"], "wake": ["settle_1g_ns", "settle_300m_ns"], "carry": ["carry_step"],
            "powerdown": ["idd_ua", "iibias_ua"], "power": ["p_mw"],
            "prescale": ["ratio_100m", "pck_rise_ps"], "bands": ["step_low", "step_high", "ring_duty_pct"],
-           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "dutymm": ["low_pct", "high_pct"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": [],
+           "dutyshift": ["shift_pts"], "dutymid": ["duty_pct"], "dutymm": ["low_pct", "high_pct"], "dutyends": ["missed"], "bands16": [], "vctcurve": [], "sharedref": [], "noise": [],
            "model": ["freq_err_pct"], "selftest": ["count_err"]}
 
 

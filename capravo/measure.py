@@ -81,6 +81,37 @@ def check_swing(value, low, high, what="the output"):
                            f"and must reach below {low:.3f} and above {high:.3f} V")
 
 
+def missed_periods(time, value, ring_rises, swing, level):
+    """How many of a ring's periods a clock fails to follow with a full period of its own.
+
+    The ring's periods are the spans between successive times in ring_rises. The clock's periods run
+    from one rising crossing of `level` to the next (the last one to the next rise or the record's end);
+    a period counts as full where the clock's span over it (highest less lowest) is at least `swing`.
+    Returns the ring's periods less the full clock periods that start within them, or the clock's excess
+    of periods where it has more: 0 where every ring period gives one full clock period."""
+    if len(ring_rises) < 2:
+        raise MeasureError(f"{len(ring_rises)} rising edges of the ring, fewer than the two that one period needs")
+    if any(later <= earlier for earlier, later in zip(ring_rises, ring_rises[1:])):
+        raise MeasureError("the ring's rising edges do not follow one another in time")
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value need the same length, at least two samples")
+    if not time[0] <= ring_rises[0] < ring_rises[-1] <= time[-1]:
+        raise MeasureError(f"the ring's periods {ring_rises[0]:.4g} to {ring_rises[-1]:.4g} s are not inside the "
+                           f"record {time[0]:.4g} to {time[-1]:.4g} s")
+    rises = crossings(time, value, level, "rise")
+    ends = rises[1:] + [time[-1]]
+    full, started = 0, 0
+    for rise, end in zip(rises, ends):
+        if not ring_rises[0] <= rise < ring_rises[-1]:
+            continue
+        started += 1
+        span = [v for t, v in zip(time, value) if rise <= t <= end]
+        if span and max(span) - min(span) >= swing:
+            full += 1
+    periods = len(ring_rises) - 1
+    return max(periods - full, started - periods)
+
+
 def periods(time, value, level):
     """Periods between successive rising crossings of level."""
     rises = crossings(time, value, level, "rise")

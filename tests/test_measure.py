@@ -125,6 +125,64 @@ def test_swing_check_refuses_a_partial_swing():
     measure.check_swing(value, 0.1 * VDD, 0.9 * VDD)
 
 
+# missed periods: a clock that must follow a ring one period for one period
+
+RING = [0.25e-9 + index * 1e-9 for index in range(13)]   # twelve ring periods of 1 ns
+
+
+def test_a_clock_that_follows_the_ring_misses_nothing():
+    time, value = clock(1e-9, 0.25, 14)
+    assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 0
+
+
+def test_a_clock_at_half_the_ring_s_frequency_misses_half_its_periods():
+    time, value = clock(2e-9, 0.5, 7)
+    assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 6
+
+
+def test_a_clock_at_twice_the_ring_s_frequency_is_not_a_match():
+    time, value = clock(0.5e-9, 0.5, 28)
+    assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 12
+
+
+def test_a_runt_in_one_period_of_four_is_counted():
+    # every fourth high phase only reaches 0.7 V: it crosses VDD/2, but swings little more than half the rail
+    spans = [(1e-9, 0.3)] * 14
+    time, value = trapezoid(spans, tail=0.5)
+    runts = [(3 + 4 * k) * 1e-9 for k in range(4)]
+    value = [min(level, 0.7) if any(start <= moment < start + 1e-9 for start in runts) else level
+             for moment, level in zip(time, value)]
+    assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 3
+
+
+def test_a_clock_that_swings_too_little_misses_every_period():
+    # across mid-rail but over half the rail only; and high of mid-rail, never crossing it
+    for low, high in ((0.3, 0.9), (0.75, 1.33)):
+        time, value = clock(1e-9, 0.5, 14, low=low, high=high)
+        assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 12
+    time, value = clock(1e-9, 0.5, 14, low=0.05, high=1.15)
+    assert measure.missed_periods(time, value, RING, 0.9 * VDD, VDD / 2) == 0
+
+
+def test_a_stuck_clock_misses_every_period():
+    time = [index * 1e-11 for index in range(1500)]
+    for level in (0.0, VDD):
+        assert measure.missed_periods(time, [level] * 1500, RING, 0.9 * VDD, VDD / 2) == 12
+
+
+@pytest.mark.parametrize("ring", [[1e-9], [], [2e-9, 1e-9, 3e-9], [0.0, 20e-9]])
+def test_missed_periods_refuses_a_ring_it_can_t_read(ring):
+    time, value = clock(1e-9, 0.5, 14)
+    with pytest.raises(MeasureError):
+        measure.missed_periods(time, value, ring, 0.9 * VDD, VDD / 2)
+
+
+def test_missed_periods_refuses_a_garbled_record():
+    time, value = clock(1e-9, 0.5, 14)
+    with pytest.raises(MeasureError):
+        measure.missed_periods(time, value[:-3], RING, 0.9 * VDD, VDD / 2)
+
+
 # settling
 
 def test_settling_of_a_period_that_decays_to_final():
