@@ -485,6 +485,43 @@ neighbours as loads), unless they name a signoff bench.
   4 um pitch.
 - **The first outbuf_edge run measured nothing**: the driver's kit inverters were wired A, Y where the
   kit's sg13g2_inv_1 is Y A VDD VSS (the source then drove the output). Fix: the kit's port order.
+- **OUT lost the duty stage's narrow pulses** (about 30 % duty at 1 to 2.6 GHz: 100 to 150 ps at ff at
+  the ring's top, about 280 ps at ss at 1 GHz). Scratch runs of the whole analog macro (not kept, not
+  rerun here) showed NB swinging fully and OUT reaching only 0.92 V at ss_hot. Cause: one inverter
+  2.4u / 4.8u from NB into 50 fF, about fanout 5 a stage, too slow an edge for such a pulse. Fix: the NAND
+  unchanged, then three inverters tapered about 3x, N 0.6u / P 1.18u, 1.8u / 3.6u, 5u / 10u (four
+  inversions, OUT = DCK while EN is high; EN low still forces NB high at the first stage). Drawn in one
+  row, 15.04 x 8.43 um (126.8 um2; was 9.2 x 8.4). Extracted (`signoff run signoff/outbuf.toml`):
+  out_duty_shift -0.34 (tt), -0.52 (ss_hot), -0.56 (ss_cold), -0.23 (ff_hot), -0.25 (ff_cold) points;
+  out_edge 35.6, 54.5, 51.0, 27.0, 23.8 ps (the single inverter: 68.0, 104.7, 98.5, 51.8, 45.6 ps, and
+  shifts -0.20, -0.59, -0.69, -0.42, -0.31, the same bench on the previous commit's layout); wiring
+  13.25 fF (NB 2.21, N1 2.26, N2 4.07, OUT 3.52). Pulse widths that pass, on a scratch copy of
+  outbuf_edge (not kept; the source's high time narrowed, the same driver, extracted buffer; OUT's peak
+  against DCK's width at VDD/2): ff_hot at 2.6 GHz 1.309 V at 90 ps, 1.338 V at 101 ps; ff_cold 1.347 V
+  at 91 ps; tt at 2.6 GHz 1.021 V at 112 ps, 1.188 V at 122 ps, 0.573 V at 101 ps (the ring's top at tt
+  is 1.77 GHz in dutyends below, about 170 ps at 30 %); ss_hot at 1 GHz
+  1.071 V at 193 ps, 0.766 V at 173 ps; ss_cold 1.086 V at 194 ps. EN low with DCK toggling at 2.6 GHz
+  held OUT within 44 uV of 0 V (same scratch deck, tt and ff_hot).
+  Cost: the supply current of outbuf_edge at tt (a scratch copy with the mean of i(VDD) over 10 to 20 ns,
+  not kept; the two kit inverters that drive DCK included) is 154.7 uA against 104.3 uA with the single
+  inverter, about 60 uW more at 1 GHz. The macro's rows that the buffer bears on, run on this branch with
+  the extracted blocks (`signoff sim signoff/capravo.toml BENCH`, not CI): dutymm at ff_cold,
+  duty_low_mismatch 34.775 % worst of 10 (sample 6; 34.807 % with the single inverter, the same run on
+  the previous commit), duty_high_mismatch 73.43 % least. dutyends at all five corners still misses 16 of
+  16 periods (pending duty_ends_full_swing): at ss at 1 GHz OUT sits at 0 V for VDT = 0 and at or near
+  VDD for VDT = VDD (0.91 to 1.09 V at ss_cold), as the pending row records for the single inverter (DCK
+  was not probed here); at VCT = VDD with VDT = VDD OUT now toggles at ff_hot (75.7 %) and ff_cold
+  (70.2 %), and VDT = 0 there still gives no OUT period. Not run: power, powerdown and the macro's other
+  benches.
+- **The first inverter's P sets the buffer's duty shift, steeply.** With P 1.2u (P = 2 N) the shift was
+  -0.17 to -0.42 points, extracted, 1.7 ps short of the row's zero at ff_hot. On the schematic at tt it
+  moves about 0.45 points for each 0.1u of that P (-1.09, -0.56, -0.11, +0.29 points at 1.0u to 1.3u,
+  `signoff sim ... --schematic`), several times that P's own share of the stage delay (the cause was
+  not probed). Fix: 1.18u, -0.23 to -0.56 points. The NAND's DCK split, which set the shift before, is
+  kept.
+- **M1.b in the kit's deck on the first drawing of the taper**: two notches of 0.165 um between N2's via
+  pad on the last stage's gate line and that stage's P gate strap (N2's track at y = 3.1). Fix: the track
+  at 3.0.
 
 ### logicsw
 
