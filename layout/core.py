@@ -14,16 +14,19 @@ ROW_NG = 16
 FL_W, FL_L = 0.15, 0.26            # floor pair
 HOLD_W = 0.15                      # sleep holds
 TAPA_WN, TAPA_WP = 0.5, 1.0        # tap inverter on A
-TAPT_WN, TAPT_WP = 0.3, 0.6        # tap inverter on T (T1: the duty stage's MN1/MP1)
+TAPT_WN, TAPT_WP = 0.3, 0.6        # tap inverter on T0 and T2, half the duty stage's MN1/MP1 on T1
 MIM_W = 7.0                        # rail reservoirs, square
-# duty stage (spice/duty.sp): signal inverter MN1/MP1 and copy MN2/MP2 are the T taps above
-D_WN, D_WP = 0.3, 0.6              # MN1 MN2 MN3 / MP1 MP2 MP3
-D_WX = 0.3                         # MPX
-D_WL, D_LL, D_NGL = 2.5, 0.26, 3   # MNL, the copy's current limit on VN (fingers under 1u: gate strap below A)
+# duty stage (spice/duty.sp): single-finger pairs; the P fingers as wide as the row allows with X on YX
+D_WN, D_WP = 0.6, 1.2              # MN1 / MP1 MP2
+D_WN2 = 0.45                       # MN2
+D_WN3, D_WP3 = 0.45, 0.9           # restoring inverter, two pairs
+D_WX = 0.3                         # MNX, X's pull-down in sleep
+D_WL, D_LL, D_NGL = 5.81, 0.26, 7  # MNL, the copy's current limit on VN (fingers under 1u: gate strap below X)
+D_WF = 0.3                         # VCT follower into VDTS
 D_WEP, D_WEN = 0.3, 0.15           # EN inverter
 D_WPD, D_WND = 1.0, 0.5            # divider rail switches
 D_WPH, D_NGPH, D_WNF = 2.0, 2, 1.0 # header (2 fingers) and footer
-D_RA, D_RBT, D_RBB, D_RW = 13.74, 56.6, 74.0, 0.5  # rhigh lengths and width
+D_RA, D_RBT, D_RBB, D_RF, D_RW = 9.06, 56.6, 52.3, 5.0, 0.5  # rhigh lengths and width
 D_MIM = 5.8
 # bias and decode (spice/core.sp)
 G_WN, G_WP = 0.3, 0.6              # core_inv, output stage of core_and2
@@ -87,6 +90,8 @@ YSN = [1.2, 3.2]         # bottom starver rows, diffusion bottom
 YN = 6.5                 # N row, diffusion bottom
 YNR = YN - 1.05          # N rail centre: its ties' pSD 0.3 from the N gates
 YA = YN + 1.935          # A track (Metal2)
+YX = YA - 0.1            # stage 1's X line (Metal2): 0.21 under the 1.2u P devices' gate pads
+YRF = 1.5                # the follower's resistor RF, under stage 1's duty stage
 YP = YN + 3.9            # P row, diffusion top
 YPR = YP + 0.95          # P rail centre
 YSP = [YP + 2.05 + 2.0 * k for k in range(4)]
@@ -115,6 +120,7 @@ def tap_pair(tn, tp, gate_to, n, out):
         v2(gx, YA)
     elif gate_to == "T":
         via(3, gx, Y4["T"])
+        box("M3", gx - 0.145, Y4["T"], gx + 0.145, tp.yg())   # no notch between the via3 and gate pads
     return gx
 
 
@@ -144,9 +150,10 @@ def ring_stage(i, X0):
     tt_p = Inst(device("pmos", D_WP if duty else TAPT_WP, LMIN, 1), xtt, YP, True)
     x_end = xtt + 1.5
     if duty:
-        cp_n = Inst(device("nmos", D_WN, LMIN, 1), xtt + 2.6, YN)
+        cp_n = Inst(device("nmos", D_WN2, LMIN, 1), xtt + 2.6, YN)
         cp_p = Inst(device("pmos", D_WP, LMIN, 1), xtt + 2.6, YP, True)
-        x_end = xtt + 6.5 + device("nmos", D_WL, D_LL, D_NGL).right   # MNL at xtt + 5.6, vl beyond it
+        fw = Inst(device("nmos", D_WF, LMIN, 1), xht + 0.7, YN)        # the follower, under the hold
+        x_end = xtt + 9.4 + device("nmos", D_WL, D_LL, D_NGL).right   # MNL at xtt + 8.5, vl beyond it
     width = max(x_end - X0, SX + nst.right + 0.6, SX + pst.right + 0.6)
     n["x0"], n["x1"] = X0, X0 + width
 
@@ -258,26 +265,30 @@ def ring_stage(i, X0):
         n["vdts_y"] = cp_n.yg()
         xc, yc = cp_n.stub(0, -0.45)      # the copy's source: to the limiter MNL, not to vl
         n["vh"].append(cp_p.stub(0, -0.95))
-        # restoring inverter (DCK) and the sleep pull-up of x beside the pair, x joined on Metal2 at YA
-        rn = Inst(device("nmos", D_WN, LMIN, 1), xtt + 4.0, YN)
-        rp = Inst(device("pmos", D_WP, LMIN, 1), xtt + 4.0, YP, True)
-        gr = tap_pair(rn, rp, None, n, "dck")
-        v2(gr, YA)
-        rail(rn, 0, YNR)
-        rail(rp, 0, YPR)
-        px = Inst(device("pmos", D_WX, LMIN, 1), xtt + 5.4, YP, True)
-        rail(px, 0, YPR)
-        xo, yo = px.stub(1, 0.45)
+        # restoring inverter (DCK): two pairs, outputs joined on Metal2 at the N stubs; gates on X
+        for k, xr_ in enumerate((xtt + 4.0, xtt + 5.4)):
+            rn = Inst(device("nmos", D_WN3, LMIN, 1), xr_, YN)
+            rp = Inst(device("pmos", D_WP3, LMIN, 1), xr_, YP, True)
+            gr = tap_pair(rn, rp, None, n, "dck")
+            v2(gr, YX)
+            rail(rn, 0, YNR)
+            rail(rp, 0, YPR)
+        (xd0, yd0), (xd1, _) = n["dck"]
+        box("M2", xd0 - 0.145, yd0 - 0.1, xd1 + 0.145, yd0 + 0.1)
+        # the sleep pull-down of x beside them (gate on the ENB line), x joined on Metal2 at YX
+        nx = Inst(device("nmos", D_WX, LMIN, 1), xtt + 6.8, YN)
+        rail(nx, 0, YNR)
+        xo, yo = nx.stub(1, 0.45)
         v2(xo, yo)
-        v2(xo, YA)
-        wire("M3", xo, yo, xo, YA)
-        g = px.X(px.d.gx[0])
-        yg = gstack(px, g)
-        wire("M3", g, yg, g, Y4["EN"])
-        via(3, g, Y4["EN"])
-        # MNL under MPX: drain (outer strips, track a) to the copy's source by a Metal2 jumper under the
-        # N row, gate on the VN line, source (middle strip, track b) carried right to vl
-        ml = Inst(device("nmos", D_WL, D_LL, D_NGL), xtt + 5.6, YN)
+        v2(xo, YX)
+        wire("M3", xo, yo, xo, YX)
+        g = nx.X(nx.d.gx[0])
+        yg = gstack(nx, g)
+        wire("M3", g, yg, g, Y4["ENB"])
+        via(3, g, Y4["ENB"])
+        # MNL beside MNX: drain (outer strips, track a) to the copy's source by a Metal2 jumper under the
+        # N row, gate on the VN line, source (inner strips, track b) carried right to vl
+        ml = Inst(device("nmos", D_WL, D_LL, D_NGL), xtt + 8.5, YN)
         xd, yd = ml.X(ml.d.xa[0]), ml.ya()
         yj = YN - 0.4
         for x, y in ((xc, yc), (xd, yd)):
@@ -291,9 +302,18 @@ def ring_stage(i, X0):
         wire("M3", g, yg, g, Y4["VN"])
         via(3, g, Y4["VN"])
         (xa, ya), (xb, yb) = n["x"]
-        v2(xa, YA)
-        v2(xb, YA)
-        box("M2", xa - 0.145, YA - 0.1, xo + 0.145, YA + 0.1)
+        v2(xa, YX)
+        v2(xb, YX)
+        box("M2", xa - 0.145, YX - 0.1, xo + 0.145, YX + 0.1)
+        # the VCT follower: gate on the VCT line, drain (right strip) onto the vh column that passes from
+        # MP1's source, source (left strip) on a stub to the fs column down to RF (draw)
+        g = fw.X(fw.d.gx[0])
+        yg = gstack(fw, g)
+        wire("M3", g, yg, g, Y4["VCT"])
+        via(3, g, Y4["VCT"])
+        xv_, yv_ = fw.stub(1, n["vh"][0][0] - fw.xs(1))
+        v2(xv_, yv_)
+        n["fs"] = fw.stub(0, -0.3)
     else:
         rail(tt_n, 0, YNR)
         rail(tt_p, 0, YPR)
@@ -607,7 +627,7 @@ def draw():
     column(x0a + 3.3 * 9 + 1.29, ty["VP"], ty2["VP"], "VP", 2, 2)
 
     # rails and wells of the blocks
-    x0b, x1b = -21.0, 53.0
+    x0b, x1b = -21.0, max(53.0, st[2]["x1"] + 1.1)
     rails_of(ypr1, x0b, x1b, ntap)
     rails_of(ynr1, x0b, x1b, ptap)
     rails_of(ynr2, x0b, max(x1b, x0a + 3.3 * len(order) + 0.3), ptap)
@@ -645,11 +665,21 @@ def draw():
     column(xv, s1["vdts_y"], YJ["vdts"], "vdts", 0, 2)
     XV = 54.16
     box("M2", xv - 0.145, YJ["vdts"] - 0.1, XV + 0.145, YJ["vdts"] + 0.1)
+    # the follower's RF under the duty stage, right of the bottom starvers: fs from the follower's stub
+    # down to its left end; its right end on Metal2 to the vdts column where that passes
+    nst = device("nmos", STN_W / (STN_NG // ROW_NG), ST_L, ROW_NG)
+    rf = rhigh(s1["x0"] + SX + nst.right + 2.46 + D_RF, YRF, D_RF)
+    xf, yf = s1["fs"]
+    column(xf, yf, YRF, "fs", 2, 2)
+    box("M2", xf - 0.145, YRF - 0.1, rf[1][0] + 0.19, YRF + 0.1)
+    v2(xv, YRF)
+    box("M2", xv - 0.145, YRF - 0.1, rf[0][0] + 0.19, YRF + 0.1)
 
     # ---- divider resistors (rhigh, along x) and the VDTS MIM under block 2
     yr = [ynr2 - 1.8, ynr2 - 3.6, ynr2 - 5.4]
     xr = XV - 0.8
-    XDN = xr - 0.56 - 59.9   # left of the decode gates' Metal3 columns
+    XDN = xr - 0.56 - 59.9   # dp's column: left of the decode gates' Metal3 columns
+    XDB = xr - 0.56 - 74.0   # dn's column: left of the block's devices
     ra = rhigh(xr, yr[0], D_RA)
     rbb = rhigh(xr, yr[1], D_RBB)
     rbt = rhigh(xr, yr[2], D_RBT)
@@ -661,11 +691,11 @@ def draw():
     # the far ends: VDT (port), dn and dp up to their tracks
     x, y = ra[1]
     label("VDT", x, y, size=0.29)
-    for (x, y), net in ((rbb[1], "dn"), (rbt[1], "dp")):
-        if x > XDN - 3.0:
+    for (x, y), net, xt in ((rbb[1], "dn", XDB), (rbt[1], "dp", XDN)):
+        if abs(x - xt) > 1e-6:
             # a Metal2 strap along the row to the column's place, clear of the decode columns
-            box("M2", min(XDN - 0.145, x - 0.19), y - 0.1, max(x + 0.19, XDN + 0.145), y + 0.1)
-            x = XDN
+            box("M2", min(xt - 0.145, x - 0.19), y - 0.1, max(x + 0.19, xt + 0.145), y + 0.1)
+            x = xt
         column(x, y, ty[net], net, 2, 2)
         pts = [p[0] for p in b1.terms[net]]
         box("M2", min(pts + [x]) - 0.145, ty[net] - 0.1, max(pts + [x]) + 0.145, ty[net] + 0.1)
@@ -691,8 +721,10 @@ def draw():
     column(xs, YPR, ypr1, "VDD", 2, 2)
     # VSS at a fixed x under the ring's bottom rail: it crosses the band row, whose slots it must pass
     # between two devices' lines, so it does not follow the ring's width
-    XVSS = 50.58
+    XVSS = 49.35
     assert XVSS < st[2]["x1"] - 0.5, "the VSS column must start on the ring's bottom rail"
+    drops = [st[2]["x0"] + SX + nst.xs[k] for k in range(6, ROW_NG, 2)]
+    assert min(abs(XVSS - x) for x in drops) >= 0.6, "the VSS column's via on the bottom rail meets a starver's"
     column(XVSS, YB, ynr2, "VSS", 2, 2)
     v2(XVSS, ynr1)
 

@@ -146,8 +146,9 @@ XH1tp T1 EN  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XH2an A2 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XH2tn T2 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* ---- taps, equal on the three stages: A0 the PCK chain's first inverter, A1 and A2 its dummies;
-* T1 the duty stage's input inverter, T0 and T2 its dummies
+* ---- taps: A0 the PCK chain's first inverter, A1 and A2 its dummies; T1 the duty stage's input inverter
+* (0.6u / 1.2u), T0 and T2 a dummy of half its size each: a full-size pair on T0 and T2 cost 2.3 % of
+* fmax at ss_hot (scratch tune runs on the extracted core: 1.066 against 1.090 GHz)
 XMk1n k1 A0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMk1p k1 A0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMd1n kd1 A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -155,7 +156,7 @@ XMd1p kd1 A1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMd2n kd A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMd2p kd A2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * duty stage on the TG node T1: RC edges that scale with the period reach the 35/65 % duty rows (R6)
-Xduty VDD VSS EN T1 VDT DCK VN duty
+Xduty VDD VSS EN ENB T1 VDT DCK VN VCT duty
 XMe0n ke0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMe0p ke0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMe2n ke2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
