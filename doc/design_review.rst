@@ -183,15 +183,14 @@ loads.
    * - R20
      - duty_high fails over mismatch at ss_hot, and duty_low sits 1.1 points from its limit at ff_cold
      - high
-     - the duty stage's copy pulls down through MNL (2.5u/0.26u), a mirror of the starvers' NMOS diode,
-       so its pull-down is capped near 1.25 times the band current at every corner; the divider moved to
-       VDTS = 0.70 VDT + 0.17 VDD (0.17 to 0.87 VDD); three attempts in doc/design-notes.md (duty stage)
+     - the duty stage's copy pulls down through MNL (5.81u/0.26u), a mirror of the starvers' NMOS diode,
+       so its pull-down is capped near 2.9 times the band current at every corner; the divider at
+       VDTS = 0.75 VDT + 0.12 VDD (0.12 to 0.87 VDD); the attempts in doc/design-notes.md (duty stage)
      - rows duty_high_mismatch (ss_hot) and duty_low_mismatch (ff_cold), 10 fixed-seed samples each, bench
-       dutymm: 71.1 to 85.0 % and 28.2 to 34.5 % in the CI run of ab6b20a, both met; the budget of 70 % is
-       met at ss_hot, that of 30 % missed at ff_cold (34.5 %); three sigma of each end's spread is not
-       cleared (61.8 % and 37.6 %; pending ``duty_three_sigma``); the duty's top is now lowest at ff_hot
-       (66.9 % at the corner), where no mismatch run was made (pending ``duty_high_ff_hot``); the stretch
-       rows moved away (duty_mid_mismatch 57.6 to 62.3 %, duty_shift 15.6 points)
+       dutymm: 68.7 to 74.1 % and 21.5 to 31.8 % in the CI run of 348085d, both met; three sigma of the
+       spread cleared at ss_hot (65.8 %), missed at ff_cold (35.5 %; pending ``duty_three_sigma``), the
+       plan's 70 % and 30 % missed at the worst samples; the top is lowest at ff_hot (66.9 % at the
+       corner; over mismatch outside CI 64.8 to 68.8 %, pending ``duty_high_ff_hot``)
    * - R21
      - CI costs about twice what a two-core machine can land
      - high
@@ -231,3 +230,8 @@ loads.
      - ``make sim`` depends on ``make build`` (the core's layout and extraction, the logic's flow)
      - ``make sim`` in a fresh clone of e5722b8: 347 s of wall time, the build then the whole macro at tt
        (div_ratio 8, f(OUT) 1.762 GHz); the README's commands with their times
+   * - D1
+     - OUT stuck at a rail at the VDT ends above 500 MHz
+     - high
+     - stronger duty pair and restoring inverter, four-stage buffer, VCT follower on VDTS
+     - row duty_ends_full_swing (dutyends): no missed period, five corners, CI run of 348085d

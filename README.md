@@ -42,12 +42,10 @@ loads in `benches/wires.inc`.
 ## Specification
 
 Every figure is the worst over the corners that the row names, from the CI run of `.ci/run` on a clean
-clone of commit f9aba78 on 2026-12-26 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
-configuration in that run; every row gave the figure of the CI run of 996f092 to all its digits: the
-commits between them add the blocks' LEFs, move the nets' estimated loads from `spice/capravo.sp` to
-`benches/wires.inc` and share the blocks' GDS write and one stage helper of the switch's script, with the same shapes). "Extracted" means every analog block drawn and extracted by signoff (Magic,
+clone of commit 348085d on 2026-12-27 (`build/signoff/NAME/report.json` and `spec/values.csv` of each
+configuration in that run). "Extracted" means every analog block drawn and extracted by signoff (Magic,
 capacitance; the core's MOS fingers merged by `layout/merge.py`), the nets between the blocks with the
-estimated wire loads then in `spice/capravo.sp` (now `benches/wires.inc`, the same values), since the top is not drawn yet (signoff's table says "on the
+estimated wire loads of `benches/wires.inc`, since the top is not drawn yet (signoff's table says "on the
 schematic" for a configuration of kind models, whose cells are not all drawn: the routed logic and the
 kit's gates in the benches); "whole macro" adds the routed self-test logic as kit cells with its routed
 net capacitance. The corners are the locked five: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold
@@ -61,49 +59,50 @@ of each.
 |---|---|---|---|---|---|
 | function_tt: f(OUT) / f(DIV8), whole macro, VCT = VDD | 7.99 to 8.01 | 8 | tt | extracted, whole macro | macro |
 | function: the same, every corner | 7.99 to 8.01 | 8 | all five | extracted, whole macro | macro |
-| fmax, VCT = VDD | >= 1.0 GHz | 1.099 GHz (2.636 at ff_cold) | ss_hot | extracted | tune |
-| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 22.8 | ff_hot | extracted | tune |
-| duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 31.1 % | ff_cold | extracted | duty |
-| duty_high, the same | >= 65 % | 67.0 % | ff_hot | extracted | duty |
-| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.5 ns | ff_cold | extracted | startup |
-| powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.365 uA | ff_hot | extracted, whole macro | powerdown |
-| power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.760 mW | tt | extracted, whole macro | power |
+| fmax, VCT = VDD | >= 1.0 GHz | 1.081 GHz (2.596 at ff_cold) | ss_hot | extracted | tune |
+| tuning_ratio fmax / fmin, VCT 0.3 V to VDD | >= 8 | 23.0 | ff_hot | extracted | tune |
+| duty_low, VDT 0 to VDD at 500 MHz | <= 35 % | 28.9 % (23.8 to 28.9) | tt | extracted | duty |
+| duty_high, the same | >= 65 % | 66.9 % (66.9 to 76.2) | ff_hot | extracted | duty |
+| startup, EN to a period within 1 %, VCT = VDD | <= 30 ns | 19.4 ns | ff_cold | extracted | startup |
+| powerdown_current, VDD plus IBIAS pin, EN low, REF running | <= 2 uA | 0.399 uA | ff_hot | extracted, whole macro | powerdown |
+| power at 1 GHz, 50 fF, test mode idle, REF running | <= 1.0 mW | 0.845 mW | tt | extracted, whole macro | power |
 | prescale_100m, clocked by the core's own PCK | 7.99 to 8.01 | 8 | all five | extracted | prescale |
-| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.861 (0.263 to 0.861) | ss_cold | model (its time scale from the extracted core) | selftest |
-| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.45 % (0.34 to 4.45) | ss_cold | model against extracted | model |
+| selftest_count: \|count - f/8 x 10.24 us\|, the model with rtl/selftest.sv in Icarus, VCT = VDD and 0.3 V, top band | <= 1 count | 0.939 (0.345 to 0.939) | tt | model (its time scale from the extracted core) | selftest |
+| model_agreement: worst \|f_model / f_transistor - 1\| at three check points of a seven-point VCT grid, top band | <= 5 % | 4.39 % (0.39 to 4.39) | ss_cold | model against extracted | model |
 | logic_bench: failures of the self-checking bench, 1081 checks | 0 | 0 | once | RTL as the flow builds it, Icarus | rtl |
 | logic_reset: unknown outputs after reset, 13500 checks | 0 | 0 | once | RTL, Icarus | rtl |
 | slack_setup, slack_hold: DIV8 at 400 MHz, REF at 100 MHz, slow and fast Liberty, 5 % derate | >= 0 ns | 0.339 ns, 0.064 ns | once | routed | flow |
 | route_violations | 0 | 0 | once | routed | flow |
-| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 15.2 points, missed (1.5 to 15.2) | ss_cold | extracted | dutyshift |
-| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 62.4 %, missed (58.1 to 62.4: every sample; the duty stage's mid-scale rose with its divider) | tt | extracted | dutymid |
+| duty_shift, 200 MHz to 1 GHz (stretch) | <= 5 points | 13.2 points, missed (0.04 to 13.2) | ss_cold | extracted | dutyshift |
+| duty_mid_mismatch, 20 samples (stretch) | 44 to 56 % | 58.2 %, missed (54.4 to 58.2: 15 samples of 20 over 56 %) | tt | extracted | dutymid |
 
 The project's own rows: one for each fault that a review found (`doc/design_review.rst`), and each drawn block's rows in its own configuration:
 
 | Row | Limit | Worst value | At | Source | Bench |
 |---|---|---|---|---|---|
 | sleep_ibias_pin: IBIAS pin current with EN low | <= 0.2 uA | 0.108 uA | ff_hot | extracted, whole macro | powerdown |
-| band_step_low: f(0111) / f(0000) | >= 1.1 | 1.521 | tt | extracted | bands |
-| band_step_high: f(1111) / f(0111) | >= 1.1 | 1.113 | tt | extracted | bands |
-| ring_duty: the ring's own duty, top band | 45 to 55 % | 51.1 % | tt | extracted | bands |
-| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 46.8 ps | ss_hot | extracted | prescale |
-| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 22.9 ns | ff_hot | extracted | wake |
-| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 33.7 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.4 to 28.1 ns elsewhere) | ff_hot | extracted | wake |
-| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.008 (1.008 to 1.032) | tt | extracted | carry |
-| duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 71.1 % (71.1 to 82.8) | ss_hot | extracted | dutymm |
-| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 34.8 % (28.3 to 34.8) | ff_cold | extracted | dutymm |
-| ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.100 GHz | ss_hot | extracted | core_ring |
+| band_step_low: f(0111) / f(0000) | >= 1.1 | 1.517 | tt | extracted | bands |
+| band_step_high: f(1111) / f(0111) | >= 1.1 | 1.114 | tt | extracted | bands |
+| ring_duty: the ring's own duty, top band | 45 to 55 % | 51.2 % | tt | extracted | bands |
+| pck_edge: PCK 20-80 % rise at 100 MHz | <= 80 ps | 46.9 ps | ss_hot | extracted | prescale |
+| startup_1g: wake from a 1 us sleep at the VCT for 1 GHz | <= 30 ns | 23.3 ns | ff_hot | extracted | wake |
+| startup_300m: the same at the VCT for 300 MHz | <= 30 ns | 34.5 ns, missed (pending; out of reach with the bench's reference, three attempts in `doc/attempts/`; 16.6 to 28.8 ns elsewhere) | ff_hot | extracted | wake |
+| band_carry_mismatch: f(1000) / f(0111), 20 samples | >= 1.005 | 1.012 (1.012 to 1.032) | tt | extracted | carry |
+| duty_high_mismatch: duty at VDT = VDD, 500 MHz, 10 samples (R20) | >= 65 % | 68.7 % (68.7 to 74.1) | ss_hot | extracted | dutymm |
+| duty_low_mismatch: duty at VDT = 0, 500 MHz, 10 samples (R20) | <= 35 % | 31.8 % (21.5 to 31.8) | ff_cold | extracted | dutymm |
+| duty_ends_full_swing: ring periods, of 16 at VDT = 0 and at VDD with the ring at the VCT for 1 GHz and at VCT = VDD, in which OUT gives no period of its own swinging 0.9 VDD | 0 | 0 | all five | extracted | dutyends |
+| ring_fmax (core.toml): the drawn core alone, VCT = VDD | >= 1.05 GHz | 1.082 GHz | ss_hot | extracted | core_ring |
 | vctb_top (bias.toml): VCTB at VCT = VDD, the bias block alone | <= 0.35 V | 0.328 V (0.085 at ss_cold) | ff_hot | extracted | bias_vctb |
 | vctb_floor (bias.toml): VDD - VCTB at VCT = 0.3 V | 0.3 to 0.6 V | 0.420 to 0.508 V | all five | extracted | bias_vctb |
-| out_duty_shift (outbuf.toml): OUT's duty less DCK's at 1 GHz, the buffer alone | -1 to 0 points | -0.69 to -0.20 | all five | extracted | outbuf_edge |
-| out_edge (outbuf.toml): OUT's 20-80 % rise into 50 fF at 1 GHz | <= 120 ps | 104.7 ps | ss_hot | extracted | outbuf_edge |
+| out_duty_shift (outbuf.toml): OUT's duty less DCK's at 1 GHz, the buffer alone | -1 to 0 points | -0.56 to -0.23 | all five | extracted | outbuf_edge |
+| out_edge (outbuf.toml): OUT's 20-80 % rise into 50 fF at 1 GHz | <= 120 ps | 54.5 ps | ss_hot | extracted | outbuf_edge |
 | div_ratio (prescaler.toml): the prescaler alone, 20 % above the corner's fmax | 7.99 to 8.01 | 8 | all five | extracted | prescaler_div |
 | vddl_drop (logicsw.toml): VDDL's lowest below VDD under a DIV8-like load | <= 10 % | 4.01 % | ff_hot | extracted | logicsw_wake |
 
 The planted faults were caught in the same run: `tg_pmos_gate_on_vct` by the row tuning_ratio,
 `band_half_b3_on_b2` by band_step_high, `window_1023` by logic_bench, and `array_unit_open` (core.toml) by
-lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budget of 30 % at ff_cold over
-mismatch, the band range) are in `doc/design-notes.md` with their figures.
+lvs. Budgets of the plan that are missed (the ring nodes' wiring, the duty budgets of 30 % at ff_cold and
+70 % at ss_hot over mismatch, the band range) are in `doc/design-notes.md` with their figures.
 
 ## Sign-off
 
@@ -130,25 +129,23 @@ flow under `$FLOW_HOME`, KLayout with `$PYTHON_EXE` (the Python with the klayout
 `$PDK_ROOT`. `make sim` builds what it simulates (the core's layout and extraction, the routed logic) and runs the
 whole macro at the typical corner.
 
-CI time and cost. `.ci/run` on a clean clone of commit f9aba78, beside `../shared`, with an empty HOME and
-nothing else running, took 1013 s (16 min 53 s) of wall time on 8 cores and 6224 CPU-s (the CPU of its
-process tree, read from the kernel's cpuacct group that held it; `times` at its end gives the same, 102 min
-39 s user and 65 s system); the reference job (`../shared/refjob/run`), run alone right after it in the
-same session, took 60.6 CPU-s (52.8 to 60.6 CPU-s over the session): CI cost **103 reference jobs**,
-against the 150 aimed at, and 16.9 minutes against 30. The runs of 4c50134, 6af8ba9 and 996f092, with the
-same figures, took 962 s and 5931 CPU-s (112 reference jobs, its reference job 52.8 CPU-s), 969 s and 6023
-CPU-s (106, 57.0 CPU-s), and 949 s and 5925 CPU-s (110, 53.7 CPU-s). The run of bde8ca9, before the four blocks were
-drawn and got their configurations, took 936 s and 5821 CPU-s (107 reference jobs, its reference job
-54.3 CPU-s); the run of 2930064, before the cuts, cost 252 reference jobs and 48.3 minutes. The cuts and
-their runs are in `doc/design-notes.md` ("CI's cost"): the frequency decks integrate by the trapezoidal
-rule at twice the step that Gear's second order needs for the same figure, and the rows over mismatch
-take one run a sample at the corner's VCT. Simulation time of each bench in the run of bde8ca9, summed
-over its corners and samples from the file times of its run folders: macro 1018 s, model 731 s, wake 706 s,
-carry 500 s, dutymm 459 s, tune 378 s, prescale 262 s, powerdown 237 s, startup 236 s, dutymid 221 s,
-duty 219 s, power 197 s, dutyshift 155 s, bands 62 s, selftest 61 s; core_ring about 135 s a corner. On a
-2-core machine the run would take about 50 minutes (an estimate from the CPU time, not run), within CI's 120.
+CI time and cost. `.ci/run` on a clean clone of commit 348085d, beside `../shared`, with an empty HOME and
+nothing else running, took 1097 s (18 min 17 s) of wall time on 8 cores and 6981 CPU-s (user and system
+time of its process tree from `/usr/bin/time`; `times` at its end gives the same, 115 min 4 s user and
+77 s system); the reference job (`../shared/refjob/run`), run alone right after it in the same session,
+took 55.2 CPU-s: CI cost **126 reference jobs**, against the 150 aimed at, and 18.3 minutes against 30.
+The run of f9aba78, before the duty stage and the buffer changed and the bench dutyends joined, took
+1013 s and 6224 CPU-s (103 reference jobs, its reference job 60.6 CPU-s); the run of 2930064, before the
+cuts, cost 252 reference jobs and 48.3 minutes. The cuts and their runs are in `doc/design-notes.md`
+("CI's cost"): the frequency decks integrate by the trapezoidal rule at twice the step that Gear's second
+order needs for the same figure, and the rows over mismatch take one run a sample at the corner's VCT.
+Simulation time of each bench in the run of 348085d, summed over its corners and samples from the file
+times of its run folders: macro 1275 s, wake 931 s, model 685 s, carry 625 s, tune 505 s, dutymm 483 s,
+prescale 316 s, startup 243 s, dutyends 240 s, power 238 s, powerdown 224 s, dutymid 212 s, duty 186 s,
+dutyshift 145 s, bands 62 s, selftest 59 s. On a 2-core machine the run would take about 60 minutes (an
+estimate from the CPU time, not run), within CI's 120.
 
-The README's commands in a fresh clone (`git clone` of commit 96b0b28 into a new folder beside `../shared`, after the CI run above, with other sign-off runs of the project's worktrees on the same machine): the set-up line took 1 s (pytest already installed), and `make sim`, which first draws and extracts the blocks and runs the stock flow on the logic, took 215 s of wall time and printed `macro tt: div_ratio=8, f_out_ghz=1.7735, f_div8_mhz=222.44, idd_ma=1.0505, enl_rise_ns=3.6119, vddl_min_v=1.1228` (every analog block extracted, whole macro); `make test` is the CI run above.
+The README's commands in a fresh clone (`git clone` of commit 348085d into a new folder beside `../shared`, after the CI run above, nothing else running): the set-up line (pytest already installed) and `make sim`, which first draws and extracts the blocks and runs the stock flow on the logic, took 258 s of wall time together, and `make sim` printed `macro tt: div_ratio=8, f_out_ghz=1.7476, f_div8_mhz=219.11, idd_ma=1.1611, enl_rise_ns=3.6115, vddl_min_v=1.1238` (every analog block extracted, whole macro); `make test` is the CI run above.
 
 ## Pins
 
@@ -158,7 +155,7 @@ The README's commands in a fresh clone (`git clone` of commit 96b0b28 into a new
 | EN | in | high runs the macro; low: no static current from VDD or through IBIAS, ring held, VCTB held, OUT and DIV8 at 0 |
 | IBIAS | in | 20 uA reference sunk into the macro from a source on its own supply; the macro opens this path while EN is low, so each macro needs its own reference branch. At wake the pin returns from the reference's supply, and the reference's own recovery sets the wake time at mid VCT: the bench's plain PMOS mirror (16u/4u) runs 18 % high 10 ns after wake (bench wake at ff_hot, extracted core, CI run of c440c0b; `doc/attempts/startup_300m-3.md`) |
 | VCT | in | tuning, 0 to VDD; f rises with VCT; 0.3 V to VDD is the specified range |
-| VDT | in | duty, 0 to VDD; the duty rises with VDT |
+| VDT | in | duty, 0 to VDD; the duty rises with VDT; OUT toggles rail to rail at VDT = 0 and VDD from 500 MHz to the ring's fmax at every corner (rows duty_low, duty_high, duty_ends_full_swing) |
 | B3, B2, B1, B0 | in | band, binary-weighted, static; 1111 is the top band |
 | OUT | out | clock into 50 fF |
 | DIV8 | out | OUT / 8 from the TSPC prescaler (the self-test counter's clock) |
@@ -179,7 +176,7 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 | capravo | spice/capravo.sp | the top: wires the blocks only, as its LVS schematic; the estimated loads of the nets between them are the benches' (`benches/wires.inc`) |
 | bias | spice/bias.sp; drawn by layout/bias.py | VCTB from an NMOS V-to-I on VCT (with a floor mirrored from the core's VBN) into a PMOS diode over an NMOS diode bridged by a kit resistor, both ends cut by EN, a MIM holding VCTB through sleep |
 | core | spice/core.sp, spice/duty.sp; drawn by layout/core.py | the IBIAS diode (eight unit fingers, its path opened by EN low) giving VBN, and the band array (base unit plus 1, 2, 4, 8 equal units), in one row, common centroid with dummies; sum diode and mirror leg biasing the top and bottom starvers; three starved inverters, each followed by a TG with a floor pair beside it; MIM reservoirs on the starver drains; sleep holds; PCK chain; the duty stage (`duty`) |
-| outbuf | spice/outbuf.sp; drawn by layout/outbuf.py | NAND with EN, then an inverter into 50 fF; OUT is never clamped |
+| outbuf | spice/outbuf.sp; drawn by layout/outbuf.py | NAND with EN, then three inverters tapered about 3x into 50 fF; OUT is never clamped |
 | prescaler | spice/prescaler.sp; drawn by layout/prescaler.py | NAND with EN on PCK, three TSPC divide-by-2 stages in ripple, output inverter; EN low resets every stage |
 | logicsw | spice/logicsw.sp; drawn by layout/logicsw.py | the logic's power switch: a PMOS header from VDD to VDDL, off in sleep, VDDL pulled to VSS in sleep, a 2.6 pF MIM on VDDL; ENL, the logic's EN, rises only once VDDL is up |
 | selftest | rtl/selftest.sv through flow/ (generated build/flow/selftest.sp with each net's routed capacitance, and selftest_lvs.sp, cells only, for the top's LVS) | the frequency self-test: 32 flip-flops, REF through one gate with EN and one clock gate, a 12-bit counter of DIV8 over 1024 REF cycles with the window synchronised into the DIV8 domain, four-phase req/ack, time-out, limits, serial out |
@@ -189,13 +186,15 @@ Hand-written SPICE in `spice/`, one block a file, the reason for each size besid
 `layout/draw.py` holds the drawing helpers that the block scripts share (rectangles, wires, vias, pins,
 device placement, the write of a block's GDS with every cell named after its block, R22).
 `layout/core.py` (klayout.db, the kit's SG13_dev PCells, one at a time) draws the core into
-`build/layout/core.gds`, 101.0 x 52.9 um (5340 um2): the three ring stages in a row, each with its
+`build/layout/core.gds`, 100.8 x 52.9 um (5330 um2): the three ring stages in a row, each with its
 inverter, TG, floor pair, holds and taps beside one another; the starvers in rows of 16 fingers above
 and below with their MIM reservoirs stacked over them; A on Metal2, T on Metal4, the return T2 across on
 Metal5; the band array and the IBIAS diode's eight fingers as one common-centroid row of 26 slots at
 3.3 um with a dummy at each end, the diode's EN switch and the VBN pull-down beside the bias devices
-above it (the switch's PMOS in their P row); the duty stage's signal
-inverter and its matched copy side by side in one orientation beside T1; the divider's straight rhigh
+above it (the switch's PMOS in their P row); the duty stage beside T1 in stage 1: its signal
+inverter and the copy side by side in one orientation, single fingers, then the two pairs of the
+restoring inverter, X's pull-down and MNL, X on its own Metal2 line; the VCT follower in the N row under
+the T hold, its rhigh under the duty stage beside the bottom starvers; the divider's straight rhigh
 resistors and the VDTS MIM in the periphery; ties within reach of every N+ area. `signoff/core.toml`
 holds it to the kit's DRC deck and to LVS against `spice/core.sp` and `spice/duty.sp`, and
 `layout/rules.py` measures LU.b and the wide-metal spacing rules on it (`make rules`, in CI).
@@ -207,8 +206,8 @@ inverter at the right end with DIV8 on a short strap to its pin; ties on both ra
 `signoff/prescaler.toml` holds it to the kit's DRC deck, to LVS against `spice/prescaler.sp` and to one
 row on the extracted block (div_ratio), and `make rules` measures it too.
 
-The ring's A and T nets carry 7.3 to 11 fF of extracted wiring each, over the plan's 3 fF a node: the
-devices' own metal is already 3 to 3.5 fF. The drawn core runs at 0.81 of the wire-load-free schematic's
+The ring's A and T nets carry 7.3 to 11.6 fF of extracted wiring each (T1 9.3 fF with the duty stage on
+it), over the plan's 3 fF a node: the devices' own metal is already 3 to 3.5 fF. The drawn core runs at 0.81 of the wire-load-free schematic's
 frequency (bench core_ring at ss_cold, layout run recorded in doc/design-notes.md).
 
 The macro's benches simulate signoff's own extraction of the core (Magic, capacitance only) with one
@@ -230,10 +229,11 @@ merge: every device is one finger).
 
 ![The drawn bias block](doc/bias-layout.png)
 
-`layout/outbuf.py` draws the output buffer into `build/layout/outbuf.gds`, 9.2 x 8.4 um (78 um2): one
-row, the NAND at the left, the output inverter at the right with OUT on a 1 um Metal2 strap at the right
-edge, DCK and EN on Metal3 from the left edge, ties every 4 um on both rails. Its DCK split (0.64u N,
-0.86u P) leans OUT's duty low by 0.2 to 0.7 points on purpose (`spice/outbuf.sp`, design notes).
+`layout/outbuf.py` draws the output buffer into `build/layout/outbuf.gds`, 15.04 x 8.43 um (127 um2):
+one row, the NAND at the left, then the three inverters, each stage in its own column, NB, N1 and N2 on
+their own Metal2 tracks, the last inverter's drains onto OUT's 1 um Metal2 strap at the right edge, DCK
+and EN on Metal3 from the left edge, ties every 4 um on both rails. The first inverter's P (1.18u) leans
+OUT's duty low by 0.2 to 0.6 points on purpose (`spice/outbuf.sp`, design notes).
 `layout/logicsw.py` draws the logic's switch into `build/layout/logicsw.gds`, 67.3 x 45.2 um (3041 um2):
 one row of gates with the header's eight fingers in the P row, the 42 x 42 um MIM on VDDL beside it, VDDL
 on a 2.2 um TopMetal1 strap from the block's left edge (toward the logic's power ring) to the MIM's top
@@ -286,6 +286,7 @@ period, duty and settling from the runs' `wrdata` files; `tests/` tests both on 
 | bands | f at bands 0000, 0111, 1111, VCT = VDD; the ring's own duty | step_low, step_high, ring_duty_pct |
 | carry | band 0111 then 1000 in one run, VCT = VDD, 20 mismatch samples at tt | carry_step |
 | dutyshift, dutymid | stretch rows: duty at VDD/2 at 200 MHz and 1 GHz (each searched); at the corner's VCT for 500 MHz over 20 mismatch samples, one run each | shift_pts, duty_pct |
+| dutyends | VDT at 0 from EN, then at VDD, one run at the VCT for 1 GHz (the seed, searched where the ring runs over 3 % off) and one at VCT = VDD; OUT read against the ring's PCK over 16 ring periods a level | missed (ring periods without a full OUT period of at least 0.9 VDD), each case's duty |
 | dutymm | rows over mismatch (10 samples at ss_hot and at ff_cold): one run a sample at the corner's VCT for 500 MHz (`VCT_500M`, the seeds that the duty bench confirms), VDT at 0 from EN, then at VDD; the sample's own frequency printed, one over 10 % off 500 MHz fails | low_pct (VDT = 0), high_pct (VDT = VDD), f_mhz, runs |
 | bias_vctb (bias.toml) | the drawn bias block alone: EN and VCT through 1 kOhm, VBN from an NMOS diode of the reference's size fed {ibias} by the bench mirror, VCTB loaded by the three TG PMOS gates; VCT at VDD, then falling to 0.3 V, VCTB read 600 ns on | vctb_top_v, floor_drop_v |
 | core_ring (core.toml) | the drawn core alone with the bias, buffer and prescaler schematics, VCT = VDD | fmax_ghz |
@@ -327,17 +328,22 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   500 MHz, where the duty stage reads the TG node; at VCT = VDD both diodes conduct and VCTB falls to
   0.08 V at ss_cold, so the TG's PMOS conducts fully where fmax is set. EN switches at both ends of the
   generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT.
-- **Duty stage.** An inverter on the TG node T1 (0.3u/0.6u) is joined at its output to a matched copy
-  whose gates take VDTS = 0.70 VDT + 0.17 VDD, from a kit rhigh divider. The copy's pull-down runs
-  through MNL (2.5u/0.26u), a mirror of the starvers' NMOS diode, which caps it near 1.25 times the band
-  current at every corner while the copy's own drive follows process: at VDT = VDD the signal PMOS must
-  outrun that current before X rises, which it does late at ss_hot (so the duty's top rises there) and
-  still does at ff_cold, where T1 falls only to about 0.24 V (so the output no longer stops near
-  VDTS = 0.78 VDD there, and the divider's top can reach 0.87 VDD). The bottom, 0.17 VDD, is the lowest
-  at which every mismatch sample at ss_hot toggled. The TG node's RC edges scale with the period, which
-  turns the trip point's shift into a duty shift.
-- **Output buffer.** A NAND with EN whose DCK devices (0.62u N / 0.88u P) are split for a duty error
-  under 0.4 points, then one inverter of 2.4u/4.8u, about fanout 5, into 50 fF.
+- **Duty stage.** An inverter on the TG node T1 (0.6u/1.2u) is joined at its output X to a copy whose
+  gates take VDTS = 0.75 VDT + 0.12 VDD, from a kit rhigh divider; a restoring inverter (two 0.45u/0.9u
+  pairs) gives DCK. The TG node's RC edges scale with the period and keep their shape as the frequency
+  rises, which turns the trip point's shift into a duty shift. The copy's PMOS matches the signal's; its
+  NMOS (0.45u) pulls down through MNL (5.81u/0.26u), a mirror of the starvers' NMOS diode, which caps it
+  near 2.9 times the band current at every corner: at VDT = VDD the signal PMOS must outrun the copy
+  before X rises, which it does late at ss_hot (so the duty's top rises there) and still does at
+  ff_cold, where T1 falls only to about 0.24 V. At the ends of VDT, X swings as far as the signal pair
+  outruns the copy, so the pair's and the restoring inverter's strength set the shortest pulse that
+  reaches OUT; toward VCT = VDD, where T1 dwells only about 100 ps near its rails at the fast corners, an
+  NMOS follower with its gate on VCT lifts VDTS's bottom by about 0.1 VDD (off at every corner's VCT for
+  500 MHz), so OUT keeps a full-swing clock at VDT = 0 and VDD up to fmax (row duty_ends_full_swing).
+- **Output buffer.** A NAND with EN (DCK devices 0.64u N / 0.86u P), then three inverters tapered about
+  3x (0.6u/1.18u, 1.8u/3.6u, 5u/10u) into 50 fF: one inverter of 2.4u/4.8u, about fanout 5, lost the duty
+  stage's narrow pulses. The first inverter's P sets the duty that the buffer takes off, 0.2 to 0.6
+  points.
 - **Prescaler.** PCK enters a NAND with EN (1.4u N / 1.6u P, trip point lowered so that slow PCK edges
   still give CK1 a full high phase) and a 1.2u/2.4u inverter; the first TSPC stage is 1.5 times the
   size of the other two.

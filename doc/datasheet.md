@@ -40,7 +40,7 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 | EN | in | high runs the macro. Low: the ring, the bias and the logic stop; OUT and DIV8 low; DONE, PASS and SDO low; no current through IBIAS; the test state is lost. Asynchronous |
 | IBIAS | in | 20 uA sunk into the macro from a PMOS current source on its own supply (the bench uses a 16u/4u mirror). The macro opens this path while EN is low, so the pin rises to the source's supply in sleep and returns at wake: give each macro its own reference branch (below) |
 | VCT | in | tuning, 0.3 V to VDD; f rises with VCT. High impedance (a MOS gate and the TG gates) |
-| VDT | in | duty, 0 to VDD; the duty of OUT rises with VDT; VDD/2 gives about 50 %. Loaded by a kit resistor divider, about 150 kOhm to an internal level while EN is high (design values of spice/duty.sp), open in sleep |
+| VDT | in | duty, 0 to VDD; the duty of OUT rises with VDT; VDD/2 gives 50 to 59 % at 500 MHz. OUT toggles rail to rail at VDT = 0 and VDD from 500 MHz to the ring's fmax at every corner (rows duty_low, duty_high, duty_ends_full_swing). Loaded by a kit resistor divider, about 110 kOhm to an internal level while EN is high (design values of spice/duty.sp), open in sleep |
 | B3, B2, B1, B0 | in | band, binary-weighted, static: the band current is IBIAS/8 x (1 + B); 1111 is the top band, where the rows below are taken |
 | OUT | out | the clock, into up to 50 fF |
 | DIV8 | out | OUT / 8 (TSPC prescaler); the self-test's counted clock; into a kit gate input |
@@ -66,50 +66,45 @@ drawn part), or **model** (`model/capravo.sv`). "CI" is the run of `.ci/run` tha
 
 ## Characteristics
 
-Figures of the CI run of `.ci/run` on a clean clone of commit ab6b20a (2026-12-26; `build/signoff/capravo/report.json`
-and each bench's `command.log` under `build/signoff/capravo/spec/`), at the locked corners: tt (1.2 V,
-27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C), ff_cold (ff,
-1.32 V, -40 C). Min and max are over the corners that the row names, with the corner beside them; typ is
-tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says otherwise.
-The CI run of bde8ca9, whose benches integrate the frequency decks by the trapezoidal rule and run the
-rows over mismatch at the corner's VCT for 500 MHz, gave every row's worst figure within its bench's
-tolerance of these (the table of before and after in doc/design-notes.md, "CI's cost"); the table here
-keeps the run of ab6b20a, whose every figure was read off. The CI run of 996f092 simulates every analog
-block drawn and extracted; the figures that it moved past their benches' noise (doc/design-notes.md, "the
-blocks drawn"): power at 1 GHz 0.760 mW (tt), the whole macro's supply 1.050 mA (tt), duty at VDT = 0
-31.1 % (ff_cold), duty at VDT = 0 over mismatch 28.3 to 34.8 %, at VDD 71.1 to 82.8 %, PCK rise 46.8 ps
-(ss_hot), the self-test count error 0.861 (ss_cold), wake at 1 GHz 18.5 ns at ss_cold, at 300 MHz 26.0 ns
-at tt (33.7 ns at ff_hot, unchanged).
+Figures of the CI run of `.ci/run` on a clean clone of commit 348085d (2026-12-27;
+`build/signoff/capravo/report.json` and each bench's `command.log` under `build/signoff/capravo/spec/`),
+at the locked corners: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss, 1.08 V, -40 C), ff_hot
+(ff, 1.32 V, 85 C), ff_cold (ff, 1.32 V, -40 C). Min and max are over the corners that the row names, with
+the corner beside them; typ is tt. Top band (1111), 50 fF on OUT, IBIAS 20 uA, unless the row says
+otherwise. Every analog block is drawn and extracted; the nets between them carry estimated wire loads.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| fmax | VCT = VDD | 1.099 GHz (ss_hot) | 1.767 GHz | 2.637 GHz (ff_cold) | >= 1.0 GHz | extracted | tune |
-| fmin | VCT = 0.3 V | 28.2 MHz (ss_cold) | 61.5 MHz | 109.0 MHz (ff_hot) | | extracted | tune |
-| Tuning ratio fmax / fmin | VCT 0.3 V to VDD | 22.9 (ff_hot) | 28.7 | 39.5 (ss_cold) | >= 8 | extracted | tune |
-| f against the band | VCT = VDD, B = 0000 / 0111 / 1111 | | 1044 / 1588 / 1767 MHz | | f(0111)/f(0000) >= 1.1, f(1111)/f(0111) >= 1.1 (1.521, 1.113) | extracted | bands |
-| Band step at the major carry, f(1000) / f(0111) | VCT = VDD, 20 mismatch samples, tt | 1.008 | | 1.033 | >= 1.005 | extracted | carry |
-| Duty of OUT, VDT = 0 | 500 MHz (VCT searched) | 25.6 % (ss_hot) | 30.3 % | 30.9 % (ff_cold) | <= 35 % | extracted | duty |
-| Duty of OUT, VDT = VDD | 500 MHz | 66.9 % (ff_hot) | 75.4 % | 76.0 % (ff_cold) | >= 65 % | extracted | duty |
-| Duty of OUT, VDT = VDD/2 | 500 MHz | 53.3 % (ff_hot) | 59.3 % | 61.1 % (ff_cold) | | extracted | duty |
-| Duty at VDT = VDD over mismatch | 500 MHz, 10 samples, ss_hot | 71.1 % | | 85.0 % | >= 65 % | extracted | dutymm |
-| Duty at VDT = 0 over mismatch | 500 MHz, 10 samples, ff_cold | 28.2 % | | 34.5 % | <= 35 % | extracted | dutymm |
-| Duty at VDD/2 over mismatch (stretch) | 500 MHz, 20 samples, tt | 57.6 % | | 62.3 % | 44 to 56 % (missed: every sample) | extracted | dutymid |
-| Duty shift, 200 MHz to 1 GHz (stretch) | VDT = VDD/2 | 1.57 points (ff_hot) | 5.97 points | 15.6 points (ss_cold) | <= 5 points (missed) | extracted | dutyshift |
-| The ring's own duty | VCT = VDD, tt | | 51.1 % | | 45 to 55 % | extracted | bands |
-| Start-up, EN rising to a period within 1 % of final | VCT = VDD, from a settled sleep; final: the period 100 ns on | 16.2 ns (ss_hot) | 19.8 ns | 19.8 ns (tt) | <= 30 ns | extracted | startup |
-| Wake at the VCT for 1 GHz | after a 1 us sleep; final: the period 100 ns on | 14.4 ns (ss_cold) | 19.4 ns | 22.9 ns (ff_hot) | <= 30 ns | extracted | wake |
-| Wake at the VCT for 300 MHz | after a 1 us sleep; final: the period 300 ns on | 16.4 ns (ss_cold) | 29.3 ns | 33.7 ns (ff_hot) | <= 30 ns (missed at ff_hot: out of reach with the bench's reference, `signoff/pending`) | extracted | wake |
+| fmax | VCT = VDD | 1.081 GHz (ss_hot) | 1.739 GHz | 2.596 GHz (ff_cold) | >= 1.0 GHz | extracted | tune |
+| fmin | VCT = 0.3 V | 27.5 MHz (ss_cold) | 60.0 MHz | 106.4 MHz (ff_hot) | | extracted | tune |
+| Tuning ratio fmax / fmin | VCT 0.3 V to VDD | 23.0 (ff_hot) | 29.0 | 39.8 (ss_cold) | >= 8 | extracted | tune |
+| f against the band | VCT = VDD, B = 0000 / 0111 / 1111 | | 1029 / 1561 / 1739 MHz | | f(0111)/f(0000) >= 1.1, f(1111)/f(0111) >= 1.1 (1.517, 1.114) | extracted | bands |
+| Band step at the major carry, f(1000) / f(0111) | VCT = VDD, 20 mismatch samples, tt | 1.012 | | 1.032 | >= 1.005 | extracted | carry |
+| Duty of OUT, VDT = 0 | 500 MHz (the seed VCT, 488 to 490 MHz) | 23.8 % (ff_hot) | 28.9 % | 28.9 % (tt) | <= 35 % | extracted | duty |
+| Duty of OUT, VDT = VDD | 500 MHz | 66.9 % (ff_hot) | 74.9 % | 76.2 % (ff_cold) | >= 65 % | extracted | duty |
+| Duty of OUT, VDT = VDD/2 | 500 MHz | 50.5 % (ff_hot) | 56.6 % | 59.3 % (ss_cold) | | extracted | duty |
+| Duty at VDT = VDD over mismatch | 500 MHz, 10 samples, ss_hot | 68.7 % | | 74.1 % | >= 65 % | extracted | dutymm |
+| Duty at VDT = 0 over mismatch | 500 MHz, 10 samples, ff_cold | 21.5 % | | 31.8 % | <= 35 % | extracted | dutymm |
+| Duty at VDT = 0 | the VCT for 1 GHz (975 to 977 MHz) / VCT = VDD | 20.9 / 22.2 % (ff_hot) | 26.5 / 31.3 % | 30.1 / 33.9 % (ss_cold) | | extracted | dutyends |
+| Duty at VDT = VDD | the VCT for 1 GHz / VCT = VDD | 64.9 / 67.9 % (ff_hot / ff_cold) | 69.3 / 74.3 % | 72.4 / 76.6 % (ss_hot) | | extracted | dutyends |
+| Ring periods without a full OUT period (0.9 VDD) | VDT = 0 and VDD, the VCT for 1 GHz and VCT = VDD, 16 periods each | 0 | 0 | 0 | 0 | extracted | dutyends |
+| Duty at VDD/2 over mismatch (stretch) | 500 MHz, 20 samples, tt | 54.4 % | | 58.2 % | 44 to 56 % (missed: 15 samples) | extracted | dutymid |
+| Duty shift, 200 MHz to 1 GHz (stretch) | VDT = VDD/2 | 0.04 points (ff_hot) | 3.27 points | 13.2 points (ss_cold) | <= 5 points (missed) | extracted | dutyshift |
+| The ring's own duty | VCT = VDD, tt | | 51.2 % | | 45 to 55 % | extracted | bands |
+| Start-up, EN rising to a period within 1 % of final | VCT = VDD, from a settled sleep; final: the period 100 ns on | 14.3 ns (ss_cold) | 18.4 ns | 19.4 ns (ff_cold) | <= 30 ns | extracted | startup |
+| Wake at the VCT for 1 GHz | after a 1 us sleep; final: the period 100 ns on | 14.6 ns (ss_cold) | 21.7 ns | 23.3 ns (ff_hot) | <= 30 ns | extracted | wake |
+| Wake at the VCT for 300 MHz | after a 1 us sleep; final: the period 300 ns on | 16.6 ns (ss_cold) | 26.5 ns | 34.5 ns (ff_hot) | <= 30 ns (missed at ff_hot: out of reach with the bench's reference, `signoff/pending`) | extracted | wake |
 | VCT for 1 GHz | top band | 0.669 V (ff_cold) | 0.758 V | 0.976 V (ss_hot) | | extracted | wake |
-| Power at 1 GHz | tt, VCT for 1 GHz (996 MHz), test mode idle, REF running | | 0.728 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
-| Power-down current, VDD plus IBIAS pin | EN low, ff_hot (1.32 V, 85 C), REF running | | | 0.365 uA | <= 2 uA | extracted, whole macro with the routed logic | powerdown |
+| Power at 1 GHz | tt, VCT for 1 GHz (1001 MHz), test mode idle, REF running | | 0.845 mW | | <= 1.0 mW | extracted, whole macro with the routed logic | power |
+| Power-down current, VDD plus IBIAS pin | EN low, ff_hot (1.32 V, 85 C), REF running | | | 0.399 uA | <= 2 uA | extracted, whole macro with the routed logic | powerdown |
 | of which into the IBIAS pin | EN low, ff_hot | | | 0.108 uA | <= 0.2 uA | extracted | powerdown |
-| The logic's EN (ENL) high after EN rises | VCT = VDD, whole macro | 2.3 ns (ff_cold) | 3.4 ns | 5.3 ns (ss_hot) | | extracted, whole macro | macro |
-| The logic's supply VDDL: its lowest below VDD while DIV8 runs | VCT = VDD, test mode idle | 6.0 % (ss_hot) | 7.5 % | 7.5 % (tt: 1.110 V) | | extracted, whole macro | macro |
+| The logic's EN (ENL) high after EN rises | VCT = VDD, whole macro | 2.4 ns (ff_cold) | 3.6 ns | 5.7 ns (ss_hot) | | extracted, whole macro | macro |
+| The logic's supply VDDL: its lowest below VDD while DIV8 runs | VCT = VDD, test mode idle | 6.0 % (ff_hot) | 6.4 % | 7.6 % (ff_cold: 1.220 V) | | extracted, whole macro | macro |
 | f(OUT) / f(DIV8) | VCT = VDD, whole macro | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted, whole macro | macro |
 | Prescaler at 100 MHz | band 0000, VCT searched, clocked by the core's own PCK | 8 (all five) | 8 | 8 | 7.99 to 8.01 | extracted | prescale |
-| PCK 20-80 % rise | 100 MHz | 20.3 ps (ff_cold) | 30.7 ps | 45.8 ps (ss_hot) | <= 80 ps | extracted | prescale |
-| Self-test count error, \|count - f/8 x 10.24 us\| | VCT = VDD and 0.3 V | 0.256 (tt) | 0.256 | 0.728 (ss_cold) | <= 1 count | model, with rtl/selftest.sv in Icarus | selftest |
-| Model against the transistors | three check points of a seven-point VCT grid | 0.33 % (ss_hot) | 2.40 % | 4.45 % (ss_cold) | <= 5 % | model against extracted | model |
+| PCK 20-80 % rise | 100 MHz | 21.5 ps (ff_cold) | 30.1 ps | 46.9 ps (ss_hot) | <= 80 ps | extracted | prescale |
+| Self-test count error, \|count - f/8 x 10.24 us\| | VCT = VDD and 0.3 V | 0.345 (ff_hot) | 0.939 | 0.939 (tt) | <= 1 count | model, with rtl/selftest.sv in Icarus | selftest |
+| Model against the transistors | three check points of a seven-point VCT grid | 0.39 % (ss_hot) | 2.36 % | 4.39 % (ss_cold) | <= 5 % | model against extracted | model |
 | Self-test logic: bench failures, unknown outputs after reset | Icarus | | 0 of 1081 checks, 0 of 13500 | | 0 | RTL (as the flow builds it) | rtl |
 | Self-test logic: setup, hold slack; route violations | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5 % derate, DIV8 at 400 MHz, REF at 100 MHz | | 0.339 ns, 0.064 ns; 0 | | >= 0, >= 0; 0 | routed (stock OpenROAD flow) | flow |
 
@@ -144,32 +139,37 @@ run of f8d5875, bench startup, extracted; the bench now judges against the perio
 
 ![The drawn core](core-layout.png)
 
-The drawn core, 101.0 x 52.9 um, and under it its band row enlarged, in two halves, left first: dummy,
+The drawn core, 100.8 x 52.9 um, and under it its band row enlarged, in two halves, left first: dummy,
 B3 R B2 B1 R B3 B3 R B2 B3 R base | B0 R B3 B2 R B3 B3 R B1 B2 R B3, dummy, where R is a finger of the
 IBIAS diode (`make plot`, from `layout/core.py`).
 
 ## Using the macro
 
-The figures here are the characteristics table's (CI run of ab6b20a, extracted core, whole macro where
-the table says so) and, for the bands, `make sweep-bands` (extracted core).
+The figures here are the characteristics table's (CI run of 348085d, extracted, whole macro where the
+table says so) and, for the bands, `make sweep-bands` (extracted core).
 
 - **Wake and sleep.** EN rising starts the ring from a held state; the period is within 1 % of its final
-  value after at most 19.8 ns at VCT = VDD, and 22.9 ns at the VCT for 1 GHz (rows startup and
-  startup_1g). At the VCT for 300 MHz the wake takes up to 33.7 ns at ff_hot (row startup_300m, which
+  value after at most 19.4 ns at VCT = VDD, and 23.3 ns at the VCT for 1 GHz (rows startup and
+  startup_1g). At the VCT for 300 MHz the wake takes up to 34.5 ns at ff_hot (row startup_300m, which
   misses 30 ns, see the table). VCTB is held through sleep, so a lane wakes at its own VCT with no slew of
   the tuning line. EN falling stops everything within a few nanoseconds, the logic included; a test
   under way is lost.
 - **Choosing VCT and the band.** The frequency rises with VCT and with B. The top band, 1111, covers
-  61.5 MHz to 1.77 GHz at tt over VCT = 0.3 V to VDD and at least 1.0 GHz at every corner at VCT = VDD.
-  The band law at VCT = VDD is compressed: 1.04 to 1.77 GHz from 0000 to 1111 at tt (curve above), so the
+  60.0 MHz to 1.74 GHz at tt over VCT = 0.3 V to VDD and at least 1.0 GHz at every corner at VCT = VDD.
+  The band law at VCT = VDD is compressed: 1.03 to 1.74 GHz from 0000 to 1111 at tt (the curve above is
+  the sweep of an earlier layout), so the
   band mostly moves the low end of the tuning range. For a target frequency, the model
   (`model/capravo.sv` with a corner's `capravo_params.svh`) gives the VCT; the model lies within
-  4.45 % (ss_cold; 0.33 to 4.45 % over the corners) of the transistors at the check points of the VCT grid (row model_agreement).
-- **Duty.** VDT = VDD/2 gives 53 to 61 % at 500 MHz (50 +/- 6 points over mismatch is a stretch row,
+  4.39 % (ss_cold; 0.39 to 4.39 % over the corners) of the transistors at the check points of the VCT grid (row model_agreement).
+- **Duty.** VDT = VDD/2 gives 50 to 59 % at 500 MHz (50 +/- 6 points over mismatch is a stretch row,
   missed, see the table); VDT = 0 and VDD reach 35 % and 65 % at 500 MHz at every corner (rows duty_low,
   duty_high) and in every mismatch sample at the corners where each end is tightest (rows
-  duty_low_mismatch at ff_cold, duty_high_mismatch at ss_hot). The duty moves with frequency at a fixed
-  VDT, by up to 15.6 points between 200 MHz and 1 GHz at ss_cold (stretch row duty_shift, missed).
+  duty_low_mismatch at ff_cold, duty_high_mismatch at ss_hot). OUT toggles rail to rail at VDT = 0 and
+  at VDD from 500 MHz up to the ring's fmax at every corner: at the VCT for 1 GHz the ends give 20.9 to
+  30.1 % and 64.9 to 72.4 %, at VCT = VDD 22.2 to 33.9 % and 67.9 to 76.6 % (row duty_ends_full_swing,
+  bench dutyends: every one of 16 ring periods gives an OUT period of at least 0.9 VDD); the levels
+  between the ends were run at 500 MHz only. The duty moves with frequency at a fixed VDT, by up to
+  13.2 points between 200 MHz and 1 GHz at ss_cold (stretch row duty_shift, missed).
 
 ## The reference current: one branch a macro
 
@@ -222,13 +222,13 @@ run and no start-up run of a self-biased cell apply. The ring's own start-up fro
 ## Tester procedure (self-test)
 
 The self-test counts DIV8 over a window of 1024 REF cycles: 10.24 us at 100 MHz. Its figures come from
-the CI run of ab6b20a: the count error from the model with the RTL, the timing from the routed logic, the
+the CI run of 348085d: the count error from the model with the RTL, the timing from the routed logic, the
 wake of the logic's EN from the whole macro (extracted core); the DIV8 range is the logic bench's (RTL). The expected count is
 
     count = f(DIV8) x 1024 / f(REF) = f(OUT) / 8 x 10.24 us = f(OUT) x 1.28 us      (at f(REF) = 100 MHz)
 
 within +/- 1 count (the window's two ends each fall anywhere within a DIV8 period; row selftest_count:
-at most 0.728 on the model). 1 GHz gives 1280; one count is 0.78 MHz of f(OUT). The counter holds 0 to 4094;
+at most 0.939 on the model). 1 GHz gives 1280; one count is 0.78 MHz of f(OUT). The counter holds 0 to 4094;
 4095 means saturation (DIV8 at 399.9 MHz or faster) and fails. The logic's timing closes with DIV8 at
 400 MHz and REF at 100 MHz (rows slack_setup, slack_hold).
 
@@ -240,7 +240,7 @@ RST_N are asynchronous.
 1. **Set up.** VDD, IBIAS (20 uA from its own branch), VCT, VDT and B as for the frequency to test; TEST
    and SHIFT low; REF running at 100 MHz.
 2. **Wake.** EN high. Wait for the ring and the logic's supply: 100 ns is ample (the ring settles within
-   20 ns at VCT = VDD; the logic's own EN rises once its supply is up, 2.3 to 5.3 ns after EN).
+   20 ns at VCT = VDD; the logic's own EN rises once its supply is up, 2.4 to 5.7 ns after EN).
 3. **Reset.** RST_N low for at least one REF cycle, then high; keep TEST low for at least four REF cycles
    after RST_N rises (two for the reset's release, one to see TEST low, one spare). DIV8 must be running
    (EN high) for the counter's own reset to release.
@@ -300,7 +300,7 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
   routed netlist of kit cells with each net's routed capacitance, its cells' own parasitics as the kit's
   SPICE gives them.
 - **The header's drop in the logic's timing.** The flow times the logic at the Liberty supplies (1.08 V
-  slow, 1.32 V fast); VDDL runs about 2 % under VDD on average and dips by up to 7.4 % at the DIV8
+  slow, 1.32 V fast); VDDL runs about 2 % under VDD on average and dips by up to 7.6 % at the DIV8
   domain's edges (table above), which that timing leaves out. DIV8 runs at 138 MHz at ss and 335 MHz at
   ff_cold against the 400 MHz timed.
 - **Noise.** No periodic noise analysis; the ring's own device noise is not in the estimate above.

@@ -458,6 +458,65 @@ neighbours as loads), unless they name a signoff bench.
   mean plus three sigma 37.6 %. Every sample holds the locked 65 / 35 %, but ten samples show no margin of
   three sigma; listed in `signoff/pending` (duty_three_sigma).
 
+- **OUT lost its clock at the ends of VDT above 500 MHz** (row duty_ends_full_swing, bench dutyends: VDT
+  at 0 and at VDD, the ring at the VCT for 1 GHz and at VCT = VDD, 16 ring periods each, OUT into 50 fF).
+  On the stage above (runs of `signoff sim signoff/capravo.toml dutyends` at the five corners on the row's
+  first commit, feee094, every analog block extracted): at 1 GHz every period was missed at ss_hot and
+  ss_cold, OUT at 0 V for VDT = 0 and high for VDD (tt, ff_hot and ff_cold toggled at 20.5 / 70.8 %,
+  18.1 / 65.1 % and 25.5 / 69.5 %); at VCT = VDD every period was missed at every corner (OUT swinging
+  0.753 to 1.332 V at ff_hot and 0.317 to 1.336 V at ff_cold at VDD). The duty benches ran the ends at
+  500 MHz only, and the rest at VDT = VDD/2.
+  Cause, from scratch runs of the dutyends deck with T1, X, DCK and NB saved (not kept): T1 keeps its
+  shape as the frequency rises (it spends 33 % of the period above 0.8 VDD at tt at 500 MHz, 1 GHz and
+  1.77 GHz), so the trip points that give 26 to 31 % at 500 MHz ask for pulses that are there at 1 GHz;
+  but at the ends X is the signal inverter outrunning the copy by some tens of microamps. At ss_hot,
+  1 GHz, VDT = 0, X fell at about 2.3 mV/ps and only to 0.30 V, the restoring inverter (0.3u / 0.6u
+  into about 9 fF of DCK) made of that a runt to 0.39 V, and with the divider's bottom raised to
+  0.26 VDD, where DCK swung fully, the single buffer inverter still took OUT to 0.92 V only.
+  The attempts, on copies of the extracted netlist with the duty devices edited (`python3 -m
+  capravo.bench` with signoff's variables set by hand; dutyends and duty at the five corners, dutymm
+  with ten samples; runs not kept):
+  1. One part at a time: the restoring inverter two and three times its size; the copy's PMOS capped by
+     a mirror of the top starvers' diode; the divider's bottom at 0.20 to 0.26 VDD or its top at 0.84 to
+     0.76 VDD. Each left ss missed at 1 GHz, or reached it only with the duty at 500 MHz at 39 % (bottom
+     0.26 VDD) or 65.1 % (top 0.76 VDD, ff_hot). Failed.
+  2. The buffer of the merged branch (a NAND and three inverters, about 3x a stage: outbuf below), the
+     restoring inverter three times, and the signal inverter and the copy doubled (0.6u / 1.2u, MNL
+     scaled with them): every case at 1 GHz toggled with the duty at 500 MHz unchanged (27.9 to 32.4 %
+     low, 66.5 % high at ff_hot); VCT = VDD still missed every period at VDT = 0 at tt, ff_hot and
+     ff_cold (1.7 to 2.6 GHz, where T1 stays above 0.85 VDD for about 100 ps). A trip point that near
+     T1's top can't be followed there; with the divider's bottom at 0.24 VDD it could, except at
+     ff_hot, but the duty at 500 MHz went to 37.6 % at tt. Not kept alone.
+  3. Kept: 2 with a follower that lifts VDTS's bottom only toward the top of the tuning range. An NMOS
+     (0.3u) with its gate on VCT, from vh, through 5 um of rhigh into VDTS: it stays off while VCT is
+     under VDTS plus a threshold, as at every corner's VCT for 500 MHz (the duty at 500 MHz moves by
+     0.3 point at tt and 1.4 at ss_hot with it), and at VCT = VDD lifts the bottom by about 0.1 VDD.
+     A follower with L = 0.5u, or without its resistor, leaked at ss_cold's 500 MHz VCT (0.70 V) and
+     raised the low end there by 2 to 6 points. Drawn: single-finger pairs (P 1.2u, the widest under
+     the P gate pads, with X moved 0.1 um down to its own Metal2 line), the restoring inverter as two
+     0.45u / 0.9u pairs, MNL 5.81u in seven fingers, the follower in the N row under the T hold, its
+     resistor under the duty stage right of the bottom starvers; stage 1 is 5.5 um wider. On the drawn
+     core X carries 5.58 fF of wiring and DCK 3.85 fF (4.49 and 2.49 before; T1 9.30 fF, T2 11.60 fF),
+     and the first drawing
+     missed at ss_hot and ss_cold at VCT = VDD and VDT = VDD (the duty at VDD there 85 % at 1 GHz) and at
+     ff_hot at VCT = VDD and VDT = 0. Fix, on copies of that extraction: the copy's NMOS at 0.45u, three
+     quarters of MN1, so that at ss its own drive under MNL's cap sets the top (ss_hot's top at 500 MHz
+     74.5 to 70.8 %, ff_hot's 67.8 to 66.9 %), and the follower's resistor from 7 to 5 um. The divider
+     at 0.12 to 0.87 VDD (RA 9.06u, RBB 52.3u, RBT unchanged), for a low end at ff_cold at 500 MHz of
+     28.0 % (the ring's TG halves, near threshold there, spread it with a sigma of 2 to 3 points over
+     mismatch: a bisection of the samples' draws by device order found most of it in the ring's devices).
+  Then two finds on the drawn form. powerdown at ff_hot read 3.70 uA against 2 (`signoff sim ...
+  powerdown --corner ff_hot`): in sleep the pull-up of X (MPX, on EN) fed vh through the copy's PMOS, and
+  the follower carried it from vh into VDTS and on to the VDT pin. Fix: X pulled down in sleep by an
+  NMOS on ENB (DCK high, OUT still low by the buffer's NAND): 0.399 uA. And LVS failed with one inverter
+  short in the schematic: the duty's internal EN complement `enb` and its new port `ENB` are one node to
+  ngspice, which ignores case, so the schematic's EN inverter merged with the core's; renamed `enbd`.
+  DRC: a Metal3 notch between the signal gate's via to T and the 1.2u P gate pad (a filler joins them),
+  and the VSS column's via on the ring's bottom rail met stage 2's starver drops once the stage moved
+  (the column at 49.35 um, where the script now checks its clearance). The ring runs 1.4 % slower
+  (fmax 1.084 GHz at ss_hot against 1.099; the seed VCTs give 975 to 979 MHz for 1 GHz, inside the
+  searches' 3 %).
+
 ### outbuf
 
 - **Duty error of -2.5 points at 1 GHz, tt**, with the NAND's DCK devices at 0.5u/1.0u. Cause: NB falls
@@ -507,12 +566,9 @@ neighbours as loads), unless they name a signoff bench.
   inverter, about 60 uW more at 1 GHz. The macro's rows that the buffer bears on, run on this branch with
   the extracted blocks (`signoff sim signoff/capravo.toml BENCH`, not CI): dutymm at ff_cold,
   duty_low_mismatch 34.775 % worst of 10 (sample 6; 34.807 % with the single inverter, the same run on
-  the previous commit), duty_high_mismatch 73.43 % least. dutyends at all five corners still misses 16 of
-  16 periods (pending duty_ends_full_swing): at ss at 1 GHz OUT sits at 0 V for VDT = 0 and at or near
-  VDD for VDT = VDD (0.91 to 1.09 V at ss_cold), as the pending row records for the single inverter (DCK
-  was not probed here); at VCT = VDD with VDT = VDD OUT now toggles at ff_hot (75.7 %) and ff_cold
-  (70.2 %), and VDT = 0 there still gives no OUT period. Not run: power, powerdown and the macro's other
-  benches.
+  the previous commit), duty_high_mismatch 73.43 % least, with the duty stage as it
+  then was (the stage that keeps the ends at the top of the tuning range: duty stage, above). Not run
+  there: power, powerdown and the macro's other benches.
 - **The first inverter's P sets the buffer's duty shift, steeply.** With P 1.2u (P = 2 N) the shift was
   -0.17 to -0.42 points, extracted, 1.7 ps short of the row's zero at ff_hot. On the schematic at tt it
   moves about 0.45 points for each 0.1u of that P (-1.09, -0.56, -0.11, +0.29 points at 1.0u to 1.3u,
@@ -1120,6 +1176,13 @@ folder's wall time, compare only roughly).
   | duty_mid_mismatch (tt, stretch), % | 57.6 to 62.3 | 57.67 to 62.39 |
   | duty_shift (ss_cold, stretch), points | 15.6 | 15.69 |
   | ring_fmax, core alone (ss_hot), GHz | 1.100 | 1.1002 |
+- **The cost rose with the duty stage's mend.** `.ci/run` on a clean clone of 348085d (the duty stage and
+  the four-stage buffer as now, bench dutyends added): 1097 s of wall time and 6981 CPU-s, 126 reference
+  jobs (the reference job 55.2 CPU-s, alone, right after), against 1013 s and 103 jobs on f9aba78. dutyends
+  itself took 240 s of simulation over its five corners (file times of its run folders); the rest is the
+  larger duty stage and buffer in every run of the analog part (macro 1275 s against 1018 on bde8ca9, wake
+  931 against 706, carry 625 against 500); the power bench's search took three runs (its seed VCT gives
+  978 MHz at tt).
 
 ## Targets of the plan that are missed
 
@@ -1129,20 +1192,20 @@ is the run of `.ci/run` that the README names; figures on the extracted core unl
 | Budget | Target | Figure | Run |
 |---|---|---|---|
 | fmax, schematic with wire loads, ss_hot and ss_cold | >= 1.25 GHz | met by the bias's attempt 3 (1.268 and 1.285 GHz); not measured for the final bias, since the core's schematic lost its wire loads when it was drawn | scratch runs of the tune bench |
-| fmax, extracted core, every corner | >= 1.05 GHz | met: 1.099 GHz (ss_hot), 1.113 (ss_cold) | bench tune, CI run of ab6b20a |
-| ring-node wiring after extraction | <= 3 fF a node | missed: 7.3 to 11 fF on the A and T nodes | `signoff extract`, the layout run |
+| fmax, extracted core, every corner | >= 1.05 GHz | met: 1.081 GHz (ss_hot), 1.094 (ss_cold) | bench tune, CI run of 348085d |
+| ring-node wiring after extraction | <= 3 fF a node | missed: 7.3 to 11.6 fF on the A and T nodes | `signoff extract` of 348085d's core |
 | extracted / schematic fmax at ss_cold | >= 0.88 | 0.81 against the wire-load-free schematic (core_ring bench) | the layout run |
-| fmax at ff_cold | <= 3.0 GHz | met: 2.637 GHz | bench tune, CI run of ab6b20a |
-| tuning ratio, every corner | >= 12 | met: 22.9 (ff_hot) to 39.5 (ss_cold) | bench tune, CI run of ab6b20a |
-| duty at 500 MHz, low / high | <= 30 % and >= 70 % | high met at ss_hot (73.7 %, 67.3 before) but missed at ff_hot (66.9 %); low missed: 30.9 % at ff_cold (unchanged); the locked 35 / 65 % hold at every corner | bench duty, CI run of ab6b20a |
-| start-up, VCT = VDD | <= 20 ns | met: 19.8 ns worst (tt) | bench startup, CI run of ab6b20a |
-| start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (22.9 ns worst, ff_hot); 300 MHz missed at ff_hot (33.7 ns, row pending; 29.3 ns at tt) | bench wake, CI run of ab6b20a |
-| power at 1 GHz, tt | <= 0.85 mW | met: 0.729 mW, whole macro with the logic idle and REF running (0.614 mW for the analog part alone, CI run of c440c0b) | bench power, CI run of f8d5875 |
-| band range | f rises with B | it rises, but only from 1.05 to 1.77 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI |
-| duty over mismatch, 10 samples | >= 70 % at VDD (ss_hot), <= 30 % at 0 (ff_cold) | high met: 71.1 to 85.0 %; low missed: 28.2 to 34.5 % (the locked 35 % holds in every sample) | bench dutymm, CI run of ab6b20a |
-| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | met: 15.6 minutes, 107 reference jobs (48.3 and 252 on 2930064) | CI run of bde8ca9 |
-| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 15.6 points at ss_cold (1.6 to 15.6) | bench dutyshift, CI run of ab6b20a |
-| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | missed: 57.6 to 62.3 %, every sample out (51.1 to 56.7 before the duty stage's change: its mid-scale VDTS rose from 0.45 to 0.52 VDD) | bench dutymid, CI run of ab6b20a |
+| fmax at ff_cold | <= 3.0 GHz | met: 2.596 GHz | bench tune, CI run of 348085d |
+| tuning ratio, every corner | >= 12 | met: 23.0 (ff_hot) to 39.8 (ss_cold) | bench tune, CI run of 348085d |
+| duty at 500 MHz, low / high | <= 30 % and >= 70 % | low met (28.9 % worst, tt); high met at ss_hot (70.9 %) but missed at ff_hot (66.9 %); the locked 35 / 65 % hold at every corner | bench duty, CI run of 348085d |
+| start-up, VCT = VDD | <= 20 ns | met: 19.4 ns worst (ff_cold) | bench startup, CI run of 348085d |
+| start-up at the VCT for 1 GHz and 300 MHz | <= 30 ns | 1 GHz met (23.3 ns worst, ff_hot); 300 MHz missed at ff_hot (34.5 ns, row pending; 26.5 ns at tt) | bench wake, CI run of 348085d |
+| power at 1 GHz, tt | <= 0.85 mW | met: 0.845 mW, whole macro with the logic idle and REF running (0.729 mW before the duty stage and the buffer grew, CI run of f8d5875) | bench power, CI run of 348085d |
+| band range | f rises with B | it rises, but only from 1.03 to 1.74 GHz (bands 0000 to 1111, VCT = VDD, tt) | bench bands, CI run of 348085d |
+| duty over mismatch, 10 samples | >= 70 % at VDD (ss_hot), <= 30 % at 0 (ff_cold) | both missed at the worst samples: high 68.7 to 74.1 %, low 21.5 to 31.8 % (the locked 65 / 35 % hold in every sample; three sigma of the spread cleared at ss_hot, 65.8 %, and missed at ff_cold, 35.5 %) | bench dutymm, CI run of 348085d |
+| CI | <= 30 minutes on 8 cores, <= 150 reference jobs of CPU | met: 18.3 minutes, 126 reference jobs (48.3 and 252 on 2930064) | CI run of 348085d |
+| duty shift 200 MHz to 1 GHz (stretch) | <= 5 points | missed: 13.2 points at ss_cold (0.04 to 13.2) | bench dutyshift, CI run of 348085d |
+| duty at VDD/2 over 20 mismatch samples (stretch) | 44 to 56 % | missed: 54.4 to 58.2 %, 15 samples of 20 out | bench dutymid, CI run of 348085d |
 
 The stretch rows' figures above are the CI run's, with the duty stage as it stands; their attempts
 (duty stage, "The stretch rows: the duty moved with frequency") were reverted, as recorded there.
