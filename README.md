@@ -5,11 +5,11 @@ Capravo is a wide-range three-stage ring VCO hard macro on IHP SG13G2 (sg13_lv d
 transmission gate used as a voltage-controlled resistor (NMOS gate on VCT, PMOS gate on its complement
 VCTB); a 4-bit binary-weighted current array starves the ring (band B[3:0]); a duty stage moves the
 output duty with VDT; a buffer drives 50 fF on OUT; a divide-by-8 TSPC prescaler gives DIV8. EN gates
-everything: in sleep the macro draws leakage only, from VDD and from the IBIAS pin, and holds VCTB so that
-a lane wakes at its own VCT. Capravo clocks a multi-rate link chip whose lanes change rate and sleep
-between bursts. A frequency self-test in logic counts DIV8 over 1024 cycles of a 100 MHz reference,
-compares the count with two limits and shifts it out, so that a production tester needs no counter; it
-runs on its own supply, cut in sleep. The behavioural model is real-number SystemVerilog in `model/`,
+everything: in sleep the macro draws leakage only, from VDD and from the IBIAS pin, and holds VCTB on a MIM
+so that after a short sleep (1 us in the wake rows) a lane wakes at its own VCT. Capravo clocks a
+multi-rate link chip whose lanes change rate and sleep between bursts. A frequency self-test in logic
+counts DIV8 over 1024 cycles of a 100 MHz reference, compares the count with two limits and shifts it
+out, so that a production tester needs no counter; it runs on its own supply, cut in sleep. The behavioural model is real-number SystemVerilog in `model/`,
 fitted at each corner to the transistors. The datasheet, with the tester procedure, is
 `doc/datasheet.md`.
 
@@ -327,7 +327,9 @@ Every size has its reason beside its device in `spice/`; these set the macro's f
   resistor carries the current and VCTB stays near VDD - VCT, so the TG's halves stay balanced at
   500 MHz, where the duty stage reads the TG node; at VCT = VDD both diodes conduct and VCTB falls to
   0.08 V at ss_cold, so the TG's PMOS conducts fully where fmax is set. EN switches at both ends of the
-  generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT.
+  generator cut it in sleep and the 0.18 pF MIM holds VCTB, so a lane wakes at its own VCT after a sleep
+  of about 1 us (the wake rows); over longer sleeps leakage pulls VCTB toward VDD, and the wake slews it
+  back.
 - **Duty stage.** An inverter on the TG node T1 (0.6u/1.2u) is joined at its output X to a copy whose
   gates take VDTS = 0.75 VDT + 0.12 VDD, from a kit rhigh divider; a restoring inverter (two 0.45u/0.9u
   pairs) gives DCK. The TG node's RC edges scale with the period and keep their shape as the frequency

@@ -149,11 +149,15 @@ The figures here are the characteristics table's (CI run of 348085d, extracted, 
 table says so) and, for the bands, `make sweep-bands` (extracted core).
 
 - **Wake and sleep.** EN rising starts the ring from a held state; the period is within 1 % of its final
-  value after at most 19.4 ns at VCT = VDD, and 23.3 ns at the VCT for 1 GHz (rows startup and
-  startup_1g). At the VCT for 300 MHz the wake takes up to 34.5 ns at ff_hot (row startup_300m, which
-  misses 30 ns, see the table). VCTB is held through sleep, so a lane wakes at its own VCT with no slew of
-  the tuning line. EN falling stops everything within a few nanoseconds, the logic included; a test
-  under way is lost.
+  value after at most 19.4 ns at VCT = VDD from a settled sleep (row startup), and 23.3 ns at the VCT for
+  1 GHz after a 1 us sleep (row startup_1g). At the VCT for 300 MHz the wake after a 1 us sleep takes up
+  to 34.5 ns at ff_hot (row startup_300m, which misses 30 ns, see the table). VCTB is held on its MIM
+  through sleeps of about 1 us, the wake rows' case, so a lane wakes at its own VCT with little slew of
+  the tuning line. Over longer sleeps leakage, highest at the hot corners, pulls VCTB toward VDD, and the
+  wake at mid VCT must then slew the line back, which the wake rows do not show: no run of the present
+  design measures a sleep longer than 1 us at mid VCT (the start-up row, at VCT = VDD, starts from a
+  settled sleep). EN falling stops everything within a few nanoseconds, the logic included; a test under
+  way is lost.
 - **Choosing VCT and the band.** The frequency rises with VCT and with B. The top band, 1111, covers
   60.0 MHz to 1.74 GHz at tt over VCT = 0.3 V to VDD and at least 1.0 GHz at every corner at VCT = VDD.
   The band law at VCT = VDD is compressed: 1.03 to 1.74 GHz from 0000 to 1111 at tt (the curve above is
@@ -163,13 +167,17 @@ table says so) and, for the bands, `make sweep-bands` (extracted core).
   4.39 % (ss_cold; 0.39 to 4.39 % over the corners) of the transistors at the check points of the VCT grid (row model_agreement).
 - **Duty.** VDT = VDD/2 gives 50 to 59 % at 500 MHz (50 +/- 6 points over mismatch is a stretch row,
   missed, see the table); VDT = 0 and VDD reach 35 % and 65 % at 500 MHz at every corner (rows duty_low,
-  duty_high) and in every mismatch sample at the corners where each end is tightest (rows
-  duty_low_mismatch at ff_cold, duty_high_mismatch at ss_hot). OUT toggles rail to rail at VDT = 0 and
-  at VDD from 500 MHz up to the ring's fmax at every corner: at the VCT for 1 GHz the ends give 20.9 to
-  30.1 % and 64.9 to 72.4 %, at VCT = VDD 22.2 to 33.9 % and 67.9 to 76.6 % (row duty_ends_full_swing,
-  bench dutyends: every one of 16 ring periods gives an OUT period of at least 0.9 VDD); the levels
-  between the ends were run at 500 MHz only. The duty moves with frequency at a fixed VDT, by up to
-  13.2 points between 200 MHz and 1 GHz at ss_cold (stretch row duty_shift, missed).
+  duty_high), and in each of the ten samples of the project's own fixed draw at VDT = 0 at ff_cold and at
+  VDD at ss_hot (rows duty_low_mismatch, duty_high_mismatch). Over mismatch a share of parts misses the
+  bottom end: mean plus three sigma is 35.5 % at ff_cold and 35.3 % at tt, where the bottom at the corner
+  is highest (ten samples run outside CI); the top at ss_hot clears 65 % by three sigma (mean less three
+  sigma 65.8 %). The top is lowest at ff_hot (66.9 % at the corner), where ten samples of the same draw,
+  run outside CI, gave 64.8 to 68.8 %, one under 65 % (`signoff/pending`). OUT toggles rail to rail at
+  VDT = 0 and at VDD from 500 MHz up to the ring's fmax at every corner: at the VCT for 1 GHz the ends
+  give 20.9 to 30.1 % and 64.9 to 72.4 %, at VCT = VDD 22.2 to 33.9 % and 67.9 to 76.6 % (row
+  duty_ends_full_swing, bench dutyends: every one of 16 ring periods gives an OUT period of at least
+  0.9 VDD); the levels between the ends were run at 500 MHz only. The duty moves with frequency at a
+  fixed VDT, by up to 13.2 points between 200 MHz and 1 GHz at ss_cold (stretch row duty_shift, missed).
 
 ## The reference current: one branch a macro
 
@@ -304,7 +312,10 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
   domain's edges (table above), which that timing leaves out. DIV8 runs at 138 MHz at ss and 335 MHz at
   ff_cold against the 400 MHz timed.
 - **Noise.** No periodic noise analysis; the ring's own device noise is not in the estimate above.
-- **Mismatch** is run at tt only (rows band_carry_mismatch and duty_mid_mismatch, 20 samples each).
+- **Mismatch** is run in CI at tt (rows band_carry_mismatch and duty_mid_mismatch, 20 samples each) and,
+  for the duty's ends at 500 MHz, at ss_hot (VDT = VDD, row duty_high_mismatch) and ff_cold (VDT = 0, row
+  duty_low_mismatch), 10 samples each (bench dutymm); outside CI the same bench ran at ff_hot and tt (10
+  samples each, `signoff/pending`). Every other row is judged at the corners alone.
 - **Crossings** of the corners (fast process at 1.08 V, passives at their opposite corner): the analog
   part's benches ran there before the logic joined the top, and the whole macro's macro and powerdown
   benches since (`doc/crossings.md`: the logic wakes and the macro divides by 8 at each; VDDL dips by
