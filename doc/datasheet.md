@@ -309,7 +309,7 @@ its own (it stops the ring below IBIAS = 2 uA); `signoff/pending` lists each.
   SPICE gives them.
 - **The header's drop in the logic's timing.** The flow times the logic at the Liberty supplies (1.08 V
   slow, 1.32 V fast); VDDL runs about 2 % under VDD on average and dips by up to 7.6 % at the DIV8
-  domain's edges (table above), which that timing leaves out. DIV8 runs at 138 MHz at ss and 335 MHz at
+  domain's edges (table above), which that timing leaves out. DIV8 runs at 136 MHz at ss and 329 MHz at
   ff_cold against the 400 MHz timed.
 - **Noise.** No periodic noise analysis; the ring's own device noise is not in the estimate above.
 - **Mismatch** is run in CI at tt (rows band_carry_mismatch and duty_mid_mismatch, 20 samples each) and,
