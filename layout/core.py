@@ -266,7 +266,7 @@ def ring_stage(i, X0):
         xc, yc = cp_n.stub(0, -0.45)      # the copy's source: to the limiter MNL, not to vl
         n["vh"].append(cp_p.stub(0, -0.95))
         # restoring inverter (DCK): two pairs, outputs joined on Metal2 at the N stubs; gates on X
-        for k, xr_ in enumerate((xtt + 4.0, xtt + 5.4)):
+        for xr_ in (xtt + 4.0, xtt + 5.4):
             rn = Inst(device("nmos", D_WN3, LMIN, 1), xr_, YN)
             rp = Inst(device("pmos", D_WP3, LMIN, 1), xr_, YP, True)
             gr = tap_pair(rn, rp, None, n, "dck")

@@ -52,6 +52,19 @@ def rails(inst, ng, y_rail):
         d.rail(inst, k, y_rail)
 
 
+def stage(wn, ngn, wp, ngp, x, x_in, y_in):
+    """A multi-finger inverter at x: sources to the rails, gates joined on Metal1 at the second strip,
+    its input on the channel track at y_in from x_in. Returns the N and P devices."""
+    mn = d.place("nmos", wn, L, ngn, x, YN)
+    mp = d.place("pmos", wp, L, ngp, x, YP, mirror=True)
+    rails(mn, ngn, YNR)
+    rails(mp, ngp, YPR)
+    g = mn.xs(1)
+    gate_line(mn, mp, g)
+    track(x_in, g, y_in)
+    return mn, mp
+
+
 def draw():
     d.begin("outbuf")
     # NAND: DCK pair at x = 0, EN pair at x = 1.2; NS, the series node, on a Metal1 jumper
@@ -83,25 +96,13 @@ def draw():
     _, yp = mp1.stub(1, 0.45)
     vline(x_n1, yn, yp)
     # N1 -> N2: the drains' b tracks joined by a Metal2 line at the P device's last drain strip
-    mn2 = d.place("nmos", WN2, L, NGN2, X2, YN)
-    mp2 = d.place("pmos", WP2, L, NGP2, X2, YP, mirror=True)
-    rails(mn2, NGN2, YNR)
-    rails(mp2, NGP2, YPR)
-    g2 = mn2.xs(1)
-    gate_line(mn2, mp2, g2)
-    track(x_n1, g2, YN1)
+    mn2, mp2 = stage(WN2, NGN2, WP2, NGP2, X2, x_n1, YN1)
     x_n2 = mp2.X(mp2.d.xb[1])
     yb = mn2.yb()
     d.box("M2", mn2.X(mn2.d.xb[0]) - 0.145, yb - 0.1, x_n2 + 0.1, yb + 0.1)
     vline(x_n2, yb, mp2.yb())
     # N2 -> OUT: sources on Metal1 to the rails, drains on the devices' b tracks
-    mno = d.place("nmos", WNO, L, NGNO, X3, YN)
-    mpo = d.place("pmos", WPO, L, NGPO, X3, YP, mirror=True)
-    rails(mno, NGNO, YNR)
-    rails(mpo, NGPO, YPR)
-    g3 = mno.xs(1)
-    gate_line(mno, mpo, g3)
-    track(x_n2, g3, YN2)
+    mno, mpo = stage(WNO, NGNO, WPO, NGPO, X3, x_n2, YN2)
     # gates of the NAND on Metal1 lines; DCK and EN up to Metal3 and out to the left edge
     for n, p, net, y in ((mna, mpa, "DCK", YDK), (mne, mpe, "EN", YEN)):
         gx = n.X(n.d.gx[0])
